@@ -1,0 +1,46 @@
+PYTHON312 ?= $(shell pyenv prefix 3.12 2>/dev/null)/bin/python3.12
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := peral_inv_1 peral_tap
+
+# Caches stay in the tree, so a run with an empty HOME installs the same way.
+export UV_CACHE_DIR := $(CURDIR)/.cache/uv
+export PIP_CACHE_DIR := $(CURDIR)/.cache/pip
+export PDK := ihp-sg13g2
+
+.PHONY: all cells views test unit signoff pending clean
+
+all: cells
+
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON312) -m venv $(VENV)
+	$(VENV)/bin/pip install -q uv==0.13.15
+	$(VENV)/bin/uv pip install -q --python $(PY) -r requirements.txt
+	$(VENV)/bin/uv pip install -q --python $(PY) --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+cells: $(VENV)/ready
+	$(PY) -m peral.build $(CELLS)
+
+views: cells
+	mkdir -p spice lef
+	rm -f spice/*.spice lef/*.lef
+	cp build/spice/*.spice spice/
+	cp build/lef/*.lef lef/
+
+test: cells unit signoff pending
+
+unit: cells
+	$(PY) -m peral.template_check $(CELLS:%=build/gds/%.gds)
+	$(PY) -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/peral.toml
+
+pending:
+	@echo "signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

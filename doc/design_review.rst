@@ -1,0 +1,266 @@
+Design review
+=============
+
+The plan was put through one round of review before any design work, by
+reviewers who had no part in writing it. Each case below was worked with the
+kit's rule values, the signoff documentation and small ngspice runs, and was
+checked before the plan changed. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 24 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - DR-1
+     - A cell placed alone, as signoff's drc places it, breaks three rules.
+       With the NWell ending 0.31 um past the top edge, its margin over the
+       ntap strip, whose top is at 5.19 um, was 0.16 um where NW.e asks for
+       0.24 um. A PMOS gate had 0.18 um of pSD around it where pSD.i asks for
+       0.30 um, and the ptap's pSD sat 0.27 um from an NMOS gate where pSD.j
+       asks for 0.30 um.
+     - high
+     - The NWell is extended to 0.39 um past the top edge. pSD spans y = 2.18
+       to 4.83 um over the PMOS band, and the NMOS band begins at
+       y = 0.63 um.
+     - The template check runs on each cell placed alone, and its tests hold
+       cases that fail NW.e, pSD.i and pSD.j by a small margin
+       (peral/template_check.py and tests/test_template_check.py). Signoff
+       drc and abutment.
+     - built (template check, and drc and abutment for peral_inv_1 and
+       peral_tap)
+   * - DR-2
+     - The first-release register file cannot run through stock
+       OpenROAD-flow-scripts. The resize step always calls repair_design,
+       and repair_design gives up with RSZ-0022 (no buffers found). The
+       clock-tree step calls clock_tree_synthesis in any case, and synthesis
+       ties constants through hilomap. The first release has neither a
+       buffer nor a tie cell. With no routed database, signoff's routed check
+       cannot run.
+     - high
+     - The first release is placed and routed by our OpenROAD script
+       (floorplan, endcaps, PDN, placement, routing and GDS merge). The steps
+       it leaves out are listed in signoff/pending. When peral_buf_4 and
+       peral_tiehl are in the library, the block changes over to our ORFS
+       platform.
+     - Signoff's routed check on the first-release block.
+     - not yet built
+   * - DR-3
+     - The generators wrote straight into the committed view folders. The
+       [[rebuilt]] check therefore had either one file on both sides, which is
+       an error, or a build copy that nothing made. A view
+       that had gone stale in the repository would pass unnoticed.
+     - medium
+     - Generators write into build/, signoff's file patterns point there,
+       and ``make views`` copies the results into the committed folders.
+       There is one [[rebuilt]] entry for each committed folder.
+     - Signoff's rebuilt check on each landing.
+     - built for spice and lef, not yet built for lib, verilog and datasheets
+   * - DR-4
+     - If the LEF writer reads nothing but the GDS labels, pins come out in
+       label order or sorted (A1 A2 B1 B2 VDD VSS Y). The schematic's
+       .subckt line has Y A1 A2 B1 B2 VDD VSS, and signoff's lvs reports
+       port_order. A LEF pin without DIRECTION counts as an input, and
+       liberty then rejects Y.
+     - medium
+     - Pin shapes come from the GDS. Pin order, DIRECTION and USE come from
+       the schematic and the cell description.
+     - Signoff lvs (port order) and lef (pins) on each cell. Signoff liberty
+       (Y as an output).
+     - built for lvs and lef on peral_inv_1 and peral_tap, not yet built for
+       liberty
+   * - DR-5
+     - Nothing in the second-release block needs peral_a222oi_1 or
+       peral_inv_4, and it has no constant for hilomap. Buffers are present
+       only when repair chooses to add them, and the floorplan step can take
+       them out again. For each absent cell, signoff's routed check reports
+       uses/CELL.
+     - high
+     - The RTL instantiates each device cell for a real purpose and marks it
+       dont_touch. Before signoff runs, a block test looks for each library
+       cell in the routed database.
+     - That block test and signoff's routed check.
+     - not yet built
+   * - DR-6
+     - Planting the D/GATE swap in the latch description lets Liberty follow
+       it, and the characteriser then fails because the swapped latch is
+       enabled by its data input and has no setup point. A fault whose build
+       fails is scored as not caught, and signoff's faults check would fail
+       on each landing.
+     - high
+     - Building this fault regenerates the latch's schematic and GDS and
+       nothing else. Signoff's logic check then finds it against the Verilog
+       model, which is left as it was.
+     - Signoff's faults check with all three patches planted.
+     - not yet built
+   * - DR-7
+     - The placer put one NMOS and one PMOS edge in a column only when both
+       had the same gate. Cells whose devices are driven by different nets
+       in the two bands, such as peral_tiehl or a single clocked inverter
+       with GATE_BB on the NMOS and GATE_B on the PMOS, had no legal
+       placement.
+     - medium
+     - A column can now hold one device, or two devices with different
+       gates when the poly is cut in the gap. Each cell description lists
+       its pairs, and the latch places both clocked inverters as a single
+       stage.
+     - Placer tests on peral_tiehl and on the clocked-inverter pair.
+     - not yet built
+   * - DR-8
+     - With series reordering, all fifteen functions of the handout have a
+       common path. The brute-force comparison would then only ever compare
+       zero breaks with zero breaks.
+     - low
+     - The Euler study also places each function with reordering switched
+       off, which costs functions 5 and 10 one break each. It adds cells that
+       need breaks whatever the order (the AOI222, the tie cell and the
+       clocked-inverter pair).
+     - The Euler study and its test.
+     - not yet built
+   * - DR-9
+     - The first characterisation plan tabulated all side states and ran a
+       10-step bisection over a 4 by 4 constraint grid. That comes to about
+       10,500 ngspice runs for the two corners, or 34 minutes on 2 cores at
+       0.31 s for one batched transient, and CI would need 72 to 80 minutes
+       where 60 are allowed. Unless told otherwise, ngspice also occupies
+       about two cores.
+     - high
+     - Only the slowest side state, found at the smallest and largest grid
+       points, goes into the tables. The bisection range is set from the D
+       to Q delay, ngspice runs single-threaded, and fault builds are not
+       characterised. The estimate was then about 13 minutes. Cases 3 and 4
+       of the second review change the side-state choice and the bracket,
+       and the time must be measured again.
+     - Characterisation time measured on a single pinned core and reported
+       with each set of new cells. CI time on a 2-core machine.
+     - not yet built
+   * - DR-10
+     - The plan lowered latch leakage by lengthening channels. The kit's
+       models show the opposite for NMOS. An NMOS with W = 0.15 um and
+       Vgs = 0 draws 23 pA at ss with L = 0.13 um and 255 pA with L = 0.5 um
+       (3.1 and 32 pA at tt). Built in the kit's latch topology with
+       W = 0.15 um, a latch draws 0.18 nA at ss at minimum length and
+       0.47 nA once its keeper and GATE buffers use L = 0.5 um.
+     - high
+     - NMOS devices stay at minimum length, and leakage is cut by width and
+       stacking. Any PMOS length above minimum comes from a DC sweep kept in
+       the leakage study.
+     - The DC sweep in the leakage study. The dlhq_1 leakage rows
+       (dlhq_1_leakage_ratio and dlhq_1_leakage_tenfold) at tt and ss.
+     - not yet built (peral_inv_1 already uses minimum-length NMOS)
+   * - DR-11
+     - When both bands are drawn to their full height, the only place for a
+       gate contact is the 0.62 um gap from y = 2.00 to 2.34 um. Columns
+       with contacted gates are 0.51 um apart and do not fit the 0.48 um
+       sites.
+     - medium
+     - The bands are maximum extents and columns are placed off the site
+       grid. Cell widths are rounded up to whole sites, and only pin pads must
+       reach the access points.
+     - The template check's pin access rule. Signoff lef and the routed
+       block.
+     - built for the pin access rule and signoff lef, not yet built for the
+       routed block
+   * - DR-12
+     - On this machine $PDK points to a different kit by default. The kit's
+       .spiceinit then finds no OSDI models and no model library, and all
+       ngspice simulations fail. This case came up while DR-10 was being
+       checked.
+     - medium
+     - Each ngspice process is started with PDK=ihp-sg13g2 set in its
+       environment.
+     - A characteriser test run with $PDK set to another value (nokit) that
+       must still simulate.
+     - not yet built
+
+One proposed fix for DR-2 was to bring peral_buf_4 and peral_tiehl forward
+into the first release. We did not take it because it changes the release
+order set in the request, and we use the separate OpenROAD script for the
+first release instead.
+
+Second review
+-------------
+
+Four more cases were raised later against the plan by reading it, and nothing
+was simulated for them. Each case is carried in signoff/pending until the part
+it touches (register file block, benches or characteriser) exists, and no
+covering test is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 24 16 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 1
+     - A user drives address, write enable and data from rising-edge flops.
+       In the second release peral_dlclkp_1 latches the word enable while CLK
+       is low and opens the word's latches at the rising edge. The flops
+       change the data at that same edge, and the latches stay open until CLK
+       falls, so the word stores the data of the next cycle. In the first
+       release the word gates are purely combinational, and a change of
+       address while the write clock is high opens the wrong word. A
+       testbench that holds its inputs through the whole pulse shows neither
+       failure.
+     - high, because ordinary use stores wrong data without any error
+     - The write data, and in the first release the word enables as well,
+       are held in peral_dlhq_1 latches that are open only while CLK is low.
+     - The Icarus testbench of the register file changes all write inputs
+       just after the rising edge.
+     - not yet built
+   * - 2
+     - A bench that toggles only one input (D with GATE high) never times
+       GATE to Q, which runs through the GATE inverters that a
+       leakage-driven design narrows. Its power figure leaves out the
+       clocked devices switching. For the AOI cells, a bench that times A1
+       alone tells nothing about B2. The rows dlhq_1_tpd_ratio and
+       dlhq_1_power_ratio then judge the latch on its easiest arc.
+     - medium, because the cell works but a limit can pass on a partial
+       measurement
+     - Each cell's bench times every arc from input to output, on both edges
+       and in all side states, and divides the cell's worst delay by the kit
+       cell's worst. Power is measured with each input toggling, GATE and CLK
+       included.
+     - The dlhq_1_tpd_ratio and dlhq_1_power_ratio rows and the matching
+       rows of the other cells, at tt and ss.
+     - not yet built
+   * - 3
+     - One tabulated side state cannot be the slowest for both output edges.
+       For peral_a222oi_1, A1 to Y at 2.5 ns slew and light load, Y falls
+       latest with B and C low and rises latest with one PMOS on in each
+       pair. The gap is about 100 ps, which is what a 30 mV shift in
+       switching threshold gives on a 4.17 ns ramp. The two extreme grid
+       points also miss slow slew with light load.
+     - medium, because Liberty is optimistic by about 100 ps on one edge at
+       slow slews
+     - The slowest state is chosen separately for rise and fall at all four
+       corners of the grid. All states that win at any corner are
+       tabulated, and the larger delay is kept at each point.
+     - A characteriser test with different slowest states for rise and fall,
+       in both orders. The A1 to Y arc of peral_a222oi_1 at 2.5 ns slew and
+       light load.
+     - not yet built
+   * - 4
+     - The 64 ps bisection range, placed from the D to Q delay measured with
+       GATE already high, misses the boundary at slow GATE slews. At 2.5 ns
+       slew the latch closes about 208 ps from the reference time if the
+       GATE inverter switches 5 percent of the supply away from the
+       midpoint. A bisection with a fixed number of steps then reports a
+       value near one end of the range, more than 100 ps wrong.
+     - high, because setup and hold in Liberty can be wrong by more than
+       100 ps without any error
+     - Both ends of the range are simulated first. The range is widened, up
+       to a fixed number of times, until one end captures and the other
+       fails, and is then halved down to 2 ps. If no bracket is found, the
+       characteriser stops with an error.
+     - A characteriser test with the boundary outside the first range, and
+       one with no bracket, which must fail.
+     - not yet built

@@ -1,0 +1,224 @@
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from peral import template as t
+from peral import template_check as tc
+from peral.cells import INV_1, TAP
+from peral.layout import build_drawing, snap, write
+from peral.template_check import TemplateError, check
+
+ROOT = Path(__file__).resolve().parents[1]
+EDGES = ("left", "bottom", "right", "top")
+STEP = t.GRID
+AT_AND_PAST = pytest.mark.parametrize("past", [0.0, STEP], ids=["at limit", "past limit"])
+
+
+# HELPERS
+
+def write_drawing(drawing, folder, name=INV_1.name):
+    layout = db.Layout()
+    layout.dbu = t.DBU
+    cell = layout.create_cell(name)
+    for layer, boxes in drawing.boxes.items():
+        shapes = cell.shapes(layout.layer(*t.LAYERS[layer]))
+        for box in boxes:
+            shapes.insert(db.DBox(*box))
+    texts = cell.shapes(layout.layer(*t.LAYERS["Metal1.text"]))
+    for net, (x, y) in drawing.labels:
+        texts.insert(db.DText(net, x, y))
+    path = Path(folder) / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
+def rules(drawing, folder, name=INV_1.name):
+    path = write_drawing(drawing, folder, name)
+    return {line.split(":")[0] for line in check(path, path.stem)}
+
+
+def replace(drawing, layer, old, new):
+    boxes = drawing.boxes[layer]
+    boxes[boxes.index(old)] = tuple(snap(value) for value in new)
+
+
+def move(drawing, layer, box, edge, to):
+    """Set one edge of a drawn box."""
+    values = list(box)
+    values[EDGES.index(edge)] = to
+    replace(drawing, layer, box, values)
+
+
+def device(drawing, band):
+    return next(box for box in drawing.boxes["Activ"] if box[1] >= band[0] and box[3] <= band[1])
+
+
+def expect(past, failing):
+    return failing if past else set()
+
+
+# REAL CELLS
+
+@pytest.mark.parametrize("cell", [INV_1, TAP], ids=lambda cell: cell.name)
+def test_generated_cell_is_clean(cell, tmp_path):
+    assert check(write(cell, tmp_path), cell.name) == []
+    assert check(write_drawing(build_drawing(cell), tmp_path / "plain", cell.name), cell.name) == []
+
+
+# BOUNDARY, RAILS AND STRIPS
+
+def test_width_not_whole_sites(tmp_path):
+    drawing = build_drawing(TAP)
+    move(drawing, "prBoundary", drawing.boxes["prBoundary"][0], "right", drawing.width + STEP)
+    assert "boundary" in rules(drawing, tmp_path, TAP.name)
+
+
+def test_rail_short_of_edge(tmp_path):
+    drawing = build_drawing(INV_1)
+    move(drawing, "Metal1", t.rail_boxes(drawing.width)["VDD"], "right", drawing.width - STEP)
+    assert rules(drawing, tmp_path) == {"rail"}
+
+
+def test_missing_strip_contact(tmp_path):
+    drawing = build_drawing(TAP)
+    drawing.boxes["Cont"].remove(t.strip_contacts(drawing.width)[-1])
+    assert rules(drawing, tmp_path, TAP.name) == {"strip"}
+
+
+# WELL AND IMPLANT
+
+@AT_AND_PAST
+def test_nwell_encloses_ntap(past, tmp_path):
+    drawing = build_drawing(TAP)
+    top = t.ntap_box(drawing.width)[3] + tc.NWELL_ENCLOSE_NTAP - past
+    move(drawing, "NWell", t.nwell_box(drawing.width), "top", top)
+    assert rules(drawing, tmp_path, TAP.name) == expect(past, {"nwell", "NW.e"})
+
+
+@AT_AND_PAST
+def test_nwell_space_to_nmos(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    bottom = device(drawing, t.NMOS_BAND)[3] + tc.NWELL_SPACE_NMOS - past
+    move(drawing, "NWell", t.nwell_box(drawing.width), "bottom", bottom)
+    assert rules(drawing, tmp_path) == expect(past, {"NW.d"})
+
+
+@AT_AND_PAST
+def test_psd_encloses_pfet_gate(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    top = device(drawing, t.PMOS_BAND)[3] + tc.PSD_ENCLOSE_PGATE - past
+    move(drawing, "pSD", t.pmos_psd_box(drawing.width), "top", top)
+    assert rules(drawing, tmp_path) == expect(past, {"pSD.i"})
+
+
+@AT_AND_PAST
+def test_psd_space_to_nfet_gate(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    bottom = device(drawing, t.NMOS_BAND)[3] + tc.PSD_SPACE_NGATE - past
+    move(drawing, "pSD", t.pmos_psd_box(drawing.width), "bottom", bottom)
+    assert rules(drawing, tmp_path) == expect(past, {"pSD.j"})
+
+
+# BANDS
+
+@AT_AND_PAST
+def test_nmos_band(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    move(drawing, "Activ", device(drawing, t.NMOS_BAND), "bottom", t.NMOS_BAND[0] - past)
+    assert rules(drawing, tmp_path) == expect(past, {"band", "pSD.j"})
+
+
+# The band's lower edge is also the NW.c and pSD.i limit.
+@AT_AND_PAST
+def test_pmos_band(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    move(drawing, "Activ", device(drawing, t.PMOS_BAND), "bottom", t.PMOS_BAND[0] - past)
+    assert rules(drawing, tmp_path) == expect(past, {"band", "NW.c", "pSD.i"})
+
+
+# SIDE KEEP-OUTS
+
+@AT_AND_PAST
+def test_gate_poly_keep_out(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    tab = min(drawing.boxes["GatPoly"])
+    move(drawing, "GatPoly", tab, "left", t.KEEP_OUT["GatPoly"] - past)
+    assert rules(drawing, tmp_path) == expect(past, {"keep-out"})
+
+
+@AT_AND_PAST
+def test_metal1_keep_out(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    pad = max(drawing.nets["Y"], key=lambda box: box[2])
+    move(drawing, "Metal1", pad, "right", drawing.width - t.KEEP_OUT["Metal1"] + past)
+    assert rules(drawing, tmp_path) == expect(past, {"keep-out"})
+
+
+# PIN ACCESS AND ROUTING
+
+@AT_AND_PAST
+def test_pin_pad_holds_via1_landing(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    x, y = dict(drawing.labels)["A"]
+    across, up = (side / 2 for side in tc.VIA1_LANDING)
+    landing = (x - across + past, y - up, x + across, y + up)
+    replace(drawing, "Metal1", drawing.nets["A"][0], landing)
+    assert rules(drawing, tmp_path) == expect(past, {"pin"})
+
+
+def test_metal2_shape(tmp_path):
+    drawing = build_drawing(INV_1)
+    drawing.boxes["Metal2"].append(drawing.nets["A"][0])
+    assert rules(drawing, tmp_path) == {"routing"}
+
+
+# CHECKS THAT CANNOT RUN
+
+def test_missing_file(tmp_path):
+    with pytest.raises(TemplateError):
+        check(tmp_path / "peral_inv_1.gds", "peral_inv_1")
+
+
+@pytest.mark.parametrize("header", [b"", tc.GDS_HEADER], ids=["random", "gds header"])
+def test_garbled_file(header, tmp_path):
+    path = tmp_path / "peral_inv_1.gds"
+    path.write_bytes(header + random.Random(1).randbytes(4096))
+    with pytest.raises(TemplateError):
+        check(path, "peral_inv_1")
+
+
+def test_missing_cell(tmp_path):
+    path = write_drawing(build_drawing(INV_1), tmp_path)
+    with pytest.raises(TemplateError):
+        check(path, "peral_inv_2")
+
+
+def test_missing_boundary(tmp_path):
+    drawing = build_drawing(INV_1)
+    del drawing.boxes["prBoundary"]
+    with pytest.raises(TemplateError):
+        check(write_drawing(drawing, tmp_path), INV_1.name)
+
+
+# COMMAND LINE
+
+def test_command_line(tmp_path):
+    clean = write_drawing(build_drawing(INV_1), tmp_path / "clean")
+    faulty = build_drawing(INV_1)
+    faulty.boxes["Metal2"].append(faulty.nets["A"][0])
+    faulty = write_drawing(faulty, tmp_path / "faulty")
+
+    def run(*paths):
+        command = [sys.executable, "-m", "peral.template_check", *map(str, paths)]
+        return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+    passed = run(clean)
+    assert passed.returncode == 0
+    assert passed.stdout.splitlines() == [f"{INV_1.name}: clean"]
+    assert run(clean, faulty).returncode == 1
+    assert run(clean, tmp_path / "missing.gds").returncode == 1

@@ -1,0 +1,30 @@
+# PERAL
+
+PERAL is a small standard-cell library for IHP SG13G2, made for always-on register files where standby leakage matters more than speed. Its cells sit on a 12-track template (5.04 um rows on a 0.48 um site) that leaves room for narrow and stacked devices and for a substrate and well guard strip in every cell. Each cell is generated in Python from one description in `peral/cells.py`: the schematic, the layout (gdsfactory with the ihp-gdsfactory layer map) and the LEF taken from the drawn layout. Liberty, Verilog and datasheets follow with the characteriser.
+
+The template is described in doc/template.md, and the review of the plan in doc/design_review.rst.
+
+## Cells
+
+| cell | function | sites | area (um2) | nearest kit cell |
+|---|---|---|---|---|
+| peral_inv_1 | Y = !A | 3 | 7.2576 | sg13g2_inv_1 (5.4432) |
+| peral_tap | well and substrate tie at row ends | 1 | 2.4192 | none |
+
+What the request asks for and is not built yet is listed in signoff/pending.
+
+## Building
+
+```
+make          # builds every cell into build/ (spice, gds, lef)
+make test     # builds, runs our own tests and `signoff run`, then prints signoff/pending
+make views    # copies build/spice and build/lef into the committed spice/ and lef/
+```
+
+The first `make` creates a Python 3.12 virtual environment in .venv with uv, installs the pinned requirements.txt and then ihp-gdsfactory 2.0.1 with --no-deps. The gdsfactory stack installs and runs here, so the fallback to our own layer map with klayout.db is not used.
+
+Committed views (spice/, lef/) must equal a fresh build, so run `make views` after changing a cell and commit the result. GDS and extraction output stay in build/ and are never committed.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine, as well as ngspice, Magic, Netgen, KLayout and the IHP SG13G2 kit in $PDK_ROOT. signoff/peral.toml configures it and includes signoff/peral.limits.toml, the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.

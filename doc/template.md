@@ -1,0 +1,55 @@
+# The PERAL template
+
+PERAL cells sit in rows 5.04 um high on the site PeralSite, 0.48 um by 5.04 um, which is written from `peral/template.py` into lef/peral_site.lef with SYMMETRY Y. A cell is a whole number of sites wide and has SYMMETRY X Y, so alternate rows are flipped and share their rails. Every value below is held once in `peral/template.py`, and our template check (`peral/template_check.py`) checks it on every generated cell placed alone, because signoff places each cell alone between two end cells for DRC.
+
+All values are in um, measured from the cell's lower left corner. Rule names are those of the SG13G2 Layout Rules.
+
+## Rows, rails and tracks
+
+| item | value | reason |
+|---|---|---|
+| row height | 5.04 | 12 Metal1 tracks of 0.42 |
+| site width | 0.48 | Metal2 runs vertically on a 0.48 pitch, centred on the sites |
+| horizontal tracks | y = 0.42 j, j = 0 to 12 | Metal1 pitch of the kit's technology LEF |
+| VSS and VDD rails | Metal1, 0.44 wide, centred on y = 0 and y = 5.04, full cell width | same width as the kit's cells, so the power grid's followpins carry over |
+| pin access points | x = 0.24 + 0.48 i on tracks 1 to 11 | a Via1 dropped by the router lands on the site centre |
+| pin pad | 0.26 by 0.36 around an access point | holds a Via1 landing of 0.21 by 0.29 (V1.a, V1.c, V1.c1) and meets M1.d |
+
+## Guard strips and wells
+
+| item | value | reason |
+|---|---|---|
+| ptap strip | Activ 0.30 wide centred on y = 0, full width, in pSD | ties the substrate in every cell |
+| pSD around the ptap strip | 0.18 on every side | pSD.j leaves 0.30 to an NMOS gate at the band's lower edge |
+| ntap strip | Activ 0.30 wide centred on y = 5.04, full width, no pSD | ties the NWell in every cell |
+| strip contacts | one Cont per site at x = 0.24 + 0.48 i on both strips | a flipped or shifted neighbour lands its contacts on the same grid, and no tie Activ runs more than 6 from a contact (LU.c, LU.d) |
+| NWell | y = 2.17 to 5.43, and 0.24 beyond each side | NW.e encloses the ntap strip by 0.24 on a cell with no row above, NW.c and NW.d keep 0.31 to the bands |
+| pSD over the PMOS band | y = 2.18 to 4.83, full width | pSD.i encloses a PMOS gate by 0.30, pSD.d1 keeps 0.06 to the ntap strip |
+
+## Device bands
+
+| item | value | reason |
+|---|---|---|
+| NMOS band | Activ within y = 0.63 to 1.86 | Act.b to the ptap strip, pSD.j from the ptap's pSD, NW.d to the NWell |
+| PMOS band | Activ within y = 2.48 to 4.53 | NW.c above the NWell edge, pSD.i below the top of the pSD |
+| gate contacts | on track 5 (y = 2.10), between the bands | Cnt.e keeps 0.14 to the Activ of both bands |
+| output pads | on track 6 (y = 2.52) | clear of the gate contacts by M1.b |
+
+The bands are maximum extents. Leakage-sized devices are narrower, and NMOS Activ starts at the bottom of its band while PMOS Activ ends at the top of its band, which leaves the middle of the cell free for gate contacts and pin pads. A contacted gate pitch is 0.51 (Cont 0.16, Cnt.f 0.11 on each side, gate 0.13), so device columns are not tied to the site grid. A cell's width is rounded up to whole sites and its devices are centred, and only pin pads must reach the access points.
+
+## Side edges
+
+Inside a cell, every shape on Activ, GatPoly, Cont and Metal1 keeps half of its layer's spacing rule from the left and right edges: 0.105 for Activ (Act.b), 0.09 for GatPoly (Gat.b), Cont (Cnt.b) and Metal1 (M1.b). Two cells abutted in any flip then keep each rule. Only the rails and the guard strips run to the edges, where they merge with the neighbour's. Metal1 and GatPoly are the only routing layers inside a cell, so Via1 and Metal2 and above stay free for the router.
+
+## Tap policy
+
+Every row cell carries both guard strips with a contact at every site, so each cell is latch-up safe wherever it is placed (LU.a and LU.b ask for a tie within 20 of any device Activ). peral_tap is one site wide and holds only the strips, their contacts, the rails and the NWell. The block places it at both ends of every row as the end cell, and signoff places every cell between two of them. The plan gave peral_tap extra contacts as well. They are not drawn, because a second contact in a 0.48 wide tie needs a wider Activ tab, and two taps abutted side by side would then break Act.b.
+
+## Cells
+
+| cell | width (sites) | area (um2) | kit cell | kit area (um2) |
+|---|---|---|---|---|
+| peral_inv_1 | 3 | 7.2576 | sg13g2_inv_1 | 5.4432 |
+| peral_tap | 1 | 2.4192 | none | |
+
+The areas are those that signoff's lvs check reports. peral_inv_1 needs three sites because its contacted gate spans 0.81 of Activ, which with 0.105 kept from each edge is more than two sites.
