@@ -2,9 +2,6 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-import gdsfactory as gf
-from ihp import LAYER, PDK
-
 from peral import template as t
 
 
@@ -21,16 +18,17 @@ METAL1_SPACE = 0.18              # M1.b
 GATE_TRACK = 5
 OUTPUT_TRACK = 6
 
+# ihp-gdsfactory layer names for the template's layers
 GF_LAYERS = {
-    "Activ": LAYER.Activdrawing,
-    "GatPoly": LAYER.GatPolydrawing,
-    "Cont": LAYER.Contdrawing,
-    "Metal1": LAYER.Metal1drawing,
-    "Metal1.pin": LAYER.Metal1pin,
-    "Metal1.text": LAYER.Metal1text,
-    "pSD": LAYER.pSDdrawing,
-    "NWell": LAYER.NWelldrawing,
-    "prBoundary": LAYER.prBoundaryboundary,
+    "Activ": "Activdrawing",
+    "GatPoly": "GatPolydrawing",
+    "Cont": "Contdrawing",
+    "Metal1": "Metal1drawing",
+    "Metal1.pin": "Metal1pin",
+    "Metal1.text": "Metal1text",
+    "pSD": "pSDdrawing",
+    "NWell": "NWelldrawing",
+    "prBoundary": "prBoundaryboundary",
 }
 
 
@@ -279,21 +277,31 @@ def input_access(width, gate_x, straps):
 
 
 def component(cell):
+    # gdsfactory is imported here, because it takes seconds and the geometry does not need it
+    import gdsfactory as gf
+    from ihp import LAYER, PDK
+
     PDK.activate()
     drawing = build_drawing(cell)
+    layers = {name: getattr(LAYER, key) for name, key in GF_LAYERS.items()}
     part = gf.Component(cell.name)
     for layer, shapes in drawing.boxes.items():
         for x0, y0, x1, y1 in shapes:
-            part.add_polygon([(x0, y0), (x1, y0), (x1, y1), (x0, y1)], layer=GF_LAYERS[layer])
+            part.add_polygon([(x0, y0), (x1, y0), (x1, y1), (x0, y1)], layer=layers[layer])
     for net, (x, y) in drawing.labels:
         for x0, y0, x1, y1 in drawing.nets[net]:
-            part.add_polygon([(x0, y0), (x1, y0), (x1, y1), (x0, y1)], layer=GF_LAYERS["Metal1.pin"])
-        part.add_label(net, position=(x, y), layer=GF_LAYERS["Metal1.text"])
+            part.add_polygon([(x0, y0), (x1, y0), (x1, y1), (x0, y1)], layer=layers["Metal1.pin"])
+        part.add_label(net, position=(x, y), layer=layers["Metal1.text"])
     return part
 
 
 def write(cell, folder):
     path = Path(folder) / f"{cell.name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
-    component(cell).write_gds(path, with_metadata=False)
+    part = component(cell)
+    try:
+        part.write_gds(path, with_metadata=False)
+    finally:
+        # a second build of the same cell in one process would clash on its name
+        part.delete()
     return path

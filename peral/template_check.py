@@ -9,11 +9,11 @@ from peral import template as t
 NWELL_ENCLOSE_NTAP = 0.24        # NW.e
 NWELL_ENCLOSE_PMOS = 0.31        # NW.c
 NWELL_SPACE_NMOS = 0.31          # NW.d
-PSD_ENCLOSE_PGATE = 0.30         # pSD.i
-PSD_SPACE_NGATE = 0.30           # pSD.j
+PSD_ENCLOSE_PFET = 0.30          # pSD.i
+PSD_SPACE_NFET = 0.30            # pSD.j
 VIA1_LANDING = (0.21, 0.29)      # V1.a, V1.c, V1.c1
 
-GDS_HEADER = b"\x00\x06\x00\x02"
+GDS_HEADER = b"\x00\x06\x00\x02"        # the HEADER record opening every GDSII stream
 RAIL_NETS = ("VSS", "VDD")
 
 
@@ -161,6 +161,7 @@ def strips(sheet):
     for name, box in (("ptap", t.ptap_box(width)), ("ntap", t.ntap_box(width))):
         lines += sheet.each("strip", f"Activ misses the {name} strip", sheet.area(box) - activ)
     lines += sheet.each("strip", "pSD misses the ptap margin", sheet.area(t.ptap_psd_box(width)) - psd)
+    # One database unit around the strip also catches pSD that only abuts it.
     touching = psd & sheet.area(t.ntap_box(width)).sized(1)
     lines += sheet.each("strip", "pSD touches the ntap strip", touching)
 
@@ -196,8 +197,8 @@ def implants(sheet):
     nwell = sheet.region(t.LAYERS["NWell"])
     psd = sheet.region(t.LAYERS["pSD"])
     gates = sheet.region(t.LAYERS["GatPoly"]) & sheet.region(t.LAYERS["Activ"])
-    lines = sheet.enclosure("pSD.i", "PFET gate", psd, gates & nwell, PSD_ENCLOSE_PGATE)
-    lines += sheet.space("pSD.j", "NFET gate and pSD", gates - nwell, psd, PSD_SPACE_NGATE)
+    lines = sheet.enclosure("pSD.i", "PFET gate", psd, gates & nwell, PSD_ENCLOSE_PFET)
+    lines += sheet.space("pSD.j", "NFET gate and pSD", gates - nwell, psd, PSD_SPACE_NFET)
     return lines
 
 

@@ -90,6 +90,14 @@ def test_missing_strip_contact(tmp_path):
     assert rules(drawing, tmp_path, TAP.name) == {"strip"}
 
 
+@AT_AND_PAST
+def test_psd_clear_of_ntap(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    top = t.ntap_box(drawing.width)[1] - STEP + past
+    move(drawing, "pSD", t.pmos_psd_box(drawing.width), "top", top)
+    assert rules(drawing, tmp_path) == expect(past, {"strip"})
+
+
 # WELL AND IMPLANT
 
 @AT_AND_PAST
@@ -111,7 +119,7 @@ def test_nwell_space_to_nmos(past, tmp_path):
 @AT_AND_PAST
 def test_psd_encloses_pfet_gate(past, tmp_path):
     drawing = build_drawing(INV_1)
-    top = device(drawing, t.PMOS_BAND)[3] + tc.PSD_ENCLOSE_PGATE - past
+    top = device(drawing, t.PMOS_BAND)[3] + tc.PSD_ENCLOSE_PFET - past
     move(drawing, "pSD", t.pmos_psd_box(drawing.width), "top", top)
     assert rules(drawing, tmp_path) == expect(past, {"pSD.i"})
 
@@ -119,8 +127,20 @@ def test_psd_encloses_pfet_gate(past, tmp_path):
 @AT_AND_PAST
 def test_psd_space_to_nfet_gate(past, tmp_path):
     drawing = build_drawing(INV_1)
-    bottom = device(drawing, t.NMOS_BAND)[3] + tc.PSD_SPACE_NGATE - past
+    bottom = device(drawing, t.NMOS_BAND)[3] + tc.PSD_SPACE_NFET - past
     move(drawing, "pSD", t.pmos_psd_box(drawing.width), "bottom", bottom)
+    assert rules(drawing, tmp_path) == expect(past, {"pSD.j"})
+
+
+# A pSD corner diagonal to the gate corner, 0.18 across and 0.24 up, is exactly 0.30
+# away. Only a euclidean measure fails it once it moves 5 nm closer.
+@AT_AND_PAST
+def test_psd_corner_space_to_nfet_gate(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    gate = next(box for box in drawing.boxes["GatPoly"] if box[3] - box[1] > 1.0)
+    corner_x = gate[2] + 0.18
+    corner_y = device(drawing, t.NMOS_BAND)[3] + 0.24 - past
+    drawing.boxes["pSD"].append((snap(corner_x), snap(corner_y), snap(corner_x + 0.31), snap(corner_y + 0.31)))
     assert rules(drawing, tmp_path) == expect(past, {"pSD.j"})
 
 
@@ -162,12 +182,15 @@ def test_metal1_keep_out(past, tmp_path):
 # PIN ACCESS AND ROUTING
 
 @AT_AND_PAST
-def test_pin_pad_holds_via1_landing(past, tmp_path):
+@pytest.mark.parametrize("edge", ["left", "bottom"])
+@pytest.mark.parametrize("landing", [tc.VIA1_LANDING, tc.VIA1_LANDING[::-1]], ids=["upright", "flat"])
+def test_pin_pad_holds_via1_landing(landing, edge, past, tmp_path):
     drawing = build_drawing(INV_1)
     x, y = dict(drawing.labels)["A"]
-    across, up = (side / 2 for side in tc.VIA1_LANDING)
-    landing = (x - across + past, y - up, x + across, y + up)
-    replace(drawing, "Metal1", drawing.nets["A"][0], landing)
+    across, up = (side / 2 for side in landing)
+    pad = [x - across, y - up, x + across, y + up]
+    pad[EDGES.index(edge)] += past
+    replace(drawing, "Metal1", drawing.nets["A"][0], pad)
     assert rules(drawing, tmp_path) == expect(past, {"pin"})
 
 
