@@ -1,3 +1,7 @@
+# pyenv keeps Python 3.12 here. Its root is found from the command itself, because
+# with an empty HOME pyenv would look in HOME for it.
+PYENV_ROOT ?= $(abspath $(dir $(shell command -v pyenv))..)
+export PYENV_ROOT
 PYTHON312 ?= $(shell pyenv prefix 3.12 2>/dev/null)/bin/python3.12
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -7,6 +11,12 @@ CELLS := peral_inv_1 peral_tap
 export UV_CACHE_DIR := $(CURDIR)/.cache/uv
 export PIP_CACHE_DIR := $(CURDIR)/.cache/pip
 export PDK := ihp-sg13g2
+
+# uv trusts only its own roots unless pointed at the system's bundle.
+SYSTEM_CERTS := /etc/ssl/certs/ca-certificates.crt
+ifneq ($(wildcard $(SYSTEM_CERTS)),)
+export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
+endif
 
 .PHONY: all cells views test unit signoff pending clean
 
