@@ -18,7 +18,7 @@ ifneq ($(wildcard $(SYSTEM_CERTS)),)
 export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
 endif
 
-.PHONY: all cells views test unit signoff pending clean
+.PHONY: all cells views study test unit placer-test signoff pending clean
 
 all: cells
 
@@ -39,11 +39,18 @@ views: cells
 	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
 
+study: $(VENV)/ready
+	$(PY) -m peral.study.euler
+
 test: cells unit signoff pending
 
 unit: cells
 	$(PY) -m peral.template_check $(CELLS:%=build/gds/%.gds)
 	$(PY) -m pytest -q tests
+
+# The placer's own tests, which signoff's faults check also runs on a planted copy.
+placer-test: $(VENV)/ready
+	$(PY) -m pytest -q tests/test_euler.py tests/test_euler_check.py
 
 signoff: cells
 	signoff run signoff/peral.toml

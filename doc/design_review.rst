@@ -108,8 +108,11 @@ checked before the plan changed. No requirement was eased.
        gates when the poly is cut in the gap. Each cell description lists
        its pairs, and the latch places both clocked inverters as a single
        stage.
-     - Placer tests on peral_tiehl and on the clocked-inverter pair.
-     - not yet built
+     - Placer tests on the tie cell's pairs and on the clocked-inverter
+       pair, both placed from stated columns and checked by the verifier
+       and the brute force.
+     - built (the tie cell's topology is provisional until peral_tiehl is
+       designed)
    * - DR-8
      - With series reordering, all fifteen functions of the handout have a
        common path. The brute-force comparison would then only ever compare
@@ -119,8 +122,9 @@ checked before the plan changed. No requirement was eased.
        off, which costs functions 5 and 10 one break each. It adds cells that
        need breaks whatever the order (the AOI222, the tie cell and the
        clocked-inverter pair).
-     - The Euler study and its test.
-     - not yet built
+     - The Euler study and the placer's tests, with and without
+       reordering.
+     - built
    * - DR-9
      - The first characterisation plan tabulated all side states and ran a
        10-step bisection over a 4 by 4 constraint grid. That comes to about

@@ -1,0 +1,198 @@
+import heapq
+import itertools
+from dataclasses import dataclass
+
+from peral.expression import Input, Parallel, Series, dual, pull_down
+
+
+class PlacerError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Edge:
+    name: str        # device
+    gate: str
+    a: str
+    b: str
+    key: str         # what a column names it by: the gate, or the device where columns are stated
+
+
+@dataclass(frozen=True)
+class Step:
+    edge: Edge
+    left: str
+    right: str
+
+
+@dataclass(frozen=True)
+class Placement:
+    columns: tuple   # (nmos Step or None, pmos Step or None), left to right
+    breaks: tuple    # a break stands before each of these columns
+    nmos_tree: object = None
+    pmos_tree: object = None
+
+    def keys(self):
+        return [tuple(step.edge.key if step else None for step in column) for column in self.columns]
+
+    def order(self):
+        return [nmos.edge.gate if nmos else pmos.edge.gate for nmos, pmos in self.columns]
+
+
+# GRAPHS FROM NETWORKS
+
+def network_edges(tree, top, bottom, prefix):
+    """Edges of a network between two nets, series children chained from the top."""
+    edges = []
+    count = itertools.count(1)
+
+    def place(node, upper, lower):
+        if isinstance(node, Input):
+            index = len(edges)
+            edges.append(Edge(f"{prefix}{index}", node.name, upper, lower, node.name))
+        elif isinstance(node, Parallel):
+            for child in node.children:
+                place(child, upper, lower)
+        elif isinstance(node, Series):
+            nets = [upper] + [f"{prefix.lower()}{next(count)}" for _ in node.children[1:]] + [lower]
+            for child, (first, second) in zip(node.children, itertools.pairwise(nets)):
+                place(child, first, second)
+        else:
+            raise PlacerError(f"{node!r} is no transistor network node")
+
+    place(tree, top, bottom)
+    return tuple(edges)
+
+
+def series_orders(tree):
+    """Every tree reached by permuting the children of its series nodes."""
+    if isinstance(tree, Input):
+        yield tree
+        return
+    if not isinstance(tree, (Series, Parallel)):
+        raise PlacerError(f"{tree!r} is no transistor network node")
+    choices = [list(series_orders(child)) for child in tree.children]
+    for children in itertools.product(*choices):
+        if isinstance(tree, Series):
+            for order in itertools.permutations(children):
+                yield Series(order)
+        else:
+            yield Parallel(children)
+
+
+# SEARCH
+
+def search(nmos, pmos, pairs):
+    """Fewest-break column order for given edges and allowed (nmos, pmos) index pairs."""
+    full_n = (1 << len(nmos)) - 1
+    full_p = (1 << len(pmos)) - 1
+    if not pairs:
+        raise PlacerError("no columns to place")
+
+    def ends(edge):
+        if edge is None:
+            return [None]
+        return [(edge.a, edge.b)] if edge.a == edge.b else [(edge.a, edge.b), (edge.b, edge.a)]
+
+    start = (0, 0, None, None)
+    best = {start: 0}
+    back = {}
+    tie = itertools.count()
+    queue = [(0, next(tie), start)]
+    while queue:
+        cost, _, state = heapq.heappop(queue)
+        if cost > best[state]:
+            continue
+        used_n, used_p, at_n, at_p = state
+        if used_n == full_n and used_p == full_p:
+            return unwind(state, back, nmos, pmos, cost)
+        for index_n, index_p in pairs:
+            if index_n is not None and used_n >> index_n & 1:
+                continue
+            if index_p is not None and used_p >> index_p & 1:
+                continue
+            edge_n = nmos[index_n] if index_n is not None else None
+            edge_p = pmos[index_p] if index_p is not None else None
+            for way_n in ends(edge_n):
+                for way_p in ends(edge_p):
+                    joins = (way_n is None or at_n in (None, way_n[0])) and \
+                            (way_p is None or at_p in (None, way_p[0]))
+                    step = 0 if joins else 1
+                    if joins:
+                        next_n = way_n[1] if way_n else at_n
+                        next_p = way_p[1] if way_p else at_p
+                    else:
+                        next_n = way_n[1] if way_n else None
+                        next_p = way_p[1] if way_p else None
+                    following = (used_n | (1 << index_n if index_n is not None else 0),
+                                 used_p | (1 << index_p if index_p is not None else 0),
+                                 next_n, next_p)
+                    if cost + step < best.get(following, cost + step + 1):
+                        best[following] = cost + step
+                        back[following] = (state, (edge_n, way_n), (edge_p, way_p), step)
+                        heapq.heappush(queue, (cost + step, next(tie), following))
+    raise PlacerError("the pairs cannot cover every device")
+
+
+def unwind(state, back, nmos, pmos, cost):
+    columns = []
+    restarts = []
+    while state in back:
+        state, (edge_n, way_n), (edge_p, way_p), step = back[state]
+        columns.append((Step(edge_n, *way_n) if edge_n else None,
+                        Step(edge_p, *way_p) if edge_p else None))
+        restarts.append(step)
+    columns.reverse()
+    restarts.reverse()
+    breaks = tuple(index for index, step in enumerate(restarts) if step)
+    assert len(breaks) == cost
+    return Placement(tuple(columns), breaks)
+
+
+def same_gate_pairs(nmos, pmos):
+    return [(i, j) for i, edge_n in enumerate(nmos) for j, edge_p in enumerate(pmos)
+            if edge_n.gate == edge_p.gate]
+
+
+def place_networks(nmos_tree, pmos_tree, reorder=True):
+    """Best placement over the series orders of both networks."""
+    best = None
+    nmos_choices = series_orders(nmos_tree) if reorder else [nmos_tree]
+    for nmos_order in nmos_choices:
+        pmos_choices = series_orders(pmos_tree) if reorder else [pmos_tree]
+        for pmos_order in pmos_choices:
+            nmos = network_edges(nmos_order, "Y", "VSS", "N")
+            pmos = network_edges(pmos_order, "VDD", "Y", "P")
+            placement = search(nmos, pmos, same_gate_pairs(nmos, pmos))
+            if best is None or len(placement.breaks) < len(best.breaks):
+                best = Placement(placement.columns, placement.breaks, nmos_order, pmos_order)
+            if not best.breaks:
+                return best
+    return best
+
+
+def place_function(text, reorder=True):
+    nmos_tree = pull_down(text)
+    return place_networks(nmos_tree, dual(nmos_tree), reorder)
+
+
+def place_devices(nmos, pmos, columns):
+    """Placement of stated columns: (nmos device, pmos device) names, either may be None."""
+    edges_n = tuple(Edge(name, gate, a, b, name) for name, gate, a, b in nmos)
+    edges_p = tuple(Edge(name, gate, a, b, name) for name, gate, a, b in pmos)
+    index_n = {edge.name: i for i, edge in enumerate(edges_n)}
+    index_p = {edge.name: i for i, edge in enumerate(edges_p)}
+    pairs = []
+    for name_n, name_p in columns:
+        if name_n is None and name_p is None:
+            raise PlacerError("a column holds no device")
+        if name_n is not None and name_n not in index_n:
+            raise PlacerError(f"no NMOS device {name_n}")
+        if name_p is not None and name_p not in index_p:
+            raise PlacerError(f"no PMOS device {name_p}")
+        pairs.append((index_n.get(name_n), index_p.get(name_p)))
+    stated_n = [i for i, _ in pairs if i is not None]
+    stated_p = [j for _, j in pairs if j is not None]
+    if sorted(stated_n) != list(range(len(edges_n))) or sorted(stated_p) != list(range(len(edges_p))):
+        raise PlacerError("the columns must name every device exactly once")
+    return search(edges_n, edges_p, pairs)
