@@ -5,7 +5,7 @@ export PYENV_ROOT
 PYTHON312 ?= $(shell pyenv prefix 3.12 2>/dev/null)/bin/python3.12
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := peral_inv_1 peral_tap
+CELLS := peral_inv_1 peral_a22oi_1 peral_tap
 
 # Caches stay in the tree, so a run with an empty HOME installs the same way.
 export UV_CACHE_DIR := $(CURDIR)/.cache/uv
@@ -31,13 +31,14 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 cells: $(VENV)/ready
-	$(PY) -m peral.build $(CELLS)
+	$(PY) -m peral.build
 
 views: cells
 	mkdir -p spice lef
 	rm -f spice/*.spice lef/*.lef
 	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
+	cp build/doc/layout.md doc/layout.md
 
 study: $(VENV)/ready
 	$(PY) -m peral.study.euler

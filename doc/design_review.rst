@@ -31,8 +31,8 @@ checked before the plan changed. No requirement was eased.
        cases that fail NW.e, pSD.i and pSD.j by a small margin
        (peral/template_check.py and tests/test_template_check.py). Signoff
        drc and abutment.
-     - built (template check, and drc and abutment for peral_inv_1 and
-       peral_tap)
+     - built (template check, and drc and abutment for peral_inv_1,
+       peral_a22oi_1 and peral_tap)
    * - DR-2
      - The first-release register file cannot run through stock
        OpenROAD-flow-scripts. The resize step always calls repair_design,
@@ -71,8 +71,8 @@ checked before the plan changed. No requirement was eased.
        the schematic and the cell description.
      - Signoff lvs (port order) and lef (pins) on each cell. Signoff liberty
        (Y as an output).
-     - built for lvs and lef on peral_inv_1 and peral_tap, not yet built for
-       liberty
+     - built for lvs and lef on peral_inv_1, peral_a22oi_1 and peral_tap,
+       not yet built for liberty
    * - DR-5
      - Nothing in the second-release block needs peral_a222oi_1 or
        peral_inv_4, and it has no constant for hilomap. Buffers are present

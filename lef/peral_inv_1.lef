@@ -14,8 +14,10 @@ MACRO peral_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 0.78 1.055 4.36 ;
-        RECT 1.055 2.34 1.33 2.7 ;
+        RECT 0.385 0.91 0.545 3.61 ;
+        RECT 0.545 2.76 0.85 3.12 ;
+        RECT 0.385 3.61 0.895 3.77 ;
+        RECT 0.895 3.61 1.055 3.87 ;
     END
   END Y
   PIN A
@@ -23,7 +25,9 @@ MACRO peral_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.11 1.92 0.37 2.28 ;
+        RECT 0.755 2.24 0.915 2.5 ;
+        RECT 0.915 2.34 1.07 2.5 ;
+        RECT 1.07 2.34 1.33 2.7 ;
     END
   END A
   PIN VDD
@@ -32,7 +36,7 @@ MACRO peral_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.385 3.76 0.545 4.82 ;
+        RECT 0.385 4.25 0.545 4.82 ;
         RECT 0 4.82 1.44 5.26 ;
     END
   END VDD
@@ -43,7 +47,7 @@ MACRO peral_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.44 0.22 ;
-        RECT 0.385 0.22 0.545 1.04 ;
+        RECT 0.895 0.22 1.055 0.91 ;
     END
   END VSS
 END peral_inv_1

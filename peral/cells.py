@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+from peral import euler
+
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
@@ -20,30 +22,19 @@ class Device:
 
 
 @dataclass(frozen=True)
-class Column:
-    """One poly line: an NMOS device below a PMOS device, either may be absent."""
-    nmos: str | None
-    pmos: str | None
-
-
-@dataclass(frozen=True)
 class Cell:
     name: str
     outputs: tuple = ()
     inputs: tuple = ()
     function: dict = field(default_factory=dict)
-    devices: tuple = ()
-    columns: tuple = ()
+    nmos_width: float = 0.0
+    pmos_width: float = 0.0
+    nmos_length: float = 0.13
+    pmos_length: float = 0.13
 
     @property
     def pins(self):
         return self.outputs + self.inputs + ("VDD", "VSS")
-
-    def device(self, name):
-        for device in self.devices:
-            if device.name == name:
-                return device
-        raise KeyError(f"{self.name}: no device {name}")
 
     def direction(self, pin):
         if pin in self.outputs:
@@ -56,6 +47,65 @@ class Cell:
         return {"VDD": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
 
 
+@dataclass(frozen=True)
+class Column:
+    """One poly line: the NMOS and PMOS device on it, each (name, left net, right net) or None."""
+    nmos: tuple | None
+    pmos: tuple | None
+
+
+@dataclass(frozen=True)
+class Network:
+    devices: tuple
+    columns: tuple
+    breaks: tuple
+
+
+NETWORKS = {}
+
+
+def network(cell):
+    """Devices and their placed columns, from the cell's function and the Euler placer."""
+    key = repr(cell)
+    if key not in NETWORKS:
+        NETWORKS[key] = place(cell)
+    return NETWORKS[key]
+
+
+def place(cell):
+    if not cell.function:
+        return Network((), (), ())
+    if len(cell.function) != 1:
+        raise ValueError(f"{cell.name}: one output per complex gate")
+    (output, text), = cell.function.items()
+    placement = euler.place_function(text, output=output)
+
+    devices = []
+    columns = []
+    for nmos, pmos in placement.columns:
+        placed = []
+        for step, model, width, length in ((nmos, NMOS, cell.nmos_width, cell.nmos_length),
+                                           (pmos, PMOS, cell.pmos_width, cell.pmos_length)):
+            if step is None:
+                placed.append(None)
+                continue
+            name = f"M{step.edge.name}"
+            # a network edge runs from the upper net to the lower one, and a drain faces the output
+            drain, source = (step.edge.a, step.edge.b) if model == NMOS else (step.edge.b, step.edge.a)
+            devices.append(Device(name, model, drain, step.edge.gate, source, width, length))
+            placed.append((name, step.left, step.right))
+        columns.append(Column(*placed))
+    devices.sort(key=lambda device: (device.model != NMOS, int(device.name[2:])))
+    return Network(tuple(devices), tuple(columns), placement.breaks)
+
+
+def device(cell, name):
+    for found in network(cell).devices:
+        if found.name == name:
+            return found
+    raise KeyError(f"{cell.name}: no device {name}")
+
+
 # CELL DESCRIPTIONS
 
 # Widths come from schematic-level sweeps against sg13g2_inv_1 at tt and ss, and
@@ -65,13 +115,21 @@ INV_1 = Cell(
     outputs=("Y",),
     inputs=("A",),
     function={"Y": "!A"},
-    devices=(
-        Device("MN0", NMOS, "Y", "A", "VSS", width=0.56),
-        Device("MP0", PMOS, "Y", "A", "VDD", width=0.94),
-    ),
-    columns=(Column("MN0", "MP0"),),
+    nmos_width=0.56,
+    pmos_width=0.94,
+)
+
+# A first leakage sizing, narrower than the kit's 0.74 and 1.12 um by about the
+# inverter's ratios. The a22oi_1 bench will tune it.
+A22OI_1 = Cell(
+    name="peral_a22oi_1",
+    outputs=("Y",),
+    inputs=("A1", "A2", "B1", "B2"),
+    function={"Y": "!(A1&A2 | B1&B2)"},
+    nmos_width=0.62,
+    pmos_width=0.94,
 )
 
 TAP = Cell(name="peral_tap")
 
-CELLS = {cell.name: cell for cell in (INV_1, TAP)}
+CELLS = {cell.name: cell for cell in (INV_1, A22OI_1, TAP)}

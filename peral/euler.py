@@ -154,15 +154,15 @@ def same_gate_pairs(nmos, pmos):
             if edge_n.gate == edge_p.gate]
 
 
-def place_networks(nmos_tree, pmos_tree, reorder=True):
+def place_networks(nmos_tree, pmos_tree, reorder=True, output="Y"):
     """Best placement over the series orders of both networks."""
     best = None
     nmos_choices = series_orders(nmos_tree) if reorder else [nmos_tree]
     for nmos_order in nmos_choices:
         pmos_choices = series_orders(pmos_tree) if reorder else [pmos_tree]
         for pmos_order in pmos_choices:
-            nmos = network_edges(nmos_order, "Y", "VSS", "N")
-            pmos = network_edges(pmos_order, "VDD", "Y", "P")
+            nmos = network_edges(nmos_order, output, "VSS", "N")
+            pmos = network_edges(pmos_order, "VDD", output, "P")
             placement = search(nmos, pmos, same_gate_pairs(nmos, pmos))
             if best is None or len(placement.breaks) < len(best.breaks):
                 best = Placement(placement.columns, placement.breaks, nmos_order, pmos_order)
@@ -171,9 +171,9 @@ def place_networks(nmos_tree, pmos_tree, reorder=True):
     return best
 
 
-def place_function(text, reorder=True):
+def place_function(text, reorder=True, output="Y"):
     nmos_tree = pull_down(text)
-    return place_networks(nmos_tree, dual(nmos_tree), reorder)
+    return place_networks(nmos_tree, dual(nmos_tree), reorder, output)
 
 
 def place_devices(nmos, pmos, columns):

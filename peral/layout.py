@@ -1,22 +1,32 @@
+import itertools
 from collections import defaultdict
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from peral import template as t
+import klayout.db as db
 
+from peral import template as t
+from peral.cells import network
+from peral.route import HALF, Board, RouteError
 
 # SG13G2 RULES USED BY THE BUILDER
 ACTIV_ENCLOSE_CONT = 0.07        # Cnt.c
 CONT_TO_GATE = 0.11              # Cnt.f
-CONT_SPACE = 0.18                # Cnt.b
 ACTIV_SPACE = 0.21               # Act.b
 POLY_ENDCAP = 0.18               # Gat.c
+POLY_SPACE = 0.18                # Gat.b
+POLY_TO_ACTIV = 0.07             # Gat.d
 POLY_ENCLOSE_CONT = 0.07         # Cnt.d
+GATE_CONT_TO_ACTIV = 0.14        # Cnt.e
 METAL1_ENDCAP = 0.05             # M1.c1
 METAL1_SPACE = 0.18              # M1.b
 
-GATE_TRACK = 5
-OUTPUT_TRACK = 6
+CONT_HALF = t.CONTACT / 2
+DIFFUSION_END = CONT_HALF + ACTIV_ENCLOSE_CONT       # contact centre to the end of its Activ
+TAB = CONT_HALF + POLY_ENCLOSE_CONT                   # half a gate contact's poly pad
+RAILS = ("VDD", "VSS")
+SPREADS = (0.0, 0.1, 0.2)        # extra room between columns, tried in turn
+ORDERS = 24                      # net orders tried for each spread
 
 # ihp-gdsfactory layer names for the template's layers
 GF_LAYERS = {
@@ -41,14 +51,20 @@ def snap(value):
 
 
 @dataclass
-class Placed:
-    """A device with its terminals ordered left to right."""
-    name: str
-    left: str
-    right: str
-    gate: str
-    width: float
+class Node:
+    x: float
+    nets: dict                                   # row -> net
+    contact: dict = field(default_factory=dict)  # row -> contact box
+    end: bool = False
+
+
+@dataclass
+class Gate:
+    x: float
     length: float
+    net: str
+    left: int                                    # node indices either side
+    right: int
 
 
 @dataclass
@@ -57,232 +73,350 @@ class Drawing:
     boxes: dict
     nets: dict
     labels: list
+    report: dict = field(default_factory=dict)
 
 
-def orient(cell):
-    """Order each device's diffusion terminals so that neighbours share a net where they can."""
-    rows = {"nmos": [], "pmos": []}
-    for column in cell.columns:
-        for row, name in (("nmos", column.nmos), ("pmos", column.pmos)):
-            rows[row].append(cell.device(name) if name else None)
+# COLUMNS
 
-    placed = {"nmos": [], "pmos": []}
-    for row, devices in rows.items():
-        for index, device in enumerate(devices):
-            if device is None:
-                placed[row].append(None)
-                continue
-            terminals = {device.drain, device.source}
-            previous = placed[row][index - 1] if index else None
-            following = devices[index + 1] if index + 1 < len(devices) else None
-            if previous and previous.right in terminals:
-                left = previous.right
-            elif following and terminals & {following.drain, following.source}:
-                shared = terminals & {following.drain, following.source}
-                left = (terminals - shared).pop() if terminals - shared else device.source
-            else:
-                left = device.source
-            right = (terminals - {left}).pop() if len(terminals) == 2 else left
-            placed[row].append(Placed(device.name, left, right, device.gate,
-                                      device.width, device.length))
-    return placed
-
-
-def column_positions(cell, placed):
-    """x of every contact column and gate, with a break wherever a row cannot share."""
-    contacts = []                # (x, {row: net})
+def strip(cell):
+    """Nodes and gates along the strip, from the placed columns."""
+    placed = network(cell)
+    nodes = []
     gates = []
+    for index, column in enumerate(placed.columns):
+        rows = {row: device for row, device in (("nmos", column.nmos), ("pmos", column.pmos)) if device}
+        if len(rows) != 2:
+            raise LayoutError(f"{cell.name}: column {index} holds one device, which the builder does not draw yet")
+        gate_nets = {network_device(cell, name).gate for name, _, _ in rows.values()}
+        if len(gate_nets) != 1:
+            raise LayoutError(f"{cell.name}: column {index} pairs different gates, which needs a poly cut")
+        left = {row: device[1] for row, device in rows.items()}
+        shares = nodes and all(nodes[-1].nets.get(row) == net for row, net in left.items())
+        if index in placed.breaks:
+            if shares:
+                raise LayoutError(f"{cell.name}: a break is placed before column {index}, where diffusion is shared")
+            nodes[-1].end = True
+            nodes.append(Node(0.0, dict(left), end=True))
+        elif not nodes:
+            nodes.append(Node(0.0, dict(left), end=True))
+        elif not shares:
+            raise LayoutError(f"{cell.name}: column {index} does not continue the diffusion and no break is placed")
+        length = max(network_device(cell, name).length for name, _, _ in rows.values())
+        gates.append(Gate(0.0, length, gate_nets.pop(), len(nodes) - 1, len(nodes)))
+        nodes.append(Node(0.0, {row: device[2] for row, device in rows.items()}))
+    if not nodes:
+        raise LayoutError(f"{cell.name}: no columns to draw")
+    nodes[-1].end = True
+    return nodes, gates
+
+
+def network_device(cell, name):
+    for device in network(cell).devices:
+        if device.name == name:
+            return device
+    raise LayoutError(f"{cell.name}: the placement names {name}, which is no device of the cell")
+
+
+def contacted(cell, nodes, gates):
+    """Rows and nodes that need a diffusion contact: nets that connect anywhere else."""
+    uses = defaultdict(int)
+    for node in nodes:
+        for net in node.nets.values():
+            uses[net] += 1
+    for gate in gates:
+        uses[gate.net] += 1
+    needed = set()
+    for index, node in enumerate(nodes):
+        for row, net in node.nets.items():
+            if node.end or net in RAILS or net in cell.pins or uses[net] > 1:
+                needed.add((index, row))
+    return needed
+
+
+def space_columns(nodes, gates, needed, spread):
     x = 0.0
-    for index in range(len(cell.columns)):
-        devices = {row: placed[row][index] for row in placed}
-        length = max(d.length for d in devices.values() if d)
-        left = {row: d.left for row, d in devices.items() if d}
-        if contacts:
-            shared = all(contacts[-1][1].get(row) in (None, net) for row, net in left.items())
-            if shared:
-                contacts[-1][1].update(left)
-            else:
-                x += 2 * (t.CONTACT / 2 + ACTIV_ENCLOSE_CONT) + ACTIV_SPACE
-                contacts.append((x, dict(left)))
+    for gate in gates:
+        left, right = nodes[gate.left], nodes[gate.right]
+        if gate.left and left.end and nodes[gate.left - 1].end:
+            x = nodes[gate.left - 1].x + 2 * DIFFUSION_END + ACTIV_SPACE + spread
+        left.x = x
+        half = gate.length / 2
+        if any(index == gate.left for index, _ in needed):
+            gate.x = left.x + CONT_HALF + CONT_TO_GATE + half + spread / 2
         else:
-            contacts.append((x, dict(left)))
-        x += t.CONTACT / 2 + CONT_TO_GATE + length / 2
-        gates.append((x, index, length))
-        x += length / 2 + CONT_TO_GATE + t.CONTACT / 2
-        contacts.append((x, {row: d.right for row, d in devices.items() if d}))
-    return contacts, gates
+            gate.x = left.x + (TAB + POLY_SPACE + half) / 2 + spread / 2
+        if any(index == gate.right for index, _ in needed):
+            x = gate.x + half + CONT_TO_GATE + CONT_HALF + spread / 2
+        else:
+            x = gate.x + (TAB + POLY_SPACE + half) / 2 + spread / 2
+        right.x = x
 
 
-def contact_stack(y0, y1):
-    """Contacts centred in a diffusion span from y0 to y1."""
-    room = y1 - y0 - 2 * ACTIV_ENCLOSE_CONT
-    if room < t.CONTACT - 1e-9:
-        raise LayoutError(f"diffusion {y1 - y0:.3f} um is too narrow for a contact")
-    count = int((room + CONT_SPACE + 1e-9) / (t.CONTACT + CONT_SPACE))
-    pitch = t.CONTACT + CONT_SPACE
-    first = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    return [snap(first + i * pitch) for i in range(count)]
+# DRAWING
+
+def tap_drawing():
+    width = t.SITE_WIDTH
+    boxes, nets, labels = template_shapes(width)
+    boxes["Metal1"] = [box for shapes in nets.values() for box in shapes]
+    return Drawing(width, boxes, nets, labels, {"sites": 1})
 
 
-def build_drawing(cell):
+def template_shapes(width):
     boxes = defaultdict(list)
-    nets = defaultdict(list)    # Metal1 boxes by net
+    nets = defaultdict(list)
     labels = []
-
-    def metal(net, box):
-        box = tuple(snap(v) for v in box)
-        boxes["Metal1"].append(box)
-        nets[net].append(box)
-
-    if not cell.devices:
-        width = t.SITE_WIDTH
-        origin = 0.0
-        contacts, gates, placed = [], [], {}
-    else:
-        placed = orient(cell)
-        contacts, gates = column_positions(cell, placed)
-        span = contacts[-1][0] - contacts[0][0] + 2 * (t.CONTACT / 2 + ACTIV_ENCLOSE_CONT)
-        width = t.sites_for(span + 2 * t.KEEP_OUT["Activ"]) * t.SITE_WIDTH
-        origin = snap((width - span) / 2 + t.CONTACT / 2 + ACTIV_ENCLOSE_CONT)
-
-    # TEMPLATE
     boxes["prBoundary"].append((0.0, 0.0, width, t.ROW_HEIGHT))
     boxes["NWell"].append(t.nwell_box(width))
     boxes["Activ"] += [t.ptap_box(width), t.ntap_box(width)]
     boxes["pSD"].append(t.ptap_psd_box(width))
     boxes["Cont"] += t.strip_contacts(width)
     for net, box in t.rail_boxes(width).items():
-        metal(net, box)
+        nets[net].append(box)
         labels.append((net, (width / 2, (box[1] + box[3]) / 2)))
-    if not cell.devices:
-        return Drawing(width, boxes, nets, labels)
+    return boxes, nets, labels
+
+
+def build_drawing(cell):
+    if not network(cell).devices:
+        return tap_drawing()
+    failures = []
+    for spread in SPREADS:
+        try:
+            return draw(cell, spread)
+        except RouteError as error:
+            failures.append(f"spread {spread}: {error}")
+    raise LayoutError(f"{cell.name}: no routing found ({'; '.join(failures)})")
+
+
+def draw(cell, spread):
+    nodes, gates = strip(cell)
+    needed = contacted(cell, nodes, gates)
+    space_columns(nodes, gates, needed, spread)
+
+    span = nodes[-1].x - nodes[0].x + 2 * DIFFUSION_END
+    sites = t.sites_for(span + 2 * t.KEEP_OUT["Activ"])
+    width = sites * t.SITE_WIDTH
+    shift = snap((width - span) / 2 + DIFFUSION_END)
+    for node in nodes:
+        node.x = snap(node.x + shift)
+    for gate in gates:
+        gate.x = snap(gate.x + shift)
+
+    boxes, _, labels = template_shapes(width)
     boxes["pSD"].append(t.pmos_psd_box(width))
 
-    # DEVICE DIFFUSION
-    def band(row, device_width):
-        if row == "nmos":
-            y0 = t.NMOS_BAND[0]
-            y1 = y0 + device_width
-            limit = t.NMOS_BAND[1]
-        else:
-            y1 = t.PMOS_BAND[1]
-            y0 = y1 - device_width
-            limit = t.PMOS_BAND[0]
-        if (row == "nmos" and y1 > limit + 1e-9) or (row == "pmos" and y0 < limit - 1e-9):
-            raise LayoutError(f"{cell.name}: a {device_width} um {row} device does not fit its band")
-        return snap(y0), snap(y1)
+    # DIFFUSION
+    activ = []
+    spans = defaultdict(list)
+    for gate in gates:
+        for row in ("nmos", "pmos"):
+            y0, y1 = band(cell, row)
+            left = nodes[gate.left].x - (DIFFUSION_END if nodes[gate.left].end else 0.0)
+            right = nodes[gate.right].x + (DIFFUSION_END if nodes[gate.right].end else 0.0)
+            activ.append((row, (snap(left), y0, snap(right), y1)))
+            spans[(gate.left, row)].append((y0, y1))
+            spans[(gate.right, row)].append((y0, y1))
+    boxes["Activ"] += [box for _, box in activ]
 
-    contact_x = [snap(origin + x) for x, _ in contacts]
-    edge = t.CONTACT / 2 + ACTIV_ENCLOSE_CONT
-    widths = defaultdict(list)     # (row, contact index) -> widths of the devices beside it
-    for gate_x, column, length in gates:
-        left = max(i for i, (x, _) in enumerate(contacts) if x < gate_x)
-        for row in placed:
-            device = placed[row][column]
-            if device is None:
+    # DIFFUSION CONTACTS
+    for index, row in sorted(needed):
+        node = nodes[index]
+        net = node.nets[row]
+        y0 = max(low for low, _ in spans[(index, row)])
+        y1 = min(high for _, high in spans[(index, row)])
+        if y1 - y0 < t.CONTACT + 2 * ACTIV_ENCLOSE_CONT - 1e-9:
+            raise LayoutError(f"{cell.name}: diffusion {y1 - y0:.3f} um is too narrow for a contact")
+        toward_rail = (row == "nmos") == (net in RAILS)
+        y = y0 + DIFFUSION_END if toward_rail else y1 - DIFFUSION_END
+        node.contact[row] = (node.x - CONT_HALF, snap(y - CONT_HALF), node.x + CONT_HALF, snap(y + CONT_HALF))
+        boxes["Cont"].append(node.contact[row])
+
+    # METAL1
+    board = Board((t.KEEP_OUT["Metal1"], -t.RAIL_WIDTH / 2,
+                   width - t.KEEP_OUT["Metal1"], t.ROW_HEIGHT + t.RAIL_WIDTH / 2), wide=RAILS)
+    for net, box in t.rail_boxes(width).items():
+        board.add(net, box)
+    terminals = defaultdict(list)
+    for node in nodes:
+        for row, box in node.contact.items():
+            net = node.nets[row]
+            pad = (box[0], box[1] - METAL1_ENDCAP, box[2], box[3] + METAL1_ENDCAP)
+            board.add(net, pad)
+            if net == "VSS" and row == "nmos":
+                board.add(net, (pad[0], 0.0, pad[2], pad[3]))
+            elif net == "VDD" and row == "pmos":
+                board.add(net, (pad[0], pad[1], pad[2], t.ROW_HEIGHT))
+            elif net in RAILS:
+                raise LayoutError(f"{cell.name}: {net} reaches the {row} row, away from its rail")
+            else:
+                terminals[net].append(pad)
+
+    poly = [(gate, (snap(gate.x - gate.length / 2), snap(min(y0 for row, (_, y0, _, _) in activ) - POLY_ENDCAP),
+                    snap(gate.x + gate.length / 2), snap(max(y1 for row, (_, _, _, y1) in activ) + POLY_ENDCAP)))
+            for gate in gates]
+    boxes["GatPoly"] += [box for _, box in poly]
+
+    gap = (max(box[3] for row, box in activ if row == "nmos"), min(box[1] for row, box in activ if row == "pmos"))
+    board, tabs, pins = route(cell, board, terminals, gates, poly, gap, width)
+    for tab, cont in tabs:
+        boxes["GatPoly"].append(tab)
+        boxes["Cont"].append(cont)
+    labels += pins
+
+    nets = close(board.shapes)
+    boxes["Metal1"] = [box for shapes in nets.values() for box in shapes]
+    report = {"order": [gate.net for gate in gates], "breaks": list(network(cell).breaks),
+              "columns": len(gates), "sites": sites, "spread": spread}
+    return Drawing(width, boxes, nets, labels, report)
+
+
+def band(cell, row):
+    width = cell.nmos_width if row == "nmos" else cell.pmos_width
+    if row == "nmos":
+        y0, y1 = t.NMOS_BAND[0], t.NMOS_BAND[0] + width
+        fits = y1 <= t.NMOS_BAND[1] + 1e-9
+    else:
+        y0, y1 = t.PMOS_BAND[1] - width, t.PMOS_BAND[1]
+        fits = y0 >= t.PMOS_BAND[0] - 1e-9
+    if not fits:
+        raise LayoutError(f"{cell.name}: a {width} um {row} device does not fit its band")
+    return snap(y0), snap(y1)
+
+
+# ROUTING
+
+def route(cell, board, terminals, gates, poly, gap, width):
+    """Wire every net in Metal1, with gate contacts and pin pads. Tries net orders in turn."""
+    wired = [net for net, pads in terminals.items() if len(pads) > 1]
+    failures = []
+    for order in itertools.islice(itertools.permutations(wired), ORDERS):
+        trial = copy_board(board)
+        try:
+            for net in order:
+                trial.connect(net, [[pad] for pad in terminals[net]])
+            tabs, pins = contact_gates(cell, trial, gates, poly, gap, width)
+            pins += place_outputs(cell, trial, width)
+            return trial, tabs, pins
+        except RouteError as error:
+            failures.append(str(error))
+    raise RouteError(failures[-1] if failures else "nothing to route")
+
+
+def copy_board(board):
+    trial = Board(board.area, board.wide)
+    trial.shapes = {net: list(boxes) for net, boxes in board.shapes.items()}
+    return trial
+
+
+def contact_gates(cell, board, gates, poly, gap, width):
+    """A poly contact on every gate, between the bands, joined to its net and to its pin."""
+    tabs = []
+    labels = []
+    low = gap[0] + GATE_CONT_TO_ACTIV + CONT_HALF
+    high = gap[1] - GATE_CONT_TO_ACTIV - CONT_HALF
+    if high < low:
+        raise RouteError("no room between the bands for gate contacts")
+    middle = (low + high) / 2
+    heights = sorted({snap(low + step * 0.04) for step in range(int((high - low) / 0.04) + 1)},
+                     key=lambda y: (abs(y - middle), y))
+    shifts = (0.0, -0.04, 0.04, -0.08, 0.08, -0.115, 0.115)
+    for gate in gates:
+        others = [box for other, box in poly if other is not gate] + [tab for tab, _ in tabs]
+        pinned = gate.net in cell.inputs and gate.net not in [net for net, _ in labels]
+        for y, shift in itertools.product(heights, shifts):
+            x = snap(gate.x + shift)
+            tab = (snap(x - TAB), snap(y - TAB), snap(x + TAB), snap(y + TAB))
+            if any(spaced(tab, other) < POLY_SPACE - 1e-9 for other in others):
                 continue
-            y0, y1 = band(row, device.width)
-            boxes["Activ"].append((snap(contact_x[left] - edge), y0,
-                                   snap(contact_x[left + 1] + edge), y1))
-            widths[(row, left)].append((y0, y1))
-            widths[(row, left + 1)].append((y0, y1))
-
-    # DIFFUSION CONTACTS AND RAIL STRAPS
-    half = t.CONTACT / 2
-    reach = {}                      # (row, contact index) -> (bottom, top) of the contact stack
-    for position, (_, row_nets) in enumerate(contacts):
-        x = contact_x[position]
-        for row, net in row_nets.items():
-            spans = widths[(row, position)]
-            y0 = max(s[0] for s in spans)
-            y1 = min(s[1] for s in spans)
-            stack = contact_stack(y0, y1)
-            for y in stack:
-                boxes["Cont"].append((snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
-            bottom = stack[0] - half - METAL1_ENDCAP
-            top = stack[-1] + half + METAL1_ENDCAP
-            reach[(row, position)] = (bottom, top)
-            if row == "nmos" and net == "VSS":
-                metal(net, (x - half, 0.0, x + half, top))
-            elif row == "pmos" and net == "VDD":
-                metal(net, (x - half, bottom, x + half, t.ROW_HEIGHT))
-
-    # NETS CROSSING BETWEEN THE BANDS
-    crossing = []
-    for position, (_, row_nets) in enumerate(contacts):
-        net = row_nets.get("nmos")
-        if net and net == row_nets.get("pmos") and net not in ("VDD", "VSS"):
-            x = contact_x[position]
-            metal(net, (x - half, reach[("nmos", position)][0], x + half, reach[("pmos", position)][1]))
-            crossing.append((net, x))
-    wired = {"VDD", "VSS"} | {net for net, _ in crossing}
-    uses = defaultdict(int)
-    for _, row_nets in contacts:
-        for net in row_nets.values():
-            uses[net] += 1
-    for net, count in uses.items():
-        if net not in wired and (net in cell.pins or count > 1):
-            raise LayoutError(f"{cell.name}: net {net} needs wiring that the builder does not draw yet")
-
-    # GATES AND INPUT PADS
-    gate_y = t.track_y(GATE_TRACK)
-    tab_half = half + POLY_ENCLOSE_CONT
-    pad_bottom = gate_y - t.PAD_HALF_Y
-    pad_top = gate_y + t.PAD_HALF_Y
-    for (row, position), (bottom, top) in reach.items():
-        if row == "nmos" and top + METAL1_SPACE > pad_bottom + 1e-9:
-            raise LayoutError(f"{cell.name}: NMOS contacts reach too close to the gate pads")
-        if row == "pmos" and bottom - METAL1_SPACE < pad_top - 1e-9:
-            raise LayoutError(f"{cell.name}: PMOS contacts reach too close to the gate pads")
-    for gate_x, column, length in gates:
-        devices = [placed[row][column] for row in placed if placed[row][column]]
-        if len({d.gate for d in devices}) != 1:
-            raise LayoutError(f"{cell.name}: column {column} pairs different gates, which needs a poly cut")
-        net = devices[0].gate
-        x = snap(origin + gate_x)
-        low = min(band(row, placed[row][column].width)[0] for row in placed if placed[row][column])
-        high = max(band(row, placed[row][column].width)[1] for row in placed if placed[row][column])
-        boxes["GatPoly"].append((snap(x - length / 2), snap(low - POLY_ENDCAP),
-                                 snap(x + length / 2), snap(high + POLY_ENDCAP)))
-        pad_x = input_access(width, x, [cx for _, cx in crossing])
-        boxes["GatPoly"].append((snap(min(pad_x - tab_half, x - length / 2)), snap(gate_y - tab_half),
-                                 snap(max(pad_x + tab_half, x + length / 2)), snap(gate_y + tab_half)))
-        boxes["Cont"].append((snap(pad_x - half), snap(gate_y - half), snap(pad_x + half), snap(gate_y + half)))
-        metal(net, (pad_x - t.PAD_HALF_X, pad_bottom, pad_x + t.PAD_HALF_X, pad_top))
-        labels.append((net, (pad_x, gate_y)))
-
-    # OUTPUT PADS
-    output_y = t.track_y(OUTPUT_TRACK)
-    for net, x in crossing:
-        if net not in cell.outputs:
-            continue
-        pad_x = min((t.access_x(site) for site in range(int(round(width / t.SITE_WIDTH)))),
-                    key=lambda ax: abs(ax - x))
-        metal(net, (min(x - half, pad_x - t.PAD_HALF_X), output_y - t.PAD_HALF_Y,
-                    max(x + half, pad_x + t.PAD_HALF_X), output_y + t.PAD_HALF_Y))
-        labels.append((net, (pad_x, output_y)))
-
-    return Drawing(width, boxes, nets, labels)
+            pad = (snap(x - CONT_HALF), snap(y - CONT_HALF - METAL1_ENDCAP),
+                   snap(x + CONT_HALF), snap(y + CONT_HALF + METAL1_ENDCAP))
+            if not board.free(gate.net, pad):
+                continue
+            trial = copy_board(board)
+            try:
+                existing = trial.shapes.get(gate.net, [])
+                trial.connect(gate.net, ([existing] if existing else []) + [[pad]])
+                if pinned:
+                    labels.append(place_pin(trial, gate.net, (x, y), width))
+            except RouteError:
+                continue
+            board.shapes = trial.shapes
+            cont = (snap(x - CONT_HALF), snap(y - CONT_HALF), snap(x + CONT_HALF), snap(y + CONT_HALF))
+            tabs.append((merge_with_gate(tab, gate), cont))
+            break
+        else:
+            raise RouteError(f"no room for the contact of gate {gate.net} at x = {gate.x}")
+    return tabs, labels
 
 
-def input_access(width, gate_x, straps):
-    """The access point nearest a gate whose pad keeps clear of every strap crossing the gap."""
-    clearance = t.PAD_HALF_X + METAL1_SPACE + t.CONTACT / 2
-    sites = int(round(width / t.SITE_WIDTH))
-    candidates = [t.access_x(site) for site in range(sites)
-                  if all(abs(t.access_x(site) - x) >= clearance - 1e-9 for x in straps)]
-    if not candidates:
-        raise LayoutError(f"no access point for the gate at x = {gate_x}")
-    return min(candidates, key=lambda ax: (abs(ax - gate_x), ax))
+def merge_with_gate(tab, gate):
+    """The tab reaches across to its gate line, so the two poly shapes touch."""
+    left = min(tab[0], snap(gate.x - gate.length / 2))
+    right = max(tab[2], snap(gate.x + gate.length / 2))
+    return (left, tab[1], right, tab[3])
 
 
-def component(cell):
+def spaced(first, second):
+    dx = max(second[0] - first[2], first[0] - second[2], 0.0)
+    dy = max(second[1] - first[3], first[1] - second[3], 0.0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def place_pin(board, pin, near, width):
+    """A pad on the access point nearest to a place, joined to the pin's net. Returns its label."""
+    points = sorted(t.access_points(width), key=lambda p: (abs(p[0] - near[0]) + abs(p[1] - near[1]), p))
+    for x, y in points:
+        for half_x, half_y in ((t.PAD_HALF_X, t.PAD_HALF_Y), (t.PAD_HALF_Y, t.PAD_HALF_X)):
+            pad = (snap(x - half_x), snap(y - half_y), snap(x + half_x), snap(y + half_y))
+            if not board.free(pin, pad):
+                continue
+            trial = copy_board(board)
+            try:
+                trial.connect(pin, [list(trial.shapes[pin]), [pad]])
+            except RouteError:
+                continue
+            board.shapes = trial.shapes
+            return pin, (x, y)
+    raise RouteError(f"no access point for pin {pin}")
+
+
+def place_outputs(cell, board, width):
+    labels = []
+    for pin in cell.outputs:
+        shapes = board.shapes.get(pin)
+        if not shapes:
+            raise RouteError(f"pin {pin} has no metal to reach")
+        centre = (sum((b[0] + b[2]) / 2 for b in shapes) / len(shapes),
+                  sum((b[1] + b[3]) / 2 for b in shapes) / len(shapes))
+        labels.append(place_pin(board, pin, centre, width))
+    return labels
+
+
+def close(shapes):
+    """Each net's Metal1 merged, with notches under the spacing rule filled."""
+    closed = {}
+    scale = 1 / t.DBU
+    fill = round(METAL1_SPACE / 2 * scale)
+    for net, boxes in shapes.items():
+        region = db.Region()
+        for box in boxes:
+            region.insert(db.Box(*(round(value * scale) for value in box)))
+        region = region.merged().sized(fill).sized(-fill)
+        pieces = region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+        closed[net] = [tuple(round(value / scale, 3) for value in
+                             (p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top))
+                       for p in pieces.each()]
+    return closed
+
+
+# OUTPUT
+
+def component(cell, drawing):
     # gdsfactory is imported here, because it takes seconds and the geometry does not need it
     import gdsfactory as gf
     from ihp import LAYER, PDK
 
     PDK.activate()
-    drawing = build_drawing(cell)
     layers = {name: getattr(LAYER, key) for name, key in GF_LAYERS.items()}
     part = gf.Component(cell.name)
     for layer, shapes in drawing.boxes.items():
@@ -295,13 +429,16 @@ def component(cell):
     return part
 
 
-def write(cell, folder):
+def write(cell, folder, reports=None):
     path = Path(folder) / f"{cell.name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
-    part = component(cell)
+    drawing = build_drawing(cell)
+    part = component(cell, drawing)
     try:
         part.write_gds(path, with_metadata=False)
     finally:
         # a second build of the same cell in one process would clash on its name
         part.delete()
+    if reports is not None:
+        reports[cell.name] = dict(drawing.report, width=drawing.width)
     return path

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+from peral.cells import network
+
 
 def number(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
@@ -10,7 +12,7 @@ def netlist(cell):
         f"* {cell.name}, written by peral.schematic from peral/cells.py",
         f".subckt {cell.name} {' '.join(cell.pins)}",
     ]
-    for device in cell.devices:
+    for device in network(cell).devices:
         lines.append(
             f"{device.name} {device.drain} {device.gate} {device.source} {device.body} "
             f"{device.model} w={number(device.width)}u l={number(device.length)}u ng=1 m=1")

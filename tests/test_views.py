@@ -1,12 +1,10 @@
-import dataclasses
-
 import klayout.db as db
 import pytest
 from ihp import LAYER
 
 from peral import layout, lef, schematic
 from peral import template as t
-from peral.cells import INV_1, NMOS, PMOS, TAP, Cell, Column, Device
+from peral.cells import INV_1, TAP
 
 
 @pytest.fixture(scope="module")
@@ -25,6 +23,7 @@ def test_inverter_netlist():
     assert subckt_line(INV_1) == ".subckt peral_inv_1 Y A VDD VSS"
     assert "MN0 Y A VSS VSS sg13_lv_nmos w=0.56u l=0.13u ng=1 m=1" in text
     assert "MP0 Y A VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 m=1" in text
+    assert text.count("\nM") == 2
     assert text.rstrip().endswith(".ends")
 
 
@@ -41,49 +40,6 @@ def test_template_layers_match_the_kit_map():
                       ("prBoundary", "prBoundaryboundary"), ("Via1", "Via1drawing"),
                       ("Metal2", "Metal2drawing")):
         assert t.LAYERS[name] == tuple(getattr(LAYER, key))
-
-
-# LAYOUT BUILDER
-
-def test_inverter_is_three_sites_with_its_gate_on_a_site_centre():
-    drawing = layout.build_drawing(INV_1)
-    assert drawing.width == pytest.approx(3 * t.SITE_WIDTH)
-    gate = [box for box in drawing.boxes["GatPoly"] if box[3] - box[1] > 1.0]
-    assert len(gate) == 1
-    assert (gate[0][0] + gate[0][2]) / 2 == pytest.approx(t.access_x(1))
-
-
-def test_device_wider_than_its_band_fails():
-    wide = dataclasses.replace(INV_1, devices=(
-        Device("MN0", NMOS, "Y", "A", "VSS", width=1.30),
-        Device("MP0", PMOS, "Y", "A", "VDD", width=0.75)))
-    with pytest.raises(layout.LayoutError, match="does not fit"):
-        layout.build_drawing(wide)
-
-
-def test_device_too_narrow_for_a_contact_fails():
-    narrow = dataclasses.replace(INV_1, devices=(
-        Device("MN0", NMOS, "Y", "A", "VSS", width=0.29),
-        Device("MP0", PMOS, "Y", "A", "VDD", width=0.75)))
-    with pytest.raises(layout.LayoutError, match="too narrow"):
-        layout.build_drawing(narrow)
-
-
-def test_unwired_output_fails():
-    # An NMOS-only pull-down has nothing to carry Y across the gap.
-    open_drain = Cell(name="test_od", outputs=("Y",), inputs=("A",),
-                      devices=(Device("MN0", NMOS, "Y", "A", "VSS", width=0.5),),
-                      columns=(Column("MN0", None),))
-    with pytest.raises(layout.LayoutError, match="net Y"):
-        layout.build_drawing(open_drain)
-
-
-def test_column_with_two_gates_fails():
-    split = dataclasses.replace(INV_1, inputs=("A", "B"), devices=(
-        Device("MN0", NMOS, "Y", "A", "VSS", width=0.5),
-        Device("MP0", PMOS, "Y", "B", "VDD", width=0.75)))
-    with pytest.raises(layout.LayoutError, match="different gates"):
-        layout.build_drawing(split)
 
 
 # LEF WRITER
@@ -135,11 +91,14 @@ def test_lef_with_an_unlabelled_pin_fails(inv_gds, tmp_path):
 
 
 def test_lef_with_two_labels_on_one_shape_fails(inv_gds, tmp_path):
-    # Move the A label onto the Y pad.
+    drawing = db.Layout()
+    drawing.read(str(inv_gds))
+    texts = drawing.cell(INV_1.name).shapes(drawing.find_layer(*t.LAYERS["Metal1.text"]))
+    output = next(shape.text for shape in texts.each() if shape.text.string == "Y")
+
+    # the A label moved onto the Y pad
     def move(text):
-        if text.string == "A":
-            return db.Text("A", db.Trans(int(t.access_x(2) / t.DBU), int(t.track_y(6) / t.DBU)))
-        return text
+        return db.Text("A", output.trans) if text.string == "A" else text
     target = relabel(inv_gds, tmp_path / "peral_inv_1.gds", move)
     with pytest.raises(lef.LefError, match="short"):
         lef.macro(INV_1, target)

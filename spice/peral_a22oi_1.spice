@@ -1,0 +1,11 @@
+* peral_a22oi_1, written by peral.schematic from peral/cells.py
+.subckt peral_a22oi_1 Y A1 A2 B1 B2 VDD VSS
+MN0 Y A1 n1 VSS sg13_lv_nmos w=0.62u l=0.13u ng=1 m=1
+MN1 n1 A2 VSS VSS sg13_lv_nmos w=0.62u l=0.13u ng=1 m=1
+MN2 Y B1 n2 VSS sg13_lv_nmos w=0.62u l=0.13u ng=1 m=1
+MN3 n2 B2 VSS VSS sg13_lv_nmos w=0.62u l=0.13u ng=1 m=1
+MP0 p1 A1 VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 m=1
+MP1 p1 A2 VDD VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 m=1
+MP2 Y B1 p1 VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 m=1
+MP3 Y B2 p1 VDD sg13_lv_pmos w=0.94u l=0.13u ng=1 m=1
+.ends

@@ -1,0 +1,175 @@
+import dataclasses
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from peral import cells, layout, route
+from peral import template as t
+from peral.cells import A22OI_1, INV_1, Cell, Column, Network
+from peral.expression import names
+from peral.template_check import check
+
+CASES = tomllib.loads((Path(__file__).parent / "cases" / "builder_functions.toml").read_text())
+
+
+def gate_lines(drawing):
+    return [box for box in drawing.boxes["GatPoly"] if box[3] - box[1] > 1.0]
+
+
+# CELLS OF THE LIBRARY
+
+def test_inverter_is_three_sites_with_its_gate_on_a_site_centre():
+    drawing = layout.build_drawing(INV_1)
+    assert drawing.width == pytest.approx(3 * t.SITE_WIDTH)
+    (gate,) = gate_lines(drawing)
+    assert (gate[0] + gate[2]) / 2 == pytest.approx(t.access_x(1))
+
+
+def test_read_mux_shares_one_strip():
+    drawing = layout.build_drawing(A22OI_1)
+    assert drawing.report["breaks"] == []
+    assert drawing.report["columns"] == 4
+    assert sorted(drawing.report["order"]) == ["A1", "A2", "B1", "B2"]
+    assert len(gate_lines(drawing)) == 4
+    # one Activ rectangle per device
+    assert len(drawing.boxes["Activ"]) == 2 + 8
+
+
+def test_internal_series_nets_get_no_contact():
+    drawing = layout.build_drawing(A22OI_1)
+    strip = len(t.strip_contacts(drawing.width))
+    gates = len(gate_lines(drawing))
+    # NMOS: Y, VSS and Y; PMOS: five nodes
+    assert len(drawing.boxes["Cont"]) == strip + gates + 3 + 5
+
+
+@pytest.mark.parametrize("name", CASES)
+def test_builder_functions_keep_the_template(name, tmp_path):
+    case = CASES[name]
+    inputs = tuple(names(case["expression"]))
+    cell = Cell(f"test_{name}", outputs=("Y",), inputs=inputs, function={"Y": case["expression"]},
+                nmos_width=case["nmos_width"], pmos_width=case["pmos_width"])
+    path = layout.write(cell, tmp_path)
+    assert check(path, cell.name) == []
+    drawing = layout.build_drawing(cell)
+    assert {net for net, _ in drawing.labels} == set(cell.pins)
+
+
+# ERRORS
+
+def test_device_wider_than_its_band_fails():
+    with pytest.raises(layout.LayoutError, match="does not fit"):
+        layout.build_drawing(dataclasses.replace(INV_1, nmos_width=1.30))
+
+
+def test_device_too_narrow_for_a_contact_fails():
+    with pytest.raises(layout.LayoutError, match="too narrow"):
+        layout.build_drawing(dataclasses.replace(INV_1, nmos_width=0.29))
+
+
+def placed(monkeypatch, columns, breaks=(), devices=None):
+    base = cells.network(A22OI_1)
+    fake = Network(devices if devices is not None else base.devices, tuple(columns), tuple(breaks))
+    monkeypatch.setattr(layout, "network", lambda cell: fake)
+
+
+def test_empty_placement_fails(monkeypatch):
+    placed(monkeypatch, [])
+    with pytest.raises(layout.LayoutError, match="no columns"):
+        layout.build_drawing(A22OI_1)
+
+
+def test_placement_without_a_needed_break_fails(monkeypatch):
+    columns = list(cells.network(A22OI_1).columns)
+    placed(monkeypatch, [columns[0], columns[2], columns[1], columns[3]])
+    with pytest.raises(layout.LayoutError, match="no break is placed"):
+        layout.build_drawing(A22OI_1)
+
+
+def test_break_where_diffusion_is_shared_fails(monkeypatch):
+    placed(monkeypatch, cells.network(A22OI_1).columns, breaks=(2,))
+    with pytest.raises(layout.LayoutError, match="diffusion is shared"):
+        layout.build_drawing(A22OI_1)
+
+
+def test_placement_naming_an_unknown_device_fails(monkeypatch):
+    columns = list(cells.network(A22OI_1).columns)
+    first = columns[0]
+    columns[0] = Column(("MN9",) + first.nmos[1:], first.pmos)
+    placed(monkeypatch, columns)
+    with pytest.raises(layout.LayoutError, match="MN9"):
+        layout.build_drawing(A22OI_1)
+
+
+def test_lone_device_column_fails(monkeypatch):
+    columns = list(cells.network(A22OI_1).columns)
+    columns[0] = Column(columns[0].nmos, None)
+    placed(monkeypatch, columns)
+    with pytest.raises(layout.LayoutError, match="one device"):
+        layout.build_drawing(A22OI_1)
+
+
+def test_column_with_two_gates_fails(monkeypatch):
+    network = cells.network(A22OI_1)
+    columns = list(network.columns)
+    columns[0] = Column(columns[0].nmos, columns[1].pmos)
+    placed(monkeypatch, columns)
+    with pytest.raises(layout.LayoutError, match="different gates"):
+        layout.build_drawing(A22OI_1)
+
+
+# ROUTER
+
+AREA = (0.0, 0.0, 3.0, 3.0)
+
+
+def test_space_at_the_limit_is_free_and_past_it_is_not():
+    board = route.Board(AREA)
+    board.add("a", (1.0, 1.0, 1.16, 2.0))
+    assert board.free("b", (1.34, 1.0, 1.5, 2.0))
+    assert not board.free("b", (1.335, 1.0, 1.495, 2.0))
+    assert board.free("a", (1.17, 1.0, 1.33, 2.0))
+
+
+def test_wide_nets_ask_for_more_space():
+    board = route.Board(AREA, wide=["rail"])
+    board.add("rail", (0.0, 0.0, 3.0, 0.44))
+    assert board.free("b", (1.0, 0.66, 1.16, 1.0))
+    assert not board.free("b", (1.0, 0.655, 1.16, 1.0))
+
+
+def test_box_outside_the_area_is_not_free():
+    board = route.Board(AREA)
+    assert not board.free("a", (-0.005, 1.0, 0.155, 1.5))
+
+
+def test_route_goes_round_a_wall():
+    board = route.Board(AREA)
+    board.add("wall", (1.4, 0.0, 1.6, 2.4))
+    board.connect("a", [[(0.3, 0.3, 0.46, 0.56)], [(2.5, 0.3, 2.66, 0.56)]])
+    wires = board.shapes["a"]
+    assert max(box[3] for box in wires) > 2.4 + route.SPACE
+    for box in wires:
+        assert board.free("a", box)
+
+
+def test_walled_off_terminal_fails():
+    board = route.Board(AREA)
+    board.add("wall", (1.4, 0.0, 1.6, 3.0))
+    with pytest.raises(route.RouteError, match="no path"):
+        board.connect("a", [[(0.3, 0.3, 0.46, 0.56)], [(2.5, 0.3, 2.66, 0.56)]])
+
+
+def test_terminal_without_room_fails():
+    board = route.Board(AREA)
+    board.add("b", (1.0, 1.0, 1.16, 1.5))
+    with pytest.raises(route.RouteError, match="no room"):
+        board.connect("a", [[(1.2, 1.0, 1.36, 1.5)], [(2.5, 0.3, 2.66, 0.56)]])
+
+
+def test_notches_under_the_spacing_rule_are_filled():
+    closed = layout.close({"a": [(0.0, 0.0, 0.16, 1.0), (0.335, 0.0, 0.495, 1.0), (0.0, 0.9, 0.495, 1.0)]})
+    assert closed["a"] == [(0.0, 0.0, 0.495, 1.0)]
+    kept = layout.close({"a": [(0.0, 0.0, 0.16, 1.0), (0.345, 0.0, 0.505, 1.0), (0.0, 0.9, 0.505, 1.0)]})
+    assert len(kept["a"]) > 1

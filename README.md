@@ -1,6 +1,6 @@
 # PERAL
 
-PERAL is a small standard-cell library for IHP SG13G2, made for always-on register files where standby leakage matters more than speed. Its cells sit on a 12-track template (5.04 um rows on a 0.48 um site) that leaves room for narrow and stacked devices and for a substrate and well guard strip in every cell. Each cell is generated in Python from one description in `peral/cells.py`: the schematic, the layout (gdsfactory with the ihp-gdsfactory layer map) and the LEF taken from the drawn layout. Liberty, Verilog and datasheets follow with the characteriser.
+PERAL is a small standard-cell library for IHP SG13G2, made for always-on register files where standby leakage matters more than speed. Its cells sit on a 12-track template (5.04 um rows on a 0.48 um site) that leaves room for narrow and stacked devices and for a substrate and well guard strip in every cell. Each cell is generated in Python from one description in `peral/cells.py`: the schematic, the layout (gdsfactory with the ihp-gdsfactory layer map, columns ordered by the Euler placer and wired in Metal1 by a maze router) and the LEF taken from the drawn layout. Liberty, Verilog and datasheets follow with the characteriser.
 
 Device columns are ordered by the common Euler path of the NMOS and PMOS graphs, after the lab handout "Complex AOI or OAI gate design: layout optimisation" (AGH University of Krakow, Integrated Systems Design Laboratory, task 3). The placer (`peral/euler.py`) searches over the orders of every series group and returns the order with the fewest diffusion breaks. A verifier and a brute force on networkx (`peral/euler_check.py`) share only the expression parser with it, and doc/euler_study.md compares them on the handout's fifteen functions.
 
@@ -11,6 +11,7 @@ The template is described in doc/template.md, and the review of the plan in doc/
 | cell | function | sites | area (um2) | nearest kit cell |
 |---|---|---|---|---|
 | peral_inv_1 | Y = !A | 3 | 7.2576 | sg13g2_inv_1 (5.4432) |
+| peral_a22oi_1 | Y = !(A1&A2 \| B1&B2) | 6 | 14.5152 | sg13g2_a22oi_1 (10.8864) |
 | peral_tap | well and substrate tie at row ends | 1 | 2.4192 | none |
 
 What the request asks for and is not built yet is listed in signoff/pending.
@@ -20,7 +21,7 @@ What the request asks for and is not built yet is listed in signoff/pending.
 ```
 make          # builds every cell into build/ (spice, gds, lef)
 make test     # builds, runs our own tests and `signoff run`, then prints signoff/pending
-make views    # copies build/spice and build/lef into the committed spice/ and lef/
+make views    # copies build/spice, build/lef and build/doc/layout.md into the committed tree
 make study    # places the handout's functions and writes doc/euler_study.md
 ```
 

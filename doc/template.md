@@ -32,10 +32,13 @@ All values are in um, measured from the cell's lower left corner. Rule names are
 |---|---|---|
 | NMOS band | Activ within y = 0.63 to 1.86 | Act.b to the ptap strip, pSD.j from the ptap's pSD, NW.d to the NWell |
 | PMOS band | Activ within y = 2.48 to 4.53 | NW.c above the NWell edge, pSD.i below the top of the pSD |
-| gate contacts | on track 5 (y = 2.10), between the bands | Cnt.e keeps 0.14 to the Activ of both bands |
-| output pads | on track 6 (y = 2.52) | clear of the gate contacts by M1.b |
+| gate contacts | between the bands, at least 0.14 from either band's Activ | Cnt.e |
 
-The bands are maximum extents. Leakage-sized devices are narrower, and NMOS Activ starts at the bottom of its band while PMOS Activ ends at the top of its band, which leaves the middle of the cell free for gate contacts and pin pads. A contacted gate pitch is 0.51 (Cont 0.16, Cnt.f 0.11 on each side, gate 0.13), so device columns are not tied to the site grid. A cell's width is rounded up to whole sites and its devices are centred, and only pin pads must reach the access points.
+The bands are maximum extents. Leakage-sized devices are narrower, and NMOS Activ starts at the bottom of its band while PMOS Activ ends at the top of its band, which leaves the middle of the cell free for gate contacts, pin pads and wiring. A contacted gate pitch is 0.51 (Cont 0.16, Cnt.f 0.11 on each side, gate 0.13), so device columns are not tied to the site grid. A cell's width is rounded up to whole sites and its devices are centred, and only pin pads must reach the access points.
+
+## Wiring inside a cell
+
+The layout builder (`peral/layout.py`) draws the columns in the Euler placer's order. Diffusion is shared wherever neighbouring columns meet at a common net, and a node gets one contact only where its net connects anywhere else, so the internal nets of a series stack have none. A contact on a rail net sits at the rail side of its Activ and is strapped straight to the rail. Every other contact sits at the side facing the gap between the bands, which leaves the rest of the Activ free for Metal1 to cross. The builder then routes each remaining net in Metal1 with a maze router (`peral/route.py`) that keeps M1.b to other nets and M1.e to the rails, places one poly contact per gate between the bands, and puts each signal pin on a pad at an access point. Metal1 notches under 0.18 within a net are filled. If a cell does not route, the builder tries other net orders and then 0.1 and 0.2 more room between columns.
 
 ## Side edges
 
@@ -50,6 +53,7 @@ Every row cell carries both guard strips with a contact at every site, so each c
 | cell | width (sites) | area (um2) | kit cell | kit area (um2) |
 |---|---|---|---|---|
 | peral_inv_1 | 3 | 7.2576 | sg13g2_inv_1 | 5.4432 |
+| peral_a22oi_1 | 6 | 14.5152 | sg13g2_a22oi_1 | 10.8864 |
 | peral_tap | 1 | 2.4192 | none | |
 
-The areas are those that signoff's lvs check reports. peral_inv_1 needs three sites because its contacted gate spans 0.81 of Activ, which with 0.105 kept from each edge is more than two sites.
+The areas are those that signoff's lvs check reports. peral_inv_1 needs three sites because its contacted gate spans 0.81 of Activ, which with 0.105 kept from each edge is more than two sites. peral_a22oi_1 places its four columns on one strip with no break, 2.34 of Activ, which rounds up to six sites. The order and breaks of every cell are in doc/layout.md.
