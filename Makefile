@@ -6,6 +6,8 @@ PYTHON312 ?= $(shell pyenv prefix 3.12 2>/dev/null)/bin/python3.12
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := peral_inv_1 peral_a22oi_1 peral_tap
+LOGIC_CELLS := peral_inv_1 peral_a22oi_1
+JOBS ?= $(shell nproc)
 
 # Caches stay in the tree, so a run with an empty HOME installs the same way.
 export UV_CACHE_DIR := $(CURDIR)/.cache/uv
@@ -18,9 +20,9 @@ ifneq ($(wildcard $(SYSTEM_CERTS)),)
 export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
 endif
 
-.PHONY: all cells views study test unit placer-test signoff pending clean
+.PHONY: all cells extract characterise models views study test unit placer-test leakage signoff pending clean
 
-all: cells
+all: cells models
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -33,19 +35,32 @@ $(VENV)/ready: requirements.txt
 cells: $(VENV)/ready
 	$(PY) -m peral.build
 
-views: cells
-	mkdir -p spice lef
-	rm -f spice/*.spice lef/*.lef
+# Only the netlist that signoff extract writes is characterised.
+extract: cells
+	signoff extract signoff/peral.toml $(LOGIC_CELLS)
+
+characterise: extract
+	$(PY) -m peral.characterise --jobs $(JOBS) $(LOGIC_CELLS)
+
+models: characterise
+	$(PY) -m peral.liberty
+	$(PY) -m peral.verilog
+
+views: all
+	mkdir -p spice lef lib verilog
+	rm -f spice/*.spice lef/*.lef lib/*.lib verilog/*.v
 	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 	cp build/doc/layout.md doc/layout.md
 
 study: $(VENV)/ready
 	$(PY) -m peral.study.euler
 
-test: cells unit signoff pending
+test: all unit leakage signoff pending
 
-unit: cells
+unit: all
 	$(PY) -m peral.template_check $(CELLS:%=build/gds/%.gds)
 	$(PY) -m pytest -q tests
 
@@ -53,7 +68,12 @@ unit: cells
 placer-test: $(VENV)/ready
 	$(PY) -m pytest -q tests/test_euler.py tests/test_euler_check.py
 
-signoff: cells
+# Liberty leakage against a second, independent simulation
+leakage: models
+	$(PY) -m peral.leakage_bench build/lib/peral_tt.lib --corner tt
+	$(PY) -m peral.leakage_bench build/lib/peral_ss.lib --corner ss
+
+signoff: all
 	signoff run signoff/peral.toml
 
 pending:

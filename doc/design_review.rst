@@ -59,7 +59,7 @@ checked before the plan changed. No requirement was eased.
        and ``make views`` copies the results into the committed folders.
        There is one [[rebuilt]] entry for each committed folder.
      - Signoff's rebuilt check on each landing.
-     - built for spice and lef, not yet built for lib, verilog and datasheets
+     - built for spice, lef, lib and verilog, not yet built for datasheets
    * - DR-4
      - If the LEF writer reads nothing but the GDS labels, pins come out in
        label order or sorted (A1 A2 B1 B2 VDD VSS Y). The schematic's
@@ -72,7 +72,7 @@ checked before the plan changed. No requirement was eased.
      - Signoff lvs (port order) and lef (pins) on each cell. Signoff liberty
        (Y as an output).
      - built for lvs and lef on peral_inv_1, peral_a22oi_1 and peral_tap,
-       not yet built for liberty
+       and for liberty on peral_inv_1 and peral_a22oi_1
    * - DR-5
      - Nothing in the second-release block needs peral_a222oi_1 or
        peral_inv_4, and it has no constant for hilomap. Buffers are present
@@ -137,11 +137,15 @@ checked before the plan changed. No requirement was eased.
        points, goes into the tables. The bisection range is set from the D
        to Q delay, ngspice runs single-threaded, and fault builds are not
        characterised. The estimate was then about 13 minutes. Cases 3 and 4
-       of the second review change the side-state choice and the bracket,
-       and the time must be measured again.
+       of the second review change the side-state choice and the bracket.
+       For the first two logic cells we tabulate every side state instead,
+       with one single-threaded ngspice process per table and a time step
+       that follows the load, which the measured time allows.
      - Characterisation time measured on a single pinned core and reported
        with each set of new cells. CI time on a 2-core machine.
-     - not yet built
+     - built for peral_inv_1 and peral_a22oi_1 (measured times in the
+       characterisation notes), not yet built for wider cells and for setup
+       and hold
    * - DR-10
      - The plan lowered latch leakage by lengthening channels. The kit's
        models show the opposite for NMOS. An NMOS with W = 0.15 um and
@@ -179,7 +183,7 @@ checked before the plan changed. No requirement was eased.
        environment.
      - A characteriser test run with $PDK set to another value (nokit) that
        must still simulate.
-     - not yet built
+     - built
 
 One proposed fix for DR-2 was to bring peral_buf_4 and peral_tiehl forward
 into the first release. We did not take it because it changes the release
@@ -251,7 +255,8 @@ covering test is built yet.
      - A characteriser test with different slowest states for rise and fall,
        in both orders. The A1 to Y arc of peral_a222oi_1 at 2.5 ns slew and
        light load.
-     - not yet built
+     - built for the characteriser, which now takes the slowest state at
+       every grid point and for each edge; peral_a222oi_1 is not yet built
    * - 4
      - The 64 ps bisection range, placed from the D to Q delay measured with
        GATE already high, misses the boundary at slow GATE slews. At 2.5 ns

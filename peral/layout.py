@@ -251,12 +251,13 @@ def draw(cell, spread):
             else:
                 terminals[net].append(pad)
 
-    poly = [(gate, (snap(gate.x - gate.length / 2), snap(min(y0 for row, (_, y0, _, _) in activ) - POLY_ENDCAP),
-                    snap(gate.x + gate.length / 2), snap(max(y1 for row, (_, _, _, y1) in activ) + POLY_ENDCAP)))
-            for gate in gates]
+    bottom = snap(min(box[1] for _, box in activ) - POLY_ENDCAP)
+    top = snap(max(box[3] for _, box in activ) + POLY_ENDCAP)
+    poly = [(gate, (snap(gate.x - gate.length / 2), bottom, snap(gate.x + gate.length / 2), top)) for gate in gates]
     boxes["GatPoly"] += [box for _, box in poly]
 
-    gap = (max(box[3] for row, box in activ if row == "nmos"), min(box[1] for row, box in activ if row == "pmos"))
+    gap = (max(box[3] for row, box in activ if row == "nmos"),
+           min(box[1] for row, box in activ if row == "pmos"))
     board, tabs, pins = route(cell, board, terminals, gates, poly, gap, width)
     for tab, cont in tabs:
         boxes["GatPoly"].append(tab)

@@ -1,0 +1,315 @@
+import argparse
+import itertools
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from peral.cells import CELLS
+from peral.liberty import LibertyError, parse
+
+# CORNERS AND LIMIT
+CORNERS = {
+    "tt": {"section": "mos_tt", "vdd": 1.2, "temp": 25.0},
+    "ss": {"section": "mos_ss", "vdd": 1.08, "temp": 125.0},
+}
+LIMIT = 0.02                     # largest relative difference from the Liberty
+KIT = "ihp-sg13g2"
+MODELS = "cornerMOSlv.lib"
+PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+PRINTED = re.compile(r"^([iv]\([\w.]+\))\s*=\s*(\S+)\s*$", re.MULTILINE)
+TROUBLE = re.compile(r"\b(error|could not|cannot|not found|failed|aborted)\b", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# STATES
+
+def input_states(cell):
+    return [dict(zip(cell.inputs, values)) for values in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+def label(state):
+    return "&".join(name if value else f"!{name}" for name, value in state.items())
+
+
+def read_when(text, inputs):
+    """The state a Liberty when string names, or None unless it names every input once."""
+    state = {}
+    for term in text.split("&"):
+        term = term.strip()
+        name = term.lstrip("!").strip()
+        if name not in inputs or name in state:
+            return None
+        state[name] = 0 if term.startswith("!") else 1
+    if len(state) != len(inputs):
+        return None
+    return state
+
+
+def logic(function, state):
+    # Python's not, and, or bind in the same order as !, & and |.
+    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return bool(eval(text, {"__builtins__": {}}, dict(state)))
+
+
+# NETLIST
+
+def subckt_ports(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no extracted netlist")
+    text = re.sub(r"\n\s*\+", " ", path.read_text(errors="replace"))
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise BenchError(f"{path}: no .subckt {name}")
+
+
+# DECK
+
+def source_names(copy, cell):
+    supply = f"vsupply{copy}"
+    inputs = {name: f"vinput{copy}_{name.lower()}" for name in cell.inputs}
+    return supply, inputs
+
+
+def deck(cell, ports, netlist, corner, states):
+    """One copy of the cell per input state, each with its own supply, ground and input sources."""
+    settings = CORNERS[corner]
+    vdd = settings["vdd"]
+    lines = [f"* leakage bench for {cell.name} at {corner}, one copy per input state",
+             f".lib {MODELS} {settings['section']}",
+             f".temp {settings['temp']}",
+             f".include {Path(netlist).resolve()}"]
+    probes = []
+    for copy, state in enumerate(states):
+        supply, inputs = source_names(copy, cell)
+        nets = {"VDD": f"vdd{copy}", "VSS": f"vss{copy}"}
+        nets.update({pin: f"{pin.lower()}_{copy}" for pin in cell.inputs + cell.outputs})
+        lines += [f"* state {label(state)}",
+                  f"{supply} vdd{copy} 0 {vdd}",
+                  f"vground{copy} vss{copy} 0 0"]
+        for name, value in state.items():
+            lines.append(f"{inputs[name]} {nets[name]} 0 {vdd if value else 0}")
+        lines.append(f"x{copy} {' '.join(nets[port] for port in ports)} {cell.name}")
+        names = [supply, f"vground{copy}"] + list(inputs.values())
+        probes.append(" ".join([f"i({name})" for name in names] + [f"v({nets[pin]})" for pin in cell.outputs]))
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"print {probe}" for probe in probes]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# RUNNING
+
+def run(text, folder):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    spiceinit = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise BenchError(f"{spiceinit}: the kit's ngspice set-up is missing")
+
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "bench.sp").write_text(text)
+
+    # The kit's .spiceinit finds models and OSDI files through PDK.
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"{folder}: ngspice did not run: {error}") from None
+    log = result.stdout + result.stderr
+    (folder / "bench.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
+    for line in log.splitlines():
+        if TROUBLE.search(line):
+            raise BenchError(f"{folder}: ngspice says: {line.strip()}")
+
+    values = {}
+    for name, value in PRINTED.findall(log):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            raise BenchError(f"{folder}: unreadable {name} = {value}") from None
+    return values
+
+
+def simulate(cell, netlist, corner, folder):
+    """Leakage in watts of every input state: the power all of a copy's sources deliver."""
+    ports = subckt_ports(netlist, cell.name)
+    if sorted(ports) != sorted(cell.pins):
+        raise BenchError(f"{netlist}: ports {' '.join(ports)} are not the pins {' '.join(cell.pins)}")
+    states = input_states(cell)
+    values = run(deck(cell, ports, netlist, corner, states), folder)
+    vdd = CORNERS[corner]["vdd"]
+    (output, function), = cell.function.items()
+
+    def value(name):
+        if name not in values:
+            raise BenchError(f"{folder}: ngspice printed no {name}")
+        return values[name]
+
+    results = []
+    for copy, state in enumerate(states):
+        supply, inputs = source_names(copy, cell)
+
+        # power delivered
+        voltages = {supply: vdd}
+        voltages.update({inputs[name]: vdd if level else 0.0 for name, level in state.items()})
+        power = -sum(voltage * value(f"i({name})") for name, voltage in voltages.items())
+
+        # the copy is in its state
+        level = value(f"v({output.lower()}_{copy})")
+        expected = vdd if logic(function, state) else 0.0
+        if abs(level - expected) > 0.1 * vdd:
+            raise BenchError(f"{cell.name} {label(state)}: {output} sits at {level:.3g} V, not {expected:g} V")
+        if not power > 0:
+            raise BenchError(f"{cell.name} {label(state)}: the sources deliver {power:.4g} W")
+        results.append((state, power))
+    return results
+
+
+# LIBERTY
+
+def attribute(group, name, where):
+    if name not in group["attributes"]:
+        raise BenchError(f"{where}: no {name}")
+    return group["attributes"][name]
+
+
+def figure(text, where):
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"{where}: {text!r} is not a number") from None
+
+
+def power_unit(library):
+    text = attribute(library, "leakage_power_unit", "Liberty")
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([munpf]?)W\s*", text)
+    if not match:
+        raise BenchError(f"Liberty: unreadable leakage_power_unit {text!r}")
+    return float(match.group(1)) * PREFIXES[match.group(2)]
+
+
+def check_conditions(library, corner):
+    settings = CORNERS[corner]
+    voltage = figure(attribute(library, "nom_voltage", "Liberty"), "nom_voltage")
+    temperature = figure(attribute(library, "nom_temperature", "Liberty"), "nom_temperature")
+    if abs(voltage - settings["vdd"]) > 1e-6 or abs(temperature - settings["temp"]) > 1e-6:
+        raise BenchError(f"the Liberty is at {voltage:g} V and {temperature:g} C, "
+                         f"corner {corner} at {settings['vdd']:g} V and {settings['temp']:g} C")
+
+
+def library_leakage(library, name):
+    """(when, watts) of every leakage_power group of one cell; empty if the cell is absent."""
+    unit = power_unit(library)
+    cells = [group for group in library["groups"] if group["name"] == "cell" and group["args"] == [name]]
+    if len(cells) > 1:
+        raise BenchError(f"Liberty: {len(cells)} cells named {name}")
+    entries = []
+    for group in (cells[0]["groups"] if cells else []):
+        if group["name"] != "leakage_power":
+            continue
+        where = f"{name} leakage_power"
+        entries.append((attribute(group, "when", where), figure(attribute(group, "value", where), where) * unit))
+    return entries
+
+
+# COMPARISON
+
+def compare(cell, bench, entries, limit=LIMIT):
+    """Rows (state, bench W, Liberty W, relative difference); a missing or unknown state differs infinitely."""
+    matched = {label(state): [] for state, _ in bench}
+    rows = []
+    for text, power in entries:
+        state = read_when(text, cell.inputs)
+        if state is None or label(state) not in matched:
+            rows.append((text, None, power, math.inf))
+        else:
+            matched[label(state)].append(power)
+    for state, power in bench:
+        found = matched[label(state)]
+        if len(found) != 1:
+            rows.append((label(state), power, None, math.inf))
+        else:
+            rows.append((label(state), power, found[0], abs(found[0] - power) / power))
+    failed = any(not difference <= limit for *_, difference in rows)
+    return rows, failed
+
+
+def row_line(name, corner, row):
+    state, bench, liberty, difference = row
+    if bench is None:
+        return f"{name} {corner} {state}: in the Liberty but no state of the cell"
+    if liberty is None:
+        return f"{name} {corner} {state}: bench {bench * 1e12:.6g} pW, missing or repeated in the Liberty"
+    return (f"{name} {corner} {state}: bench {bench * 1e12:.6g} pW, Liberty {liberty * 1e12:.6g} pW, "
+            f"difference {difference * 100:.3f}%")
+
+
+# COMMAND LINE
+
+def bench(liberty, corner, extracted="build/extracted", out="build/leakage_bench", limit=LIMIT):
+    """Lines to print, the worst difference and whether any state failed."""
+    path = Path(liberty)
+    if not path.is_file():
+        raise BenchError(f"{path}: no Liberty")
+    try:
+        library = parse(path.read_text())
+    except LibertyError as error:
+        raise BenchError(f"{path}: {error}") from None
+    check_conditions(library, corner)
+
+    lines = []
+    worst = (0.0, "none")
+    failed = False
+    for name, cell in CELLS.items():
+        if not cell.function:
+            continue
+        results = simulate(cell, Path(extracted) / f"{name}.spice", corner, Path(out) / corner / name)
+        rows, cell_failed = compare(cell, results, library_leakage(library, name), limit)
+        failed = failed or cell_failed
+        for row in rows:
+            lines.append(row_line(name, corner, row))
+            if row[3] > worst[0]:
+                worst = (row[3], f"{name} {row[0]}")
+    if not lines:
+        raise BenchError("no cell with a function to compare")
+    lines.append(f"worst difference {worst[0] * 100:.3f}% at {worst[1]}, limit {limit * 100:g}%")
+    return lines, worst[0], failed
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python -m peral.leakage_bench")
+    parser.add_argument("liberty")
+    parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--out", default="build/leakage_bench")
+    options = parser.parse_args(arguments)
+    try:
+        lines, _, failed = bench(options.liberty, options.corner, options.extracted, options.out)
+    except BenchError as error:
+        sys.exit(f"leakage bench: {error}")
+    for line in lines:
+        print(line)
+    if failed:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,251 @@
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from peral.cells import CELLS
+
+HEADER = """library ({name}) {{
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_output_pin_cap : 0;
+  default_max_transition : {max_slew};
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  nom_process : 1;
+  nom_temperature : {temp};
+  nom_voltage : {vdd};
+  operating_conditions ({name}) {{
+    process : 1;
+    temperature : {temp};
+    voltage : {vdd};
+  }}
+  default_operating_conditions : {name};
+  lu_table_template (delay_7x7) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{slews}");
+    index_2 ("{loads}");
+  }}
+  power_lut_template (energy_7x7) {{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{slews}");
+    index_2 ("{loads}");
+  }}
+"""
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def cell_width(lef):
+    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(lef).read_text(), re.MULTILINE)
+    if not match:
+        raise LibertyError(f"{lef}: no SIZE")
+    return float(match.group(1)), float(match.group(2))
+
+
+def when(state):
+    return "&".join(name if value else f"!{name}" for name, value in state.items())
+
+
+def table(kind, template, rows, slews, loads):
+    lines = [f"        {kind} ({template}) {{",
+             f'          index_1 ("{", ".join(number(s) for s in slews)}");',
+             f'          index_2 ("{", ".join(number(c) for c in loads)}");',
+             "          values ( \\"]
+    body = ['            "' + ", ".join(number(value) for value in row) + '"' for row in rows]
+    lines.append(", \\\n".join(body) + " \\")
+    lines += ["          );", "        }"]
+    return lines
+
+
+def grid(data, pin, figure):
+    slews, loads = data["slews"], data["loads"]
+    values = [point[figure] for point in data["pins"][pin]["table"]]
+    if len(values) != len(slews) * len(loads):
+        raise LibertyError(f"{data['cell']}: {pin} has {len(values)} points, not {len(slews) * len(loads)}")
+    return [values[i * len(loads):(i + 1) * len(loads)] for i in range(len(slews))]
+
+
+def cell_group(data, lef):
+    cell = CELLS[data["cell"]]
+    width, height = cell_width(lef)
+    leakage = data["leakage"]
+    if len(leakage) != 2 ** len(cell.inputs):
+        raise LibertyError(f"{cell.name}: {len(leakage)} leakage states for {len(cell.inputs)} inputs")
+    mean = sum(state["power"] for state in leakage) / len(leakage)
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(width * height)};",
+             f"    cell_leakage_power : {number(mean)};"]
+    for state in leakage:
+        lines += ["    leakage_power () {", f"      value : {number(state['power'])};",
+                  f'      when : "{when(state["state"])}";', "    }"]
+    (output, function), = cell.function.items()
+    lines += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";',
+              f"      max_capacitance : {number(data['loads'][-1])};"]
+    for pin in cell.inputs:
+        entry = data["pins"][pin]
+        sense = ("negative_unate" if entry["inverting"] else "positive_unate") if entry["unate"] else "non_unate"
+        lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
+                  "        timing_type : combinational;"]
+        for kind, figure in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
+                             ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
+            lines += table(kind, "delay_7x7", grid(data, pin, figure), data["slews"], data["loads"])
+        lines += ["      }", "      internal_power () {", f'        related_pin : "{pin}";']
+        for kind, figure in (("rise_power", "energy_rise"), ("fall_power", "energy_fall")):
+            lines += table(kind, "energy_7x7", grid(data, pin, figure), data["slews"], data["loads"])
+        lines += ["      }"]
+    lines.append("    }")
+    for pin in cell.inputs:
+        entry = data["pins"][pin]
+        rise, fall = entry["rise_capacitance"], entry["fall_capacitance"]
+        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+                  f"      capacitance : {number((rise + fall) / 2)};",
+                  f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};",
+                  f"      max_transition : {number(data['slews'][-1])};", "    }"]
+    lines.append("  }")
+    return lines
+
+
+def library(corner, datas, lefs):
+    if not datas:
+        raise LibertyError(f"no characterised cell at {corner}")
+    first = datas[0]
+    name = f"peral_{corner}"
+    text = HEADER.format(name=name, vdd=number(first["vdd"]), temp=number(first["temp"]),
+                         max_slew=number(first["slews"][-1]),
+                         slews=", ".join(number(s) for s in first["slews"]),
+                         loads=", ".join(number(c) for c in first["loads"]))
+    lines = [f"/* {name}, written by peral.liberty from peral.characterise runs on build/extracted */",
+             text.rstrip("\n")]
+    for data in datas:
+        if (data["vdd"], data["temp"]) != (first["vdd"], first["temp"]):
+            raise LibertyError(f"{data['cell']} was characterised at another condition")
+        lines += cell_group(data, lefs[data["cell"]])
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write(corner, names, char="build/char", lef="build/lef", out="build/lib"):
+    datas = []
+    for name in names:
+        path = Path(char) / corner / f"{name}.json"
+        if not path.is_file():
+            raise LibertyError(f"{path}: not characterised")
+        datas.append(json.loads(path.read_text()))
+    lefs = {name: Path(lef) / f"{name}.lef" for name in names}
+    target = Path(out) / f"peral_{corner}.lib"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(library(corner, datas, lefs))
+    return target
+
+
+# READING
+
+TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.DOTALL)
+
+
+def parse(text):
+    """Groups of a Liberty file as nested dicts: {"name", "args", "attributes", "groups"}."""
+    tokens = []
+    position = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            if text[position:].strip():
+                raise LibertyError(f"unreadable Liberty near {text[position:position + 40]!r}")
+            break
+        position = match.end()
+        comment, string, symbol, _, word = match.groups()
+        if string:
+            tokens.append(("word", string[1:-1]))
+        elif symbol:
+            tokens.append(("symbol", symbol))
+        elif word:
+            tokens.append(("word", word))
+    index = 0
+
+    def peek():
+        if index >= len(tokens):
+            raise LibertyError("Liberty ends early")
+        return tokens[index][1]
+
+    def take(expected=None):
+        nonlocal index
+        value = peek()
+        if expected and value != expected:
+            raise LibertyError(f"expected {expected!r}, found {value!r}")
+        index += 1
+        return value
+
+    def group(name):
+        args = []
+        take("(")
+        while peek() != ")":
+            value = take()
+            if value != ",":
+                args.append(value)
+        take(")")
+        node = {"name": name, "args": args, "attributes": {}, "groups": []}
+        if index < len(tokens) and peek() == ";":
+            take(";")
+            return node
+        take("{")
+        while peek() != "}":
+            key = take()
+            following = peek()
+            if following == ":":
+                take(":")
+                node["attributes"][key] = take()
+                take(";")
+            elif following == "(":
+                child = group(key)
+                node["groups"].append(child)
+            else:
+                raise LibertyError(f"unexpected {following!r} after {key!r}")
+        take("}")
+        return node
+
+    top = group(take())
+    if index != len(tokens):
+        raise LibertyError(f"text after the library group: {tokens[index][1]!r}")
+    return top
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python -m peral.liberty")
+    parser.add_argument("--corners", default="tt,ss")
+    options = parser.parse_args(arguments)
+    names = [name for name, cell in CELLS.items() if cell.function]
+    try:
+        for corner in options.corners.split(","):
+            print(f"wrote {write(corner, names)}")
+    except LibertyError as error:
+        sys.exit(f"liberty: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

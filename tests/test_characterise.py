@@ -1,0 +1,380 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from peral import characterise, leakage_bench
+from peral.cells import A22OI_1, INV_1, NMOS, PMOS, network
+from peral.characterise import CharacteriseError, arcs, leakage_deck, read_netlist, run, slowest, table_task
+from peral.liberty import parse
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
+CHAR = ROOT / "build" / "char"
+LIBERTY_TT = ROOT / "build" / "lib" / "peral_tt.lib"
+SPICEINIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+INV_HEADER = ".subckt peral_inv_1 Y A VDD VSS"
+INV_DEVICES = ("X0 VSS A Y VSS sg13_lv_nmos w=0.56u l=0.13u\n"
+               "X1 Y A VDD VDD sg13_lv_pmos w=0.94u l=0.13u\n")
+
+
+# HELPERS
+
+def numbers(text):
+    return [float(value) for value in text.replace("\\", " ").split(",") if value.strip()]
+
+
+def liberty_cell(library, name):
+    return next(group for group in library["groups"] if group["name"] == "cell" and group["args"] == [name])
+
+
+def characterised(name, corner="tt"):
+    return json.loads((CHAR / corner / f"{name}.json").read_text())
+
+
+def subgroups(group, name):
+    return [child for child in group["groups"] if child["name"] == name]
+
+
+def timing_table(cell, related, kind):
+    """index_1, index_2 and rows of one table of the arc from related to the output."""
+    output = next(pin for pin in subgroups(cell, "pin") if pin["attributes"]["direction"] == "output")
+    timing = next(group for group in subgroups(output, "timing") if group["attributes"]["related_pin"] == related)
+    table, = subgroups(timing, kind)
+    index_1, = subgroups(table, "index_1")
+    index_2, = subgroups(table, "index_2")
+    values, = subgroups(table, "values")
+    return numbers(index_1["args"][0]), numbers(index_2["args"][0]), [numbers(row) for row in values["args"]]
+
+
+def ngspice(deck, folder):
+    """Our own run of ngspice: one thread, the kit's set-up beside the deck."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout + result.stderr
+
+
+def bench_cli(*arguments):
+    return subprocess.run([sys.executable, "-m", "peral.leakage_bench", *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+
+
+# NETLIST
+
+@pytest.mark.parametrize("text", [
+    "lorem ipsum dolor sit amet\nconsectetur adipiscing\n",
+    f".subckt sg13g2_inv_1 Y A VDD VSS\n{INV_DEVICES}.ends\n",
+    f".subckt peral_inv_1 Y A VDD GND\n{INV_DEVICES}.ends\n",
+    f".subckt peral_inv_1 Y B VDD VSS\n{INV_DEVICES}.ends\n",
+    f".subckt peral_inv_1 Y A VDD\n{INV_DEVICES}.ends\n",
+    f"{INV_HEADER}\nCw0 A VDD 1.6e-16\nCw1 A Y 1.2e-16\n.ends\n",
+    f"{INV_HEADER}\n{INV_DEVICES}",
+], ids=["random text", "other subckt", "ground renamed", "input renamed", "pin missing", "no device",
+        "no ends"])
+def test_garbled_netlist_raises(text, tmp_path):
+    path = tmp_path / "peral_inv_1.spice"
+    path.write_text(text)
+    with pytest.raises(CharacteriseError):
+        read_netlist(path, INV_1)
+
+
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(CharacteriseError):
+        read_netlist(tmp_path / "peral_inv_1.spice", INV_1)
+
+
+def test_extracted_netlists_read():
+    assert read_netlist(EXTRACTED / "peral_inv_1.spice", INV_1) == ["Y", "A", "VDD", "VSS"]
+    assert sorted(read_netlist(EXTRACTED / "peral_a22oi_1.spice", A22OI_1)) == sorted(A22OI_1.pins)
+
+
+# FAILED RUNS
+
+@pytest.mark.parametrize("side", [{"A2": 0, "B1": 0, "B2": 0}, {"A2": 1, "B1": 1, "B2": 1}],
+                         ids=["output held high", "output held low"])
+def test_unsensitized_arc_raises(side, monkeypatch, tmp_path):
+    # table_task reads the grid from the module, so one point keeps the run short.
+    monkeypatch.setattr(characterise, "SLEWS", (0.0966,))
+    monkeypatch.setattr(characterise, "LOADS", (0.0234,))
+    arc = {"pin": "A1", "output": "Y", "side": side, "inverting": True}
+    task = (A22OI_1.name, "tt", str(EXTRACTED / "peral_a22oi_1.spice"), arc, str(tmp_path / "arc"))
+    with pytest.raises(CharacteriseError, match="measurement failed"):
+        table_task(task)
+
+
+def test_deck_ngspice_rejects_raises(tmp_path):
+    deck = f"* broken\n.include {tmp_path / 'absent.spice'}\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(CharacteriseError):
+        run(deck, tmp_path / "run")
+
+
+# KIT NAME
+
+def test_leakage_ignores_callers_kit_name(monkeypatch, tmp_path):
+    netlist = EXTRACTED / "peral_inv_1.spice"
+    deck = leakage_deck(INV_1, read_netlist(netlist, INV_1), netlist, "tt")
+    results = {}
+    for kit in ("nokit", "ihp-sg13g2"):
+        monkeypatch.setenv("PDK", kit)
+        results[kit] = run(deck, tmp_path / kit)
+    assert results["nokit"] == results["ihp-sg13g2"]
+    assert sorted(results["nokit"]) == ["r0_power", "r1_power"]
+    assert all(power > 0 for power in results["nokit"].values())
+
+
+# COMBINING SIDE STATES
+
+def point(delay_rise, delay_fall, state):
+    """Slew and energy carry the state's number, so the test sees whose figures were taken."""
+    return {"delay_rise": delay_rise, "slew_rise": 10 + state, "energy_rise": 20 + state,
+            "delay_fall": delay_fall, "slew_fall": 30 + state, "energy_fall": 40 + state}
+
+
+def taken(delay_rise, rise_state, delay_fall, fall_state):
+    return {"delay_rise": delay_rise, "slew_rise": 10 + rise_state, "energy_rise": 20 + rise_state,
+            "delay_fall": delay_fall, "slew_fall": 30 + fall_state, "energy_fall": 40 + fall_state}
+
+
+def test_slowest_first_state_slower():
+    assert slowest([[point(2.0, 3.0, 1)], [point(1.0, 2.5, 2)]]) == [taken(2.0, 1, 3.0, 1)]
+
+
+def test_slowest_second_state_slower():
+    assert slowest([[point(1.0, 2.5, 1)], [point(2.0, 3.0, 2)]]) == [taken(2.0, 2, 3.0, 2)]
+
+
+def test_slowest_rise_and_fall_from_different_states():
+    assert slowest([[point(2.0, 1.0, 1)], [point(1.0, 2.0, 2)]]) == [taken(2.0, 1, 2.0, 2)]
+    assert slowest([[point(1.0, 2.0, 1)], [point(2.0, 1.0, 2)]]) == [taken(2.0, 2, 2.0, 1)]
+
+
+def test_slowest_per_grid_point():
+    tables = [[point(2.0, 2.0, 1), point(1.0, 1.0, 1)], [point(1.0, 1.0, 2), point(2.0, 2.0, 2)]]
+    assert slowest(tables) == [taken(2.0, 1, 2.0, 1), taken(2.0, 2, 2.0, 2)]
+
+
+def test_slowest_equal_delays_keeps_one_state():
+    combined, = slowest([[point(1.5, 1.5, 1)], [point(1.5, 1.5, 2)]])
+    assert combined["delay_rise"] == combined["delay_fall"] == 1.5
+    assert (combined["slew_rise"] - 10, combined["energy_rise"] - 20) in ((1, 1), (2, 2))
+    assert (combined["slew_fall"] - 30, combined["energy_fall"] - 40) in ((1, 1), (2, 2))
+
+
+def test_slowest_without_tables_raises():
+    with pytest.raises(CharacteriseError):
+        slowest([])
+
+
+def test_slowest_tables_of_different_sizes_raise():
+    with pytest.raises(CharacteriseError):
+        slowest([[point(1.0, 1.0, 1), point(1.0, 1.0, 1)], [point(1.0, 1.0, 2)]])
+
+
+# ARCS
+
+def test_a22oi_arcs_are_the_sensitizing_states():
+    pairs = {"A1": ("A2", "B1", "B2"), "A2": ("A1", "B1", "B2"), "B1": ("B2", "A1", "A2"), "B2": ("B1", "A1", "A2")}
+    expected = set()
+    for pin, (partner, *others) in pairs.items():
+        # the partner enables the input, and the other pair must not hold Y low
+        for values in ((0, 0), (0, 1), (1, 0)):
+            side = dict(zip(others, values), **{partner: 1})
+            expected.add((pin, tuple(sorted(side.items()))))
+    found = arcs(A22OI_1)
+    assert len(found) == 12
+    assert {(arc["pin"], tuple(sorted(arc["side"].items()))) for arc in found} == expected
+    assert all(arc["inverting"] and arc["output"] == "Y" for arc in found)
+
+
+def test_inverter_arc():
+    assert arcs(INV_1) == [{"pin": "A", "output": "Y", "side": {}, "inverting": True}]
+
+
+# ONE-POINT COMPARISONS
+
+def test_inverter_pin_capacitance_by_hand():
+    # Kit values (sg13g2_moslv_parm.lib, PSP 103, factors 1 in mos_tt): epsroxo 3.9 and toxo = toxovo
+    # 2.2404 nm (nmos) and 1.9704 nm (pmos), so Cox is 15.41 and 17.53 fF/um2. The model takes lap,
+    # 29.423 nm (nmos) and 25.254 nm (pmos), off each end of the drawn gate, so the channel is
+    # W (L - 2 lap); each end adds an overlap W lov, with lov = lap - 9 nm (nmos) and lap - 8.85 nm
+    # (pmos) because the extracted netlist sets pre_layout=0.
+    permittivity = 3.9 * 8.8541878e-12 * 1e9                   # fF/um
+    kit = {NMOS: (2.2404e-3, 29.423e-3, 9.0e-3), PMOS: (1.9704e-3, 25.254e-3, 8.85e-3)}   # um
+    assert "pre_layout=0" in (EXTRACTED / "peral_inv_1.spice").read_text()
+
+    hand = 0.0
+    for device in network(INV_1).devices:
+        oxide, lap, reduction = kit[device.model]
+        capacitance = permittivity / oxide                       # fF/um2
+        channel = device.width * (device.length - 2 * lap) * capacitance
+        overlap = 2 * device.width * (lap - reduction) * capacitance
+        hand += channel + overlap
+    assert hand == pytest.approx(2.817, abs=0.01)
+
+    # The hand number leaves out the Miller effect on the drain overlap, about 0.5 fF of wiring on A,
+    # fringe fields and the part of the swing where a channel is not inverted; they partly cancel.
+    pin = characterised(INV_1.name)["pins"]["A"]
+    for figure in ("rise_capacitance", "fall_capacitance"):
+        assert pin[figure] * 1000 == pytest.approx(hand, rel=0.35)
+
+
+def test_inverter_delay_by_own_transient(tmp_path):
+    library = parse(LIBERTY_TT.read_text())
+    assert library["attributes"]["time_unit"] == "1ns"
+    assert subgroups(library, "capacitive_load_unit")[0]["args"] == ["1", "pf"]
+    cell = liberty_cell(library, INV_1.name)
+    i, j = 6, 1
+    slews, loads, rise_rows = timing_table(cell, "A", "cell_rise")
+    *_, fall_rows = timing_table(cell, "A", "cell_fall")
+    slew, load = slews[i], loads[j]
+    table = {"rise": rise_rows[i][j], "fall": fall_rows[i][j]}
+
+    # straight ramps whose 20 to 80 percent time is the slew
+    ramp = slew / 0.6
+    settle = 3.0 + 50.0 * load
+    start = 0.2
+    back = start + ramp + settle
+    end = back + ramp + settle
+    ports = re.search(r"^\.subckt\s+peral_inv_1\s+(.*)$", (EXTRACTED / "peral_inv_1.spice").read_text(),
+                      re.MULTILINE).group(1).split()
+    nodes = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}
+    deck = "\n".join([
+        "* inverter delay bench",
+        ".lib cornerMOSlv.lib mos_tt",
+        ".temp 25",
+        f".include {EXTRACTED / 'peral_inv_1.spice'}",
+        "vdd vdd 0 1.2",
+        "vss vss 0 0",
+        f"va a 0 pwl(0 0 {start}n 0 {start + ramp:.6g}n 1.2 {back:.6g}n 1.2 {back + ramp:.6g}n 0)",
+        f"xinv {' '.join(nodes[port] for port in ports)} peral_inv_1",
+        f"cload y 0 {load}p",
+        ".control",
+        "set num_threads=1",
+        f"tran 0.5p {end:.6g}n",
+        "meas tran fall_delay trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1",
+        "meas tran rise_delay trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = ngspice(deck, tmp_path)
+    delays = {}
+    for edge in ("rise", "fall"):
+        match = re.search(rf"^{edge}_delay\s*=\s*(\S+)", log, re.MULTILINE)
+        assert match, log
+        delays[edge] = float(match.group(1)) * 1e9
+
+    for edge in ("rise", "fall"):
+        tolerance = max(0.05 * delays[edge], 0.002)
+        assert table[edge] == pytest.approx(delays[edge], abs=tolerance), edge
+    assert abs(delays["rise"] - delays["fall"]) > 2 * max(0.05 * delays["fall"], 0.002)
+
+
+def test_leakage_bench_state_matches_liberty(tmp_path):
+    results = leakage_bench.simulate(A22OI_1, EXTRACTED / "peral_a22oi_1.spice", "tt", tmp_path)
+    bench = {leakage_bench.label(state): power for state, power in results}["A1&!A2&B1&!B2"]
+    library = parse(LIBERTY_TT.read_text())
+    assert library["attributes"]["leakage_power_unit"] == "1pW"
+    groups = [group for group in subgroups(liberty_cell(library, A22OI_1.name), "leakage_power")
+              if group["attributes"]["when"] == "A1&!A2&B1&!B2"]
+    assert len(groups) == 1
+    assert float(groups[0]["attributes"]["value"]) * 1e-12 == pytest.approx(bench, rel=0.02)
+    assert bench > 0
+
+
+# LEAKAGE BENCH
+
+@pytest.mark.parametrize("liberty, failed", [(102.1, True), (101.9, False), (97.9, True), (98.1, False)])
+def test_bench_limit(liberty, failed):
+    bench = [({"A": 0}, 100e-12), ({"A": 1}, 200e-12)]
+    entries = [("!A", liberty * 1e-12), ("A", 200e-12)]
+    rows, result = leakage_bench.compare(INV_1, bench, entries)
+    assert result is failed
+    assert max(row[3] for row in rows) == pytest.approx(abs(liberty - 100) / 100)
+
+
+def test_bench_missing_state_fails():
+    rows, failed = leakage_bench.compare(INV_1, [({"A": 0}, 1e-11), ({"A": 1}, 2e-11)], [("A", 2e-11)])
+    assert failed
+    assert ("!A", 1e-11, None, math.inf) in rows
+
+
+@pytest.mark.parametrize("entries", [[("!A", 1e-11), ("A", 2e-11), ("A", 2e-11)],
+                                     [("!A", 1e-11), ("A", 2e-11), ("B", 2e-11)],
+                                     [("!A", 1e-11), ("A&!A", 2e-11)]],
+                         ids=["repeated", "unknown pin", "pin twice"])
+def test_bench_odd_state_fails(entries):
+    _, failed = leakage_bench.compare(INV_1, [({"A": 0}, 1e-11), ({"A": 1}, 2e-11)], entries)
+    assert failed
+
+
+def test_bench_passes_on_the_liberty(tmp_path):
+    result = bench_cli(LIBERTY_TT, "--corner", "tt", "--out", tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 2 + 16 + 1
+    assert lines[-1].startswith("worst difference")
+
+
+def test_bench_fails_on_an_edited_state(tmp_path):
+    text = LIBERTY_TT.read_text()
+    edited = text.replace("value : 28.4537;", "value : 29.31;")      # 3 percent up on !A
+    assert edited != text
+    path = tmp_path / "peral_tt.lib"
+    path.write_text(edited)
+    result = bench_cli(path, "--corner", "tt", "--out", tmp_path / "run")
+    assert result.returncode != 0
+    assert result.stdout.splitlines()[-1].startswith("worst difference 3.0")
+
+
+def test_bench_fails_on_a_missing_state(tmp_path):
+    text = LIBERTY_TT.read_text()
+    edited = re.sub(r'    leakage_power \(\) \{\n      value : \S+;\n      when : "A1&!A2&B1&!B2";\n    \}\n',
+                    "", text)
+    assert edited != text
+    path = tmp_path / "peral_tt.lib"
+    path.write_text(edited)
+    result = bench_cli(path, "--corner", "tt", "--out", tmp_path / "run")
+    assert result.returncode != 0
+    assert "A1&!A2&B1&!B2" in result.stdout and "missing" in result.stdout
+
+
+@pytest.mark.parametrize("garble", ["words", "truncated"])
+def test_bench_fails_on_a_garbled_liberty(garble, tmp_path):
+    text = LIBERTY_TT.read_text()
+    path = tmp_path / "peral_tt.lib"
+    path.write_text("not a Liberty at all\n" if garble == "words" else text[:text.index("  cell (peral_a22oi_1)")])
+    result = bench_cli(path, "--corner", "tt", "--out", tmp_path / "run")
+    assert result.returncode != 0
+
+
+def test_bench_fails_at_the_wrong_corner(tmp_path):
+    result = bench_cli(LIBERTY_TT, "--corner", "ss", "--out", tmp_path)
+    assert result.returncode != 0
+
+
+def test_bench_fails_without_netlists(tmp_path):
+    result = bench_cli(LIBERTY_TT, "--corner", "tt", "--extracted", tmp_path, "--out", tmp_path / "run")
+    assert result.returncode != 0
+
+
+def test_bench_fails_when_ngspice_fails(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    shutil.copy(EXTRACTED / "peral_a22oi_1.spice", extracted)
+    text = (EXTRACTED / "peral_inv_1.spice").read_text().replace("sg13_lv_nmos", "sg13_lv_absent")
+    (extracted / "peral_inv_1.spice").write_text(text)
+    result = bench_cli(LIBERTY_TT, "--corner", "tt", "--extracted", extracted, "--out", tmp_path / "run")
+    assert result.returncode != 0
+    assert "ngspice" in result.stderr

@@ -1,0 +1,216 @@
+import copy
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from peral import liberty, verilog
+from peral.cells import A22OI_1, CELLS, INV_1
+from peral.liberty import LibertyError, parse
+from peral.verilog import POINT, VerilogError
+
+ROOT = Path(__file__).resolve().parents[1]
+CHAR = ROOT / "build" / "char"
+LEF = ROOT / "build" / "lef"
+LIBERTY_TT = ROOT / "build" / "lib" / "peral_tt.lib"
+VERILOG = ROOT / "build" / "verilog"
+NAMES = [name for name, cell in CELLS.items() if cell.function]
+FIGURES = (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
+           ("rise_transition", "slew_rise"), ("fall_transition", "slew_fall"))
+
+
+# HELPERS
+
+def numbers(text):
+    return [float(value) for value in text.replace("\\", " ").split(",") if value.strip()]
+
+
+def subgroups(group, name):
+    return [child for child in group["groups"] if child["name"] == name]
+
+
+def liberty_cell(library, name):
+    found, = [group for group in subgroups(library, "cell") if group["args"] == [name]]
+    return found
+
+
+def output_pin(cell):
+    found, = [pin for pin in subgroups(cell, "pin") if pin["attributes"]["direction"] == "output"]
+    return found
+
+
+def timing(cell, related):
+    found, = [group for group in subgroups(output_pin(cell), "timing")
+              if group["attributes"]["related_pin"] == related]
+    return found
+
+
+def rows(group, kind):
+    table, = subgroups(group, kind)
+    values, = subgroups(table, "values")
+    return [numbers(row) for row in values["args"]]
+
+
+def copy_char(target, corner="tt"):
+    """A private copy of the characterised JSON, for the writer to read or for a test to spoil."""
+    folder = target / corner
+    folder.mkdir(parents=True)
+    for name in NAMES:
+        shutil.copy(CHAR / corner / f"{name}.json", folder / f"{name}.json")
+    return folder
+
+
+def spoil(folder, name, change):
+    path = folder / f"{name}.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+def specify(text):
+    found = {}
+    for pin, output, rise, fall in re.findall(r"\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);", text):
+        found[(pin, output)] = (float(rise), float(fall))
+    return found
+
+
+# WRITING
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("liberty")
+    copy_char(folder / "char")
+    path = liberty.write("tt", NAMES, char=folder / "char", lef=LEF, out=folder / "lib")
+    return parse(path.read_text())
+
+
+def test_written_liberty_parses(written):
+    assert written["name"] == "library" and written["args"] == ["peral_tt"]
+    assert sorted(group["args"][0] for group in subgroups(written, "cell")) == sorted(NAMES)
+    for name in NAMES:
+        cell = liberty_cell(written, name)
+        assert len(subgroups(cell, "leakage_power")) == 2 ** len(CELLS[name].inputs)
+        for pin in CELLS[name].inputs:
+            assert timing(cell, pin)["attributes"]["timing_sense"] == "negative_unate"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_tables_hold_the_characterised_figures(written, name):
+    data = json.loads((CHAR / "tt" / f"{name}.json").read_text())
+    cell = liberty_cell(written, name)
+    width = len(data["loads"])
+    for pin, entry in data["pins"].items():
+        group = timing(cell, pin)
+        table, = subgroups(group, "cell_rise")
+        assert numbers(subgroups(table, "index_1")[0]["args"][0]) == pytest.approx(data["slews"])
+        assert numbers(subgroups(table, "index_2")[0]["args"][0]) == pytest.approx(data["loads"])
+        for kind, figure in FIGURES:
+            expected = [[point[figure] for point in entry["table"][i * width:(i + 1) * width]]
+                        for i in range(len(data["slews"]))]
+            assert rows(group, kind) == [pytest.approx(row, rel=1e-5) for row in expected], kind
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_leakage_groups_hold_the_characterised_states(written, name):
+    data = json.loads((CHAR / "tt" / f"{name}.json").read_text())
+    groups = subgroups(liberty_cell(written, name), "leakage_power")
+    found = {group["attributes"]["when"]: float(group["attributes"]["value"]) for group in groups}
+    expected = {"&".join(pin if value else f"!{pin}" for pin, value in state["state"].items()): state["power"]
+                for state in data["leakage"]}
+    assert found == pytest.approx(expected, rel=1e-5)
+
+
+def test_missing_json_raises(tmp_path):
+    folder = copy_char(tmp_path / "char")
+    (folder / "peral_a22oi_1.json").unlink()
+    with pytest.raises(LibertyError):
+        liberty.write("tt", NAMES, char=tmp_path / "char", lef=LEF, out=tmp_path / "lib")
+
+
+def test_wrong_number_of_points_raises(tmp_path):
+    folder = copy_char(tmp_path / "char")
+    spoil(folder, "peral_inv_1", lambda data: data["pins"]["A"]["table"].pop())
+    with pytest.raises(LibertyError):
+        liberty.write("tt", NAMES, char=tmp_path / "char", lef=LEF, out=tmp_path / "lib")
+
+
+def test_wrong_number_of_leakage_states_raises(tmp_path):
+    folder = copy_char(tmp_path / "char")
+    spoil(folder, "peral_a22oi_1", lambda data: data["leakage"].pop())
+    with pytest.raises(LibertyError):
+        liberty.write("tt", NAMES, char=tmp_path / "char", lef=LEF, out=tmp_path / "lib")
+
+
+# READING
+
+TRUNCATED = 'library (peral_tt) {\n  time_unit : "1ns";\n  cell (peral_inv_1) {\n    area : 7.2576;\n'
+
+
+@pytest.mark.parametrize("text", [
+    'library (peral_tt) {\n  time_unit : "1ns;\n}\n',
+    "library (peral_tt) {\n  time_unit : 1 ns;\n}\n",
+    "lorem ipsum dolor sit amet\n",
+    "",
+    TRUNCATED,
+    'library (peral_tt) {\n  time_unit : "1ns";\n}\n}\ncell (x) {\n',
+], ids=["open quote", "two values", "random text", "empty", "truncated", "text after the library"])
+def test_unreadable_liberty_raises(text):
+    with pytest.raises(LibertyError):
+        parse(text)
+
+
+def test_built_liberty_parses():
+    library = parse(LIBERTY_TT.read_text())
+    assert sorted(group["args"][0] for group in subgroups(library, "cell")) == sorted(NAMES)
+
+
+# VERILOG
+
+def expected_specify(library, cell):
+    group = liberty_cell(library, cell.name)
+    (output, _), = cell.function.items()
+    found = {}
+    for pin in cell.inputs:
+        arc = timing(group, pin)
+        found[(pin, output)] = (rows(arc, "cell_rise")[POINT[0]][POINT[1]],
+                                rows(arc, "cell_fall")[POINT[0]][POINT[1]])
+    return found
+
+
+def same_delays(found, expected):
+    # the writer rounds to 0.1 ps, finer than the 1 ps precision of its timescale
+    assert found.keys() == expected.keys()
+    for arc, delays in expected.items():
+        assert found[arc] == pytest.approx(delays, abs=0.51e-4), arc
+
+
+def test_built_verilog_delays_are_the_liberty_point():
+    library = parse(LIBERTY_TT.read_text())
+    same_delays(specify((VERILOG / "peral_a22oi_1.v").read_text()), expected_specify(library, A22OI_1))
+
+
+@pytest.mark.parametrize("cell", [INV_1, A22OI_1], ids=lambda cell: cell.name)
+def test_module_delays_are_the_liberty_point(cell):
+    library = parse(LIBERTY_TT.read_text())
+    expected = expected_specify(library, cell)
+    assert len(expected) == len(cell.inputs)
+    assert all(abs(rise - fall) > 0.001 for rise, fall in expected.values())
+    same_delays(specify(verilog.module(cell, library)), expected)
+
+
+def test_liberty_without_an_arc_raises():
+    library = copy.deepcopy(parse(LIBERTY_TT.read_text()))
+    pin = output_pin(liberty_cell(library, A22OI_1.name))
+    pin["groups"].remove(timing(liberty_cell(library, A22OI_1.name), "B2"))
+    with pytest.raises(VerilogError):
+        verilog.module(A22OI_1, library)
+
+
+def test_liberty_arc_without_cell_fall_raises():
+    library = copy.deepcopy(parse(LIBERTY_TT.read_text()))
+    arc = timing(liberty_cell(library, A22OI_1.name), "A1")
+    arc["groups"] = [group for group in arc["groups"] if group["name"] != "cell_fall"]
+    with pytest.raises(VerilogError):
+        verilog.module(A22OI_1, library)

@@ -1,6 +1,6 @@
 # PERAL
 
-PERAL is a small standard-cell library for IHP SG13G2, made for always-on register files where standby leakage matters more than speed. Its cells sit on a 12-track template (5.04 um rows on a 0.48 um site) that leaves room for narrow and stacked devices and for a substrate and well guard strip in every cell. Each cell is generated in Python from one description in `peral/cells.py`: the schematic, the layout (gdsfactory with the ihp-gdsfactory layer map, columns ordered by the Euler placer and wired in Metal1 by a maze router) and the LEF taken from the drawn layout. Liberty, Verilog and datasheets follow with the characteriser.
+PERAL is a small standard-cell library for IHP SG13G2, made for always-on register files where standby leakage matters more than speed. Its cells sit on a 12-track template (5.04 um rows on a 0.48 um site) that leaves room for narrow and stacked devices and for a substrate and well guard strip in every cell. Each cell is generated in Python from one description in `peral/cells.py`: the schematic, the layout (gdsfactory with the ihp-gdsfactory layer map, columns ordered by the Euler placer and wired in Metal1 by a maze router) and the LEF taken from the drawn layout. Liberty and Verilog come from our own ngspice runs on the netlist that `signoff extract` writes, and datasheets follow.
 
 Device columns are ordered by the common Euler path of the NMOS and PMOS graphs, after the lab handout "Complex AOI or OAI gate design: layout optimisation" (AGH University of Krakow, Integrated Systems Design Laboratory, task 3). The placer (`peral/euler.py`) searches over the orders of every series group and returns the order with the fewest diffusion breaks. A verifier and a brute force on networkx (`peral/euler_check.py`) share only the expression parser with it, and doc/euler_study.md compares them on the handout's fifteen functions.
 
@@ -19,11 +19,13 @@ What the request asks for and is not built yet is listed in signoff/pending.
 ## Building
 
 ```
-make          # builds every cell into build/ (spice, gds, lef)
-make test     # builds, runs our own tests and `signoff run`, then prints signoff/pending
-make views    # copies build/spice, build/lef and build/doc/layout.md into the committed tree
+make          # builds every cell into build/: spice, gds, lef, extraction, lib at tt and ss, verilog
+make test     # builds, runs our own tests, the leakage bench and `signoff run`, then prints signoff/pending
+make views    # copies build/{spice,lef,lib,verilog} and build/doc/layout.md into the committed tree
 make study    # places the handout's functions and writes doc/euler_study.md
 ```
+
+Characterisation is described in doc/characterisation.md. It runs one ngspice process per table on `nproc` workers (set JOBS to use fewer).
 
 The first `make` creates a Python 3.12 virtual environment in .venv with uv, installs the pinned requirements.txt and then ihp-gdsfactory 2.0.1 with --no-deps. The gdsfactory stack installs and runs here, so the fallback to our own layer map with klayout.db is not used.
 
