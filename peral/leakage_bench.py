@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from peral.cells import CELLS
+from peral.expression import evaluate
 from peral.liberty import LibertyError, parse
 
 # CORNERS AND LIMIT
@@ -53,9 +54,7 @@ def read_when(text, inputs):
 
 
 def logic(function, state):
-    # Python's not, and, or bind in the same order as !, & and |.
-    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    return bool(eval(text, {"__builtins__": {}}, dict(state)))
+    return evaluate(function, state)
 
 
 # NETLIST
