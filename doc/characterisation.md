@@ -30,4 +30,4 @@ signoff's models checks simulate the tables, capacitances, energies and leakage 
 | peral_inv_1 | 1 | 2 | 8.7 |
 | peral_a22oi_1 | 12 | 13 | 253.5 |
 
-The times come from one run of `peral.characterise` with one worker, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. On 2 cores the whole step takes about two minutes. Tabulating every side state will not scale to peral_a222oi_1, whose inputs each have nine, so that cell will need the slowest states chosen from a few grid points first.
+The times come from one run of `peral.characterise` with one worker, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. In one run of .ci/run on a clean clone pinned to two cores of this machine, the step took 141 s with two workers and the whole of .ci/run 283 s. Tabulating every side state will not scale to peral_a222oi_1, whose inputs each have nine, so that cell will need the slowest states chosen from a few grid points first.
