@@ -99,13 +99,6 @@ def place(cell):
     return Network(tuple(devices), tuple(columns), placement.breaks)
 
 
-def device(cell, name):
-    for found in network(cell).devices:
-        if found.name == name:
-            return found
-    raise KeyError(f"{cell.name}: no device {name}")
-
-
 # CELL DESCRIPTIONS
 
 # Widths come from schematic-level sweeps against sg13g2_inv_1 at tt and ss, and

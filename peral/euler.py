@@ -105,7 +105,7 @@ def search(nmos, pmos, pairs):
             continue
         used_n, used_p, at_n, at_p = state
         if used_n == full_n and used_p == full_p:
-            return unwind(state, back, nmos, pmos, cost)
+            return unwind(state, back, cost)
         for index_n, index_p in pairs:
             if index_n is not None and used_n >> index_n & 1:
                 continue
@@ -134,7 +134,7 @@ def search(nmos, pmos, pairs):
     raise PlacerError("the pairs cannot cover every device")
 
 
-def unwind(state, back, nmos, pmos, cost):
+def unwind(state, back, cost):
     columns = []
     restarts = []
     while state in back:

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from peral import template as t
 from peral.cells import network
-from peral.route import HALF, Board, RouteError
+from peral.route import Board, RouteError
 
 # SG13G2 RULES USED BY THE BUILDER
 ACTIV_ENCLOSE_CONT = 0.07        # Cnt.c
@@ -15,7 +15,6 @@ CONT_TO_GATE = 0.11              # Cnt.f
 ACTIV_SPACE = 0.21               # Act.b
 POLY_ENDCAP = 0.18               # Gat.c
 POLY_SPACE = 0.18                # Gat.b
-POLY_TO_ACTIV = 0.07             # Gat.d
 POLY_ENCLOSE_CONT = 0.07         # Cnt.d
 GATE_CONT_TO_ACTIV = 0.14        # Cnt.e
 METAL1_ENDCAP = 0.05             # M1.c1
@@ -313,6 +312,7 @@ def contact_gates(cell, board, gates, poly, gap, width):
     """A poly contact on every gate, between the bands, joined to its net and to its pin."""
     tabs = []
     labels = []
+    # Cnt.e less the tab's Cnt.d leaves the poly 0.07 from Activ, which is Gat.d.
     low = gap[0] + GATE_CONT_TO_ACTIV + CONT_HALF
     high = gap[1] - GATE_CONT_TO_ACTIV - CONT_HALF
     if high < low:

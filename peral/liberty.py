@@ -61,7 +61,7 @@ def number(value):
     return f"{value:.6g}"
 
 
-def cell_width(lef):
+def cell_size(lef):
     match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(lef).read_text(), re.MULTILINE)
     if not match:
         raise LibertyError(f"{lef}: no SIZE")
@@ -93,7 +93,7 @@ def grid(data, pin, figure):
 
 def cell_group(data, lef):
     cell = CELLS[data["cell"]]
-    width, height = cell_width(lef)
+    width, height = cell_size(lef)
     leakage = data["leakage"]
     if len(leakage) != 2 ** len(cell.inputs):
         raise LibertyError(f"{cell.name}: {len(leakage)} leakage states for {len(cell.inputs)} inputs")

@@ -51,7 +51,7 @@ class Board:
         for other, boxes in self.shapes.items():
             if other == net:
                 continue
-            space = max(SPACE, self.clearance(other))
+            space = self.clearance(other)
             if any(overlaps(grow(shape, space), box) for shape in boxes):
                 return False
         return True
@@ -76,7 +76,7 @@ class Board:
         for other, boxes in self.shapes.items():
             if other == net:
                 continue
-            space = max(SPACE, self.clearance(other)) + HALF
+            space = self.clearance(other) + HALF
             for box in boxes:
                 left, bottom, right, top = grow(box, space)
                 i0 = np.searchsorted(xs, left + EPSILON, side="left")
