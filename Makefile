@@ -20,9 +20,9 @@ ifneq ($(wildcard $(SYSTEM_CERTS)),)
 export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
 endif
 
-.PHONY: all cells extract characterise models views study test unit placer-test leakage signoff pending clean
+.PHONY: all cells extract characterise models views study test unit placer-test builder-test leakage signoff pending clean
 
-all: cells models
+all: cells models study
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -53,7 +53,7 @@ views: all
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
-	cp build/doc/layout.md doc/layout.md
+	cp build/doc/layout.md build/doc/euler_study.md build/doc/euler_study_times.md doc/
 
 study: $(VENV)/ready
 	$(PY) -m peral.study.euler
@@ -67,6 +67,10 @@ unit: all
 # The placer's own tests, which signoff's faults check also runs on a planted copy.
 placer-test: $(VENV)/ready
 	$(PY) -m pytest -q tests/test_euler.py tests/test_euler_check.py
+
+# Complex gates placed and drawn through the cell path, also run by signoff's faults check
+builder-test: $(VENV)/ready
+	$(PY) -m pytest -q tests/test_layout.py -k builder_functions
 
 # Liberty leakage against a second, independent simulation
 leakage: models

@@ -50,6 +50,8 @@ def test_builder_functions_keep_the_template(name, tmp_path):
     inputs = tuple(names(case["expression"]))
     cell = Cell(f"test_{name}", outputs=("Y",), inputs=inputs, function={"Y": case["expression"]},
                 nmos_width=case["nmos_width"], pmos_width=case["pmos_width"])
+    breaks = len(cells.network(cell).breaks)
+    assert breaks == case["breaks"], f"{name}: {breaks} diffusion breaks where the case allows {case['breaks']}"
     path = layout.write(cell, tmp_path)
     assert check(path, cell.name) == []
     drawing = layout.build_drawing(cell)

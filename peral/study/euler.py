@@ -1,3 +1,4 @@
+import os
 import platform
 import sys
 import time
@@ -9,7 +10,8 @@ from peral import euler, euler_check
 from peral.expression import dual, pull_down
 
 CASES = Path("tests/cases")
-STUDY = Path("doc/euler_study.md")
+STUDY = Path("build/doc/euler_study.md")
+TIMES = Path("build/doc/euler_study_times.md")
 
 
 def timed(function, *arguments):
@@ -70,21 +72,25 @@ def report(functions, devices):
         "the verifier, which walks the order through both graphs on its own. The brute force tries every "
         "column order over every series reordering and gives the fewest breaks that any order needs.",
         "",
+        "This document is written by `make` (peral/study/euler.py) and compared with a fresh run on every "
+        "landing, so its orders, break counts and misses are those of the placer as committed. Run times "
+        "depend on the machine and are kept apart in doc/euler_study_times.md, which is not compared.",
+        "",
         "## Functions",
         "",
         "The order lists the inputs from left to right, and a bar marks a diffusion break. "
         "Without reordering, series devices keep the order in which the expression writes them.",
         "",
-        "| case | function | series reordered | order | breaks | brute force | search / brute force time |",
-        "|---|---|---|---|---|---|---|",
+        "| case | function | series reordered | order | breaks | brute force |",
+        "|---|---|---|---|---|---|",
     ]
-    for name, text, reorder, placement, fewest, search_time, brute_time in functions:
+    for name, text, reorder, placement, fewest, _, _ in functions:
         breaks = len(placement.breaks)
         if breaks > fewest:
             misses.append(f"{name} ({'reordered' if reorder else 'as written'}): {breaks} breaks "
                           f"where the brute force needs {fewest}")
         lines.append(f"| {name} | `{cell_text(text)}` | {'yes' if reorder else 'no'} | {sequence(placement)} | "
-                     f"{breaks} | {fewest} | {search_time / brute_time:.3f} |")
+                     f"{breaks} | {fewest} |")
     lines += [
         "",
         "## Stated columns",
@@ -92,15 +98,14 @@ def report(functions, devices):
         "These cells are no single complex gate, so their descriptions state which devices share a column. "
         "A slash joins the NMOS and PMOS device of a column.",
         "",
-        "| case | order | breaks | brute force | search / brute force time |",
-        "|---|---|---|---|---|",
+        "| case | order | breaks | brute force |",
+        "|---|---|---|---|",
     ]
-    for name, placement, fewest, search_time, brute_time in devices:
+    for name, placement, fewest, _, _ in devices:
         breaks = len(placement.breaks)
         if breaks > fewest:
             misses.append(f"{name}: {breaks} breaks where the brute force needs {fewest}")
-        lines.append(f"| {name} | {sequence(placement)} | {breaks} | {fewest} | "
-                     f"{search_time / brute_time:.3f} |")
+        lines.append(f"| {name} | {sequence(placement)} | {breaks} | {fewest} |")
     matched = sum(1 for row in functions if len(row[3].breaks) == row[4])
     matched += sum(1 for row in devices if len(row[1].breaks) == row[2])
     lines += [
@@ -111,26 +116,42 @@ def report(functions, devices):
         "",
     ]
     lines += [f"- {miss}" for miss in misses] or ["There are no misses."]
-    lines += [
+    return "\n".join(lines) + "\n", misses
+
+
+def times_report(functions, devices):
+    lines = [
+        "# Euler placer study: run times",
         "",
-        "## Run",
+        f"Written by `make` (peral/study/euler.py) on {date.today().isoformat()}, with Python "
+        f"{platform.python_version()} in one process on a machine with {os.cpu_count()} cores. Times are "
+        "wall-clock times of a single run of each, so they and their ratios are rough. The placements "
+        "themselves are in doc/euler_study.md.",
         "",
-        f"Written by `make study` (peral/study/euler.py) on {date.today().isoformat()}, with Python "
-        f"{platform.python_version()} in one process. Times are wall-clock times of a single run of each, "
-        "so their ratios are rough.",
-        "",
+        "| case | series reordered | search (ms) | brute force (ms) | search / brute force |",
+        "|---|---|---|---|---|",
     ]
-    return "\n".join(lines), misses
+    for name, _, reorder, _, _, search_time, brute_time in functions:
+        lines.append(f"| {name} | {'yes' if reorder else 'no'} | {search_time * 1e3:.1f} | "
+                     f"{brute_time * 1e3:.1f} | {search_time / brute_time:.3f} |")
+    for name, _, _, search_time, brute_time in devices:
+        lines.append(f"| {name} | stated columns | {search_time * 1e3:.1f} | {brute_time * 1e3:.1f} | "
+                     f"{search_time / brute_time:.3f} |")
+    return "\n".join(lines) + "\n"
 
 
 def main():
     functions = tomllib.loads((CASES / "euler_functions.toml").read_text())
     devices = tomllib.loads((CASES / "euler_devices.toml").read_text())
-    text, misses = report(function_rows(functions), device_rows(devices))
+    function_results = function_rows(functions)
+    device_results = device_rows(devices)
+    text, misses = report(function_results, device_results)
+    STUDY.parent.mkdir(parents=True, exist_ok=True)
     STUDY.write_text(text)
+    TIMES.write_text(times_report(function_results, device_results))
     for miss in misses:
         print(f"miss: {miss}")
-    print(f"wrote {STUDY}")
+    print(f"wrote {STUDY} and {TIMES}")
 
 
 if __name__ == "__main__":

@@ -21,15 +21,15 @@ What the request asks for and is not built yet is listed in signoff/pending.
 ```
 make          # builds every cell into build/: spice, gds, lef, extraction, lib at tt and ss, verilog
 make test     # builds, runs our own tests, the leakage bench and `signoff run`, then prints signoff/pending
-make views    # copies build/{spice,lef,lib,verilog} and build/doc/layout.md into the committed tree
-make study    # places the handout's functions and writes doc/euler_study.md
+make views    # copies build/{spice,lef,lib,verilog} and the layout and study reports of build/doc into the committed tree
+make study    # places the handout's functions and writes build/doc/euler_study.md (also part of make)
 ```
 
 Characterisation is described in doc/characterisation.md. It runs one ngspice process per table on `nproc` workers (set JOBS to use fewer).
 
 The first `make` creates a Python 3.12 virtual environment in .venv with uv, installs the pinned requirements.txt and then ihp-gdsfactory 2.0.1 with --no-deps. The gdsfactory stack installs and runs here, so the fallback to our own layer map with klayout.db is not used.
 
-Committed views (spice/, lef/) must equal a fresh build, so run `make views` after changing a cell and commit the result. GDS and extraction output stay in build/ and are never committed.
+Committed views (spice/, lef/, lib/, verilog/, doc/layout.md and doc/euler_study.md) must equal a fresh build, so run `make views` after changing a cell or the placer and commit the result. The study's run times go to doc/euler_study_times.md, which is not compared. GDS and extraction output stay in build/ and are never committed.
 
 ## Sign-off
 
