@@ -20,7 +20,7 @@ ifneq ($(wildcard $(SYSTEM_CERTS)),)
 export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
 endif
 
-.PHONY: all cells extract characterise models views study test unit placer-test builder-test leakage signoff pending clean
+.PHONY: all cells extract extract-kit characterise models views study leakage-study test unit placer-test builder-test leakage signoff pending clean
 
 all: cells models study
 
@@ -38,6 +38,10 @@ cells: $(VENV)/ready
 # Only the netlist that signoff extract writes is characterised.
 extract: cells
 	signoff extract signoff/peral.toml $(LOGIC_CELLS)
+
+# The kit's cells, extracted by the same command from their own configuration
+extract-kit:
+	signoff extract signoff/kit.toml sg13g2_dlhq_1 sg13g2_inv_1 sg13g2_a22oi_1 --to build/extracted
 
 characterise: extract
 	$(PY) -m peral.characterise --jobs $(JOBS) $(LOGIC_CELLS)
@@ -57,6 +61,11 @@ views: all
 
 study: $(VENV)/ready
 	$(PY) -m peral.study.euler
+
+# DC sweeps and latch candidates; about a minute on three cores, so not part of make
+leakage-study: $(VENV)/ready
+	$(PY) -m peral.study.leakage
+	cp build/doc/leakage_study.md doc/
 
 test: all unit leakage signoff pending
 

@@ -273,3 +273,93 @@ covering test is built yet.
      - A characteriser test with the boundary outside the first range, and
        one with no bracket, which must fail.
      - not yet built
+
+Review of the changed plan
+--------------------------
+
+The plan was changed for the four cases above and gained a section on the
+storage latch. One reviewer who had no part in the change read the request,
+the changed plan and OpenSTA's clock gating code, and reported the five cases
+below, each checked against the plan before it changed. The latch's leakage
+row now binds the hold states, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 24 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - DR-13
+     - With ideal clocks OpenSTA puts the CLK edge at every latch GATE at
+       time zero, so the falling-edge race between a word gate closing and
+       new WDATA_l arriving is reported better by exactly the word gate's
+       delay. At ss, with 260 ps of GATE to Q and wire, a 180 ps word gate
+       and 120 ps of hold, the block fails by 40 ps while OpenSTA reports
+       +140 ps.
+     - high
+     - The block is timed with set_propagated_clock, since it has no clock
+       tree. A miss at the falling edge is fixed by delaying WDATA_l on its
+       way to the storage latches.
+     - A planted patch on a copy of the routed netlist (two extra inverters
+       in one word line) that must give negative hold slack at ss.
+     - not yet built (no register file)
+   * - DR-14
+     - The input latches close through the CLK inverter after CLK rises, so
+       an input that changes within that delay plus the latch's hold is
+       taken in the current cycle. Without a minimum input delay the path is
+       unconstrained, and a hold slack of at least zero holds vacuously.
+       Delaying the input latches' GATE to fix DR-13 would widen the window.
+     - high
+     - A minimum input delay on WE, WADDR and WDATA from the fastest CLK to
+       Q of the kit's sg13g2_dfrbpq_1 at that corner, less 50 ps of skew,
+       with its source written in the SDC. The input latches' closing edge
+       is not moved.
+     - The regfile_hold_slack row at tt and ss.
+     - not yet built (no register file)
+   * - DR-15
+     - OpenSTA infers a clock gating check only on AND and OR cells. An
+       AOI22 used as a word gate is neither, so the decode path, which has
+       only the low half of the period, and an enable that moves while CLK
+       is high are both unchecked at any period.
+     - medium
+     - set_data_check setup and hold on each word gate's enable pins
+       against CLK.
+     - A planted extra inverter pair in one decode line that must give
+       negative gating setup at a stated short period.
+     - not yet built (no register file)
+   * - DR-16
+     - Tabulating every sensitizing state per output edge and a bracketed
+       search of about ten runs a point bring the full library to about
+       3,000 points a corner plus 294 for each state kept for
+       peral_a222oi_1, which is 18 to 27 minutes of characterisation and 48
+       to 57 minutes of CI on two cores, against the plan's 45. The first
+       estimate's own base did not reproduce either (10,500 runs at 0.31 s
+       on two cores is 27 minutes, not 34).
+     - medium
+     - A secant search inside the bracket, state selection at the grid
+       corners for wide cells, and characterisation and CI times measured on
+       two pinned cores by every issue that adds a cell. The grid is reduced
+       before a cell is added if CI passes 45 minutes.
+     - The times reported with each issue.
+     - in force for the cells built so far (peral_inv_1 and peral_a22oi_1)
+   * - DR-17
+     - With GATE high the stored value equals D, so two of the eight
+       combinations of GATE, D and stored value cannot be held, and a
+       characteriser and an independent bench that both settle into the
+       reachable state agree by construction. A mean over all states also
+       gives the transparent states half the weight. A latch whose hold
+       states leak 1.2 times the kit's and whose transparent states leak half
+       as much has a mean ratio of 0.85 and passes while being worse in
+       standby.
+     - medium
+     - Liberty carries six states. The bench's latch leakage figure is the
+       mean of the four hold states, and the locked row says so.
+     - The dlhq_1_leakage_ratio and dlhq_1_leakage_tenfold rows. The
+       independent leakage bench on the six states. The leakage study already
+       reports each of the four hold states of the schematic candidates
+       beside sg13g2_dlhq_1's.
+     - row locked, not yet built (no latch layout)

@@ -26,6 +26,21 @@ def layout_report(reports):
         area = report["width"] * t.ROW_HEIGHT
         lines.append(f"| {name} | {report.get('columns', 0)} | {order} | {breaks} | {report['sites']} | "
                      f"{report['width']:.2f} | {area:.4f} |")
+    staged = {name: report for name, report in reports.items() if report.get("stages")}
+    if staged:
+        lines += [
+            "",
+            "Cells of several stages are placed stage by stage, left to right. A break before a stage's first "
+            "column is counted with that stage.",
+            "",
+            "| cell | stage | columns | order | diffusion breaks |",
+            "|---|---|---|---|---|",
+        ]
+        for name, report in staged.items():
+            for stage, first, count, breaks in report["stages"]:
+                order = " ".join(report["order"][first:first + count])
+                where = ", ".join(f"before column {first + index + 1}" for index in breaks) or "none"
+                lines.append(f"| {name} | {stage} | {count} | {order} | {where} |")
     return "\n".join(lines) + "\n"
 
 

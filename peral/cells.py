@@ -22,6 +22,14 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Stage:
+    """Devices that the placer orders together, and the columns that pair them."""
+    name: str
+    devices: tuple
+    columns: tuple   # (nmos device name or None, pmos device name or None)
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     outputs: tuple = ()
@@ -31,6 +39,7 @@ class Cell:
     pmos_width: float = 0.0
     nmos_length: float = 0.13
     pmos_length: float = 0.13
+    stages: tuple = ()
 
     @property
     def pins(self):
@@ -59,6 +68,11 @@ class Network:
     devices: tuple
     columns: tuple
     breaks: tuple
+    stages: tuple = ()   # (name, first column, column count, breaks inside it) for cells of stages
+
+
+class DescriptionError(ValueError):
+    pass
 
 
 NETWORKS = {}
@@ -73,6 +87,8 @@ def network(cell):
 
 
 def place(cell):
+    if cell.stages:
+        return place_stages(cell)
     if not cell.function:
         return Network((), (), ())
     if len(cell.function) != 1:
@@ -97,6 +113,60 @@ def place(cell):
         columns.append(Column(*placed))
     devices.sort(key=lambda device: (device.model != NMOS, int(device.name[2:])))
     return Network(tuple(devices), tuple(columns), placement.breaks)
+
+
+# CELLS OF SEVERAL STAGES
+
+def stage_devices(cell):
+    devices = {}
+    for stage in cell.stages:
+        for device in stage.devices:
+            if device.name in devices:
+                raise DescriptionError(f"{cell.name}: device {device.name} is described twice")
+            if device.model not in (NMOS, PMOS):
+                raise DescriptionError(f"{cell.name}: device {device.name} has no known model {device.model}")
+            devices[device.name] = device
+    return devices
+
+
+def place_stage(cell, stage, start):
+    edges = {NMOS: [], PMOS: []}
+    for device in stage.devices:
+        edges[device.model].append((device.name, device.gate, device.drain, device.source))
+    try:
+        return euler.place_devices(edges[NMOS], edges[PMOS], stage.columns, start)
+    except euler.PlacerError as error:
+        raise DescriptionError(f"{cell.name}, stage {stage.name}: {error}") from error
+
+
+def strip_end(placement, reached):
+    """The nets that the strip reaches after a placement, by row."""
+    ends = list(reached)
+    for column in placement.columns:
+        for row, step in enumerate(column):
+            if step is not None:
+                ends[row] = step.right
+    return tuple(ends)
+
+
+def place_stages(cell):
+    """Stages side by side in their stated order. Each stage starts where the last one ended if it can."""
+    devices = stage_devices(cell)
+    columns = []
+    breaks = []
+    stages = []
+    reached = (None, None)
+    for stage in cell.stages:
+        placement = place_stage(cell, stage, reached)
+        first = len(columns)
+        breaks += [first + position for position in placement.breaks]
+        stages.append((stage.name, first, len(placement.columns), tuple(placement.breaks)))
+        for nmos, pmos in placement.columns:
+            columns.append(Column(*((step.edge.name, step.left, step.right) if step else None
+                                    for step in (nmos, pmos))))
+        reached = strip_end(placement, reached)
+    ordered = sorted(devices.values(), key=lambda device: device.model != NMOS)
+    return Network(tuple(ordered), tuple(columns), tuple(breaks), tuple(stages))
 
 
 # CELL DESCRIPTIONS

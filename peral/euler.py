@@ -82,8 +82,11 @@ def series_orders(tree):
 
 # SEARCH
 
-def search(nmos, pmos, pairs):
-    """Fewest-break column order for given edges and allowed (nmos, pmos) index pairs."""
+def search(nmos, pmos, pairs, start=(None, None)):
+    """Fewest-break column order for given edges and allowed (nmos, pmos) index pairs.
+
+    Where start names the nets that the strip already reaches on its left, a first column
+    that does not continue them costs a break before it."""
     full_n = (1 << len(nmos)) - 1
     full_p = (1 << len(pmos)) - 1
     if not pairs:
@@ -94,7 +97,7 @@ def search(nmos, pmos, pairs):
             return [None]
         return [(edge.a, edge.b)] if edge.a == edge.b else [(edge.a, edge.b), (edge.b, edge.a)]
 
-    start = (0, 0, None, None)
+    start = (0, 0, *start)
     best = {start: 0}
     back = {}
     tie = itertools.count()
@@ -176,7 +179,7 @@ def place_function(text, reorder=True, output="Y"):
     return place_networks(nmos_tree, dual(nmos_tree), reorder, output)
 
 
-def place_devices(nmos, pmos, columns):
+def place_devices(nmos, pmos, columns, start=(None, None)):
     """Placement of stated columns: (nmos device, pmos device) names, either may be None."""
     edges_n = tuple(Edge(name, gate, a, b, name) for name, gate, a, b in nmos)
     edges_p = tuple(Edge(name, gate, a, b, name) for name, gate, a, b in pmos)
@@ -195,4 +198,4 @@ def place_devices(nmos, pmos, columns):
     stated_p = [j for _, j in pairs if j is not None]
     if sorted(stated_n) != list(range(len(edges_n))) or sorted(stated_p) != list(range(len(edges_p))):
         raise PlacerError("the columns must name every device exactly once")
-    return search(edges_n, edges_p, pairs)
+    return search(edges_n, edges_p, pairs, start)

@@ -54,16 +54,33 @@ class Node:
     x: float
     nets: dict                                   # row -> net
     contact: dict = field(default_factory=dict)  # row -> contact box
-    end: bool = False
+    ends: set = field(default_factory=set)       # rows whose diffusion ends here
+    gap_before: bool = False                     # a diffusion break lies to the left
+    bridged: set = field(default_factory=set)    # rows that run on from the left node with no device
 
 
 @dataclass
 class Gate:
+    """One column: the poly line or lines between two nodes."""
     x: float
-    length: float
-    net: str
-    left: int                                    # node indices either side
+    nets: dict                                   # row -> gate net of the device in that row
+    widths: dict                                 # row -> device width
+    lengths: dict                                # row -> device length
+    left: int
     right: int
+
+    @property
+    def length(self):
+        return max(self.lengths.values())
+
+    def pieces(self):
+        """Poly pieces as (rows, net): one line, or one for each row where the column pairs two gates."""
+        if len(set(self.nets.values())) == 1:
+            return [(tuple(self.nets), next(iter(self.nets.values())))]
+        return [((row,), net) for row, net in self.nets.items()]
+
+    def label(self):
+        return "/".join(dict.fromkeys(self.nets[row] for row in ("nmos", "pmos") if row in self.nets))
 
 
 @dataclass
@@ -84,28 +101,42 @@ def strip(cell):
     gates = []
     for index, column in enumerate(placed.columns):
         rows = {row: device for row, device in (("nmos", column.nmos), ("pmos", column.pmos)) if device}
-        if len(rows) != 2:
-            raise LayoutError(f"{cell.name}: column {index} holds one device, which the builder does not draw yet")
-        gate_nets = {network_device(cell, name).gate for name, _, _ in rows.values()}
-        if len(gate_nets) != 1:
-            raise LayoutError(f"{cell.name}: column {index} pairs different gates, which needs a poly cut")
+        if not rows:
+            raise LayoutError(f"{cell.name}: column {index} holds no device")
+        devices = {row: network_device(cell, device[0]) for row, device in rows.items()}
         left = {row: device[1] for row, device in rows.items()}
-        shares = nodes and all(nodes[-1].nets.get(row) == net for row, net in left.items())
         if index in placed.breaks:
-            if shares:
+            if nodes and all(nodes[-1].nets.get(row) == net for row, net in left.items()):
                 raise LayoutError(f"{cell.name}: a break is placed before column {index}, where diffusion is shared")
-            nodes[-1].end = True
-            nodes.append(Node(0.0, dict(left), end=True))
+            nodes[-1].ends |= set(nodes[-1].nets)
+            nodes.append(Node(0.0, dict(left), ends=set(left), gap_before=True))
         elif not nodes:
-            nodes.append(Node(0.0, dict(left), end=True))
-        elif not shares:
-            raise LayoutError(f"{cell.name}: column {index} does not continue the diffusion and no break is placed")
-        length = max(network_device(cell, name).length for name, _, _ in rows.values())
-        gates.append(Gate(0.0, length, gate_nets.pop(), len(nodes) - 1, len(nodes)))
-        nodes.append(Node(0.0, {row: device[2] for row, device in rows.items()}))
+            nodes.append(Node(0.0, dict(left), ends=set(left)))
+        else:
+            for row, net in left.items():
+                if row not in nodes[-1].nets:
+                    # this row's diffusion starts here, beside the other row's
+                    nodes[-1].nets[row] = net
+                    nodes[-1].ends.add(row)
+                elif nodes[-1].nets[row] != net:
+                    raise LayoutError(f"{cell.name}: column {index} does not continue the diffusion "
+                                      f"and no break is placed")
+        right = {row: device[2] for row, device in rows.items()}
+        bridged = {row for row in nodes[-1].nets if row not in rows}
+        for row in bridged:
+            right[row] = nodes[-1].nets[row]
+        gates.append(Gate(0.0, {row: device.gate for row, device in devices.items()},
+                          {row: device.width for row, device in devices.items()},
+                          {row: device.length for row, device in devices.items()},
+                          len(nodes) - 1, len(nodes)))
+        nodes.append(Node(0.0, right, bridged=bridged))
     if not nodes:
         raise LayoutError(f"{cell.name}: no columns to draw")
-    nodes[-1].end = True
+    nodes[-1].ends |= set(nodes[-1].nets)
+    drawn = [device[0] for column in placed.columns for device in (column.nmos, column.pmos) if device]
+    for device in placed.devices:
+        if drawn.count(device.name) != 1:
+            raise LayoutError(f"{cell.name}: device {device.name} is placed {drawn.count(device.name)} times")
     return nodes, gates
 
 
@@ -120,14 +151,18 @@ def contacted(cell, nodes, gates):
     """Rows and nodes that need a diffusion contact: nets that connect anywhere else."""
     uses = defaultdict(int)
     for node in nodes:
-        for net in node.nets.values():
-            uses[net] += 1
+        for row, net in node.nets.items():
+            if row not in node.bridged:
+                uses[net] += 1
     for gate in gates:
-        uses[gate.net] += 1
+        for _, net in gate.pieces():
+            uses[net] += 1
     needed = set()
     for index, node in enumerate(nodes):
         for row, net in node.nets.items():
-            if node.end or net in RAILS or net in cell.pins or uses[net] > 1:
+            if row in node.bridged:
+                continue
+            if row in node.ends or net in RAILS or net in cell.pins or uses[net] > 1:
                 needed.add((index, row))
     return needed
 
@@ -136,7 +171,7 @@ def space_columns(nodes, gates, needed, spread):
     x = 0.0
     for gate in gates:
         left, right = nodes[gate.left], nodes[gate.right]
-        if gate.left and left.end and nodes[gate.left - 1].end:
+        if left.gap_before:
             x = nodes[gate.left - 1].x + 2 * DIFFUSION_END + ACTIV_SPACE + spread
         left.x = x
         half = gate.length / 2
@@ -208,10 +243,15 @@ def draw(cell, spread):
     activ = []
     spans = defaultdict(list)
     for gate in gates:
-        for row in ("nmos", "pmos"):
-            y0, y1 = band(cell, row)
-            left = nodes[gate.left].x - (DIFFUSION_END if nodes[gate.left].end else 0.0)
-            right = nodes[gate.right].x + (DIFFUSION_END if nodes[gate.right].end else 0.0)
+        left_node, right_node = nodes[gate.left], nodes[gate.right]
+        rows = {row: band(cell, row, width) for row, width in gate.widths.items()}
+        for row in right_node.bridged:
+            # the row runs on under no gate, as narrow as the diffusion it continues
+            rows[row] = (max(low for low, _ in spans[(gate.left, row)]),
+                         min(high for _, high in spans[(gate.left, row)]))
+        for row, (y0, y1) in rows.items():
+            left = left_node.x - (DIFFUSION_END if row in left_node.ends else 0.0)
+            right = right_node.x + (DIFFUSION_END if row in right_node.ends else 0.0)
             activ.append((row, (snap(left), y0, snap(right), y1)))
             spans[(gate.left, row)].append((y0, y1))
             spans[(gate.right, row)].append((y0, y1))
@@ -250,28 +290,63 @@ def draw(cell, spread):
             else:
                 terminals[net].append(pad)
 
-    bottom = snap(min(box[1] for _, box in activ) - POLY_ENDCAP)
-    top = snap(max(box[3] for _, box in activ) + POLY_ENDCAP)
-    poly = [(gate, (snap(gate.x - gate.length / 2), bottom, snap(gate.x + gate.length / 2), top)) for gate in gates]
-    boxes["GatPoly"] += [box for _, box in poly]
-
-    gap = (max(box[3] for row, box in activ if row == "nmos"),
-           min(box[1] for row, box in activ if row == "pmos"))
-    board, tabs, pins = route(cell, board, terminals, gates, poly, gap, width)
-    for tab, cont in tabs:
-        boxes["GatPoly"].append(tab)
+    gap = (max((box[3] for row, box in activ if row == "nmos"), default=t.NMOS_BAND[0]),
+           min((box[1] for row, box in activ if row == "pmos"), default=t.PMOS_BAND[1]))
+    cut = 2 * (GATE_CONT_TO_ACTIV + CONT_HALF + TAB) + POLY_SPACE
+    for index, gate in enumerate(gates):
+        if len(gate.pieces()) > 1 and gap[1] - gap[0] < cut - 1e-9:
+            raise LayoutError(f"{cell.name}: column {index} pairs gates {gate.label()}, and no poly cut fits in the "
+                              f"{gap[1] - gap[0]:.2f} um between the bands ({cut:.2f} um needed)")
+    poly = poly_pieces(cell, gates, activ, gap)
+    board, tabs, pins = route(cell, board, terminals, poly, gap, width)
+    for piece in poly:
+        boxes["GatPoly"] += piece.boxes
+    for shapes, cont in tabs:
+        boxes["GatPoly"] += shapes
         boxes["Cont"].append(cont)
     labels += pins
 
     nets = close(board.shapes)
     boxes["Metal1"] = [box for shapes in nets.values() for box in shapes]
-    report = {"order": [gate.net for gate in gates], "breaks": list(network(cell).breaks),
-              "columns": len(gates), "sites": sites, "spread": spread}
+    report = {"order": [gate.label() for gate in gates], "breaks": list(network(cell).breaks),
+              "columns": len(gates), "sites": sites, "spread": spread, "stages": list(network(cell).stages)}
     return Drawing(width, boxes, nets, labels, report)
 
 
-def band(cell, row):
-    width = cell.nmos_width if row == "nmos" else cell.pmos_width
+@dataclass
+class Piece:
+    """A poly line, or the part of a cut one that crosses some rows, with the net it carries."""
+    gate: Gate
+    rows: tuple
+    net: str
+    boxes: list
+
+
+def poly_pieces(cell, gates, activ, gap):
+    bottom = snap(min(box[1] for _, box in activ) - POLY_ENDCAP)
+    top = snap(max(box[3] for _, box in activ) + POLY_ENDCAP)
+    middle = snap((gap[0] + gap[1]) / 2)
+    pieces = []
+    for gate in gates:
+        for rows, net in gate.pieces():
+            if len(rows) == 2 and len(set(gate.lengths.values())) == 1:
+                half = gate.length / 2
+                pieces.append(Piece(gate, rows, net, [(snap(gate.x - half), bottom, snap(gate.x + half), top)]))
+                continue
+            boxes = []
+            for row in rows:
+                half = gate.lengths[row] / 2
+                y0, y1 = band(cell, row, gate.widths[row])
+                if row == "nmos":
+                    low, high = bottom, middle if len(rows) == 2 else snap(y1 + POLY_ENDCAP)
+                else:
+                    low, high = middle if len(rows) == 2 else snap(y0 - POLY_ENDCAP), top
+                boxes.append((snap(gate.x - half), low, snap(gate.x + half), high))
+            pieces.append(Piece(gate, rows, net, boxes))
+    return pieces
+
+
+def band(cell, row, width):
     if row == "nmos":
         y0, y1 = t.NMOS_BAND[0], t.NMOS_BAND[0] + width
         fits = y1 <= t.NMOS_BAND[1] + 1e-9
@@ -285,7 +360,7 @@ def band(cell, row):
 
 # ROUTING
 
-def route(cell, board, terminals, gates, poly, gap, width):
+def route(cell, board, terminals, poly, gap, width):
     """Wire every net in Metal1, with gate contacts and pin pads. Tries net orders in turn."""
     wired = [net for net, pads in terminals.items() if len(pads) > 1]
     failures = []
@@ -294,7 +369,7 @@ def route(cell, board, terminals, gates, poly, gap, width):
         try:
             for net in order:
                 trial.connect(net, [[pad] for pad in terminals[net]])
-            tabs, pins = contact_gates(cell, trial, gates, poly, gap, width)
+            tabs, pins = contact_gates(cell, trial, poly, gap, width)
             pins += place_outputs(cell, trial, width)
             return trial, tabs, pins
         except RouteError as error:
@@ -308,46 +383,67 @@ def copy_board(board):
     return trial
 
 
-def contact_gates(cell, board, gates, poly, gap, width):
-    """A poly contact on every gate, between the bands, joined to its net and to its pin."""
-    tabs = []
-    labels = []
+def contact_heights(gap, rows):
+    """Gate contact centres between the bands, nearest first to the rows that a piece crosses."""
     # Cnt.e less the tab's Cnt.d leaves the poly 0.07 from Activ, which is Gat.d.
     low = gap[0] + GATE_CONT_TO_ACTIV + CONT_HALF
     high = gap[1] - GATE_CONT_TO_ACTIV - CONT_HALF
     if high < low:
         raise RouteError("no room between the bands for gate contacts")
+    heights = {snap(low + step * 0.04) for step in range(int((high - low) / 0.04) + 1)}
+    if rows == ("nmos",):
+        return sorted(heights)
+    if rows == ("pmos",):
+        return sorted(heights, reverse=True)
     middle = (low + high) / 2
-    heights = sorted({snap(low + step * 0.04) for step in range(int((high - low) / 0.04) + 1)},
-                     key=lambda y: (abs(y - middle), y))
+    return sorted(heights, key=lambda y: (abs(y - middle), y))
+
+
+def contact_gates(cell, board, poly, gap, width):
+    """A poly contact on every piece of poly, between the bands, joined to its net and to its pin."""
+    tabs = []
+    labels = []
     shifts = (0.0, -0.04, 0.04, -0.08, 0.08, -0.115, 0.115)
-    for gate in gates:
-        others = [box for other, box in poly if other is not gate] + [tab for tab, _ in tabs]
-        pinned = gate.net in cell.inputs and gate.net not in [net for net, _ in labels]
-        for y, shift in itertools.product(heights, shifts):
+    for piece in poly:
+        gate = piece.gate
+        others = [box for other in poly if other is not piece for box in other.boxes]
+        others += [box for shapes, _ in tabs for box in shapes]
+        pinned = piece.net in cell.inputs and piece.net not in [net for net, _ in labels]
+        for y, shift in itertools.product(contact_heights(gap, piece.rows), shifts):
             x = snap(gate.x + shift)
             tab = (snap(x - TAB), snap(y - TAB), snap(x + TAB), snap(y + TAB))
-            if any(spaced(tab, other) < POLY_SPACE - 1e-9 for other in others):
+            shapes = [merge_with_gate(tab, gate)] + reach(piece, y)
+            if any(spaced(shape, other) < POLY_SPACE - 1e-9 for shape in shapes for other in others):
                 continue
             pad = (snap(x - CONT_HALF), snap(y - CONT_HALF - METAL1_ENDCAP),
                    snap(x + CONT_HALF), snap(y + CONT_HALF + METAL1_ENDCAP))
-            if not board.free(gate.net, pad):
+            if not board.free(piece.net, pad):
                 continue
             trial = copy_board(board)
             try:
-                existing = trial.shapes.get(gate.net, [])
-                trial.connect(gate.net, ([existing] if existing else []) + [[pad]])
+                existing = trial.shapes.get(piece.net, [])
+                trial.connect(piece.net, ([existing] if existing else []) + [[pad]])
                 if pinned:
-                    labels.append(place_pin(trial, gate.net, (x, y), width))
+                    labels.append(place_pin(trial, piece.net, (x, y), width))
             except RouteError:
                 continue
             board.shapes = trial.shapes
             cont = (snap(x - CONT_HALF), snap(y - CONT_HALF), snap(x + CONT_HALF), snap(y + CONT_HALF))
-            tabs.append((merge_with_gate(tab, gate), cont))
+            tabs.append((shapes, cont))
             break
         else:
-            raise RouteError(f"no room for the contact of gate {gate.net} at x = {gate.x}")
+            raise RouteError(f"no room for the contact of gate {piece.net} at x = {gate.x}")
     return tabs, labels
+
+
+def reach(piece, y):
+    """Poly from a piece that crosses one row to its contact at height y."""
+    if len(piece.rows) == 2:
+        return []
+    (box,) = piece.boxes
+    if piece.rows == ("nmos",):
+        return [(box[0], box[3], box[2], snap(y))] if y > box[3] else []
+    return [(box[0], snap(y), box[2], box[1])] if y < box[1] else []
 
 
 def merge_with_gate(tab, gate):

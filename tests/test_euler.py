@@ -103,6 +103,22 @@ def test_lone_devices_keep_the_other_row_open():
     euler_check.verify(*graphs, placement.keys(), placement.breaks)
 
 
+@pytest.mark.parametrize("start, breaks", [
+    (("VSS", "VDD"), ()),
+    (("Y", "Y"), ()),
+    (("VSS", "Z"), (0,)),
+    (("Z", "VDD"), (0,)),
+], ids=["rails", "output", "pmos misses", "nmos misses"])
+def test_stated_columns_continue_from_where_the_strip_is(start, breaks):
+    nmos = [["MN0", "A", "Y", "VSS"]]
+    pmos = [["MP0", "A", "Y", "VDD"]]
+    placement = euler.place_devices(nmos, pmos, [["MN0", "MP0"]], start)
+    assert placement.breaks == breaks
+    (nmos_step, pmos_step), = placement.columns
+    if not breaks:
+        assert (nmos_step.left, pmos_step.left) == start
+
+
 def test_network_of_a_syntax_tree_fails():
     with pytest.raises(euler.PlacerError):
         euler.place_networks(parse("A&B | C"), parse("A&B | C"))

@@ -4,13 +4,16 @@ from pathlib import Path
 
 import pytest
 
-from peral import cells, layout, route
+from peral import build, cells, layout, route
 from peral import template as t
-from peral.cells import A22OI_1, INV_1, Cell, Column, Network
+from peral.cells import A22OI_1, INV_1, Cell, Column, DescriptionError, Device, Network, Stage
 from peral.expression import names
 from peral.template_check import check
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "builder_functions.toml").read_text())
+STAGES = tomllib.loads((Path(__file__).parent / "cases" / "builder_stages.toml").read_text())
+LATCH = tomllib.loads((Path(__file__).parent / "cases" / "latch_stages.toml").read_text())
+MODELS = {"nmos": cells.NMOS, "pmos": cells.PMOS}
 
 
 def gate_lines(drawing):
@@ -56,6 +59,99 @@ def test_builder_functions_keep_the_template(name, tmp_path):
     assert check(path, cell.name) == []
     drawing = layout.build_drawing(cell)
     assert {net for net, _ in drawing.labels} == set(cell.pins)
+
+
+def stage_cell(name, cases=STAGES):
+    case = cases[name]
+    stages = []
+    for stage in case["stage"]:
+        devices = tuple(Device(device, MODELS[model], drain, gate, source, size)
+                        for device, model, drain, gate, source, size in stage["devices"])
+        columns = tuple(tuple(device or None for device in column) for column in stage["columns"])
+        stages.append(Stage(stage["name"], devices, columns))
+    return Cell(f"test_{name}", outputs=tuple(case["outputs"]), inputs=tuple(case["inputs"]), stages=tuple(stages))
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_stage_cells_keep_the_template(name, tmp_path):
+    cell = stage_cell(name)
+    path = layout.write(cell, tmp_path)
+    assert check(path, cell.name) == []
+    drawing = layout.build_drawing(cell)
+    assert {net for net, _ in drawing.labels} == set(cell.pins)
+    assert [stage[0] for stage in drawing.report["stages"]] == [stage.name for stage in cell.stages]
+
+
+def test_clocked_buffer_cuts_its_clock_column_and_shares_diffusion():
+    placed = cells.network(stage_cell("clocked_buffer"))
+    assert placed.breaks == ()
+    drawing = layout.build_drawing(stage_cell("clocked_buffer"))
+    assert "EN/ENB" in drawing.report["order"] or "ENB/EN" in drawing.report["order"]
+
+
+def test_latch_stages_place_with_one_break():
+    placed = cells.network(stage_cell("latch", cases=LATCH))
+    # the loop starts and ends on the rails, so only the output stage, which starts on
+    # qint_b or Q, breaks the strip
+    assert placed.breaks == (6,)
+    assert [stage[3] for stage in placed.stages] == [(), (), (), (0,)]
+    cut = [column for column in placed.columns
+           if len({layout.network_device(stage_cell("latch", cases=LATCH), device[0]).gate
+                   for device in (column.nmos, column.pmos)}) == 2]
+    assert len(cut) == 2
+
+
+def test_stages_that_do_not_meet_get_a_break():
+    cell = stage_cell("clocked_buffer")
+    enable, clocked, clear = cell.stages
+    placed = cells.network(dataclasses.replace(cell, stages=(clear, enable, clocked)))
+    # The enable inverter meets CLR at VSS and opens the PMOS row, but it ends on ENB,
+    # where the clocked inverter cannot start.
+    assert placed.breaks == (2,)
+    assert [(name, first, count) for name, first, count, _ in placed.stages] == [
+        ("clear", 0, 1), ("enable", 1, 1), ("clocked", 2, 2)]
+    assert placed.stages[2][3] == (0,)
+
+
+def test_layout_report_lists_each_stage():
+    report = layout.build_drawing(stage_cell("clocked_buffer")).report
+    text = build.layout_report({"test_clocked_buffer": dict(report, width=2.88)})
+    assert "| test_clocked_buffer | clocked | 2 | EN/ENB A | none |" in text
+    assert text.count("| test_clocked_buffer | ") == 4
+
+
+def test_stage_leaving_out_a_device_fails():
+    cell = stage_cell("clocked_buffer")
+    clocked = cell.stages[1]
+    short = dataclasses.replace(clocked, columns=clocked.columns[:1])
+    cell = dataclasses.replace(cell, stages=(cell.stages[0], short, cell.stages[2]))
+    with pytest.raises(DescriptionError, match="stage clocked: the columns must name every device exactly once"):
+        cells.network(cell)
+
+
+def test_stage_naming_a_device_twice_fails():
+    cell = stage_cell("clocked_buffer")
+    clocked = cell.stages[1]
+    doubled = dataclasses.replace(clocked, columns=clocked.columns + (("MN1", None),))
+    cell = dataclasses.replace(cell, stages=(cell.stages[0], doubled, cell.stages[2]))
+    with pytest.raises(DescriptionError, match="exactly once"):
+        cells.network(cell)
+
+
+def test_device_described_in_two_stages_fails():
+    cell = stage_cell("clocked_buffer")
+    cell = dataclasses.replace(cell, stages=cell.stages + (cell.stages[0],))
+    with pytest.raises(DescriptionError, match="MN0 is described twice"):
+        cells.network(cell)
+
+
+def test_column_with_two_gates_and_full_bands_fails():
+    cell = stage_cell("clocked_buffer")
+    wide = tuple(dataclasses.replace(stage, devices=tuple(
+        dataclasses.replace(device, width=1.23 if device.model == cells.NMOS else 2.05) for device in stage.devices))
+        for stage in cell.stages)
+    with pytest.raises(layout.LayoutError, match="no poly cut fits"):
+        layout.build_drawing(dataclasses.replace(cell, stages=wide))
 
 
 # ERRORS
@@ -104,20 +200,11 @@ def test_placement_naming_an_unknown_device_fails(monkeypatch):
         layout.build_drawing(A22OI_1)
 
 
-def test_lone_device_column_fails(monkeypatch):
+def test_placement_leaving_out_a_device_fails(monkeypatch):
     columns = list(cells.network(A22OI_1).columns)
     columns[0] = Column(columns[0].nmos, None)
     placed(monkeypatch, columns)
-    with pytest.raises(layout.LayoutError, match="one device"):
-        layout.build_drawing(A22OI_1)
-
-
-def test_column_with_two_gates_fails(monkeypatch):
-    network = cells.network(A22OI_1)
-    columns = list(network.columns)
-    columns[0] = Column(columns[0].nmos, columns[1].pmos)
-    placed(monkeypatch, columns)
-    with pytest.raises(layout.LayoutError, match="different gates"):
+    with pytest.raises(layout.LayoutError, match="placed 0 times"):
         layout.build_drawing(A22OI_1)
 
 
