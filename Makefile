@@ -5,8 +5,10 @@ export PYENV_ROOT
 PYTHON312 ?= $(shell pyenv prefix 3.12 2>/dev/null)/bin/python3.12
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := peral_inv_1 peral_a22oi_1 peral_tap
-LOGIC_CELLS := peral_inv_1 peral_a22oi_1
+CELLS := peral_inv_1 peral_dlhq_1 peral_a22oi_1 peral_tap
+# The latch's Liberty comes with its sequential characterisation
+CHARACTERISED := peral_inv_1 peral_a22oi_1
+EXTRACTED := $(CHARACTERISED) peral_dlhq_1
 JOBS ?= $(shell nproc)
 
 # Caches stay in the tree, so a run with an empty HOME installs the same way.
@@ -37,14 +39,14 @@ cells: $(VENV)/ready
 
 # Only the netlist that signoff extract writes is characterised.
 extract: cells
-	signoff extract signoff/peral.toml $(LOGIC_CELLS)
+	signoff extract signoff/peral.toml $(EXTRACTED)
 
 # The kit's cells, extracted by the same command from their own configuration
 extract-kit:
 	signoff extract signoff/kit.toml sg13g2_dlhq_1 sg13g2_inv_1 sg13g2_a22oi_1 --to build/extracted
 
 characterise: extract
-	$(PY) -m peral.characterise --jobs $(JOBS) $(LOGIC_CELLS)
+	$(PY) -m peral.characterise --jobs $(JOBS) $(CHARACTERISED)
 
 models: characterise
 	$(PY) -m peral.liberty
@@ -62,9 +64,10 @@ views: all
 study: $(VENV)/ready
 	$(PY) -m peral.study.euler
 
-# DC sweeps and latch candidates; about a minute on three cores, so not part of make
-leakage-study: $(VENV)/ready
-	$(PY) -m peral.study.leakage
+# DC sweeps, latch candidates and both extracted latches; about a minute on three cores,
+# so not part of make
+leakage-study: extract extract-kit
+	$(PY) -m peral.study.leakage --extracted
 	cp build/doc/leakage_study.md doc/
 
 test: all unit leakage signoff pending

@@ -96,7 +96,8 @@ checked before the plan changed. No requirement was eased.
        nothing else. Signoff's logic check then finds it against the Verilog
        model, which is left as it was.
      - Signoff's faults check with all three patches planted.
-     - not yet built
+     - built (the dlhq_1_d_gate fault, whose build remakes only the latch's
+       schematic and GDS)
    * - DR-7
      - The placer put one NMOS and one PMOS edge in a column only when both
        had the same gate. Cells whose devices are driven by different nets
@@ -112,7 +113,8 @@ checked before the plan changed. No requirement was eased.
        pair, both placed from stated columns and checked by the verifier
        and the brute force.
      - built (the tie cell's topology is provisional until peral_tiehl is
-       designed)
+       designed). The layout builder draws lone-device columns and poly cuts,
+       and peral_dlhq_1 is drawn with two cut columns.
    * - DR-8
      - With series reordering, all fifteen functions of the handout have a
        common path. The brute-force comparison would then only ever compare
@@ -159,7 +161,9 @@ checked before the plan changed. No requirement was eased.
        the leakage study.
      - The DC sweep in the leakage study. The dlhq_1 leakage rows
        (dlhq_1_leakage_ratio and dlhq_1_leakage_tenfold) at tt and ss.
-     - not yet built (peral_inv_1 already uses minimum-length NMOS)
+     - built for the DC sweep (doc/leakage_study.md) and for peral_dlhq_1,
+       whose devices are all at minimum length; the leakage rows wait for
+       the latch's bench
    * - DR-11
      - When both bands are drawn to their full height, the only place for a
        gate contact is the 0.62 um gap from y = 2.00 to 2.34 um. Columns
@@ -362,4 +366,6 @@ row now binds the hold states, and no requirement was eased.
        independent leakage bench on the six states. The leakage study already
        reports each of the four hold states of the schematic candidates
        beside sg13g2_dlhq_1's.
-     - row locked, not yet built (no latch layout)
+     - row locked; the leakage study reports the four hold states of the
+       extracted peral_dlhq_1 beside sg13g2_dlhq_1's, and the bench and the
+       six Liberty states are not yet built

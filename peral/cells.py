@@ -40,6 +40,7 @@ class Cell:
     nmos_length: float = 0.13
     pmos_length: float = 0.13
     stages: tuple = ()
+    latch: tuple = ()    # (data pin, enable pin): the output follows data while enable is high
 
     @property
     def pins(self):
@@ -193,6 +194,39 @@ A22OI_1 = Cell(
     pmos_width=0.94,
 )
 
+# Storage latch, sized in doc/leakage_study.md: every device at the narrowest contacted
+# width. D drives the input clocked inverter directly, so the storage node qint holds !D
+# and Q is taken through an inverter from qint. The GATE inverters stand at either end of
+# the loop, which starts and ends on the rails, so only the output stage breaks the strip.
+def latch_device(name, drain, gate, source, width=0.30):
+    return Device(name, NMOS if name.startswith("MN") else PMOS, drain, gate, source, width)
+
+
+DLHQ_1 = Cell(
+    name="peral_dlhq_1",
+    outputs=("Q",),
+    inputs=("D", "GATE"),
+    latch=("D", "GATE"),
+    stages=(
+        Stage("gate_b",
+              (latch_device("MN0", "GATE_B", "GATE", "VSS"), latch_device("MP0", "GATE_B", "GATE", "VDD")),
+              (("MN0", "MP0"),)),
+        Stage("loop",
+              (latch_device("MN2", "n1", "GATE_BB", "VSS"), latch_device("MN3", "qint", "D", "n1"),
+               latch_device("MN4", "qint", "qint_b", "n2"), latch_device("MN5", "n2", "GATE_B", "VSS"),
+               latch_device("MP2", "p1", "GATE_B", "VDD"), latch_device("MP3", "qint", "D", "p1"),
+               latch_device("MP4", "qint", "qint_b", "p2"), latch_device("MP5", "p2", "GATE_BB", "VDD")),
+              (("MN2", "MP2"), ("MN3", "MP3"), ("MN4", "MP4"), ("MN5", "MP5"))),
+        Stage("gate_bb",
+              (latch_device("MN1", "GATE_BB", "GATE_B", "VSS"), latch_device("MP1", "GATE_BB", "GATE_B", "VDD")),
+              (("MN1", "MP1"),)),
+        Stage("output",
+              (latch_device("MN6", "qint_b", "qint", "VSS"), latch_device("MP6", "qint_b", "qint", "VDD"),
+               latch_device("MN7", "Q", "qint", "VSS"), latch_device("MP7", "Q", "qint", "VDD")),
+              (("MN6", "MP6"), ("MN7", "MP7"))),
+    ),
+)
+
 TAP = Cell(name="peral_tap")
 
-CELLS = {cell.name: cell for cell in (INV_1, A22OI_1, TAP)}
+CELLS = {cell.name: cell for cell in (INV_1, DLHQ_1, A22OI_1, TAP)}

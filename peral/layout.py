@@ -7,7 +7,7 @@ import klayout.db as db
 
 from peral import template as t
 from peral.cells import network
-from peral.route import Board, RouteError
+from peral.route import Board, RouteError, grow, overlaps
 
 # SG13G2 RULES USED BY THE BUILDER
 ACTIV_ENCLOSE_CONT = 0.07        # Cnt.c
@@ -20,10 +20,15 @@ GATE_CONT_TO_ACTIV = 0.14        # Cnt.e
 METAL1_ENDCAP = 0.05             # M1.c1
 METAL1_SPACE = 0.18              # M1.b
 
+POLY_WIDTH = 0.13                # Gat.a
+PSD_ENCLOSE_ACTIV = 0.18         # pSD.c, and a cell's pSD stops at its sides
+
 CONT_HALF = t.CONTACT / 2
 DIFFUSION_END = CONT_HALF + ACTIV_ENCLOSE_CONT       # contact centre to the end of its Activ
 TAB = CONT_HALF + POLY_ENCLOSE_CONT                   # half a gate contact's poly pad
 RAILS = ("VDD", "VSS")
+TRACK_PITCH = 0.40               # a pad, M1.b and half a wire
+TRACK_SEARCH = 20000             # track plans tried before a cell of stages fails
 SPREADS = (0.0, 0.1, 0.2)        # extra room between columns, tried in turn
 ORDERS = 24                      # net orders tried for each spread
 
@@ -167,22 +172,38 @@ def contacted(cell, nodes, gates):
     return needed
 
 
-def space_columns(nodes, gates, needed, spread):
+def links(cell, nodes, needed):
+    """Nodes whose NMOS and PMOS contacts are joined by a poly line across the gap.
+
+    In a cell of several stages a Metal1 wire from row to row would wall off the nets on
+    either side of it, so such nodes cross the gap in poly and leave the Metal1 free."""
+    if not cell.stages:
+        return set()
+    return {index for index, node in enumerate(nodes)
+            if (index, "nmos") in needed and (index, "pmos") in needed
+            and node.nets["nmos"] == node.nets["pmos"] and node.nets["nmos"] not in RAILS}
+
+
+def space_columns(nodes, gates, needed, linked, spread):
+    def clearance(index, half):
+        if index in linked:
+            # a link's contact may stand level with the next gate's
+            return max(TAB + POLY_SPACE + half, 2 * TAB + POLY_SPACE)
+        if any(node == index for node, _ in needed):
+            return CONT_HALF + CONT_TO_GATE + half
+        return (TAB + POLY_SPACE + half) / 2
+
     x = 0.0
     for gate in gates:
         left, right = nodes[gate.left], nodes[gate.right]
         if left.gap_before:
             x = nodes[gate.left - 1].x + 2 * DIFFUSION_END + ACTIV_SPACE + spread
+            if gate.left - 1 in linked or gate.left in linked:
+                x = max(x, nodes[gate.left - 1].x + 2 * TAB + POLY_SPACE + spread)
         left.x = x
         half = gate.length / 2
-        if any(index == gate.left for index, _ in needed):
-            gate.x = left.x + CONT_HALF + CONT_TO_GATE + half + spread / 2
-        else:
-            gate.x = left.x + (TAB + POLY_SPACE + half) / 2 + spread / 2
-        if any(index == gate.right for index, _ in needed):
-            x = gate.x + half + CONT_TO_GATE + CONT_HALF + spread / 2
-        else:
-            x = gate.x + (TAB + POLY_SPACE + half) / 2 + spread / 2
+        gate.x = left.x + clearance(gate.left, half) + spread / 2
+        x = gate.x + clearance(gate.right, half) + spread / 2
         right.x = x
 
 
@@ -225,10 +246,11 @@ def build_drawing(cell):
 def draw(cell, spread):
     nodes, gates = strip(cell)
     needed = contacted(cell, nodes, gates)
-    space_columns(nodes, gates, needed, spread)
+    linked = links(cell, nodes, needed)
+    space_columns(nodes, gates, needed, linked, spread)
 
     span = nodes[-1].x - nodes[0].x + 2 * DIFFUSION_END
-    sites = t.sites_for(span + 2 * t.KEEP_OUT["Activ"])
+    sites = t.sites_for(span + 2 * max(t.KEEP_OUT["Activ"], PSD_ENCLOSE_ACTIV))
     width = sites * t.SITE_WIDTH
     shift = snap((width - span) / 2 + DIFFUSION_END)
     for node in nodes:
@@ -256,6 +278,8 @@ def draw(cell, spread):
             spans[(gate.left, row)].append((y0, y1))
             spans[(gate.right, row)].append((y0, y1))
     boxes["Activ"] += [box for _, box in activ]
+    gap = (max((box[3] for row, box in activ if row == "nmos"), default=t.NMOS_BAND[0]),
+           min((box[1] for row, box in activ if row == "pmos"), default=t.PMOS_BAND[1]))
 
     # DIFFUSION CONTACTS
     for index, row in sorted(needed):
@@ -288,22 +312,52 @@ def draw(cell, spread):
             elif net in RAILS:
                 raise LayoutError(f"{cell.name}: {net} reaches the {row} row, away from its rail")
             else:
-                terminals[net].append(pad)
+                terminals[net].append([pad])
 
-    gap = (max((box[3] for row, box in activ if row == "nmos"), default=t.NMOS_BAND[0]),
-           min((box[1] for row, box in activ if row == "pmos"), default=t.PMOS_BAND[1]))
+    # POLY LINKS
+    fixed = []
+    for index in sorted(linked):
+        node = nodes[index]
+        net = node.nets["nmos"]
+        group = []
+        for row in ("nmos", "pmos"):
+            y = snap(gap[0] + GATE_CONT_TO_ACTIV + CONT_HALF if row == "nmos" else
+                     gap[1] - GATE_CONT_TO_ACTIV - CONT_HALF)
+            boxes["Cont"].append((node.x - CONT_HALF, snap(y - CONT_HALF), node.x + CONT_HALF, snap(y + CONT_HALF)))
+            fixed.append((snap(node.x - TAB), snap(y - TAB), snap(node.x + TAB), snap(y + TAB)))
+            diffusion = (node.contact[row][0], node.contact[row][1] - METAL1_ENDCAP,
+                         node.contact[row][2], node.contact[row][3] + METAL1_ENDCAP)
+            terminals[net].remove([diffusion])
+            stub = (node.x - CONT_HALF, min(diffusion[1], snap(y - CONT_HALF - METAL1_ENDCAP)),
+                    node.x + CONT_HALF, max(diffusion[3], snap(y + CONT_HALF + METAL1_ENDCAP)))
+            board.add(net, stub)
+            group += [diffusion, stub]
+        fixed.append((snap(node.x - POLY_WIDTH / 2), fixed[-2][1], snap(node.x + POLY_WIDTH / 2), fixed[-1][3]))
+        terminals[net].append(group)
+    boxes["GatPoly"] += fixed
+
     cut = 2 * (GATE_CONT_TO_ACTIV + CONT_HALF + TAB) + POLY_SPACE
     for index, gate in enumerate(gates):
         if len(gate.pieces()) > 1 and gap[1] - gap[0] < cut - 1e-9:
             raise LayoutError(f"{cell.name}: column {index} pairs gates {gate.label()}, and no poly cut fits in the "
                               f"{gap[1] - gap[0]:.2f} um between the bands ({cut:.2f} um needed)")
     poly = poly_pieces(cell, gates, activ, gap)
-    board, tabs, pins = route(cell, board, terminals, poly, gap, width)
+    if cell.stages:
+        wired = [net for net, groups in terminals.items() if len(groups) > 1]
+        if wired:
+            raise LayoutError(f"{cell.name}: {', '.join(wired)} joins diffusion in one row only, "
+                              f"which the track wiring of a cell of stages does not draw yet")
+        vertical = [(piece.net, piece.gate.x, piece) for piece in poly]
+        vertical += [(nodes[index].nets["nmos"], nodes[index].x, None) for index in sorted(linked)]
+        board, tabs, pins = wire_tracks(cell, board, vertical, fixed, gap, width)
+    else:
+        board, tabs, pins = route(cell, board, terminals, poly, fixed, gap, width)
     for piece in poly:
         boxes["GatPoly"] += piece.boxes
     for shapes, cont in tabs:
         boxes["GatPoly"] += shapes
-        boxes["Cont"].append(cont)
+        if cont:
+            boxes["Cont"].append(cont)
     labels += pins
 
     nets = close(board.shapes)
@@ -360,21 +414,170 @@ def band(cell, row, width):
 
 # ROUTING
 
-def route(cell, board, terminals, poly, gap, width):
+def route(cell, board, terminals, poly, fixed, gap, width):
     """Wire every net in Metal1, with gate contacts and pin pads. Tries net orders in turn."""
-    wired = [net for net, pads in terminals.items() if len(pads) > 1]
+    wired = [net for net, groups in terminals.items() if len(groups) > 1]
     failures = []
     for order in itertools.islice(itertools.permutations(wired), ORDERS):
         trial = copy_board(board)
         try:
             for net in order:
-                trial.connect(net, [[pad] for pad in terminals[net]])
-            tabs, pins = contact_gates(cell, trial, poly, gap, width)
+                trial.connect(net, terminals[net])
+            tabs, pins = contact_gates(cell, trial, poly, fixed, gap, width)
             pins += place_outputs(cell, trial, width)
             return trial, tabs, pins
         except RouteError as error:
             failures.append(str(error))
     raise RouteError(failures[-1] if failures else "nothing to route")
+
+
+# TRACKS
+
+@dataclass
+class Plan:
+    segments: list = field(default_factory=list)    # (net, y, verticals)
+    boxes: list = field(default_factory=list)       # (net, Metal1 box)
+    tabs: list = field(default_factory=list)        # (x, y, vertical)
+
+
+def contact_range(vertical, low, high):
+    """Heights at which a vertical's poly can take a contact."""
+    _, _, piece = vertical
+    if piece is None or len(piece.rows) == 2 or len(piece.gate.pieces()) == 1:
+        return low, high
+    cut = 2 * TAB + POLY_SPACE
+    return (low, high - cut) if piece.rows == ("nmos",) else (low + cut, high)
+
+
+def segment_boxes(net, y, verticals):
+    xs = [x for _, x, _ in verticals]
+    boxes = [(snap(min(xs) - CONT_HALF), snap(y - CONT_HALF), snap(max(xs) + CONT_HALF), snap(y + CONT_HALF))]
+    boxes += [(snap(x - CONT_HALF), snap(y - CONT_HALF - METAL1_ENDCAP), snap(x + CONT_HALF),
+               snap(y + CONT_HALF + METAL1_ENDCAP)) for x in xs]
+    return [(net, box) for box in boxes]
+
+
+def fits(board, plan, net, y, verticals, low, high):
+    for vertical in verticals:
+        first, last = contact_range(vertical, low, high)
+        if not first - 1e-9 <= y <= last + 1e-9:
+            return False
+        _, x, piece = vertical
+        for other_x, other_y, other in plan.tabs:
+            if other is vertical:
+                continue
+            partner = other[2]
+            if piece is not None and partner is not None and partner.gate is piece.gate:
+                # the NMOS part of a cut line takes its contact below the PMOS part's
+                below = piece.rows == ("nmos",)
+                if (y > other_y - 2 * TAB - POLY_SPACE + 1e-9) if below else (y < other_y + 2 * TAB + POLY_SPACE - 1e-9):
+                    return False
+            # two contacts nearer than a tab and Gat.b must stand a tab and Gat.b apart in height
+            if abs(other_x - x) < 2 * TAB + POLY_SPACE - 1e-9 and abs(other_y - y) < 2 * TAB + POLY_SPACE - 1e-9:
+                return False
+    for owner, box in segment_boxes(net, y, verticals):
+        if not board.free(owner, box):
+            return False
+        if any(other != owner and overlaps(grow(placed, METAL1_SPACE), box)
+               for other, placed in plan.boxes):
+            return False
+    return True
+
+
+def options(verticals, heights):
+    """Ways to wire one net: a single track, or two tracks that meet on one of its lines that crosses the gap."""
+    ordered = sorted(verticals, key=lambda vertical: vertical[1])
+    for y in heights:
+        yield [(y, ordered)]
+    for shared in ordered:
+        _, _, piece = shared
+        if piece is not None and len(piece.rows) != 2:
+            continue
+        rest = [vertical for vertical in ordered if vertical is not shared]
+        for split in range(1, len(rest)):
+            for first, second in itertools.permutations(heights, 2):
+                yield [(first, [shared] + rest[:split]), (second, [shared] + rest[split:])]
+
+
+def plan_tracks(cell, board, vertical, low, high, heights):
+    nets = defaultdict(list)
+    for item in vertical:
+        nets[item[0]].append(item)
+    # a net on one link alone is wired already, through the link's own contacts
+    order = [net for net, items in nets.items() if not (len(items) == 1 and items[0][2] is None)]
+    order.sort(key=lambda net: (-(max(x for _, x, _ in nets[net]) - min(x for _, x, _ in nets[net])), net))
+    tries = itertools.count()
+
+    def search(index, plan):
+        if index == len(order):
+            return plan
+        net = order[index]
+        for option in options(nets[net], heights):
+            if next(tries) > TRACK_SEARCH:
+                raise RouteError(f"no track plan within {TRACK_SEARCH} tries")
+            trial = Plan(list(plan.segments), list(plan.boxes), list(plan.tabs))
+            for y, verticals in option:
+                if not fits(board, trial, net, y, verticals, low, high):
+                    break
+                trial.segments.append((net, y, verticals))
+                trial.boxes += segment_boxes(net, y, verticals)
+                trial.tabs += [(item[1], y, item) for item in verticals]
+            else:
+                found = search(index + 1, trial)
+                if found:
+                    return found
+        return None
+
+    start = Plan(tabs=[(item[1], y, item) for item in vertical if item[2] is None for y in (low, high)])
+    found = search(0, start)
+    if found is None:
+        raise RouteError(f"{cell.name}: no track plan joins {', '.join(order)}")
+    return found
+
+
+def wire_tracks(cell, board, vertical, fixed, gap, width):
+    """Cells of stages: each net runs along one or two Metal1 tracks across the gap, with a
+    contact on every poly line of the net that the track passes."""
+    low = snap(gap[0] + GATE_CONT_TO_ACTIV + CONT_HALF)
+    high = snap(gap[1] - GATE_CONT_TO_ACTIV - CONT_HALF)
+    rows = [box for net, boxes in board.shapes.items() if net not in RAILS for box in boxes]
+    bottom = max((box[3] for box in rows if box[3] < (gap[0] + gap[1]) / 2), default=low)
+    bottom = snap(max(low, bottom + METAL1_SPACE + CONT_HALF + METAL1_ENDCAP))
+    heights = []
+    y = bottom
+    while y <= high + 1e-9:
+        heights.append(snap(y))
+        y += TRACK_PITCH
+    plan = plan_tracks(cell, board, vertical, low, high, heights)
+
+    trial = copy_board(board)
+    for net, box in plan.boxes:
+        trial.add(net, box)
+    tabs = []
+    stacked = defaultdict(list)
+    for x, y, vertical in plan.tabs:
+        stacked[id(vertical)].append((y, x))
+    for heights in stacked.values():
+        # two contacts on one line closer than Gat.b would leave a notch, so it is filled
+        for (lower, x), (upper, _) in itertools.pairwise(sorted(heights)):
+            if lower + TAB < upper - TAB < lower + TAB + POLY_SPACE - 1e-9:
+                tabs.append(([(snap(x - TAB), snap(lower + TAB), snap(x + TAB), snap(upper - TAB))], None))
+    for x, y, (net, _, piece) in plan.tabs:
+        if piece is None and y in (low, high):
+            continue
+        tab = (snap(x - TAB), snap(y - TAB), snap(x + TAB), snap(y + TAB))
+        shapes = [tab] if piece is None else [merge_with_gate(tab, piece.gate)] + reach(piece, y)
+        cont = (snap(x - CONT_HALF), snap(y - CONT_HALF), snap(x + CONT_HALF), snap(y + CONT_HALF))
+        tabs.append((shapes, cont))
+
+    labels = []
+    for pin in cell.inputs:
+        spots = [(x, y) for x, y, (net, _, _) in plan.tabs if net == pin]
+        if not spots:
+            raise RouteError(f"{cell.name}: input {pin} drives no gate")
+        labels.append(place_pin(trial, pin, spots[0], width))
+    labels += place_outputs(cell, trial, width)
+    return trial, tabs, labels
 
 
 def copy_board(board):
@@ -399,14 +602,14 @@ def contact_heights(gap, rows):
     return sorted(heights, key=lambda y: (abs(y - middle), y))
 
 
-def contact_gates(cell, board, poly, gap, width):
+def contact_gates(cell, board, poly, fixed, gap, width):
     """A poly contact on every piece of poly, between the bands, joined to its net and to its pin."""
     tabs = []
     labels = []
     shifts = (0.0, -0.04, 0.04, -0.08, 0.08, -0.115, 0.115)
     for piece in poly:
         gate = piece.gate
-        others = [box for other in poly if other is not piece for box in other.boxes]
+        others = [box for other in poly if other is not piece for box in other.boxes] + fixed
         others += [box for shapes, _ in tabs for box in shapes]
         pinned = piece.net in cell.inputs and piece.net not in [net for net, _ in labels]
         for y, shift in itertools.product(contact_heights(gap, piece.rows), shifts):

@@ -11,6 +11,7 @@ NWELL_ENCLOSE_PMOS = 0.31        # NW.c
 NWELL_SPACE_NMOS = 0.31          # NW.d
 PSD_ENCLOSE_PFET = 0.30          # pSD.i
 PSD_SPACE_NFET = 0.30            # pSD.j
+PSD_ENCLOSE_PACTIV = 0.18        # pSD.c, which the cell's own pSD must meet at its sides
 VIA1_LANDING = (0.21, 0.29)      # V1.a, V1.c, V1.c1
 
 GDS_HEADER = b"\x00\x06\x00\x02"        # the HEADER record opening every GDSII stream
@@ -199,6 +200,8 @@ def implants(sheet):
     gates = sheet.region(t.LAYERS["GatPoly"]) & sheet.region(t.LAYERS["Activ"])
     lines = sheet.enclosure("pSD.i", "PFET gate", psd, gates & nwell, PSD_ENCLOSE_PFET)
     lines += sheet.space("pSD.j", "NFET gate and pSD", gates - nwell, psd, PSD_SPACE_NFET)
+    pmos, _ = devices(sheet)
+    lines += sheet.enclosure("pSD.c", "PMOS Activ", psd, pmos, PSD_ENCLOSE_PACTIV)
     return lines
 
 

@@ -69,6 +69,27 @@ def module(cell, library):
     return "\n".join(lines) + "\n"
 
 
+def latch_module(cell):
+    """A level-sensitive latch. Its specify block waits for the latch's Liberty."""
+    data, enable = cell.latch
+    (output,) = cell.outputs
+    if set(cell.inputs) != {data, enable}:
+        raise VerilogError(f"{cell.name}: a latch has exactly the inputs {data} and {enable}")
+    return "\n".join([
+        f"// {cell.name}, written by peral.verilog from the cell description.",
+        "`timescale 1ns/1ps",
+        "",
+        f"module {cell.name} ({', '.join(cell.outputs + cell.inputs)});",
+        f"  output reg {output};",
+        f"  input {', '.join(cell.inputs)};",
+        "",
+        f"  always @({data} or {enable})",
+        f"    if ({enable})",
+        f"      {output} = {data};",
+        "endmodule",
+    ]) + "\n"
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m peral.verilog")
     parser.add_argument("--liberty", default="build/lib/peral_tt.lib")
@@ -82,9 +103,14 @@ def main(arguments):
         Path(options.out).mkdir(parents=True, exist_ok=True)
         for name, cell in CELLS.items():
             if cell.function:
-                target = Path(options.out) / f"{name}.v"
-                target.write_text(module(cell, library))
-                print(f"wrote {target}")
+                text = module(cell, library)
+            elif cell.latch:
+                text = latch_module(cell)
+            else:
+                continue
+            target = Path(options.out) / f"{name}.v"
+            target.write_text(text)
+            print(f"wrote {target}")
     except (LibertyError, VerilogError) as error:
         sys.exit(f"verilog: {error}")
 

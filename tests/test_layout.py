@@ -6,13 +6,12 @@ import pytest
 
 from peral import build, cells, layout, route
 from peral import template as t
-from peral.cells import A22OI_1, INV_1, Cell, Column, DescriptionError, Device, Network, Stage
+from peral.cells import A22OI_1, DLHQ_1, INV_1, Cell, Column, DescriptionError, Device, Network, Stage
 from peral.expression import names
 from peral.template_check import check
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "builder_functions.toml").read_text())
 STAGES = tomllib.loads((Path(__file__).parent / "cases" / "builder_stages.toml").read_text())
-LATCH = tomllib.loads((Path(__file__).parent / "cases" / "latch_stages.toml").read_text())
 MODELS = {"nmos": cells.NMOS, "pmos": cells.PMOS}
 
 
@@ -61,8 +60,8 @@ def test_builder_functions_keep_the_template(name, tmp_path):
     assert {net for net, _ in drawing.labels} == set(cell.pins)
 
 
-def stage_cell(name, cases=STAGES):
-    case = cases[name]
+def stage_cell(name):
+    case = STAGES[name]
     stages = []
     for stage in case["stage"]:
         devices = tuple(Device(device, MODELS[model], drain, gate, source, size)
@@ -90,14 +89,13 @@ def test_clocked_buffer_cuts_its_clock_column_and_shares_diffusion():
 
 
 def test_latch_stages_place_with_one_break():
-    placed = cells.network(stage_cell("latch", cases=LATCH))
+    placed = cells.network(DLHQ_1)
     # the loop starts and ends on the rails, so only the output stage, which starts on
     # qint_b or Q, breaks the strip
     assert placed.breaks == (6,)
     assert [stage[3] for stage in placed.stages] == [(), (), (), (0,)]
     cut = [column for column in placed.columns
-           if len({layout.network_device(stage_cell("latch", cases=LATCH), device[0]).gate
-                   for device in (column.nmos, column.pmos)}) == 2]
+           if len({layout.network_device(DLHQ_1, device[0]).gate for device in (column.nmos, column.pmos)}) == 2]
     assert len(cut) == 2
 
 
@@ -262,3 +260,41 @@ def test_notches_under_the_spacing_rule_are_filled():
     assert closed["a"] == [(0.0, 0.0, 0.495, 1.0)]
     kept = layout.close({"a": [(0.0, 0.0, 0.16, 1.0), (0.345, 0.0, 0.505, 1.0), (0.0, 0.9, 0.505, 1.0)]})
     assert len(kept["a"]) > 1
+
+
+# TRACKS OF A CELL OF STAGES
+
+def test_latch_wiring_leaves_no_poly_notch():
+    import klayout.db as db
+    drawing = layout.build_drawing(DLHQ_1)
+    poly = db.Region()
+    for box in drawing.boxes["GatPoly"]:
+        poly.insert(db.Box(*(round(value * 1000) for value in box)))
+    assert poly.merged().space_check(180).is_empty()
+    assert poly.merged().notch_check(180).is_empty()
+
+
+def test_track_search_past_its_count_fails(monkeypatch):
+    monkeypatch.setattr(layout, "TRACK_SEARCH", 3)
+    with pytest.raises(layout.LayoutError, match="no track plan within 3 tries"):
+        layout.build_drawing(DLHQ_1)
+
+
+def cut_column(cell):
+    drawing_gates = layout.strip(cell)[1]
+    gate = next(gate for gate in drawing_gates if len(gate.pieces()) == 2)
+    pieces = [layout.Piece(gate, rows, net, []) for rows, net in gate.pieces()]
+    return {piece.rows[0]: (piece.net, gate.x, piece) for piece in pieces}
+
+
+@pytest.mark.parametrize("nmos_y, pmos_y, fits", [
+    (2.0, 2.48, True),
+    (2.0, 2.475, False),
+    (2.48, 2.0, False),
+], ids=["a tab and Gat.b apart", "5 nm closer", "nmos above"])
+def test_cut_column_takes_its_nmos_contact_below_the_pmos_one(nmos_y, pmos_y, fits):
+    cell = stage_cell("clocked_buffer")
+    vertical = cut_column(cell)
+    plan = layout.Plan(tabs=[(vertical["pmos"][1], pmos_y, vertical["pmos"])])
+    board = route.Board((-1.0, -1.0, 10.0, 6.0))
+    assert layout.fits(board, plan, vertical["nmos"][0], nmos_y, [vertical["nmos"]], 1.0, 4.0) == fits

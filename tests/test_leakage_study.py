@@ -224,3 +224,22 @@ def test_narrow_nmos_off_current(tmp_path, monkeypatch):
     assert 15e-12 < currents[("n", 0.15, 0.13, 1)] < 35e-12
     assert 0 < bulks[("p", 0.15, 0.13, 1)] < currents[("p", 0.15, 0.13, 1)]
     assert os.environ["PDK"] == "nokit"
+
+
+# EXTRACTED FINDING
+
+@pytest.mark.parametrize("tt, ss, slow", [
+    (1.49, 1.51, True),
+    (1.51, 1.49, True),
+    (1.49, 1.50, False),
+], ids=["ss past", "tt past", "at the limit"])
+def test_extracted_finding_names_a_delay_past_the_limit(tt, ss, slow):
+    text = leakage.extracted_finding({"tt": 0.3, "ss": 0.258}, {"tt": tt, "ss": ss})
+    assert ("over the 1.5" in text) == slow
+    assert "0.258 of the kit's hold-state leakage at ss, below the kit" in text
+    assert "2.58 times the stretch" in text
+
+
+def test_extracted_finding_names_a_leakage_past_the_kit():
+    text = leakage.extracted_finding({"tt": 1.2, "ss": 1.01}, {"tt": 1.0, "ss": 1.0})
+    assert "misses the bound" in text

@@ -132,6 +132,14 @@ def test_psd_space_to_nfet_gate(past, tmp_path):
     assert rules(drawing, tmp_path) == expect(past, {"pSD.j"})
 
 
+# The cell's pSD ends at its sides, where a row-end tap has none.
+@AT_AND_PAST
+def test_psd_encloses_pmos_activ_at_the_side(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    move(drawing, "Activ", device(drawing, t.PMOS_BAND), "left", tc.PSD_ENCLOSE_PACTIV - past)
+    assert rules(drawing, tmp_path) == expect(past, {"pSD.c"})
+
+
 # A pSD corner diagonal to the gate corner, 0.18 across and 0.24 up, is exactly 0.30
 # away. Only a euclidean measure fails it once it moves 5 nm closer.
 @AT_AND_PAST

@@ -45,6 +45,7 @@ SETTLE_SWITCH = 2.0              # ns, D starts to move to its held value
 SETTLE_END = 4.0                 # ns
 STEP = 0.002                     # ns, largest transient step
 DELAY_LIMIT = 1.5                # largest delay against the kit cell
+STRETCH = 0.1                    # hold-state leakage against the kit cell that we aim for
 NEAR = 0.02                      # hold leakage differences below this are taken as equal
 HOLD_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))      # (D, stored Q)
 EDGES = ("d_rise", "d_fall", "gate_rise", "gate_fall")
@@ -845,10 +846,10 @@ def recommendation(candidate_list, results, chosen, currents):
         lines.append(f"| D={state[0]} Q={state[1]} | {pico(hold_ss[state])} | {pico(kit_ss[state])} "
                      f"| {hold_ss[state] / kit_ss[state]:.3f} |")
     lines.append("")
-    if ratio <= 0.1:
+    if ratio <= STRETCH:
         lines.append("It meets the stretch of a tenth of the kit's hold leakage at ss.")
     else:
-        lines.append(f"It misses the stretch of a tenth by a factor of {ratio / 0.1:.2f}. "
+        lines.append(f"It misses the stretch of a tenth by a factor of {ratio / STRETCH:.2f}. "
                      + stretch_reason(results, currents))
     lines += ["", "Its devices:", ""]
     lines += device_table(candidate.devices)
@@ -870,7 +871,7 @@ def stretch_reason(results, currents):
     vdd = CORNERS["ss"]["vdd"]
     total, pmos = hand_sum(currents)
     simulated = results["base"]["ss"][0][(0, 0)]
-    target = 0.1 * mean(results[KIT_CELL]["ss"][0].values())
+    target = STRETCH * mean(results[KIT_CELL]["ss"][0].values())
     single = currents["ss"][("p", 0.3, MINIMUM_LENGTH, 1)] * vdd
     return (f"In every hold state each stage keeps one path from rail to rail with one or two off devices on it. "
             f"For the base candidate with D=0 and Q=0 at ss, the sum of its off devices taken from the sweep is "
@@ -897,8 +898,27 @@ def extracted_section(extracted):
     lines += hold_table(results, order)
     lines += ["", "### Delays (ps)", ""]
     lines += delay_table(results, order)
-    lines.append("")
+    kit, ours = (results[label] for label in order)
+    leakage = {corner: mean(ours[corner][0].values()) / mean(kit[corner][0].values()) for corner in CORNERS}
+    delay = {corner: worst(ours[corner][1])[1] / worst(kit[corner][1])[1] for corner in CORNERS}
+    lines += ["", extracted_finding(leakage, delay), ""]
     return lines
+
+
+def extracted_finding(leakage, delay):
+    """What the extracted figures say against the bounds that the specification sets for the latch."""
+    words = [f"Drawn and extracted, the latch holds at {leakage['ss']:.3f} of the kit's hold-state leakage at ss, "
+             + ("below the kit as the specification asks" if leakage["ss"] < 1 else "which misses the bound of the kit's")
+             + f", and {leakage['ss'] / STRETCH:.2f} times the stretch of a tenth."]
+    slow = [corner for corner in CORNERS if delay[corner] > DELAY_LIMIT]
+    ratios = " and ".join(f"{delay[corner]:.2f} at {corner}" for corner in CORNERS)
+    if slow:
+        words.append(f"Its worst delay is {ratios} times the kit's, over the {DELAY_LIMIT} that the delay row "
+                     "will bind once the latch's bench exists, because extraction adds wiring and diffusion capacitance to "
+                     "devices sized at the narrowest width.")
+    else:
+        words.append(f"Its worst delay is {ratios} times the kit's, within {DELAY_LIMIT}.")
+    return " ".join(words)
 
 
 # STUDY

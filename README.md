@@ -1,6 +1,6 @@
 # PERAL
 
-PERAL is a small standard-cell library for IHP SG13G2, made for always-on register files where standby leakage matters more than speed. Its cells sit on a 12-track template (5.04 um rows on a 0.48 um site) that leaves room for narrow and stacked devices and for a substrate and well guard strip in every cell. Each cell is generated in Python from one description in `peral/cells.py`: the schematic, the layout (gdsfactory with the ihp-gdsfactory layer map, columns ordered by the Euler placer and wired in Metal1 by a maze router) and the LEF taken from the drawn layout. Liberty and Verilog come from our own ngspice runs on the netlist that `signoff extract` writes, and datasheets follow.
+PERAL is a small standard-cell library for IHP SG13G2, made for always-on register files where standby leakage matters more than speed. Its cells sit on a 12-track template (5.04 um rows on a 0.48 um site) that leaves room for narrow and stacked devices and for a substrate and well guard strip in every cell. Each cell is generated in Python from one description in `peral/cells.py`: the schematic, the layout (gdsfactory with the ihp-gdsfactory layer map, columns ordered by the Euler placer and wired in Metal1 by a maze router, or along Metal1 tracks in a cell of several stages) and the LEF taken from the drawn layout. Liberty and Verilog come from our own ngspice runs on the netlist that `signoff extract` writes, and datasheets follow.
 
 Device columns are ordered by the common Euler path of the NMOS and PMOS graphs, after the lab handout "Complex AOI or OAI gate design: layout optimisation" (AGH University of Krakow, Integrated Systems Design Laboratory, task 3). The placer (`peral/euler.py`) searches over the orders of every series group and returns the order with the fewest diffusion breaks. A verifier and a brute force on networkx (`peral/euler_check.py`) share only the expression parser with it, and doc/euler_study.md compares them on the handout's fifteen functions.
 
@@ -11,10 +11,11 @@ The template is described in doc/template.md, and the review of the plan in doc/
 | cell | function | sites | area (um2) | nearest kit cell |
 |---|---|---|---|---|
 | peral_inv_1 | Y = !A | 3 | 7.2576 | sg13g2_inv_1 (5.4432) |
+| peral_dlhq_1 | Q follows D while GATE is high | 16 | 38.7072 | sg13g2_dlhq_1 (30.8448) |
 | peral_a22oi_1 | Y = !(A1&A2 \| B1&B2) | 6 | 14.5152 | sg13g2_a22oi_1 (10.8864) |
 | peral_tap | well and substrate tie at row ends | 1 | 2.4192 | none |
 
-What the request asks for and is not built yet is listed in signoff/pending.
+What the request asks for and is not built yet is listed in signoff/pending. peral_dlhq_1 has no Liberty yet, so it is not characterised and its Verilog has no specify block. Its topology and sizes come from doc/leakage_study.md, which compares it with sg13g2_dlhq_1 on both extracted netlists.
 
 ## Building
 
@@ -23,6 +24,8 @@ make          # builds every cell into build/: spice, gds, lef, extraction, lib 
 make test     # builds, runs our own tests, the leakage bench and `signoff run`, then prints signoff/pending
 make views    # copies build/{spice,lef,lib,verilog} and the layout and study reports of build/doc into the committed tree
 make study    # places the handout's functions and writes build/doc/euler_study.md (also part of make)
+make extract-kit    # extracts sg13g2_dlhq_1, sg13g2_inv_1 and sg13g2_a22oi_1 with signoff/kit.toml
+make leakage-study  # DC sweeps, latch candidates and both extracted latches into doc/leakage_study.md
 ```
 
 Characterisation is described in doc/characterisation.md. It runs one ngspice process per table on `nproc` workers (set JOBS to use fewer).

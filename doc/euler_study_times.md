@@ -1,42 +1,42 @@
 # Euler placer study: run times
 
-Written by `make` (peral/study/euler.py) on 2026-12-19, with Python 3.12.1 in one process on a machine with 8 cores. Times are wall-clock times of a single run of each, so they and their ratios are rough. The placements themselves are in doc/euler_study.md.
+Written by `make` (peral/study/euler.py) on 2026-12-20, with Python 3.12.1 in one process on a machine with 8 cores. Times are wall-clock times of a single run of each, so they and their ratios are rough. The placements themselves are in doc/euler_study.md.
 
 | case | series reordered | search (ms) | brute force (ms) | search / brute force |
 |---|---|---|---|---|
-| oai212 | yes | 3.2 | 369.5 | 0.009 |
-| oai212 | no | 3.3 | 23.2 | 0.143 |
-| f1 | yes | 3.0 | 883.4 | 0.003 |
-| f1 | no | 3.6 | 24.8 | 0.144 |
-| f2 | yes | 3.3 | 526.1 | 0.006 |
-| f2 | no | 2.7 | 19.9 | 0.136 |
-| f3 | yes | 2.8 | 511.9 | 0.005 |
-| f3 | no | 3.4 | 23.7 | 0.143 |
-| f4 | yes | 2.9 | 547.0 | 0.005 |
-| f4 | no | 2.8 | 20.0 | 0.140 |
-| f5 | yes | 51.9 | 589.3 | 0.088 |
-| f5 | no | 7.4 | 23.6 | 0.312 |
-| f6 | yes | 3.5 | 784.5 | 0.004 |
-| f6 | no | 2.4 | 17.3 | 0.137 |
-| f7 | yes | 2.2 | 345.7 | 0.006 |
-| f7 | no | 2.4 | 17.6 | 0.139 |
-| f8 | yes | 1.4 | 35.6 | 0.040 |
-| f8 | no | 2.0 | 4.5 | 0.444 |
-| f9 | yes | 2.2 | 52.8 | 0.042 |
-| f9 | no | 2.0 | 4.3 | 0.472 |
-| f10 | yes | 16.9 | 535.5 | 0.032 |
-| f10 | no | 8.3 | 16.9 | 0.494 |
-| f11 | yes | 1.3 | 25.6 | 0.049 |
-| f11 | no | 1.6 | 3.0 | 0.536 |
-| f12 | yes | 2.2 | 583.4 | 0.004 |
-| f12 | no | 2.7 | 20.3 | 0.134 |
-| f13 | yes | 2.9 | 556.3 | 0.005 |
-| f13 | no | 3.4 | 17.0 | 0.200 |
-| f14 | yes | 2.2 | 509.6 | 0.004 |
-| f14 | no | 3.0 | 20.7 | 0.147 |
-| f15 | yes | 5.8 | 4402.6 | 0.001 |
-| f15 | no | 2.2 | 94.1 | 0.023 |
-| aoi222 | yes | 459.6 | 3647.3 | 0.126 |
-| aoi222 | no | 9.4 | 69.1 | 0.136 |
-| tie | stated columns | 0.5 | 0.6 | 0.809 |
-| clocked_pair | stated columns | 2.1 | 3.8 | 0.561 |
+| oai212 | yes | 1.5 | 272.0 | 0.006 |
+| oai212 | no | 2.5 | 9.2 | 0.268 |
+| f1 | yes | 2.0 | 456.0 | 0.004 |
+| f1 | no | 1.6 | 11.6 | 0.137 |
+| f2 | yes | 1.6 | 346.8 | 0.005 |
+| f2 | no | 2.3 | 17.3 | 0.132 |
+| f3 | yes | 2.6 | 402.9 | 0.006 |
+| f3 | no | 2.3 | 16.5 | 0.143 |
+| f4 | yes | 2.5 | 334.9 | 0.007 |
+| f4 | no | 2.5 | 19.1 | 0.131 |
+| f5 | yes | 31.3 | 353.8 | 0.088 |
+| f5 | no | 4.2 | 11.3 | 0.373 |
+| f6 | yes | 1.5 | 320.2 | 0.005 |
+| f6 | no | 1.2 | 8.8 | 0.136 |
+| f7 | yes | 1.2 | 160.7 | 0.008 |
+| f7 | no | 1.3 | 13.1 | 0.096 |
+| f8 | yes | 2.5 | 13.3 | 0.187 |
+| f8 | no | 0.7 | 1.6 | 0.435 |
+| f9 | yes | 0.7 | 19.5 | 0.037 |
+| f9 | no | 0.7 | 1.6 | 0.425 |
+| f10 | yes | 6.4 | 215.4 | 0.030 |
+| f10 | no | 2.7 | 8.6 | 0.316 |
+| f11 | yes | 0.7 | 13.5 | 0.051 |
+| f11 | no | 0.7 | 1.6 | 0.434 |
+| f12 | yes | 1.3 | 220.7 | 0.006 |
+| f12 | no | 1.2 | 8.6 | 0.142 |
+| f13 | yes | 1.2 | 212.3 | 0.006 |
+| f13 | no | 1.3 | 9.0 | 0.145 |
+| f14 | yes | 1.2 | 249.1 | 0.005 |
+| f14 | no | 4.5 | 10.8 | 0.419 |
+| f15 | yes | 2.4 | 4241.7 | 0.001 |
+| f15 | no | 8.6 | 109.5 | 0.078 |
+| aoi222 | yes | 491.5 | 3421.2 | 0.144 |
+| aoi222 | no | 7.1 | 59.2 | 0.119 |
+| tie | stated columns | 0.1 | 0.2 | 0.798 |
+| clocked_pair | stated columns | 0.5 | 1.5 | 0.364 |

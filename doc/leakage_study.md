@@ -184,4 +184,24 @@ Its devices:
 
 ## Extracted comparison
 
-This section is filled by `.venv/bin/python -m peral.study.leakage --extracted`, which runs the same hold and delay decks on build/extracted/sg13g2_dlhq_1.spice and build/extracted/peral_dlhq_1.spice and fails when either is missing. It was not run for this version of the note.
+The same decks on the netlists that `signoff extract` wrote (build/extracted/sg13g2_dlhq_1.spice and build/extracted/peral_dlhq_1.spice).
+
+### Hold-state leakage (pW)
+
+| netlist | corner | D=0 Q=0 | D=0 Q=1 | D=1 Q=0 | D=1 Q=1 | mean | ratio |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 extracted | tt | 320.9 | 304.5 | 383 | 315.4 | 330.9 | 1.000 |
+| peral_dlhq_1 extracted | tt | 99.74 | 95.62 | 99.94 | 92.78 | 97.02 | 0.293 |
+| sg13g2_dlhq_1 extracted | ss | 1628 | 1370 | 2103 | 1544 | 1661 | 1.000 |
+| peral_dlhq_1 extracted | ss | 412.1 | 477.3 | 434.5 | 390.2 | 428.5 | 0.258 |
+
+### Delays (ps)
+
+| netlist | corner | D to Q rise | D to Q fall | GATE to Q rise | GATE to Q fall | worst | ratio |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 extracted | tt | 215.2 | 190.2 | 201.3 | 210.8 | 215.2 | 1.00 |
+| peral_dlhq_1 extracted | tt | 255.2 | 307.8 | 376.6 | 330.4 | 376.6 | 1.75 |
+| sg13g2_dlhq_1 extracted | ss | 332.6 | 295.9 | 311.9 | 330.1 | 332.6 | 1.00 |
+| peral_dlhq_1 extracted | ss | 416.9 | 503.3 | 619.4 | 540.8 | 619.4 | 1.86 |
+
+Drawn and extracted, the latch holds at 0.258 of the kit's hold-state leakage at ss, below the kit as the specification asks, and 2.58 times the stretch of a tenth. Its worst delay is 1.75 at tt and 1.86 at ss times the kit's, over the 1.5 that the delay row will bind once the latch's bench exists, because extraction adds wiring and diffusion capacitance to devices sized at the narrowest width.

@@ -40,9 +40,11 @@ The bands are maximum extents. Leakage-sized devices are narrower, and NMOS Acti
 
 The layout builder (`peral/layout.py`) draws the columns in the Euler placer's order. Diffusion is shared wherever neighbouring columns meet at a common net, and a node gets one contact only where its net connects anywhere else, so the internal nets of a series stack have none. A contact on a rail net sits at the rail side of its Activ and is strapped straight to the rail. Every other contact sits at the side facing the gap between the bands, which leaves the rest of the Activ free for Metal1 to cross. The builder then routes each remaining net in Metal1 with a maze router (`peral/route.py`) that keeps M1.b to other nets and M1.e to the rails, places one poly contact per gate between the bands, and puts each signal pin on a pad at an access point. Metal1 notches under 0.18 within a net are filled. If a cell does not route, the builder tries other net orders and then 0.1 and 0.2 more room between columns.
 
+A cell of several stages (the latch) is described as a list of stages, each with the devices that share its columns. The placer orders each stage and starts it where the last one ended, so a break between stages is counted like any other. A column may pair two different gates, and the poly is then cut between the bands, which needs 0.92 between the bands for two contacts a tab and Gat.b apart. A column may also hold a device in one row only, and the other row's diffusion runs on under no gate. Single Metal1 wires from the NMOS to the PMOS contact of each output would wall the gap into pieces that the clock and storage nets must cross, so in such a cell every node with a contact in both rows is joined across the gap by a poly line with a contact next to each row. Each net then runs along one Metal1 track, or two tracks that meet on one of its poly lines, with a contact on every poly line of the net that the track passes. The tracks are 0.40 apart, a pad and M1.b with half a wire, and a search over track heights that stops after 20,000 plans finds them. A node joined in poly keeps 0.48 between its centre and the next gate, so two contacts may stand level there.
+
 ## Side edges
 
-Inside a cell, every shape on Activ, GatPoly, Cont and Metal1 keeps half of its layer's spacing rule from the left and right edges: 0.105 for Activ (Act.b), 0.09 for GatPoly (Gat.b), Cont (Cnt.b) and Metal1 (M1.b). Two cells abutted in any flip then keep each rule. Only the rails and the guard strips run to the edges, where they merge with the neighbour's. Metal1 and GatPoly are the only routing layers inside a cell, so Via1 and Metal2 and above stay free for the router.
+Inside a cell, every shape on Activ, GatPoly, Cont and Metal1 keeps half of its layer's spacing rule from the left and right edges: 0.105 for Activ (Act.b), 0.09 for GatPoly (Gat.b), Cont (Cnt.b) and Metal1 (M1.b). PMOS Activ keeps 0.18 from the edges as well, because the cell's pSD stops there and a row-end tap has none (pSD.c). Two cells abutted in any flip then keep each rule. Only the rails and the guard strips run to the edges, where they merge with the neighbour's. Metal1 and GatPoly are the only routing layers inside a cell, so Via1 and Metal2 and above stay free for the router.
 
 ## Tap policy
 
@@ -53,7 +55,8 @@ Every row cell carries both guard strips with a contact at every site, so each c
 | cell | width (sites) | area (um2) | kit cell | kit area (um2) |
 |---|---|---|---|---|
 | peral_inv_1 | 3 | 7.2576 | sg13g2_inv_1 | 5.4432 |
+| peral_dlhq_1 | 16 | 38.7072 | sg13g2_dlhq_1 | 30.8448 |
 | peral_a22oi_1 | 6 | 14.5152 | sg13g2_a22oi_1 | 10.8864 |
 | peral_tap | 1 | 2.4192 | none | |
 
-The areas are those that signoff's lvs check reports. peral_inv_1 needs three sites because its contacted gate spans 0.81 of Activ, which with 0.105 kept from each edge is more than two sites. peral_a22oi_1 places its four columns on one strip with no break, 2.34 of Activ, which rounds up to six sites. The order and breaks of every cell are in doc/layout.md.
+The areas are those that signoff's lvs check reports. peral_inv_1 needs three sites because its contacted gate spans 0.81 of Activ, which with 0.105 kept from each edge is more than two sites. peral_a22oi_1 places its four columns on one strip with no break, 2.34 of Activ, which rounds up to six sites. peral_dlhq_1 has eight columns, two of them cut, with one break before its output stage, and its five poly-joined nodes widen it to sixteen sites. The order and breaks of every cell are in doc/layout.md.
