@@ -315,11 +315,11 @@ def draw(cell, spread):
                 terminals[net].append([pad])
 
     # POLY LINKS
+    # The track wiring reaches a linked node through its poly, so its contacts leave the terminals.
     fixed = []
     for index in sorted(linked):
         node = nodes[index]
         net = node.nets["nmos"]
-        group = []
         for row in ("nmos", "pmos"):
             y = snap(gap[0] + GATE_CONT_TO_ACTIV + CONT_HALF if row == "nmos" else
                      gap[1] - GATE_CONT_TO_ACTIV - CONT_HALF)
@@ -331,9 +331,7 @@ def draw(cell, spread):
             stub = (node.x - CONT_HALF, min(diffusion[1], snap(y - CONT_HALF - METAL1_ENDCAP)),
                     node.x + CONT_HALF, max(diffusion[3], snap(y + CONT_HALF + METAL1_ENDCAP)))
             board.add(net, stub)
-            group += [diffusion, stub]
         fixed.append((snap(node.x - POLY_WIDTH / 2), fixed[-2][1], snap(node.x + POLY_WIDTH / 2), fixed[-1][3]))
-        terminals[net].append(group)
     boxes["GatPoly"] += fixed
 
     cut = 2 * (GATE_CONT_TO_ACTIV + CONT_HALF + TAB) + POLY_SPACE
@@ -343,7 +341,7 @@ def draw(cell, spread):
                               f"{gap[1] - gap[0]:.2f} um between the bands ({cut:.2f} um needed)")
     poly = poly_pieces(cell, gates, activ, gap)
     if cell.stages:
-        wired = [net for net, groups in terminals.items() if len(groups) > 1]
+        wired = sorted(net for net, groups in terminals.items() if groups)
         if wired:
             raise LayoutError(f"{cell.name}: {', '.join(wired)} joins diffusion in one row only, "
                               f"which the track wiring of a cell of stages does not draw yet")

@@ -298,3 +298,12 @@ def test_cut_column_takes_its_nmos_contact_below_the_pmos_one(nmos_y, pmos_y, fi
     plan = layout.Plan(tabs=[(vertical["pmos"][1], pmos_y, vertical["pmos"])])
     board = route.Board((-1.0, -1.0, 10.0, 6.0))
     assert layout.fits(board, plan, vertical["nmos"][0], nmos_y, [vertical["nmos"]], 1.0, 4.0) == fits
+
+
+def test_stage_net_joined_in_one_row_only_fails():
+    cell = stage_cell("clocked_buffer")
+    enable, clocked, clear = cell.stages
+    # the clear device's gate on the clocked inverter's inner NMOS node gives n1 a contact in one row
+    gated = dataclasses.replace(clear, devices=(dataclasses.replace(clear.devices[0], gate="n1"),))
+    with pytest.raises(layout.LayoutError, match="n1 joins diffusion in one row only"):
+        layout.build_drawing(dataclasses.replace(cell, stages=(enable, clocked, gated)))

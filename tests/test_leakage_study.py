@@ -243,3 +243,39 @@ def test_extracted_finding_names_a_delay_past_the_limit(tt, ss, slow):
 def test_extracted_finding_names_a_leakage_past_the_kit():
     text = leakage.extracted_finding({"tt": 1.2, "ss": 1.01}, {"tt": 1.0, "ss": 1.0})
     assert "misses the bound" in text
+
+
+# AREA
+
+LEF = """MACRO cell_a
+  CLASS CORE ;
+  SIZE 7.68 BY 5.04 ;
+END cell_a
+MACRO cell_b
+  SIZE 8.16 BY 3.78 ;
+END cell_b
+"""
+
+
+def test_lef_size_reads_the_named_macro(tmp_path):
+    path = tmp_path / "cells.lef"
+    path.write_text(LEF)
+    assert leakage.lef_size(path, "cell_b") == (8.16, 3.78)
+    assert leakage.lef_size(path, "cell_a") == (7.68, 5.04)
+
+
+@pytest.mark.parametrize("text, name", [
+    (LEF, "cell_c"),
+    (LEF.replace("SIZE 7.68 BY 5.04 ;", "SIZE 7.68 5.04 ;"), "cell_a"),
+    ("", "cell_a"),
+], ids=["no macro", "garbled size", "empty"])
+def test_lef_size_of_a_missing_or_garbled_macro_fails(text, name, tmp_path):
+    path = tmp_path / "cells.lef"
+    path.write_text(text)
+    with pytest.raises(StudyError):
+        leakage.lef_size(path, name)
+
+
+def test_lef_size_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(StudyError, match="no LEF"):
+        leakage.lef_size(tmp_path / "none.lef", "cell_a")

@@ -678,7 +678,8 @@ def sweep_tables(currents):
             ("Width", "W (um)", [(width, MINIMUM_LENGTH, 1) for width in WIDTHS]),
             ("Length", "L (um)", [(NARROW, length, 1) for length in LENGTHS])):
         lines += [f"### {title}", "",
-                  f"Off current in pA{' at L = 0.13 um' if title == 'Width' else ' at W = 0.15 um'}.", "",
+                  f"Off current in pA{' at L = 0.13 um' if title == 'Width' else ' at W = 0.15 um'}, "
+                  f"made by `{COMMAND}`.", "",
                   f"| {axis} | NMOS tt | NMOS ss | PMOS tt | PMOS ss |", "|---|---|---|---|---|"]
         for width, length, depth in points:
             value = width if title == "Width" else length
@@ -687,7 +688,7 @@ def sweep_tables(currents):
         lines.append("")
     lines += ["### Stacking", "",
               "Off current in pA of a series stack at L = 0.13 um, every device off, and the factor by "
-              "which the stack is below one device of the same width.", "",
+              f"which the stack is below one device of the same width, made by `{COMMAND}`.", "",
               "| W (um) | devices | NMOS tt | NMOS ss | PMOS tt | PMOS ss |", "|---|---|---|---|---|---|"]
     for width in STACK_WIDTHS:
         for depth in DEPTHS:
@@ -788,7 +789,7 @@ def document(currents, bulks, stack_checks, candidate_list, results, chosen, ext
               f"node, a swept source holds that node ({SPLIT_STEP * 1000:g} mV steps) through one ammeter to each "
               f"device, and the supply current is read where the two ammeters agree. The study fails when the "
               f"two figures differ by more than {STACK_TOLERANCE * 100:g} percent. Decks are in "
-              f"{RUNS}/CORNER/split_KIND_W/.", "",
+              f"{RUNS}/CORNER/split_KIND_W/, made by `{COMMAND}`.", "",
               "| device | W (um) | corner | stack deck (pA) | split deck (pA) | middle node (V) | ratio |",
               "|---|---|---|---|---|---|---|"]
     for kind, width, corner, stacked, split, middle, ratio in stack_checks:
@@ -811,13 +812,13 @@ def document(currents, bulks, stack_checks, candidate_list, results, chosen, ext
               "with GATE high, closes GATE and moves D, and the operating point starts from its last nets, "
               "because a single nodeset on the loop lands in either state once the loop holds stacks. Q is "
               "checked after the operating point. The power counts every source, so gate leakage into D counts "
-              "too. The ratio is the mean against the kit's mean at the same corner.",
+              f"too. The ratio is the mean against the kit's mean at the same corner. Made by `{COMMAND}`.",
               ""]
     lines += hold_table(results, order)
     lines += ["", "### Delays", "",
               f"Delays in ps at 50 percent into {LOAD * 1e15:g} fF with a {SLEW * 1000:g} ps (20 to 80 percent) "
               f"straight input ramp. D to Q is timed with GATE high and GATE to Q with D already at the new "
-              f"value. The ratio is the worst arc against the kit's worst arc.", ""]
+              f"value. The ratio is the worst arc against the kit's worst arc. Made by `{COMMAND}`.", ""]
     lines += delay_table(results, order)
     lines.append("")
 
@@ -886,23 +887,49 @@ def stretch_reason(results, currents):
             f"because it gives a device one width along its whole column.")
 
 
-def extracted_section(extracted):
+def extracted_section(extracted, areas=None):
     lines = ["## Extracted comparison", ""]
     if extracted is None:
         return lines + [f"This section is filled by `{COMMAND} --extracted`, which runs the same hold and delay "
                         f"decks on {EXTRACTED}/{KIT_CELL}.spice and {EXTRACTED}/{CELL}.spice and fails when "
                         f"either is missing. It was not run for this version of the note.", ""]
     results, order, directory = extracted
+    areas = cell_areas() if areas is None else areas
     lines += [f"The same decks on the netlists that `signoff extract` wrote ({directory}/{KIT_CELL}.spice and "
-              f"{directory}/{CELL}.spice).", "", "### Hold-state leakage (pW)", ""]
+              f"{directory}/{CELL}.spice), made by `{COMMAND} --extracted`.", "", "### Hold-state leakage (pW)", ""]
     lines += hold_table(results, order)
     lines += ["", "### Delays (ps)", ""]
     lines += delay_table(results, order)
     kit, ours = (results[label] for label in order)
     leakage = {corner: mean(ours[corner][0].values()) / mean(kit[corner][0].values()) for corner in CORNERS}
     delay = {corner: worst(ours[corner][1])[1] / worst(kit[corner][1])[1] for corner in CORNERS}
+    lines += ["", "### Area", "",
+              "| cell | width (um) | height (um) | area (um2) | read from |", "|---|---|---|---|---|"]
+    for name, (width, height, source) in areas.items():
+        lines.append(f"| {name} | {width:g} | {height:g} | {width * height:.4f} | {source} |")
     lines += ["", extracted_finding(leakage, delay), ""]
     return lines
+
+
+def lef_size(path, macro):
+    """Width and height of a macro in a LEF file."""
+    if not Path(path).is_file():
+        raise StudyError(f"{path}: no LEF")
+    text = Path(path).read_text()
+    found = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$", text, re.M | re.S)
+    if not found:
+        raise StudyError(f"{path}: no MACRO {macro}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", found.group(1), re.M)
+    if not size:
+        raise StudyError(f"{path}: MACRO {macro} has no readable SIZE")
+    return float(size.group(1)), float(size.group(2))
+
+
+def cell_areas():
+    kit_lef = Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    ours = Path("build/lef") / f"{CELL}.lef"
+    return {KIT_CELL: (*lef_size(kit_lef, KIT_CELL), f"$PDK_ROOT/{KIT}/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"),
+            CELL: (*lef_size(ours, CELL), str(ours))}
 
 
 def extracted_finding(leakage, delay):

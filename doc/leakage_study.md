@@ -15,7 +15,7 @@ Every figure is the whole current drawn from the supply (drain, gate and bulk le
 
 ### Width
 
-Off current in pA at L = 0.13 um.
+Off current in pA at L = 0.13 um, made by `.venv/bin/python -m peral.study.leakage`.
 
 | W (um) | NMOS tt | NMOS ss | PMOS tt | PMOS ss |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ Off current in pA at L = 0.13 um.
 
 ### Length
 
-Off current in pA at W = 0.15 um.
+Off current in pA at W = 0.15 um, made by `.venv/bin/python -m peral.study.leakage`.
 
 | L (um) | NMOS tt | NMOS ss | PMOS tt | PMOS ss |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ Off current in pA at W = 0.15 um.
 
 ### Stacking
 
-Off current in pA of a series stack at L = 0.13 um, every device off, and the factor by which the stack is below one device of the same width.
+Off current in pA of a series stack at L = 0.13 um, every device off, and the factor by which the stack is below one device of the same width, made by `.venv/bin/python -m peral.study.leakage`.
 
 | W (um) | devices | NMOS tt | NMOS ss | PMOS tt | PMOS ss |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ We draw four conclusions from the sweeps.
 
 ## Stack check
 
-The two-stack figure is checked by a second deck of another form. The stack is cut at its middle node, a swept source holds that node (0.5 mV steps) through one ammeter to each device, and the supply current is read where the two ammeters agree. The study fails when the two figures differ by more than 10 percent. Decks are in build/leakage_study/CORNER/split_KIND_W/.
+The two-stack figure is checked by a second deck of another form. The stack is cut at its middle node, a swept source holds that node (0.5 mV steps) through one ammeter to each device, and the supply current is read where the two ammeters agree. The study fails when the two figures differ by more than 10 percent. Decks are in build/leakage_study/CORNER/split_KIND_W/, made by `.venv/bin/python -m peral.study.leakage`.
 
 | device | W (um) | corner | stack deck (pA) | split deck (pA) | middle node (V) | ratio |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Every candidate uses our topology, with each device at least 0.30 um wide (0.16 
 
 ### Hold-state leakage
 
-Leakage power in pW with GATE low, each D and stored Q. A short transient writes the stored value with GATE high, closes GATE and moves D, and the operating point starts from its last nets, because a single nodeset on the loop lands in either state once the loop holds stacks. Q is checked after the operating point. The power counts every source, so gate leakage into D counts too. The ratio is the mean against the kit's mean at the same corner.
+Leakage power in pW with GATE low, each D and stored Q. A short transient writes the stored value with GATE high, closes GATE and moves D, and the operating point starts from its last nets, because a single nodeset on the loop lands in either state once the loop holds stacks. Q is checked after the operating point. The power counts every source, so gate leakage into D counts too. The ratio is the mean against the kit's mean at the same corner. Made by `.venv/bin/python -m peral.study.leakage`.
 
 | netlist | corner | D=0 Q=0 | D=0 Q=1 | D=1 Q=0 | D=1 Q=1 | mean | ratio |
 |---|---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ Leakage power in pW with GATE low, each D and stored Q. A short transient writes
 
 ### Delays
 
-Delays in ps at 50 percent into 10 fF with a 50 ps (20 to 80 percent) straight input ramp. D to Q is timed with GATE high and GATE to Q with D already at the new value. The ratio is the worst arc against the kit's worst arc.
+Delays in ps at 50 percent into 10 fF with a 50 ps (20 to 80 percent) straight input ramp. D to Q is timed with GATE high and GATE to Q with D already at the new value. The ratio is the worst arc against the kit's worst arc. Made by `.venv/bin/python -m peral.study.leakage`.
 
 | netlist | corner | D to Q rise | D to Q fall | GATE to Q rise | GATE to Q fall | worst | ratio |
 |---|---|---|---|---|---|---|---|
@@ -184,7 +184,7 @@ Its devices:
 
 ## Extracted comparison
 
-The same decks on the netlists that `signoff extract` wrote (build/extracted/sg13g2_dlhq_1.spice and build/extracted/peral_dlhq_1.spice).
+The same decks on the netlists that `signoff extract` wrote (build/extracted/sg13g2_dlhq_1.spice and build/extracted/peral_dlhq_1.spice), made by `.venv/bin/python -m peral.study.leakage --extracted`.
 
 ### Hold-state leakage (pW)
 
@@ -203,5 +203,12 @@ The same decks on the netlists that `signoff extract` wrote (build/extracted/sg1
 | peral_dlhq_1 extracted | tt | 255.2 | 307.8 | 376.6 | 330.4 | 376.6 | 1.75 |
 | sg13g2_dlhq_1 extracted | ss | 332.6 | 295.9 | 311.9 | 330.1 | 332.6 | 1.00 |
 | peral_dlhq_1 extracted | ss | 416.9 | 503.3 | 619.4 | 540.8 | 619.4 | 1.86 |
+
+### Area
+
+| cell | width (um) | height (um) | area (um2) | read from |
+|---|---|---|---|---|
+| sg13g2_dlhq_1 | 8.16 | 3.78 | 30.8448 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef |
+| peral_dlhq_1 | 7.68 | 5.04 | 38.7072 | build/lef/peral_dlhq_1.lef |
 
 Drawn and extracted, the latch holds at 0.258 of the kit's hold-state leakage at ss, below the kit as the specification asks, and 2.58 times the stretch of a tenth. Its worst delay is 1.75 at tt and 1.86 at ss times the kit's, over the 1.5 that the delay row will bind once the latch's bench exists, because extraction adds wiring and diffusion capacitance to devices sized at the narrowest width.
