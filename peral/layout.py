@@ -316,7 +316,7 @@ def draw(cell, spread):
 
     # POLY LINKS
     # The track wiring reaches a linked node through its poly, so its contacts leave the terminals.
-    fixed = []
+    link_poly = []
     for index in sorted(linked):
         node = nodes[index]
         net = node.nets["nmos"]
@@ -324,15 +324,16 @@ def draw(cell, spread):
             y = snap(gap[0] + GATE_CONT_TO_ACTIV + CONT_HALF if row == "nmos" else
                      gap[1] - GATE_CONT_TO_ACTIV - CONT_HALF)
             boxes["Cont"].append((node.x - CONT_HALF, snap(y - CONT_HALF), node.x + CONT_HALF, snap(y + CONT_HALF)))
-            fixed.append((snap(node.x - TAB), snap(y - TAB), snap(node.x + TAB), snap(y + TAB)))
+            link_poly.append((snap(node.x - TAB), snap(y - TAB), snap(node.x + TAB), snap(y + TAB)))
             diffusion = (node.contact[row][0], node.contact[row][1] - METAL1_ENDCAP,
                          node.contact[row][2], node.contact[row][3] + METAL1_ENDCAP)
             terminals[net].remove([diffusion])
             stub = (node.x - CONT_HALF, min(diffusion[1], snap(y - CONT_HALF - METAL1_ENDCAP)),
                     node.x + CONT_HALF, max(diffusion[3], snap(y + CONT_HALF + METAL1_ENDCAP)))
             board.add(net, stub)
-        fixed.append((snap(node.x - POLY_WIDTH / 2), fixed[-2][1], snap(node.x + POLY_WIDTH / 2), fixed[-1][3]))
-    boxes["GatPoly"] += fixed
+        link_poly.append((snap(node.x - POLY_WIDTH / 2), link_poly[-2][1],
+                          snap(node.x + POLY_WIDTH / 2), link_poly[-1][3]))
+    boxes["GatPoly"] += link_poly
 
     cut = 2 * (GATE_CONT_TO_ACTIV + CONT_HALF + TAB) + POLY_SPACE
     for index, gate in enumerate(gates):
@@ -347,9 +348,9 @@ def draw(cell, spread):
                               f"which the track wiring of a cell of stages does not draw yet")
         vertical = [(piece.net, piece.gate.x, piece) for piece in poly]
         vertical += [(nodes[index].nets["nmos"], nodes[index].x, None) for index in sorted(linked)]
-        board, tabs, pins = wire_tracks(cell, board, vertical, fixed, gap, width)
+        board, tabs, pins = wire_tracks(cell, board, vertical, gap, width)
     else:
-        board, tabs, pins = route(cell, board, terminals, poly, fixed, gap, width)
+        board, tabs, pins = route(cell, board, terminals, poly, gap, width)
     for piece in poly:
         boxes["GatPoly"] += piece.boxes
     for shapes, cont in tabs:
@@ -412,7 +413,7 @@ def band(cell, row, width):
 
 # ROUTING
 
-def route(cell, board, terminals, poly, fixed, gap, width):
+def route(cell, board, terminals, poly, gap, width):
     """Wire every net in Metal1, with gate contacts and pin pads. Tries net orders in turn."""
     wired = [net for net, groups in terminals.items() if len(groups) > 1]
     failures = []
@@ -421,7 +422,7 @@ def route(cell, board, terminals, poly, fixed, gap, width):
         try:
             for net in order:
                 trial.connect(net, terminals[net])
-            tabs, pins = contact_gates(cell, trial, poly, fixed, gap, width)
+            tabs, pins = contact_gates(cell, trial, poly, gap, width)
             pins += place_outputs(cell, trial, width)
             return trial, tabs, pins
         except RouteError as error:
@@ -433,7 +434,6 @@ def route(cell, board, terminals, poly, fixed, gap, width):
 
 @dataclass
 class Plan:
-    segments: list = field(default_factory=list)    # (net, y, verticals)
     boxes: list = field(default_factory=list)       # (net, Metal1 box)
     tabs: list = field(default_factory=list)        # (x, y, vertical)
 
@@ -467,8 +467,10 @@ def fits(board, plan, net, y, verticals, low, high):
             partner = other[2]
             if piece is not None and partner is not None and partner.gate is piece.gate:
                 # the NMOS part of a cut line takes its contact below the PMOS part's
-                below = piece.rows == ("nmos",)
-                if (y > other_y - 2 * TAB - POLY_SPACE + 1e-9) if below else (y < other_y + 2 * TAB + POLY_SPACE - 1e-9):
+                apart = 2 * TAB + POLY_SPACE
+                if piece.rows == ("nmos",) and y > other_y - apart + 1e-9:
+                    return False
+                if piece.rows == ("pmos",) and y < other_y + apart - 1e-9:
                     return False
             # two contacts nearer than a tab and Gat.b must stand a tab and Gat.b apart in height
             if abs(other_x - x) < 2 * TAB + POLY_SPACE - 1e-9 and abs(other_y - y) < 2 * TAB + POLY_SPACE - 1e-9:
@@ -513,11 +515,10 @@ def plan_tracks(cell, board, vertical, low, high, heights):
         for option in options(nets[net], heights):
             if next(tries) > TRACK_SEARCH:
                 raise RouteError(f"no track plan within {TRACK_SEARCH} tries")
-            trial = Plan(list(plan.segments), list(plan.boxes), list(plan.tabs))
+            trial = Plan(list(plan.boxes), list(plan.tabs))
             for y, verticals in option:
                 if not fits(board, trial, net, y, verticals, low, high):
                     break
-                trial.segments.append((net, y, verticals))
                 trial.boxes += segment_boxes(net, y, verticals)
                 trial.tabs += [(item[1], y, item) for item in verticals]
             else:
@@ -533,7 +534,7 @@ def plan_tracks(cell, board, vertical, low, high, heights):
     return found
 
 
-def wire_tracks(cell, board, vertical, fixed, gap, width):
+def wire_tracks(cell, board, vertical, gap, width):
     """Cells of stages: each net runs along one or two Metal1 tracks across the gap, with a
     contact on every poly line of the net that the track passes."""
     low = snap(gap[0] + GATE_CONT_TO_ACTIV + CONT_HALF)
@@ -584,36 +585,32 @@ def copy_board(board):
     return trial
 
 
-def contact_heights(gap, rows):
-    """Gate contact centres between the bands, nearest first to the rows that a piece crosses."""
+def contact_heights(gap):
+    """Gate contact centres between the bands, middle first."""
     # Cnt.e less the tab's Cnt.d leaves the poly 0.07 from Activ, which is Gat.d.
     low = gap[0] + GATE_CONT_TO_ACTIV + CONT_HALF
     high = gap[1] - GATE_CONT_TO_ACTIV - CONT_HALF
     if high < low:
         raise RouteError("no room between the bands for gate contacts")
     heights = {snap(low + step * 0.04) for step in range(int((high - low) / 0.04) + 1)}
-    if rows == ("nmos",):
-        return sorted(heights)
-    if rows == ("pmos",):
-        return sorted(heights, reverse=True)
     middle = (low + high) / 2
     return sorted(heights, key=lambda y: (abs(y - middle), y))
 
 
-def contact_gates(cell, board, poly, fixed, gap, width):
+def contact_gates(cell, board, poly, gap, width):
     """A poly contact on every piece of poly, between the bands, joined to its net and to its pin."""
     tabs = []
     labels = []
     shifts = (0.0, -0.04, 0.04, -0.08, 0.08, -0.115, 0.115)
     for piece in poly:
         gate = piece.gate
-        others = [box for other in poly if other is not piece for box in other.boxes] + fixed
+        others = [box for other in poly if other is not piece for box in other.boxes]
         others += [box for shapes, _ in tabs for box in shapes]
         pinned = piece.net in cell.inputs and piece.net not in [net for net, _ in labels]
-        for y, shift in itertools.product(contact_heights(gap, piece.rows), shifts):
+        for y, shift in itertools.product(contact_heights(gap), shifts):
             x = snap(gate.x + shift)
             tab = (snap(x - TAB), snap(y - TAB), snap(x + TAB), snap(y + TAB))
-            shapes = [merge_with_gate(tab, gate)] + reach(piece, y)
+            shapes = [merge_with_gate(tab, gate)]
             if any(spaced(shape, other) < POLY_SPACE - 1e-9 for shape in shapes for other in others):
                 continue
             pad = (snap(x - CONT_HALF), snap(y - CONT_HALF - METAL1_ENDCAP),

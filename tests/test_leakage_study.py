@@ -279,3 +279,228 @@ def test_lef_size_of_a_missing_or_garbled_macro_fails(text, name, tmp_path):
 def test_lef_size_of_a_missing_file_fails(tmp_path):
     with pytest.raises(StudyError, match="no LEF"):
         leakage.lef_size(tmp_path / "none.lef", "cell_a")
+
+
+# KIT LIBERTY
+
+LIBERTY = """library (small) {
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
+  cell (sg13g2_dlhq_1) {
+    pin (Q) {
+      direction : "output";
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2x2) {
+          index_1 ("0.03, 0.07");
+          index_2 ("0.005, 0.015");
+          values ("0.20, 0.30", \\
+                  "0.24, 0.36");
+        }
+        cell_fall (delay_2x2) {
+          index_1 ("0.03, 0.07");
+          index_2 ("0.005, 0.015");
+          values ("0.16, 0.20", "0.18, 0.26");
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_2x2) {
+          index_1 ("0.03, 0.07");
+          index_2 ("0.005, 0.015");
+          values ("0.10, 0.20", "0.30, 0.40");
+        }
+        cell_fall (delay_2x2) {
+          index_1 ("0.03, 0.07");
+          index_2 ("0.005, 0.015");
+          values ("0.12, 0.22", "0.32, 0.42");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def small_liberty(text=LIBERTY):
+    return leakage.read_liberty(text, "sg13g2_dlhq_1", "lib")
+
+
+def test_liberty_read():
+    liberty = small_liberty()
+    assert liberty.time == 1e-9 and liberty.capacitance == 1e-12
+    assert liberty.slew == {"rise": (20.0, 80.0), "fall": (20.0, 80.0)} and liberty.derate == 1.0
+    table = liberty.tables[("D", "cell_rise")]
+    assert table.transitions == [0.03, 0.07] and table.loads == [0.005, 0.015]
+    assert table.values == [[0.20, 0.30], [0.24, 0.36]]
+
+
+def test_interpolation_at_a_grid_point():
+    table = small_liberty().tables[("D", "cell_rise")]
+    assert leakage.interpolate(table, 0.07, 0.005, "t") == pytest.approx(0.24)
+    assert leakage.interpolate(table, 0.03, 0.015, "t") == pytest.approx(0.30)
+
+
+def test_interpolation_between_points():
+    table = small_liberty().tables[("D", "cell_rise")]
+    # a quarter along the transitions and a half along the loads:
+    # 0.25 at 0.03 ns and 0.30 at 0.07 ns, so 0.25 + 0.25 * 0.05 = 0.2625
+    assert leakage.interpolate(table, 0.04, 0.010, "t") == pytest.approx(0.2625)
+
+
+@pytest.mark.parametrize("transition, load", [(0.0299, 0.01), (0.0701, 0.01), (0.05, 0.00499), (0.05, 0.0151)])
+def test_interpolation_just_outside_the_grid_fails(transition, load):
+    with pytest.raises(StudyError, match="outside"):
+        leakage.interpolate(small_liberty().tables[("D", "cell_rise")], transition, load, "t")
+
+
+def test_threshold_conversion_by_hand():
+    ramp = 0.05e-9 / 0.6            # our 50 ps 20 to 80 percent ramp, full swing
+    assert leakage.table_transition(ramp, 20, 80, 1.0) == pytest.approx(50e-12)
+    # 30 to 70 percent is 0.4 of 83.33 ps, 33.33 ps, and a derate of 0.5 makes the index 66.67 ps
+    assert leakage.table_transition(ramp, 30, 70, 0.5) == pytest.approx(66.6667e-12, rel=1e-5)
+
+
+def test_thresholds_move_the_table_point():
+    text = LIBERTY.replace("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;")
+    for edge in ("rise", "fall"):
+        text = text.replace(f"slew_lower_threshold_pct_{edge} : 20;", f"slew_lower_threshold_pct_{edge} : 30;")
+        text = text.replace(f"slew_upper_threshold_pct_{edge} : 80;", f"slew_upper_threshold_pct_{edge} : 70;")
+    delays = leakage.liberty_delays(small_liberty(text), ramp=0.05e-9 / 0.6, load=10e-15)
+    # index 0.06667 ns is 0.9167 of the way from 0.03 to 0.07, load 0.01 pF is halfway:
+    # 0.25 + 0.9167 * 0.05 = 0.29583 ns
+    assert delays["d_rise"] == pytest.approx(0.295833e-9, rel=1e-5)
+    # at 20 to 80 percent and no derate the index is 0.05 ns, halfway: 0.25 + 0.5 * 0.05
+    assert leakage.liberty_delays(small_liberty(), ramp=0.05e-9 / 0.6, load=10e-15)["d_rise"] == \
+        pytest.approx(0.275e-9)
+
+
+def test_missing_derate_is_one():
+    text = LIBERTY.replace("  slew_derate_from_library : 1;\n", "")
+    assert small_liberty(text).derate == 1.0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("""        cell_fall (delay_2x2) {
+          index_1 ("0.03, 0.07");
+          index_2 ("0.005, 0.015");
+          values ("0.16, 0.20", "0.18, 0.26");
+        }
+""", "", "0 groups cell_fall"),
+    ('related_pin : "GATE";', 'related_pin : "EN";', "related_pin GATE: 0 timing groups"),
+    ('"0.16, 0.20", "0.18, 0.26"', '"0.16, 0.2O", "0.18, 0.26"', "not a number"),
+    ('"0.16, 0.20", "0.18, 0.26"', '"0.16, 0.20"', "1 rows of values"),
+    ('"0.16, 0.20", "0.18, 0.26"', '"0.16, 0.20", "0.18"', "row 2 has 1 values"),
+    ('"0.16, 0.20", "0.18, 0.26"', '"0.16, 0.20", "0.18, nan"', "not a number"),
+    ('index_1 ("0.03, 0.07");\n          index_2 ("0.005, 0.015");\n          values ("0.16',
+     'index_1 ("0.07, 0.03");\n          index_2 ("0.005, 0.015");\n          values ("0.16', "does not rise"),
+    ("sg13g2_dlhq_1", "sg13g2_dlhq_2", "cell \\(sg13g2_dlhq_1\\)"),
+    ("pin (Q)", "pin (QN)", "pin \\(Q\\)"),
+    ("timing_sense : positive_unate;", "timing_sense : negative_unate;", "not positive_unate"),
+    ("timing_type : rising_edge;", "timing_type : falling_edge;", "not rising_edge"),
+    ("variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
+     "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;", "variables"),
+    ("  slew_lower_threshold_pct_rise : 20;\n", "", "no slew_lower_threshold_pct_rise"),
+    ("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 40;", "times delays at 50"),
+    ("nom_voltage : 1.2;", "nom_voltage : 1.08;", "not 1.2"),
+    ('time_unit : "1ns";', 'time_unit : "1 fortnight";', "time_unit"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,nf);", "capacitive_load_unit"),
+    ("timing_type : rising_edge;", "timing_type rising_edge;", "unexpected"),
+], ids=["missing table", "missing arc", "garbled value", "missing row", "short row", "nan", "falling axis",
+        "missing cell", "missing pin", "wrong sense", "wrong edge", "swapped axes", "missing threshold",
+        "other delay threshold", "other voltage", "unknown time unit", "unknown load unit", "garbled syntax"])
+def test_bad_liberty_fails(old, new, message):
+    assert old in LIBERTY
+    with pytest.raises(StudyError, match=message):
+        small_liberty(LIBERTY.replace(old, new, 1))
+
+
+def test_missing_liberty_file_fails(tmp_path):
+    with pytest.raises(StudyError, match="no Liberty"):
+        leakage.liberty_check([], tmp_path / "none.lib")
+
+
+def test_delay_tolerance_edges():
+    assert leakage.compare_delay(1.0599, 1.0, 0.06)[1]
+    assert not leakage.compare_delay(1.0601, 1.0, 0.06)[1]
+    assert leakage.compare_delay(0.9401, 1.0, 0.06)[1]
+    assert not leakage.compare_delay(0.9399, 1.0, 0.06)[1]
+    assert not leakage.compare_delay(2.0, 1.0, 0.06)[1]
+    assert not leakage.compare_delay(0.5, 1.0, 0.06)[1]
+    with pytest.raises(StudyError):
+        leakage.compare_delay(0.0, 1.0, 0.06)
+
+
+KIT_DELAYS = {"d_rise": 200e-12, "d_fall": 180e-12, "gate_rise": 190e-12, "gate_fall": 196e-12}
+
+
+def test_rows_and_swapped_ratios():
+    study = {"d_rise": 210e-12, "d_fall": 171e-12, "gate_rise": 190e-12, "gate_fall": 196e-12}
+    rows = {row.edge: row for row in leakage.liberty_rows("cell", study, KIT_DELAYS)}
+    assert rows["d_rise"].ratio == pytest.approx(1.05) and rows["d_fall"].ratio == pytest.approx(0.95)
+    assert rows["d_rise"].swapped == pytest.approx(171 / 200) and rows["d_fall"].swapped == pytest.approx(210 / 180)
+    assert rows["gate_fall"].swapped == pytest.approx(190 / 196)
+    assert all(row.within for row in rows.values())
+
+
+def test_swap_caught_on_either_row_in_either_order():
+    # D rise and fall of the Liberty differ by 11 percent, so a swap shows at 6 percent
+    rows = leakage.liberty_rows("cell", dict(KIT_DELAYS), KIT_DELAYS)
+    assert leakage.swap_caught(rows, "D")
+    assert leakage.swap_caught(rows[::-1], "D")
+    # GATE rise and fall differ by 3 percent, so a swap stays inside 8 percent
+    assert not leakage.swap_caught(rows, "GATE")
+    assert not leakage.swap_caught(rows[::-1], "GATE")
+    with pytest.raises(StudyError):
+        leakage.swap_caught(rows[:1], "D")
+
+
+def test_failures_name_a_row_past_its_tolerance():
+    study = dict(KIT_DELAYS, d_fall=180e-12 * 1.0601)
+    failures = leakage.liberty_failures(leakage.liberty_rows("cell", study, KIT_DELAYS))
+    assert failures == ["cell D to Q fall is 1.060 of the kit's Liberty, past 6 percent"]
+    assert leakage.liberty_failures(leakage.liberty_rows("cell", dict(KIT_DELAYS, d_fall=180e-12 * 1.0599),
+                                                         KIT_DELAYS)) == []
+
+
+def test_failures_name_a_tolerance_that_no_longer_catches_a_swap():
+    close = {"d_rise": 200e-12, "d_fall": 196e-12, "gate_rise": 190e-12, "gate_fall": 196e-12}
+    failures = leakage.liberty_failures(leakage.liberty_rows("cell", close, close))
+    assert failures == ["cell: the D to Q tolerance no longer catches a swapped rise and fall"]
+
+
+def test_kit_liberty_against_a_hand_interpolation():
+    liberty = leakage.read_liberty(leakage.kit_liberty_path().read_text(), "sg13g2_dlhq_1", "kit")
+    delays = leakage.liberty_delays(liberty)
+    # D to Q cell_rise between 0.0186 and 0.0966 ns and 0.001 and 0.0234 pF:
+    # load 0.4018 along, 0.17648 + 0.4018 * 0.066772 = 0.20331 and 0.210095 + 0.4018 * 0.066749 = 0.23691,
+    # transition 0.4026 along, 0.20331 + 0.4026 * 0.03361 = 0.21684 ns
+    assert delays["d_rise"] == pytest.approx(216.84e-12, rel=2e-4)
+    assert delays["d_fall"] < delays["d_rise"]
+
+
+def test_a_failed_check_exits_non_zero(tmp_path, monkeypatch):
+    monkeypatch.setattr(leakage, "study", lambda extracted: ("note\n", ["cell D to Q fall is 1.060 of the kit's"]))
+    with pytest.raises(SystemExit) as exit:
+        leakage.main(["--out", str(tmp_path / "note.md")])
+    assert "D to Q fall" in str(exit.value.code)
+    assert (tmp_path / "note.md").read_text() == "note\n"

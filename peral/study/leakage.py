@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import shutil
@@ -8,6 +9,8 @@ import time
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from peral.liberty import LibertyError, parse
 
 # CORNERS AND FILES
 CORNERS = {
@@ -51,6 +54,17 @@ HOLD_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))      # (D, stored Q)
 EDGES = ("d_rise", "d_fall", "gate_rise", "gate_fall")
 EDGE_NAMES = {"d_rise": "D to Q rise", "d_fall": "D to Q fall",
               "gate_rise": "GATE to Q rise", "gate_fall": "GATE to Q fall"}
+DELAY_PERCENT = 50               # input and output crossing of every delay
+
+# KIT LIBERTY CHECK
+LIBERTY_FILE = "sg13g2_stdcell_typ_1p20V_25C.lib"
+LIBERTY_CORNER = "tt"
+# (related pin, table, input edge) of each arc of the study
+LIBERTY_ARCS = {"d_rise": ("D", "cell_rise", "rise"), "d_fall": ("D", "cell_fall", "fall"),
+                "gate_rise": ("GATE", "cell_rise", "rise"), "gate_fall": ("GATE", "cell_fall", "rise")}
+LIBERTY_TIMING = {"D": ("timing_sense", "positive_unate"), "GATE": ("timing_type", "rising_edge")}
+LIBERTY_TOLERANCE = {"D": 0.06, "GATE": 0.08}
+SWAP_CHECKED = ("D",)            # arcs whose tolerance must also catch a swapped rise and fall
 
 PRINTED = re.compile(r"^\s*([A-Za-z][\w().:]*)\s*=\s*(\S+)", re.MULTILINE)
 TROUBLE = re.compile(r"\b(error|could not|cannot|not found|failed|aborted|singular|too small)\b",
@@ -571,7 +585,7 @@ def timing_deck(netlist, corner):
     lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0", f"vdata d 0 {pwl(data)}", f"vgate gate 0 {pwl(gate)}",
               f"xtiming {' '.join(nets[port.upper()] for port in netlist.ports)} {netlist.name}",
               f"cload q 0 {LOAD * 1e15:g}f"]
-    middle = vdd / 2
+    middle = vdd * DELAY_PERCENT / 100
     lines += [".control", "set num_threads=1", f"tran {STEP:g}n 13n"]
     for edge, (pin, start, direction) in starts.items():
         begin = start - 0.2
@@ -619,6 +633,255 @@ def latch_bench(netlist, corner, folder):
     text, names = timing_deck(netlist, corner)
     values.update(read_values(run(text, folder / "timing"), names, folder / "timing"))
     return latch_results(values, corner, folder)
+
+
+# KIT LIBERTY
+
+def kit_liberty_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise StudyError("PDK_ROOT is not set")
+    return Path(root) / KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / LIBERTY_FILE
+
+
+KitLiberty = namedtuple("KitLiberty", "time capacitance slew derate tables")
+Table = namedtuple("Table", "transitions loads values")      # values[transition][load]
+
+TIME_UNITS = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}
+CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
+
+
+def liberty_number(text, what, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise StudyError(f"{where}: {what} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise StudyError(f"{where}: {what} is {text!r}, not a number")
+    return value
+
+
+def liberty_list(text, what, where):
+    words = [word.strip() for word in text.split(",")]
+    return [liberty_number(word, what, where) for word in words]
+
+
+def groups_named(group, name, args=None):
+    return [child for child in group["groups"]
+            if child["name"] == name and (args is None or child["args"] == list(args))]
+
+
+def one_group(group, name, args, where):
+    found = groups_named(group, name, args)
+    if len(found) != 1:
+        label = f"{name} ({', '.join(args)})" if args else name
+        raise StudyError(f"{where}: {len(found)} groups {label}, not one")
+    return found[0]
+
+
+def library_attribute(library, key, where):
+    if key not in library["attributes"]:
+        raise StudyError(f"{where}: no {key}")
+    return library["attributes"][key]
+
+
+def time_unit(text, where):
+    found = re.fullmatch(r"\s*([0-9.]+)\s*([a-zA-Z]+)\s*", text or "")
+    if not found or found.group(2).lower() not in TIME_UNITS:
+        raise StudyError(f"{where}: time_unit {text!r} is not read")
+    return liberty_number(found.group(1), "time_unit", where) * TIME_UNITS[found.group(2).lower()]
+
+
+def capacitance_unit(library, where):
+    group = one_group(library, "capacitive_load_unit", None, where)
+    if len(group["args"]) != 2 or group["args"][1].lower() not in CAPACITANCE_UNITS:
+        raise StudyError(f"{where}: capacitive_load_unit ({', '.join(group['args'])}) is not read")
+    scale = liberty_number(group["args"][0], "capacitive_load_unit", where)
+    return scale * CAPACITANCE_UNITS[group["args"][1].lower()]
+
+
+def liberty_table(group, where):
+    """index_1, index_2 and values of one cell_rise or cell_fall group, every axis rising."""
+    axes = []
+    for name in ("index_1", "index_2"):
+        index = one_group(group, name, None, where)
+        if len(index["args"]) != 1:
+            raise StudyError(f"{where}: {name} is not one quoted list")
+        axis = liberty_list(index["args"][0], name, where)
+        if len(axis) < 2 or any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+            raise StudyError(f"{where}: {name} does not rise over two points or more")
+        axes.append(axis)
+    transitions, loads = axes
+    values = one_group(group, "values", None, where)["args"]
+    if len(values) != len(transitions):
+        raise StudyError(f"{where}: {len(values)} rows of values for {len(transitions)} transitions")
+    rows = [liberty_list(row, "a value", where) for row in values]
+    for number, row in enumerate(rows, start=1):
+        if len(row) != len(loads):
+            raise StudyError(f"{where}: row {number} has {len(row)} values for {len(loads)} loads")
+    return Table(transitions, loads, rows)
+
+
+def check_template(library, name, where):
+    """The table's first index must be the input transition and the second the load."""
+    template = one_group(library, "lu_table_template", (name,), where)
+    axes = (template["attributes"].get("variable_1"), template["attributes"].get("variable_2"))
+    if axes != ("input_net_transition", "total_output_net_capacitance"):
+        raise StudyError(f"{where}: template {name} has variables {axes}, "
+                         "not input_net_transition and total_output_net_capacitance")
+
+
+def read_liberty(text, cell, where, corner=LIBERTY_CORNER):
+    """Units, thresholds and the cell_rise and cell_fall tables of pin Q of one cell, per related pin."""
+    try:
+        library = parse(text)
+    except LibertyError as error:
+        raise StudyError(f"{where}: {error}") from None
+    if library["name"] != "library":
+        raise StudyError(f"{where}: no library group")
+
+    # conditions and measuring points
+    settings = CORNERS[corner]
+    for key, expected in (("nom_voltage", settings["vdd"]), ("nom_temperature", settings["temp"])):
+        value = liberty_number(library_attribute(library, key, where), key, where)
+        if value != expected:
+            raise StudyError(f"{where}: {key} is {value:g}, not {expected:g} of our {corner}")
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall"):
+        value = liberty_number(library_attribute(library, key, where), key, where)
+        if value != DELAY_PERCENT:
+            raise StudyError(f"{where}: {key} is {value:g}, and the study times delays at "
+                             f"{DELAY_PERCENT:g} percent")
+    slew = {}
+    for edge in ("rise", "fall"):
+        lower, upper = (liberty_number(library_attribute(library, f"slew_{side}_threshold_pct_{edge}", where),
+                                       f"slew_{side}_threshold_pct_{edge}", where) for side in ("lower", "upper"))
+        if not 0 <= lower < upper <= 100:
+            raise StudyError(f"{where}: slew thresholds of {edge} are {lower:g} and {upper:g} percent")
+        slew[edge] = (lower, upper)
+    # Liberty's default derate is 1 when the attribute is absent.
+    derate = liberty_number(library["attributes"].get("slew_derate_from_library", "1"),
+                            "slew_derate_from_library", where)
+    if not 0 < derate <= 1:
+        raise StudyError(f"{where}: slew_derate_from_library is {derate:g}")
+
+    # pin Q of the cell
+    where = f"{where}: cell {cell}"
+    pin = one_group(one_group(library, "cell", (cell,), where), "pin", ("Q",), where)
+    tables = {}
+    for related, (attribute, expected) in LIBERTY_TIMING.items():
+        timing = [group for group in groups_named(pin, "timing")
+                  if group["attributes"].get("related_pin") == related]
+        place = f"{where} pin Q related_pin {related}"
+        if len(timing) != 1:
+            raise StudyError(f"{place}: {len(timing)} timing groups, not one")
+        if timing[0]["attributes"].get(attribute) != expected:
+            raise StudyError(f"{place}: {attribute} is {timing[0]['attributes'].get(attribute)}, not {expected}")
+        for kind in ("cell_rise", "cell_fall"):
+            group = one_group(timing[0], kind, None, place)
+            if len(group["args"]) != 1:
+                raise StudyError(f"{place}: {kind} names no template")
+            check_template(library, group["args"][0], f"{place} {kind}")
+            tables[(related, kind)] = liberty_table(group, f"{place} {kind}")
+    return KitLiberty(time_unit(library_attribute(library, "time_unit", where), where),
+                      capacitance_unit(library, where), slew, derate, tables)
+
+
+def table_transition(ramp, lower, upper, derate):
+    """Table index of a straight ramp of full swing time ramp: the time it takes between the library's
+    slew thresholds, divided by the derate (a table value times the derate is that time)."""
+    return ramp * (upper - lower) / 100 / derate
+
+
+def interpolate(table, transition, load, where):
+    """Bilinear value of a table inside its grid. A point outside the grid fails, because
+    extrapolation would hide a unit error."""
+    def bracket(axis, value, name):
+        if not axis[0] <= value <= axis[-1]:
+            raise StudyError(f"{where}: {name} {value:.6g} is outside {axis[0]:g} to {axis[-1]:g}")
+        for low in range(len(axis) - 1):
+            if value <= axis[low + 1]:
+                return low, (value - axis[low]) / (axis[low + 1] - axis[low])
+        raise StudyError(f"{where}: {name} {value:.6g} not bracketed")
+
+    row, across = bracket(table.transitions, transition, "transition")
+    column, down = bracket(table.loads, load, "load")
+    values = table.values
+
+    def along(index):
+        return values[index][column] + down * (values[index][column + 1] - values[index][column])
+
+    return along(row) + across * (along(row + 1) - along(row))
+
+
+def liberty_delays(liberty, ramp=RAMP * 1e-9, load=LOAD):
+    """Delays in seconds of the study's arcs from the tables, at the study's ramp and load."""
+    delays = {}
+    for edge, (related, kind, input_edge) in LIBERTY_ARCS.items():
+        lower, upper = liberty.slew[input_edge]
+        transition = table_transition(ramp, lower, upper, liberty.derate)
+        value = interpolate(liberty.tables[(related, kind)], transition / liberty.time, load / liberty.capacitance,
+                            f"{related} {kind}")
+        if not value > 0:
+            raise StudyError(f"{related} {kind}: interpolated delay {value:.4g} is not positive")
+        delays[edge] = value * liberty.time
+    return delays
+
+
+def compare_delay(study, kit, tolerance):
+    """Ratio of a study delay to the Liberty's, and whether it is within tolerance."""
+    if not (study > 0 and kit > 0):
+        raise StudyError(f"delays must be positive, got {study:.4g} and {kit:.4g}")
+    ratio = study / kit
+    return ratio, abs(ratio - 1) <= tolerance
+
+
+LibertyRow = namedtuple("LibertyRow", "label edge study kit ratio swapped tolerance within")
+
+
+def liberty_rows(label, study, kit):
+    """One row per arc of one netlist. swapped is the ratio the row would show with the study's
+    rise and fall of that arc exchanged."""
+    rows = []
+    for edge, (related, _, _) in LIBERTY_ARCS.items():
+        other = next(item for item, arc in LIBERTY_ARCS.items() if arc[0] == related and item != edge)
+        tolerance = LIBERTY_TOLERANCE[related]
+        ratio, within = compare_delay(study[edge], kit[edge], tolerance)
+        rows.append(LibertyRow(label, edge, study[edge], kit[edge], ratio, study[other] / kit[edge],
+                               tolerance, within))
+    return rows
+
+
+def swap_caught(rows, related):
+    """Whether a swap of the arc's rise and fall would put one of its rows past the tolerance."""
+    chosen = [row for row in rows if LIBERTY_ARCS[row.edge][0] == related]
+    if len(chosen) != 2:
+        raise StudyError(f"{len(chosen)} rows of the {related} arc, not 2")
+    return any(abs(row.swapped - 1) > row.tolerance for row in chosen)
+
+
+def liberty_failures(rows):
+    """Rows past their tolerance, and arcs whose tolerance must catch a swap and no longer does."""
+    failures = [f"{row.label} {EDGE_NAMES[row.edge]} is {row.ratio:.3f} of the kit's Liberty, "
+                f"past {row.tolerance * 100:g} percent" for row in rows if not row.within]
+    for label in dict.fromkeys(row.label for row in rows):
+        own = [row for row in rows if row.label == label]
+        failures += [f"{label}: the {related} to Q tolerance no longer catches a swapped rise and fall"
+                     for related in SWAP_CHECKED if not swap_caught(own, related)]
+    return failures
+
+
+def liberty_check(netlist_delays, path=None):
+    """netlist_delays: (label, delays at tt) pairs. Returns (rows, Liberty delays, Liberty)."""
+    path = kit_liberty_path() if path is None else Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no Liberty")
+    liberty = read_liberty(path.read_text(errors="replace"), KIT_CELL, path)
+    kit = liberty_delays(liberty)
+    rows = []
+    for label, delays in netlist_delays:
+        rows += liberty_rows(label, delays, kit)
+    return rows, kit, liberty
 
 
 # FIGURES
@@ -742,7 +1005,7 @@ def delay_table(results, order):
     return lines
 
 
-def document(currents, bulks, stack_checks, candidate_list, results, chosen, extracted):
+def document(currents, bulks, stack_checks, candidate_list, results, chosen, extracted, checked):
     kit_label = KIT_CELL
     order = [kit_label] + [candidate.label for candidate in candidate_list]
     lines = ["# Latch leakage study", "",
@@ -824,6 +1087,7 @@ def document(currents, bulks, stack_checks, candidate_list, results, chosen, ext
 
     lines += recommendation(candidate_list, results, chosen, currents)
     lines += extracted_section(extracted)
+    lines += liberty_section(*checked, extracted is not None)
     return "\n".join(lines)
 
 
@@ -911,6 +1175,99 @@ def extracted_section(extracted, areas=None):
     return lines
 
 
+def percent(value):
+    return f"{value * 100:.1f}"
+
+
+def liberty_section(rows, kit, liberty, with_extracted):
+    """The kit cell's tt delays against the kit's Liberty: how the ramp was converted, the rows,
+    and why each arc's tolerance is what it is."""
+    path = f"$PDK_ROOT/{KIT}/libs.ref/sg13g2_stdcell/lib/{LIBERTY_FILE}"
+    settings = CORNERS[LIBERTY_CORNER]
+    command = f"{COMMAND} --extracted" if with_extracted else COMMAND
+    lines = ["## Delay check against the kit's Liberty", "",
+             f"The delays of {KIT_CELL} at {LIBERTY_CORNER} are compared with the kit's typical Liberty, {path}, "
+             f"whose nominal {settings['vdd']:g} V and {settings['temp']:g} C are those of our {LIBERTY_CORNER}. "
+             f"The study reads pin Q of cell {KIT_CELL}, the timing group related to D "
+             f"({LIBERTY_TIMING['D'][1].replace('_', ' ')}) and the one related to GATE "
+             f"({LIBERTY_TIMING['GATE'][1].replace('_', ' ')}), and interpolates their cell_rise and cell_fall "
+             f"tables bilinearly at the study's input transition and at {LOAD * 1e15:g} fF "
+             f"({LOAD / liberty.capacitance:g} in its capacitive_load_unit of {liberty.capacitance * 1e12:g} pF). "
+             f"D to Q fall is timed on a falling D and the other three arcs on a rising input.", ""]
+
+    # ramp conversion
+    ramp = RAMP * 1e-9
+    words = [f"The Liberty times delays at {DELAY_PERCENT:g} percent of input and output, as the study does.",
+             f"A table value times slew_derate_from_library ({liberty.derate:g}) is the time between the slew "
+             f"thresholds, so a table index is that time divided by the derate, and our straight ramp spans the "
+             f"full swing in {ramp * 1e12:.2f} ps."]
+    edges = sorted({arc[2] for arc in LIBERTY_ARCS.values()})
+    same = len({liberty.slew[edge] for edge in edges}) == 1
+    for edge in edges[:1] if same else edges:
+        lower, upper = liberty.slew[edge]
+        index = table_transition(ramp, lower, upper, liberty.derate)
+        words.append(f"The Liberty measures {'rise and fall' if same else 'a ' + edge} between {lower:g} and "
+                     f"{upper:g} percent, which our ramp crosses in {ramp * (upper - lower) / 100 * 1e12:.2f} ps, "
+                     f"so the table index is {index * 1e12:.2f} ps ({index / liberty.time:.6g} in the library's "
+                     f"time_unit of {liberty.time * 1e9:g} ns).")
+    lines += [" ".join(words), "",
+              "| netlist | arc | edge | study (ps) | Liberty (ps) | ratio | ratio if swapped | tolerance (percent) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        arc, edge = EDGE_NAMES[row.edge].rsplit(" ", 1)
+        lines.append(f"| {row.label} | {arc} | {edge} | {row.study * 1e12:.1f} | {row.kit * 1e12:.1f} "
+                     f"| {row.ratio:.3f} | {row.swapped:.3f} | {row.tolerance * 100:g} |")
+    lines.append("")
+
+    # tolerance of each arc
+    lines.append("The column of swapped ratios shows what a row would read with the study's rise and fall of "
+                 "that arc exchanged.")
+    labels = list(dict.fromkeys(row.label for row in rows))
+    for related in LIBERTY_TOLERANCE:
+        own = [row for row in rows if LIBERTY_ARCS[row.edge][0] == related]
+        rise, fall = (kit[edge] for edge in LIBERTY_ARCS if LIBERTY_ARCS[edge][0] == related)
+        spread = max(rise, fall) / min(rise, fall) - 1
+        farthest = max(own, key=lambda row: abs(row.ratio - 1))
+        caught = {label: swap_caught([row for row in own if row.label == label], related) for label in labels}
+        tolerance = LIBERTY_TOLERANCE[related]
+        words = [f"{related} to Q is checked at {tolerance * 100:g} percent. Its farthest row is "
+                 f"{percent(abs(farthest.ratio - 1))} percent off ({farthest.label}, "
+                 f"{EDGE_NAMES[farthest.edge].rsplit(' ', 1)[1]}), and the Liberty's rise and fall differ by "
+                 f"{percent(spread)} percent, half of which is {percent(spread / 2)} percent."]
+        if related in SWAP_CHECKED:
+            words.append("With rise and fall exchanged, "
+                         + (f"a row of each netlist would be past the tolerance, so the check catches a swapped "
+                            f"edge as well as a factor of 2. The study fails if that stops being so."
+                            if all(caught.values()) else
+                            f"no row of {', '.join(label for label in labels if not caught[label])} would be past "
+                            f"the tolerance, so the check does not catch a swapped edge there, and the study fails."))
+            words.append(f"The farthest row lies {percent(tolerance - abs(farthest.ratio - 1))} percent inside the "
+                         f"tolerance, so a change of models or bench that moves it that far fails the study and "
+                         f"calls for a new look at the tolerance.")
+        else:
+            shown = [label for label in labels if caught[label]]
+            if abs(farthest.ratio - 1) >= spread / 2:
+                words.append(f"The farthest row is off by more than half that difference, so no tolerance that "
+                             f"passes it can be relied on to catch a swapped {related} to Q edge.")
+            words.append("The tolerance catches a factor of 2 and not a swap.")
+            if shown:
+                words.append(f"With these figures a swap would put a row of {' and '.join(shown)} past the "
+                             f"tolerance, which rests on the figures and not on the tolerance.")
+        lines += ["", " ".join(words)]
+    if len(labels) > 1:
+        ranges = []
+        for label in labels:
+            ratios = [row.ratio for row in rows if row.label == label]
+            ranges.append(f"{min(ratios):.3f} to {max(ratios):.3f} on {label}")
+        lines += ["", f"The ratios run from {' and from '.join(ranges)}. The kit's CDL netlist gives its devices "
+                      f"no drain or source areas and carries no wiring capacitance, and the extracted one has both."]
+    lines += ["", f"The study exits non-zero when a checked row is past its tolerance. Made by `{command}`."]
+    if not with_extracted:
+        lines.append(f"The extracted rows need `{COMMAND} --extracted` and were not run for this version of the note.")
+    lines.append("")
+    return lines
+
+
 def lef_size(path, macro):
     """Width and height of a macro in a LEF file."""
     if not Path(path).is_file():
@@ -934,15 +1291,15 @@ def cell_areas():
 
 def extracted_finding(leakage, delay):
     """What the extracted figures say against the bounds that the specification sets for the latch."""
+    bound = "below the kit as the specification asks" if leakage["ss"] < 1 else "which misses the bound of the kit's"
     words = [f"Drawn and extracted, the latch holds at {leakage['ss']:.3f} of the kit's hold-state leakage at ss, "
-             + ("below the kit as the specification asks" if leakage["ss"] < 1 else "which misses the bound of the kit's")
-             + f", and {leakage['ss'] / STRETCH:.2f} times the stretch of a tenth."]
+             f"{bound}, and {leakage['ss'] / STRETCH:.2f} times the stretch of a tenth."]
     slow = [corner for corner in CORNERS if delay[corner] > DELAY_LIMIT]
     ratios = " and ".join(f"{delay[corner]:.2f} at {corner}" for corner in CORNERS)
     if slow:
         words.append(f"Its worst delay is {ratios} times the kit's, over the {DELAY_LIMIT} that the delay row "
-                     "will bind once the latch's bench exists, because extraction adds wiring and diffusion capacitance to "
-                     "devices sized at the narrowest width.")
+                     "will bind once the latch's bench exists, because extraction adds wiring and diffusion "
+                     "capacitance to devices sized at the narrowest width.")
     else:
         words.append(f"Its worst delay is {ratios} times the kit's, within {DELAY_LIMIT}.")
     return " ".join(words)
@@ -996,7 +1353,8 @@ def study(extracted_dir=None, runs=RUNS):
         print(f"stack check {MODEL[kind]} W={width:g} {corner}: stack deck {pico(stacked)} pA, "
               f"split deck {pico(split)} pA, ratio {ratio:.4f}")
         if not within:
-            failures.append(f"{MODEL[kind]} W={width:g} at {corner}: ratio {ratio:.4f}")
+            failures.append(f"the stack and split decks of {MODEL[kind]} W={width:g} at {corner} differ by more "
+                            f"than {STACK_TOLERANCE * 100:g} percent (ratio {ratio:.4f})")
 
     # latch candidates and the kit cell
     candidate_list = candidates(helpful_pmos_lengths(currents))
@@ -1011,7 +1369,18 @@ def study(extracted_dir=None, runs=RUNS):
         extracted_results = bench_all(extracted_list, runs / "extracted")
         extracted = (extracted_results, [netlist.label for netlist in extracted_list], Path(extracted_dir))
 
-    text = document(currents, bulks, stack_checks, candidate_list, results, chosen, extracted)
+    # kit cell against the kit's Liberty
+    kit_delays = [(KIT_CELL, results[KIT_CELL][LIBERTY_CORNER][1])]
+    if extracted is not None:
+        label = extracted[1][0]
+        kit_delays.append((label, extracted[0][label][LIBERTY_CORNER][1]))
+    checked = liberty_check(kit_delays)
+    for row in checked[0]:
+        print(f"liberty check {row.label} {EDGE_NAMES[row.edge]}: study {row.study * 1e12:.1f} ps, "
+              f"Liberty {row.kit * 1e12:.1f} ps, ratio {row.ratio:.4f}, swapped {row.swapped:.4f}")
+    failures += liberty_failures(checked[0])
+
+    text = document(currents, bulks, stack_checks, candidate_list, results, chosen, extracted, checked)
     print(f"study ran in {time.perf_counter() - start:.0f} s with {WORKERS} ngspice processes of one thread each")
     return text, failures
 
@@ -1041,8 +1410,7 @@ def main(arguments):
     out.write_text(text)
     print(f"wrote {out}")
     if failures:
-        sys.exit("leakage study: the stack and split decks differ by more than "
-                 f"{STACK_TOLERANCE * 100:g} percent: " + "; ".join(failures))
+        sys.exit("leakage study: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -212,3 +212,30 @@ The same decks on the netlists that `signoff extract` wrote (build/extracted/sg1
 | peral_dlhq_1 | 7.68 | 5.04 | 38.7072 | build/lef/peral_dlhq_1.lef |
 
 Drawn and extracted, the latch holds at 0.258 of the kit's hold-state leakage at ss, below the kit as the specification asks, and 2.58 times the stretch of a tenth. Its worst delay is 1.75 at tt and 1.86 at ss times the kit's, over the 1.5 that the delay row will bind once the latch's bench exists, because extraction adds wiring and diffusion capacitance to devices sized at the narrowest width.
+
+## Delay check against the kit's Liberty
+
+The delays of sg13g2_dlhq_1 at tt are compared with the kit's typical Liberty, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, whose nominal 1.2 V and 25 C are those of our tt. The study reads pin Q of cell sg13g2_dlhq_1, the timing group related to D (positive unate) and the one related to GATE (rising edge), and interpolates their cell_rise and cell_fall tables bilinearly at the study's input transition and at 10 fF (0.01 in its capacitive_load_unit of 1 pF). D to Q fall is timed on a falling D and the other three arcs on a rising input.
+
+The Liberty times delays at 50 percent of input and output, as the study does. A table value times slew_derate_from_library (1) is the time between the slew thresholds, so a table index is that time divided by the derate, and our straight ramp spans the full swing in 83.33 ps. The Liberty measures rise and fall between 20 and 80 percent, which our ramp crosses in 50.00 ps, so the table index is 50.00 ps (0.05 in the library's time_unit of 1 ns).
+
+| netlist | arc | edge | study (ps) | Liberty (ps) | ratio | ratio if swapped | tolerance (percent) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | D to Q | rise | 206.0 | 216.8 | 0.950 | 0.838 | 6 |
+| sg13g2_dlhq_1 | D to Q | fall | 181.8 | 192.4 | 0.945 | 1.071 | 6 |
+| sg13g2_dlhq_1 | GATE to Q | rise | 186.5 | 190.9 | 0.977 | 0.988 | 8 |
+| sg13g2_dlhq_1 | GATE to Q | fall | 188.6 | 197.1 | 0.957 | 0.946 | 8 |
+| sg13g2_dlhq_1 extracted | D to Q | rise | 215.2 | 216.8 | 0.992 | 0.877 | 6 |
+| sg13g2_dlhq_1 extracted | D to Q | fall | 190.2 | 192.4 | 0.988 | 1.118 | 6 |
+| sg13g2_dlhq_1 extracted | GATE to Q | rise | 201.3 | 190.9 | 1.055 | 1.104 | 8 |
+| sg13g2_dlhq_1 extracted | GATE to Q | fall | 210.8 | 197.1 | 1.069 | 1.021 | 8 |
+
+The column of swapped ratios shows what a row would read with the study's rise and fall of that arc exchanged.
+
+D to Q is checked at 6 percent. Its farthest row is 5.5 percent off (sg13g2_dlhq_1, fall), and the Liberty's rise and fall differ by 12.7 percent, half of which is 6.3 percent. With rise and fall exchanged, a row of each netlist would be past the tolerance, so the check catches a swapped edge as well as a factor of 2. The study fails if that stops being so. The farthest row lies 0.5 percent inside the tolerance, so a change of models or bench that moves it that far fails the study and calls for a new look at the tolerance.
+
+GATE to Q is checked at 8 percent. Its farthest row is 6.9 percent off (sg13g2_dlhq_1 extracted, fall), and the Liberty's rise and fall differ by 3.3 percent, half of which is 1.6 percent. The farthest row is off by more than half that difference, so no tolerance that passes it can be relied on to catch a swapped GATE to Q edge. The tolerance catches a factor of 2 and not a swap. With these figures a swap would put a row of sg13g2_dlhq_1 extracted past the tolerance, which rests on the figures and not on the tolerance.
+
+The ratios run from 0.945 to 0.977 on sg13g2_dlhq_1 and from 0.988 to 1.069 on sg13g2_dlhq_1 extracted. The kit's CDL netlist gives its devices no drain or source areas and carries no wiring capacitance, and the extracted one has both.
+
+The study exits non-zero when a checked row is past its tolerance. Made by `.venv/bin/python -m peral.study.leakage --extracted`.
