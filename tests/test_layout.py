@@ -307,3 +307,24 @@ def test_stage_net_joined_in_one_row_only_fails():
     gated = dataclasses.replace(clear, devices=(dataclasses.replace(clear.devices[0], gate="n1"),))
     with pytest.raises(layout.LayoutError, match="n1 joins diffusion in one row only"):
         layout.build_drawing(dataclasses.replace(cell, stages=(enable, clocked, gated)))
+
+
+def test_column_of_two_lengths_draws_each_row_at_its_own():
+    cell = dataclasses.replace(INV_1, name="test_inv_long_p", pmos_length=0.2)
+    drawing = layout.build_drawing(cell)
+    lines = gate_lines(drawing)
+    widths = sorted(round(box[2] - box[0], 3) for box in lines)
+    assert widths == [0.13, 0.2]
+    nmos_line = next(box for box in lines if round(box[2] - box[0], 3) == 0.13)
+    pmos_line = next(box for box in lines if round(box[2] - box[0], 3) == 0.2)
+    assert nmos_line[1] < t.NMOS_BAND[0] and pmos_line[3] > t.PMOS_BAND[1]
+    assert nmos_line[3] == pmos_line[1]
+
+
+def test_stage_device_of_an_unknown_model_fails():
+    cell = stage_cell("clocked_buffer")
+    enable = cell.stages[0]
+    odd = dataclasses.replace(enable, devices=(dataclasses.replace(enable.devices[0], model="nokit_nmos"),
+                                               enable.devices[1]))
+    with pytest.raises(DescriptionError, match="no known model nokit_nmos"):
+        cells.network(dataclasses.replace(cell, stages=(odd,) + cell.stages[1:]))
