@@ -53,13 +53,18 @@ datasheets: bench models
 	$(PY) -m peral.datasheet
 
 # The register file: Yosys flattens it, OpenROAD places and routes it on one thread so that a
-# rebuild gives the same block, and KLayout puts our cells' GDS into the routed layout.
-block: models
+# rebuild gives the same block, and KLayout puts our cells' GDS into the routed layout. Its bench
+# times it and sums its standby leakage at both corners for the report.
+block: models extract-kit
 	mkdir -p build/block
 	yosys -q -l build/block/synth.log -s block/regfile/synth.ys
 	openroad -threads 1 -exit -no_splash -log build/block/flow.log block/regfile/flow.tcl > /dev/null
+	openroad -threads 1 -exit -no_splash -log build/block/netlist.log block/regfile/netlist.tcl > /dev/null
 	$(PY) block/regfile/merge.py build/block/regfile.def regfile build/block/regfile.gds
-	openroad -python -exit block/regfile/report.py build/block/regfile.odb build/block/regfile.md > /dev/null
+	$(PY) -m peral.regfile_bench --corner tt --out build/block/bench_tt
+	$(PY) -m peral.regfile_bench --corner ss --out build/block/bench_ss
+	openroad -python -exit block/regfile/report.py build/block/regfile.odb build/block/regfile.md \
+		build/block/bench_tt build/block/bench_ss > /dev/null
 
 # The routed netlist with our cells' Verilog, written and read back as flops would drive it
 regfile-test: block

@@ -317,9 +317,14 @@ row now binds the hold states, and no requirement was eased.
      - The block is timed with set_propagated_clock, since it has no clock
        tree. A miss at the falling edge is fixed by delaying WDATA_l on its
        way to the storage latches.
-     - A planted patch on a copy of the routed netlist (two extra inverters
-       in one word line) that must give negative hold slack at ss.
-     - not yet built (no register file)
+     - A planted patch on a copy of the routed netlist (extra inverters in
+       one word line) that must give negative hold slack at ss.
+     - built. The storage latches' hold slack at the falling edge is 0.210 ns
+       at tt and 0.368 ns at ss. The planted patch (tests/faults/
+       word_line_delay.patch) needs twelve inverters in word line 1, since
+       the two that the plan named add less than that slack, and gives
+       -0.106 ns at ss. The same copy with ideal clocks reports no hold
+       violation (tests/test_block_faults.py)
    * - DR-14
      - The input latches close through the CLK inverter after CLK rises, so
        an input that changes within that delay plus the latch's hold is
@@ -330,9 +335,10 @@ row now binds the hold states, and no requirement was eased.
      - A minimum input delay on WE, WADDR and WDATA from the fastest CLK to
        Q of the kit's sg13g2_dfrbpq_1 at that corner, less 50 ps of skew,
        with its source written in the SDC. The input latches' closing edge
-       is not moved.
+       is not moved later. DR-18 moves it earlier.
      - The regfile_hold_slack row at tt and ss.
-     - not yet built (no register file)
+     - built. The row failed at first (-0.119 ns at tt, -0.195 ns at ss, at
+       the input latches) and is met after DR-18's fix
    * - DR-15
      - OpenSTA infers a clock gating check only on AND and OR cells. An
        AOI22 used as a word gate is neither, so the decode path, which has
@@ -343,7 +349,11 @@ row now binds the hold states, and no requirement was eased.
        against CLK.
      - A planted extra inverter pair in one decode line that must give
        negative gating setup at a stated short period.
-     - not yet built (no register file)
+     - built. The word gates' setup check has 4.134 ns of slack at tt and
+       3.588 ns at ss at 10 ns. The planted pair (tests/faults/
+       decode_delay.patch, on select[1]) adds 47 ps at ss, and at a
+       2.87 ns period the word gates' setup slack is positive without it and
+       negative with it (tests/test_block_faults.py)
    * - DR-16
      - Tabulating every sensitizing state per output edge and a bracketed
        search of about ten runs a point bring the full library to about
@@ -386,3 +396,61 @@ row now binds the hold states, and no requirement was eased.
        agrees within 2 percent. The dlhq_1 bench prints the four-state mean
        as leakage_pw (ratio 0.290 at tt, 0.253 at ss) and the six-state mean
        for information
+
+Review of the register file's write timing
+------------------------------------------
+
+The routed register file missed the regfile_hold_slack row at its input
+latches, and the fix changed the circuit and one line of the plan. A separate
+review run with no part in the change read the request, the plan, the change
+and the timing logs, reran OpenSTA with a CLK transition, derates, other
+periods and extra word-line inverters, and simulated the word gate with its
+clock pins tied in ngspice. It found no failing case in the falling-edge race,
+the word gate checks or the decode, and reported the two cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 24 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - DR-18
+     - One peral_inv_1 drove the GATE of the seven input latches and the
+       clock pins of the four word gates (15 pins, 47 fF). The input
+       latches closed 0.148 ns after CLK rose at tt, and with 0.075 ns of
+       hold they needed the write inputs to hold for 0.223 ns, against the
+       minimum input delay of 0.104 ns. Hold slack was -0.119 ns at tt and
+       -0.195 ns at ss. Delay on the inputs alone needs about eight
+       peral_inv_1 an input (56 cells and about 40 percent more standby
+       leakage), because the clock net grows with the block: four gave
+       -0.016 and -0.028 ns, six gave -0.002 and -0.014 ns.
+     - high
+     - The input latches get a CLK inverter of their own and the word gates
+       another, and each write input passes through an inverter pair. This
+       moves the input latches' closing edge earlier, which the plan's fix
+       for DR-14 ruled out, since that rule was written against a later
+       edge, which widens the window. The earlier edge also opens the input
+       latches earlier, so the falling-edge race of DR-13 loses margin
+       (0.257 to 0.210 ns at tt, 0.449 to 0.368 ns at ss).
+     - The regfile_hold_slack and regfile_setup_slack rows at tt and ss, and
+       the storage latches' hold slack in the same run.
+     - met. Hold slack 0.052 ns at tt and 0.106 ns at ss. With derates the
+       falling-edge race fails only past about 29 percent at tt and 31 percent at
+       ss
+   * - DR-19
+     - The SDC set no transition on CLK, so the CLK inverter was timed at
+       zero input slew, below the Liberty's first index. With a CLK
+       transition of 0.15 ns at the block and the flops' CLK to Q held at
+       its fastest, the input latches' hold slack is -0.013 ns at tt.
+     - medium
+     - The SDC takes CLK's transition (0.0186 ns) and the write inputs'
+       (sg13g2_dfrbpq_1's Q fall_transition) at the same table point as the
+       minimum input delay. A slower CLK also slows the flops' CLK to Q,
+       about 45 ps at 0.12 ns of transition, which the constraint does not
+       credit.
+     - The regfile_hold_slack row at tt and ss.
+     - met at the stated transitions (figures as DR-18)

@@ -138,6 +138,45 @@ def leakage_states(cell):
     return found
 
 
+def state_key(state, stored):
+    """A leakage state as a dictionary key, whatever order its pins came in."""
+    return tuple(sorted(dict(state).items())), stored
+
+
+def leakage_runs(cell, held, vdd):
+    """A logic cell's state from a short transient, a latch's by writing it and holding it. Each run
+    also averages the output, so that a caller can see that the cell sat in its state."""
+    (output,) = cell.outputs
+    runs = []
+    for state, stored in held:
+        waves = {name: steady(vdd * state[name]) for name in cell.inputs}
+        end = 1.0
+        if stored is not None:
+            data, enable = cell.latch
+            waves[enable] = [(0.0, vdd)] + edge(0.2, vdd, 0.0) if not state[enable] else steady(vdd)
+            waves[data] = [(0.0, vdd * stored)] + edge(0.5, vdd * stored, vdd * state[data])
+            end = HOLD_TIME
+        begin = end * 0.9
+        window = f"from={begin * 1e-9:.9g} to={end * 1e-9:.9g}"
+        measurements = [f"supply avg i(vvdd) {window}"]
+        measurements += [f"input_{pin.lower()} avg i(vin_{pin.lower()}) {window}" for pin in cell.inputs]
+        measurements.append(f"output avg v({output}) {window}")
+        runs.append((waves, end * 1.001, measurements, end / 50))
+    return runs
+
+
+def leakage_figures(cell, held, values, first, vdd, folder):
+    """Leakage in pW of each held state, from the runs numbered from first: the power that the supply
+    and the high inputs deliver."""
+    leakages = []
+    for offset, (state, _) in enumerate(held):
+        index = first + offset
+        power = -vdd * need(values, f"b{index}_supply", folder)
+        power -= sum(vdd * state[pin] * need(values, f"b{index}_input_{pin.lower()}", folder) for pin in cell.inputs)
+        leakages.append(power * 1e12)
+    return leakages
+
+
 # DECK
 
 def deck(cell_name, pins, ports, header, netlist, runs, vdd):
@@ -206,14 +245,19 @@ def ports_of(netlist, name):
     return match.group(1).split()
 
 
+def checked_ports(cell, netlist, name):
+    ports = ports_of(netlist, name)
+    if sorted(ports) != sorted(cell.pins):
+        raise BenchError(f"{netlist}: ports {' '.join(ports)} are not the pins {' '.join(cell.pins)}")
+    return ports
+
+
 # ONE CELL
 
 def measure(cell, name, netlist, header, vdd, folder):
     """Worst delay, rise and fall time, largest power and the leakage of one cell on the bench, and
     every delay, power and leakage state that they were taken from."""
-    ports = ports_of(netlist, name)
-    if sorted(ports) != sorted(cell.pins):
-        raise BenchError(f"{netlist}: ports {' '.join(ports)} are not the pins {' '.join(cell.pins)}")
+    ports = checked_ports(cell, netlist, name)
     pins = (list(cell.inputs), list(cell.outputs))
     middle, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
     runs = []
@@ -243,21 +287,9 @@ def measure(cell, name, netlist, header, vdd, folder):
         runs.append((waves, 0.2 + 3 * PERIOD, [f"supply avg i(vvdd) from={PERIOD * 1e-9:.9g} to={3 * PERIOD * 1e-9:.9g}"],
                      0.01))
 
-    # leakage: a logic cell's state from the DC point, a latch's by writing it and holding it
+    # leakage
     held = leakage_states(cell)
-    for state, stored in held:
-        waves = {name: steady(vdd * state[name]) for name in cell.inputs}
-        end = 1.0
-        if stored is not None:
-            data, enable = cell.latch
-            waves[enable] = [(0.0, vdd)] + edge(0.2, vdd, 0.0) if not state[enable] else steady(vdd)
-            waves[data] = [(0.0, vdd * stored)] + edge(0.5, vdd * stored, vdd * state[data])
-            end = HOLD_TIME
-        begin = end * 0.9
-        measurements = [f"supply avg i(vvdd) from={begin * 1e-9:.9g} to={end * 1e-9:.9g}"]
-        measurements += [f"input_{pin.lower()} avg i(vin_{pin.lower()}) from={begin * 1e-9:.9g} to={end * 1e-9:.9g}"
-                         for pin in cell.inputs]
-        runs.append((waves, end * 1.001, measurements, end / 50))
+    runs += leakage_runs(cell, held, vdd)
 
     values = run(deck(name, pins, ports, header, netlist, runs, vdd), folder)
 
@@ -272,12 +304,7 @@ def measure(cell, name, netlist, header, vdd, folder):
     for offset, (pin, side, _) in enumerate(toggles):
         powers.append(-vdd * need(values, f"b{len(timed) + offset}_supply", folder) * 1e6)
         details["powers"].append((pin, side, powers[-1]))
-    leakages = []
-    for offset, (state, _) in enumerate(held):
-        index = len(timed) + len(toggles) + offset
-        power = -vdd * need(values, f"b{index}_supply", folder)
-        power -= sum(vdd * state[pin] * need(values, f"b{index}_input_{pin.lower()}", folder) for pin in cell.inputs)
-        leakages.append(power * 1e12)
+    leakages = leakage_figures(cell, held, values, len(timed) + len(toggles), vdd, folder)
 
     figures = {"tpd_ps": worst(delays, "delay"), "tr_ps": worst(rises, "rise time"),
                "tf_ps": worst(falls, "fall time"), "power_uw": worst(powers, "power")}
@@ -289,6 +316,40 @@ def measure(cell, name, netlist, header, vdd, folder):
         figures["leakage_pw"] = sum(leakages) / len(leakages)
     details["leakages"] = leakages
     return figures, details
+
+
+# LEAKAGE ALONE
+
+def leakage(cell, name, netlist, header, vdd, folder, asked):
+    """{(state items, stored): pW} of one cell on one netlist, for the leakage states asked for, from
+    one deck of leakage runs. A run whose output is not at its state's level is an error."""
+    known = {state_key(state, stored): (state, stored) for state, stored in leakage_states(cell)}
+    keys = []
+    for state, stored in asked:
+        key = state_key(state, stored)
+        if key not in known:
+            raise BenchError(f"{name}: {dict(key[0])} with stored {stored} is not a leakage state of the cell")
+        if key not in keys:
+            keys.append(key)
+    if not keys:
+        raise BenchError(f"{name}: no leakage state was asked for")
+    held = [known[key] for key in keys]
+    ports = checked_ports(cell, netlist, name)
+    runs = leakage_runs(cell, held, vdd)
+    values = run(deck(name, (list(cell.inputs), list(cell.outputs)), ports, header, netlist, runs, vdd), folder)
+
+    if cell.latch:
+        expected = [stored for _, stored in held]
+    else:
+        (text,) = cell.function.values()
+        tree = parse(text)
+        expected = [evaluate(tree, state) for state, _ in held]
+    for index, ((state, stored), level) in enumerate(zip(held, expected)):
+        found = need(values, f"b{index}_output", folder)
+        if abs(found - vdd * level) > 0.1 * vdd:
+            raise BenchError(f"{folder}: {name} in {state} (stored {stored}) has its output at {found:.3g} V, "
+                             f"not {vdd * level:g} V")
+    return dict(zip(keys, leakage_figures(cell, held, values, 0, vdd, folder)))
 
 
 # BOTH CELLS

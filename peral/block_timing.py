@@ -8,7 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = "block/regfile/timing.tcl"
+EXTRACTION = "block/regfile/extract.tcl"
 DATABASE = "build/block/regfile.odb"
+NETLIST = "build/block/regfile_routed.v"
+SDC = "block/regfile/regfile.sdc"
 CORNERS = ("tt", "ss")
 
 # LOG FORMAT
@@ -20,8 +23,9 @@ ANNOTATED = ["Found 0 unannotated drivers.", "Found 0 partially unannotated driv
 HEADER = re.compile(r"^== (.+)$")
 SLACK = re.compile(r"^worst slack (max|min) (-?\d+\.\d+)$")
 PATH_TYPE = re.compile(r"^Path Type: (min|max)$")
-PATH_SLACK = re.compile(r"^\s+-?\d+\.\d+\s+slack \((MET|VIOLATED)\)$")
-TROUBLE = re.compile(r"^\[(ERROR|WARNING) |^(Error|Warning):")
+PATH_SLACK = re.compile(r"^\s+(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)$")
+TROUBLE = re.compile(r"^\[(ERROR|WARNING) |^(Error|Warning)( \d+)?:")
+DETACHED = re.compile(r"^Warning 1651: \S+ line \d+, \S+ not connected to net \S+\.$")
 FIGURES = {"setup": ("setup_slack_ns", "max"), "hold": ("hold_slack_ns", "min")}
 
 
@@ -30,12 +34,13 @@ class TimingError(Exception):
 
 
 # READER
-def split_sections(text):
-    """The log's lines grouped under its '== NAME' headers, in order."""
+def split_sections(text, planted=0):
+    """The log's lines grouped under its '== NAME' headers, in order. A netlist with planted cells
+    may leave pins of the SPEF off the net that it splits."""
     found = {}
     current = None
     for number, line in enumerate(text.splitlines(), start=1):
-        if TROUBLE.search(line):
+        if TROUBLE.search(line) and not (planted and DETACHED.match(line)):
             raise TimingError(f"line {number} of the log reports a problem: {line.strip()}")
         header = HEADER.match(line)
         if header:
@@ -71,34 +76,52 @@ def worst_slack(lines, section, kind):
 
 
 def check_paths(lines, section, kinds):
+    """{min or max: slack} of a section's paths, which must be exactly one of each kind asked for."""
     types = []
-    slacks = 0
+    slacks = []
     for _, line in lines:
         match = PATH_TYPE.match(line.strip())
         if match:
             types.append(match.group(1))
-        if PATH_SLACK.match(line):
-            slacks += 1
-    if slacks != len(types) or sorted(set(types)) != sorted(kinds):
+        match = PATH_SLACK.match(line)
+        if match:
+            slacks.append(float(match.group(1)))
+    if len(slacks) != len(types) or sorted(types) != sorted(kinds):
         raise TimingError(f"section '{section}' should report a {' and a '.join(kinds)} path with their slacks, "
-                          f"and holds {len(types)} paths and {slacks} slacks")
+                          f"and holds {len(types)} paths and {len(slacks)} slacks")
+    return dict(zip(types, slacks))
 
 
-def read_log(text):
-    """setup_slack_ns and hold_slack_ns from a log of timing.tcl, after checking every section."""
-    found = split_sections(text)
-    annotation = [line.strip() for _, line in found["parasitics"]]
-    if annotation != ANNOTATED:
-        raise TimingError(f"parasitics are not annotated on every net: {' '.join(annotation) or 'no report'}")
+def check_annotation(lines, planted):
+    """Every net carries parasitics, except that a netlist with planted cells leaves their output nets
+    bare and the one net that they split partly annotated."""
+    expected = ANNOTATED if not planted else [f"Found {planted} unannotated drivers.",
+                                              "Found 1 partially unannotated drivers."]
+    annotation = [line.strip() for _, line in lines]
+    if annotation != expected:
+        raise TimingError(f"parasitics are not annotated as expected ({' '.join(expected)}): "
+                          f"{' '.join(annotation) or 'no report'}")
+
+
+def read_report(text, planted=0):
+    """setup_slack_ns and hold_slack_ns from a log of timing.tcl, and the slack of each section's paths,
+    after checking every section. planted is the number of cells that a test patch added."""
+    found = split_sections(text, planted)
+    check_annotation(found["parasitics"], planted)
     if found["checks"]:
         number, line = found["checks"][0]
         raise TimingError(f"check_setup reports a problem at line {number}: {line.strip()}")
-    for section, kinds in PATH_SECTIONS.items():
-        check_paths(found[section], section, kinds)
+    paths = {section: check_paths(found[section], section, kinds) for section, kinds in PATH_SECTIONS.items()}
     if found["end"]:
         number, line = found["end"][0]
         raise TimingError(f"line {number} follows the end of the report: {line.strip()}")
-    return {name: worst_slack(found[section], section, kind) for section, (name, kind) in FIGURES.items()}
+    figures = {name: worst_slack(found[section], section, kind) for section, (name, kind) in FIGURES.items()}
+    return figures, paths
+
+
+def read_log(text):
+    """setup_slack_ns and hold_slack_ns of the product's run."""
+    return read_report(text)[0]
 
 
 def printed(figures):
@@ -127,12 +150,9 @@ def choose_corner(requested):
     return corner
 
 
-def check_inputs(corner):
-    if not os.environ.get("FLOW_HOME"):
-        raise TimingError("FLOW_HOME is not set, so the platform's RC rules cannot be found")
-    platform = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2"
-    for path in (platform / "setRC.tcl", platform / "rcx_patterns.rules", ROOT / DATABASE, ROOT / SCRIPT):
-        if not path.is_file():
+def check_inputs(corner, files):
+    for path in files:
+        if not Path(path).is_file():
             raise TimingError(f"{path} is missing")
     liberty = ROOT / "build" / "lib" / f"peral_{corner}.lib"
     if not liberty.is_file():
@@ -143,25 +163,56 @@ def check_inputs(corner):
             raise TimingError(f"{variable} is {os.environ[variable]}, and {liberty.name} has {key} {conditions[key]:g}")
 
 
-def run(corner, folder):
-    """Time the routed block at a corner with openroad on one thread, and return the log's text."""
-    openroad = shutil.which("openroad")
-    if not openroad:
-        raise TimingError("openroad is not on PATH")
-    check_inputs(corner)
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    log = folder / "timing.log"
-    log.unlink(missing_ok=True)
-    environment = dict(os.environ, PERAL_CORNER=corner, PERAL_TIMING_DIR=str(folder), OMP_NUM_THREADS="1")
-    command = [openroad, "-threads", "1", "-exit", "-no_splash", "-log", str(log), SCRIPT]
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    (folder / "openroad.out").write_text(result.stdout + result.stderr)
+def execute(name, arguments, environment, output):
+    """Run a tool from the project's root with its output in a file, and stop on a non-zero exit."""
+    found = shutil.which(name)
+    if not found:
+        raise TimingError(f"{name} is not on PATH")
+    result = subprocess.run([found, *arguments], cwd=ROOT, env=environment, capture_output=True, text=True)
+    output.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
-        raise TimingError(f"openroad exited with {result.returncode}:\n{tail}")
+        raise TimingError(f"{name} exited with {result.returncode}:\n{tail}")
+
+
+def extract(corner, folder):
+    """Parasitics of the routed database by OpenRCX with the platform's rules, as a SPEF in folder."""
+    if not os.environ.get("FLOW_HOME"):
+        raise TimingError("FLOW_HOME is not set, so the platform's RC rules cannot be found")
+    platform = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2"
+    for path in (platform / "setRC.tcl", platform / "rcx_patterns.rules", ROOT / DATABASE, ROOT / EXTRACTION):
+        if not path.is_file():
+            raise TimingError(f"{path} is missing")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spef = folder / "regfile.spef"
+    spef.unlink(missing_ok=True)
+    log = folder / "extract.log"
+    environment = dict(os.environ, PERAL_CORNER=corner, PERAL_TIMING_DIR=str(folder), OMP_NUM_THREADS="1")
+    execute("openroad", ["-threads", "1", "-exit", "-no_splash", "-log", str(log), EXTRACTION], environment,
+            folder / "extract.out")
     if not log.is_file():
         raise TimingError(f"openroad wrote no log at {log}")
+    for line in log.read_text().splitlines():
+        if TROUBLE.search(line):
+            raise TimingError(f"the extraction log reports a problem: {line.strip()}")
+    if not spef.is_file():
+        raise TimingError(f"openroad wrote no SPEF at {spef}")
+    return spef
+
+
+def run(corner, folder, netlist=NETLIST, spef=None, sdc=SDC):
+    """Time a netlist of the block at a corner with OpenSTA on one thread, and return the log's text.
+    Without a SPEF the routed database is extracted first."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    check_inputs(corner, [ROOT / SCRIPT, ROOT / netlist, ROOT / sdc] + ([ROOT / spef] if spef else []))
+    spef = extract(corner, folder) if spef is None else ROOT / spef
+    log = folder / "timing.log"
+    log.unlink(missing_ok=True)
+    environment = dict(os.environ, PERAL_CORNER=corner, PERAL_NETLIST=str(ROOT / netlist), PERAL_SPEF=str(spef),
+                       PERAL_SDC=str(ROOT / sdc), OMP_NUM_THREADS="1")
+    execute("sta", ["-no_init", "-no_splash", "-threads", "1", "-exit", SCRIPT], environment, log)
     return log.read_text()
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from peral import block_timing
-from peral.block_timing import TimingError, choose_corner, printed, read_log
+from peral.block_timing import TimingError, choose_corner, printed, read_log, read_report
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(setup_slack_ns|hold_slack_ns) = (-?\d+\.\d{6})$", re.MULTILINE)
@@ -144,6 +144,48 @@ def test_unannotated_net_fails():
         read_log(log(parts))
 
 
+DETACHED = "Warning 1651: /tmp/regfile.spef line 2997, u_bit1_1 not connected to net word[1].\n"
+
+
+def planted_sections(unannotated="12", partial="1"):
+    parts = sections()
+    parts["parasitics"] = (f"Found {unannotated} unannotated drivers.\n"
+                           f"Found {partial} partially unannotated drivers.\n")
+    return parts
+
+
+def test_planted_copy_may_split_one_net():
+    figures, paths = read_report(log(planted_sections(), before=DETACHED), planted=12)
+    assert figures == {"setup_slack_ns": 2.161281, "hold_slack_ns": 0.2567}
+    assert paths["word gates"] == {"min": 0.2567, "max": 4.6896}
+
+
+def test_detached_pin_fails_in_the_product():
+    with pytest.raises(TimingError, match="reports a problem"):
+        read_log(log(before=DETACHED))
+
+
+@pytest.mark.parametrize("unannotated, partial", [("11", "1"), ("13", "1"), ("12", "0"), ("12", "2")])
+def test_planted_copy_with_other_annotation_fails(unannotated, partial):
+    with pytest.raises(TimingError, match="not annotated as expected"):
+        read_report(log(planted_sections(unannotated, partial), before=DETACHED), planted=12)
+
+
+def test_other_warning_fails_in_a_planted_copy():
+    line = "Warning 1650: /tmp/regfile.spef line 12, net word[9] not found.\n"
+    with pytest.raises(TimingError, match="reports a problem"):
+        read_report(log(planted_sections(), before=line), planted=12)
+
+
+@pytest.mark.parametrize("first, second", [("min", "max"), ("max", "min")])
+def test_path_slacks_follow_their_path_type(first, second):
+    parts = sections()
+    slacks = {"min": "0.5906", "max": "4.1341"}
+    parts["word gates"] = path(first, slacks[first]) + path(second, slacks[second])
+    _, paths = read_report(log(parts))
+    assert paths["word gates"] == {"min": 0.5906, "max": 4.1341}
+
+
 @pytest.mark.parametrize("body", ["No paths found.\n", path("max", "4.0978")])
 def test_word_gate_checks_without_both_paths_fail(body):
     parts = sections()
@@ -188,25 +230,30 @@ def test_supply_unlike_the_liberty_fails(monkeypatch, tmp_path):
 
 
 # RUNS
-def fake_openroad(folder, body, code):
-    """An openroad that writes BODY to its -log file and exits with CODE."""
-    script = folder / "openroad"
-    script.write_text(f"""#!{sys.executable}
-import sys
-arguments = sys.argv[1:]
-open(arguments[arguments.index("-log") + 1], "w").write({body!r})
-print("fake openroad")
+def fake_tools(folder, body, code):
+    """An openroad that writes a log and a SPEF, and an sta that prints BODY and exits with CODE."""
+    tools = {
+        "openroad": """arguments = sys.argv[1:]
+open(arguments[arguments.index("-log") + 1], "w").write("[INFO RCX-0443] 66 nets finished\\n")
+open(os.path.join(os.environ["PERAL_TIMING_DIR"], "regfile.spef"), "w").write("*SPEF\\n")
+""",
+        "sta": f"""print({body!r})
 sys.exit({code})
-""")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+""",
+    }
+    for name, text in tools.items():
+        script = folder / name
+        script.write_text(f"#!{sys.executable}\nimport os\nimport sys\n{text}")
+        script.chmod(script.stat().st_mode | stat.S_IEXEC)
 
 
 @pytest.mark.parametrize("body, code, message", [
     (log(), 1, "exited with 1"),
     (log().split("== hold")[0], 0, "'hold'"),
+    (log(before="Warning 1651: regfile.spef line 3, u_bit1_0 not connected to net word[1].\n"), 0, "problem"),
 ])
 def test_failed_run_exits_nonzero(monkeypatch, tmp_path, capsys, body, code, message):
-    fake_openroad(tmp_path, body, code)
+    fake_tools(tmp_path, body, code)
     monkeypatch.setenv("PATH", f"{tmp_path}:{block_timing.os.environ['PATH']}")
     for variable in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(variable, raising=False)
@@ -214,6 +261,15 @@ def test_failed_run_exits_nonzero(monkeypatch, tmp_path, capsys, body, code, mes
         block_timing.main(["--corner", "tt", "--out", str(tmp_path / "run")])
     assert stop.value.code != 0 and message in str(stop.value.code)
     assert "slack_ns" not in capsys.readouterr().out
+
+
+def test_fake_tools_pass_a_good_log(monkeypatch, tmp_path, capsys):
+    fake_tools(tmp_path, log(), 0)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{block_timing.os.environ['PATH']}")
+    for variable in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(variable, raising=False)
+    block_timing.main(["--corner", "tt", "--out", str(tmp_path / "run")])
+    assert FIGURE.findall(capsys.readouterr().out) == [("setup_slack_ns", "2.161281"), ("hold_slack_ns", "0.256700")]
 
 
 def test_real_run_at_tt(tmp_path):
@@ -226,4 +282,4 @@ def test_real_run_at_tt(tmp_path):
     assert result.returncode == 0, result.stderr
     assert sorted(name for name, _ in FIGURE.findall(result.stdout)) == ["hold_slack_ns", "setup_slack_ns"]
     assert result.stdout.strip().count("\n") == 1
-    assert (tmp_path / "regfile_tt.spef").is_file()
+    assert (tmp_path / "regfile.spef").is_file()

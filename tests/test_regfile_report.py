@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import subprocess
@@ -10,10 +11,14 @@ BLOCK = ROOT / "build" / "block"
 DATABASE = BLOCK / "regfile.odb"
 
 
-def report(database, out):
+BENCHES = [BLOCK / "bench_tt", BLOCK / "bench_ss"]
+
+
+def report(database, out, benches=BENCHES):
     assert shutil.which("openroad"), "openroad is needed for this test"
     return subprocess.run(["openroad", "-python", "-exit", str(ROOT / "block" / "regfile" / "report.py"),
-                           str(database), str(out)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+                           str(database), str(out), *map(str, benches)], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120)
 
 
 def value(text, label):
@@ -39,8 +44,8 @@ def test_cell_counts_are_the_rtl_instances(written):
 
 
 def test_area_and_utilisation_by_hand(written):
-    # device area from the LEF sizes and the counts: 5 x 1.44, 28 x 2.88 and 23 x 7.68, times 5.04
-    device = (5 * 1.44 + 28 * 2.88 + 23 * 7.68) * 5.04
+    # device area from the LEF sizes and the counts: 20 x 1.44, 28 x 2.88 and 23 x 7.68, times 5.04
+    device = (20 * 1.44 + 28 * 2.88 + 23 * 7.68) * 5.04
     assert float(value(written, "area of the device cells").split()[0]) == pytest.approx(device, abs=0.05)
     definition = (BLOCK / "regfile.def").read_text()
     rows = re.findall(r"^ROW \S+ PeralSite \d+ \d+ \S+ DO (\d+) BY 1", definition, re.MULTILINE)
@@ -66,5 +71,24 @@ def test_missing_database_fails(tmp_path):
 def test_garbled_database_fails(tmp_path):
     (tmp_path / "garbled.odb").write_text("lorem ipsum dolor sit amet\n")
     result = report(tmp_path / "garbled.odb", tmp_path / "regfile.md")
+    assert result.returncode != 0
+    assert not (tmp_path / "regfile.md").exists()
+
+
+def test_bench_rows_are_the_bench_figures(written):
+    for folder in BENCHES:
+        figures = json.loads((folder / "figures.json").read_text())
+        row = re.search(rf"^\| {figures['corner']} \| ([^\n]+) \|$", written, re.MULTILINE)
+        assert row, figures["corner"]
+        setup, hold, ours, kit, ratio = (float(cell) for cell in row.group(1).split(" | "))
+        assert (setup, hold) == (round(figures["setup_slack_ns"], 3), round(figures["hold_slack_ns"], 3))
+        assert ratio == pytest.approx(ours / kit, abs=2e-3)
+
+
+@pytest.mark.parametrize("benches", [[], [BLOCK / "bench_tt"], [BLOCK / "bench_tt", BLOCK / "none"],
+                                     [BLOCK / "bench_ss", BLOCK / "bench_tt"], [BLOCK / "bench_tt"] * 2])
+def test_missing_or_misplaced_bench_folder_fails(tmp_path, benches):
+    assert DATABASE.is_file(), "make block writes the routed database first"
+    result = report(DATABASE, tmp_path / "regfile.md", benches)
     assert result.returncode != 0
     assert not (tmp_path / "regfile.md").exists()

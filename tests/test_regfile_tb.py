@@ -20,8 +20,8 @@ BUGS = {
         ("u_bit2_2 (.Q(q2[2]), .D(wdata_l[2])", "u_bit2_2 (.Q(q2[2]), .D(wdata_l[1])"),
     ],
     "word2_on_word1_enable": [
-        ("u_word2 (.Y(word[2]), .A1(clk_n), .A2(clk_n), .B1(enable_n[2]), .B2(enable_n[2]))",
-         "u_word2 (.Y(word[2]), .A1(clk_n), .A2(clk_n), .B1(enable_n[1]), .B2(enable_n[1]))"),
+        ("u_word2 (.Y(word[2]), .A1(clk_word_n), .A2(clk_word_n), .B1(enable_n[2]), .B2(enable_n[2]))",
+         "u_word2 (.Y(word[2]), .A1(clk_word_n), .A2(clk_word_n), .B1(enable_n[1]), .B2(enable_n[1]))"),
     ],
     "read_selects_swapped": [
         ("u_low2 (.Y(low_pair[2]), .A1(q0[2]), .A2(read[0]), .B1(q1[2]), .B2(read[1]))",
@@ -32,8 +32,8 @@ BUGS = {
          "u_enable_n3 (.Y(enable_n[3]), .A1(select[3]), .A2(select[3]), .B1(select[3]), .B2(select[3]))"),
     ],
 }
-NO_INPUT_LATCHES = [(f"peral_dlhq_1 u_wdata_l{bit} (.Q(wdata_l[{bit}]), .D(WDATA[{bit}]), .GATE(clk_n));",
-                     f"assign wdata_l[{bit}] = WDATA[{bit}];") for bit in range(4)]
+NO_INPUT_LATCHES = [(f"peral_dlhq_1 u_wdata_l{bit} (.Q(wdata_l[{bit}]), .D(wdata_d[{bit}]), .GATE(clk_n));",
+                     f"assign wdata_l[{bit}] = wdata_d[{bit}];") for bit in range(4)]
 
 
 # HELPERS

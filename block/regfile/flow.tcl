@@ -50,5 +50,4 @@ check_antennas
 # RESULTS
 write_db $out/regfile.odb
 write_def $out/regfile.def
-write_verilog -remove_cells {peral_tap} $out/regfile_routed.v
 report_design_area

@@ -22,10 +22,19 @@ if {![dict exists $clock_to_q $corner]} {
 }
 set_input_delay -min [expr {[dict get $clock_to_q $corner] - 0.05}] -clock CLK [get_ports {WE WADDR* WDATA*}]
 
+# INPUT TRANSITIONS
+# Taken at the same table point: CLK switches in 0.0186 ns at the block as at the flops, and their Q
+# falls in the fall_transition of sg13g2_dfrbpq_1 at that point, in the same files.
+#   tt: 0.0145535 ns
+#   ss: 0.023342 ns
+set q_transition [dict create tt 0.0145535 ss 0.023342]
+set_input_transition 0.0186 [get_ports CLK]
+set_input_transition [dict get $q_transition $corner] [get_ports {WE WADDR* WDATA* RADDR*}]
+
 # WORD GATE CHECKS
-# Each word gate is a NOR2 of clk_n (A1, A2) and enable_n (B1, B2), and OpenSTA infers no gating
-# check on it. The enable, launched as CLK falls, must settle before clk_n falls at the next rise
-# of CLK, which opens the word, and must hold until clk_n rises as CLK falls, which closes it.
+# Each word gate is a NOR2 of clk_word_n (A1, A2) and enable_n (B1, B2), and OpenSTA infers no gating
+# check on it. The enable, launched as CLK falls, must settle before clk_word_n falls at the next
+# rise of CLK, which opens the word, and must hold until clk_word_n rises as CLK falls, which closes it.
 # Both clock pins are checked, because the word opens on the earlier of them and closes on the later.
 foreach word {0 1 2 3} {
   foreach clock_pin {A1 A2} {

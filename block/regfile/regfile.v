@@ -7,21 +7,46 @@ module regfile (CLK, WE, WADDR, WDATA, RADDR, RDATA);
   input [1:0] RADDR;
   output [3:0] RDATA;
 
-  wire clk_n;
+  wire clk_n, clk_word_n;
+  wire we_dn, we_d;
+  wire [1:0] waddr_dn, waddr_d;
+  wire [3:0] wdata_dn, wdata_d;
   wire we_l;
   wire [1:0] waddr_l, waddr_n, raddr_n;
   wire [3:0] wdata_l, select, enable_n, word, read;
   wire [3:0] q0, q1, q2, q3, low_pair, high_pair;
 
-  // INPUT LATCHES, OPEN WHILE CLK IS LOW
+  // CLOCK
+  // The input latches have an inverter of their own, so that their GATE falls soon after CLK rises.
   peral_inv_1 u_clk_n (.Y(clk_n), .A(CLK));
-  peral_dlhq_1 u_we_l (.Q(we_l), .D(WE), .GATE(clk_n));
-  peral_dlhq_1 u_waddr_l0 (.Q(waddr_l[0]), .D(WADDR[0]), .GATE(clk_n));
-  peral_dlhq_1 u_waddr_l1 (.Q(waddr_l[1]), .D(WADDR[1]), .GATE(clk_n));
-  peral_dlhq_1 u_wdata_l0 (.Q(wdata_l[0]), .D(WDATA[0]), .GATE(clk_n));
-  peral_dlhq_1 u_wdata_l1 (.Q(wdata_l[1]), .D(WDATA[1]), .GATE(clk_n));
-  peral_dlhq_1 u_wdata_l2 (.Q(wdata_l[2]), .D(WDATA[2]), .GATE(clk_n));
-  peral_dlhq_1 u_wdata_l3 (.Q(wdata_l[3]), .D(WDATA[3]), .GATE(clk_n));
+  peral_inv_1 u_clk_word_n (.Y(clk_word_n), .A(CLK));
+
+  // HOLD DELAY
+  // The flops that drive the write port can change before the input latches have closed, so each
+  // write input passes through an inverter pair on its way to its latch.
+  peral_inv_1 u_we_dn (.Y(we_dn), .A(WE));
+  peral_inv_1 u_we_d (.Y(we_d), .A(we_dn));
+  peral_inv_1 u_waddr_dn0 (.Y(waddr_dn[0]), .A(WADDR[0]));
+  peral_inv_1 u_waddr_d0 (.Y(waddr_d[0]), .A(waddr_dn[0]));
+  peral_inv_1 u_waddr_dn1 (.Y(waddr_dn[1]), .A(WADDR[1]));
+  peral_inv_1 u_waddr_d1 (.Y(waddr_d[1]), .A(waddr_dn[1]));
+  peral_inv_1 u_wdata_dn0 (.Y(wdata_dn[0]), .A(WDATA[0]));
+  peral_inv_1 u_wdata_d0 (.Y(wdata_d[0]), .A(wdata_dn[0]));
+  peral_inv_1 u_wdata_dn1 (.Y(wdata_dn[1]), .A(WDATA[1]));
+  peral_inv_1 u_wdata_d1 (.Y(wdata_d[1]), .A(wdata_dn[1]));
+  peral_inv_1 u_wdata_dn2 (.Y(wdata_dn[2]), .A(WDATA[2]));
+  peral_inv_1 u_wdata_d2 (.Y(wdata_d[2]), .A(wdata_dn[2]));
+  peral_inv_1 u_wdata_dn3 (.Y(wdata_dn[3]), .A(WDATA[3]));
+  peral_inv_1 u_wdata_d3 (.Y(wdata_d[3]), .A(wdata_dn[3]));
+
+  // INPUT LATCHES, OPEN WHILE CLK IS LOW
+  peral_dlhq_1 u_we_l (.Q(we_l), .D(we_d), .GATE(clk_n));
+  peral_dlhq_1 u_waddr_l0 (.Q(waddr_l[0]), .D(waddr_d[0]), .GATE(clk_n));
+  peral_dlhq_1 u_waddr_l1 (.Q(waddr_l[1]), .D(waddr_d[1]), .GATE(clk_n));
+  peral_dlhq_1 u_wdata_l0 (.Q(wdata_l[0]), .D(wdata_d[0]), .GATE(clk_n));
+  peral_dlhq_1 u_wdata_l1 (.Q(wdata_l[1]), .D(wdata_d[1]), .GATE(clk_n));
+  peral_dlhq_1 u_wdata_l2 (.Q(wdata_l[2]), .D(wdata_d[2]), .GATE(clk_n));
+  peral_dlhq_1 u_wdata_l3 (.Q(wdata_l[3]), .D(wdata_d[3]), .GATE(clk_n));
 
   // WRITE DECODE AND WORD GATES
   // An AOI22 with its inputs paired is a NOR2 (A1=A2, B1=B2) or a NAND2 (A1=B1, A2=B2).
@@ -35,10 +60,10 @@ module regfile (CLK, WE, WADDR, WDATA, RADDR, RDATA);
   peral_a22oi_1 u_enable_n1 (.Y(enable_n[1]), .A1(we_l), .A2(select[1]), .B1(we_l), .B2(select[1]));
   peral_a22oi_1 u_enable_n2 (.Y(enable_n[2]), .A1(we_l), .A2(select[2]), .B1(we_l), .B2(select[2]));
   peral_a22oi_1 u_enable_n3 (.Y(enable_n[3]), .A1(we_l), .A2(select[3]), .B1(we_l), .B2(select[3]));
-  peral_a22oi_1 u_word0 (.Y(word[0]), .A1(clk_n), .A2(clk_n), .B1(enable_n[0]), .B2(enable_n[0]));
-  peral_a22oi_1 u_word1 (.Y(word[1]), .A1(clk_n), .A2(clk_n), .B1(enable_n[1]), .B2(enable_n[1]));
-  peral_a22oi_1 u_word2 (.Y(word[2]), .A1(clk_n), .A2(clk_n), .B1(enable_n[2]), .B2(enable_n[2]));
-  peral_a22oi_1 u_word3 (.Y(word[3]), .A1(clk_n), .A2(clk_n), .B1(enable_n[3]), .B2(enable_n[3]));
+  peral_a22oi_1 u_word0 (.Y(word[0]), .A1(clk_word_n), .A2(clk_word_n), .B1(enable_n[0]), .B2(enable_n[0]));
+  peral_a22oi_1 u_word1 (.Y(word[1]), .A1(clk_word_n), .A2(clk_word_n), .B1(enable_n[1]), .B2(enable_n[1]));
+  peral_a22oi_1 u_word2 (.Y(word[2]), .A1(clk_word_n), .A2(clk_word_n), .B1(enable_n[2]), .B2(enable_n[2]));
+  peral_a22oi_1 u_word3 (.Y(word[3]), .A1(clk_word_n), .A2(clk_word_n), .B1(enable_n[3]), .B2(enable_n[3]));
 
   // STORAGE
   peral_dlhq_1 u_bit0_0 (.Q(q0[0]), .D(wdata_l[0]), .GATE(word[0]));

@@ -21,6 +21,7 @@ module regfile_tb;
   realtime last_store = 0.0;
   integer checks = 0;
   integer step, word;
+  reg [8*256:1] state_file;
 
   regfile dut (.CLK(CLK), .WE(WE), .WADDR(WADDR), .WDATA(WDATA), .RADDR(RADDR), .RDATA(RDATA));
 
@@ -152,6 +153,17 @@ module regfile_tb;
     cycle(1'b1, 2'd2, 4'h1);
     flush;
     check_all;
+
+    // STANDBY STATE
+    // With +state=FILE every net of the block is dumped once, a quarter period after CLK falls,
+    // which is the state that the block's leakage is summed over.
+    if ($value$plusargs("state=%s", state_file)) begin
+      @(negedge CLK);
+      #(PERIOD / 4);
+      $dumpfile(state_file);
+      $dumpvars(1, dut);
+      #(0.001);
+    end
 
     $display("regfile testbench passed: %0d checks", checks);
     $finish;

@@ -1,3 +1,4 @@
+import json
 import sys
 from collections import Counter
 from pathlib import Path
@@ -7,6 +8,9 @@ import odb
 DEVICE_CELLS = ("peral_inv_1", "peral_a22oi_1", "peral_dlhq_1")
 BITS = 16
 COMMAND = "make block"
+BENCH = "python -m peral.regfile_bench --corner CORNER"
+CORNERS = ("tt", "ss")
+FIGURES = ("setup_slack_ns", "hold_slack_ns", "leakage_nw", "kit_leakage_nw", "leakage_ratio")
 
 
 def figures(path):
@@ -29,12 +33,53 @@ def figures(path):
             "bits_per_mm2": BITS / (die_area * 1e-6), "rows": len(block.getRows())}
 
 
-def document(found):
+def bench_figures(folders):
+    """Slacks and leakage of each corner, from the folders that peral.regfile_bench wrote."""
+    found = {}
+    for folder in folders:
+        figures = json.loads((Path(folder) / "figures.json").read_text())
+        table = json.loads((Path(folder) / "leakage" / "leakage.json").read_text())
+        missing = [name for name in FIGURES if name not in figures]
+        if missing or table.get("corner") != figures.get("corner"):
+            sys.exit(f"report: {folder} lacks {', '.join(missing) or 'a leakage table of its corner'}")
+        found[figures["corner"]] = {"figures": figures, "cells": table["cells"], "instances": table["instances"]}
+    if list(found) != list(CORNERS):
+        sys.exit(f"report: the bench folders hold corners {', '.join(found) or 'none'}, not {', '.join(CORNERS)}")
+    return found
+
+
+def bench_section(benches):
+    lines = ["## Timing and standby leakage", "",
+             "OpenSTA times the routed netlist with OpenRCX parasitics and block/regfile/regfile.sdc (10 ns clock, "
+             "3 ns input and output budgets, propagated clocks, word gate data checks). The standby leakage is the "
+             "sum over the instances of each cell's leakage in the state that the Icarus testbench leaves after its "
+             "last write, with CLK low, from ngspice runs on the extracted cells. The same netlist on the kit's "
+             "cells takes each instance's state from the same dump.", "",
+             "| corner | setup slack (ns) | hold slack (ns) | leakage (nW) | on kit cells (nW) | ratio |",
+             "|---|---|---|---|---|---|"]
+    for corner, found in benches.items():
+        figures = found["figures"]
+        lines.append(f"| {corner} | {figures['setup_slack_ns']:.3f} | {figures['hold_slack_ns']:.3f} | "
+                     f"{figures['leakage_nw']:.2f} | {figures['kit_leakage_nw']:.2f} | {figures['leakage_ratio']:.3f} |")
+    lines += ["", "| cell | instances | " + " | ".join(f"{corner} (nW) | kit, {corner} (nW)" for corner in benches) + " |",
+              "|---|---|" + "---|---|" * len(benches)]
+    first = next(iter(benches.values()))
+    for cell in sorted(first["cells"]):
+        shares = " | ".join(f"{found['cells'][cell]['leakage_nw']:.2f} | {found['cells'][cell]['kit_leakage_nw']:.2f}"
+                            for found in benches.values())
+        lines.append(f"| {cell} | {first['cells'][cell]['count']} | {shares} |")
+    lines += ["", f"Made by `{COMMAND}`, which runs `{BENCH}` at each corner. signoff runs the same bench for the "
+              "regfile rows, with the latch taken from its own extraction."]
+    return lines
+
+
+def document(found, benches):
     die, core = found["die"], found["core"]
     lines = ["# Register file block", "",
              "The first-release register file (block/regfile/regfile.v) is a 4-word by 4-bit latch array with "
-             "input latches on WE, WADDR and WDATA, word gates and read decode from peral_inv_1 and peral_a22oi_1, "
-             "and an AOI read mux. Yosys flattens it, and our OpenROAD script (block/regfile/flow.tcl) places and "
+             "input latches on WE, WADDR and WDATA, each behind an inverter pair that holds it past the latch's "
+             "closing edge, a CLK inverter for the input latches and one for the word gates, word gates and read "
+             "decode from peral_inv_1 and peral_a22oi_1, and an AOI read mux. Yosys flattens it, and our OpenROAD script (block/regfile/flow.tcl) places and "
              "routes it on PeralSite rows with peral_tap at both ends of every row and as filler.", "",
              "| figure | value |", "|---|---|",
              f"| die | {die[0]:.2f} by {die[1]:.2f} um, {die[2]:.1f} um2 |",
@@ -48,19 +93,22 @@ def document(found):
         lines.append(f"| {name} | {found['counts'][name]} | {found['areas'][name]:.4f} |")
     lines += ["", "The wire length is OpenDB's length of the routed wire of every net, the supply nets included. "
               "The peral_tap count holds the row ends and the filler.", "",
-              f"Made by `{COMMAND}`."]
+              f"Made by `{COMMAND}`.", ""]
+    lines += bench_section(benches)
     return "\n".join(lines) + "\n"
 
 
 def main(arguments):
-    database, out = arguments
+    if len(arguments) < 2:
+        sys.exit("report: give the database, the report and the folder of the register file bench at each corner")
+    database, out, *folders = arguments
     if not Path(database).is_file():
         sys.exit(f"report: {database}: no routed database")
     found = figures(database)
     missing = [name for name in DEVICE_CELLS if name not in found["counts"]]
     if missing:
         sys.exit(f"report: the block uses no {', '.join(missing)}")
-    Path(out).write_text(document(found))
+    Path(out).write_text(document(found, bench_figures(folders)))
     print(f"wrote {out}")
 
 

@@ -1,22 +1,13 @@
 set corner $::env(PERAL_CORNER)
-set out $::env(PERAL_TIMING_DIR)
-set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 
 # DESIGN
 read_liberty build/lib/peral_$corner.lib
-read_db build/block/regfile.odb
-
-# PARASITICS
-# The layer values from setRC.tcl serve only estimates. The routed nets are extracted by OpenRCX
-# with the platform's rules file, and the timer sees them through the SPEF.
-source $platform/setRC.tcl
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $platform/rcx_patterns.rules
-write_spef $out/regfile_$corner.spef
-read_spef $out/regfile_$corner.spef
+read_verilog $::env(PERAL_NETLIST)
+link_design regfile
+read_spef $::env(PERAL_SPEF)
 
 # CONSTRAINTS
-read_sdc block/regfile/regfile.sdc
+read_sdc $::env(PERAL_SDC)
 
 # REPORTS
 puts "== parasitics"

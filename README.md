@@ -38,9 +38,11 @@ Committed views (spice/, lef/, lib/, verilog/, doc/layout.md, doc/euler_study.md
 
 ## Register file
 
-block/regfile/regfile.v is the first-release 4-word by 4-bit latch-array register file, structural Verilog of peral_inv_1, peral_a22oi_1 and peral_dlhq_1. WE, WADDR and WDATA pass through input latches that are open while CLK is low, so they may change just after the rising edge of CLK, as flops drive them. A word is written while CLK is high after the edge that follows, and RDATA reads the word at RADDR combinationally.
+block/regfile/regfile.v is the first-release 4-word by 4-bit latch-array register file, structural Verilog of peral_inv_1, peral_a22oi_1 and peral_dlhq_1. WE, WADDR and WDATA pass through input latches that are open while CLK is low, so they may change just after the rising edge of CLK, as flops drive them. Each of them reaches its latch through an inverter pair, and the input latches have a CLK inverter of their own, so that they close before the flops' new values arrive. A word is written while CLK is high after the edge that follows, and RDATA reads the word at RADDR combinationally.
 
-`make block` flattens it in Yosys (block/regfile/synth.ys), places and routes it with our OpenROAD script (block/regfile/flow.tcl) into build/block/regfile.odb, merges our cells' GDS into build/block/regfile.gds with KLayout (block/regfile/merge.py), and writes the block report that `make views` copies to doc/regfile.md. signoff's routed check reads the database and the GDS. `make regfile-test` runs the Icarus testbench (block/regfile/regfile_tb.v) on the routed netlist with our cells' Verilog and their specify delays. `.venv/bin/python -m peral.block_timing --corner tt` (or ss) times the routed block with OpenSTA on our Liberty, with OpenRCX parasitics and block/regfile/regfile.sdc, and prints its worst setup and hold slack. It is not yet one of signoff's benches, and its hold slack is negative at both corners (signoff/pending).
+`make block` flattens it in Yosys (block/regfile/synth.ys), places and routes it with our OpenROAD script (block/regfile/flow.tcl) into build/block/regfile.odb, writes the routed netlist without supply ports (block/regfile/netlist.tcl), merges our cells' GDS into build/block/regfile.gds with KLayout (block/regfile/merge.py), runs the register file bench at tt and ss, and writes the block report that `make views` copies to doc/regfile.md. signoff's routed check reads the database and the GDS. `make regfile-test` runs the Icarus testbench (block/regfile/regfile_tb.v) on the routed netlist with our cells' Verilog and their specify delays.
+
+The bench (`.venv/bin/python -m peral.regfile_bench --corner tt`, or ss) is also signoff's regfile bench. It extracts the routed database with OpenRCX and the platform's rules (block/regfile/extract.tcl), times the routed netlist with OpenSTA on our Liberty and block/regfile/regfile.sdc (block/regfile/timing.tcl, read by peral/block_timing.py), and prints the worst setup and hold slack. It then runs the testbench with `+state` to dump every net after the last write, and sums each instance's leakage in that state, from ngspice runs on the extracted cells, for our cells and for the kit's cells in the same netlist (peral/block_leakage.py). tests/test_block_faults.py applies the two planted netlist patches of tests/faults/ to copies of the routed netlist and checks that the timing catches them.
 
 ## Sign-off
 

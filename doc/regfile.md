@@ -1,23 +1,40 @@
 # Register file block
 
-The first-release register file (block/regfile/regfile.v) is a 4-word by 4-bit latch array with input latches on WE, WADDR and WDATA, word gates and read decode from peral_inv_1 and peral_a22oi_1, and an AOI read mux. Yosys flattens it, and our OpenROAD script (block/regfile/flow.tcl) places and routes it on PeralSite rows with peral_tap at both ends of every row and as filler.
+The first-release register file (block/regfile/regfile.v) is a 4-word by 4-bit latch array with input latches on WE, WADDR and WDATA, each behind an inverter pair that holds it past the latch's closing edge, a CLK inverter for the input latches and one for the word gates, word gates and read decode from peral_inv_1 and peral_a22oi_1, and an AOI read mux. Yosys flattens it, and our OpenROAD script (block/regfile/flow.tcl) places and routes it on PeralSite rows with peral_tap at both ends of every row and as filler.
 
 | figure | value |
 |---|---|
-| die | 64.03 by 64.03 um, 4099.2 um2 |
-| core | 54.24 by 50.40 um, 2733.7 um2, 10 rows |
-| area of the device cells | 1333.0 um2 |
-| utilisation of the core by device cells | 48.8 percent |
-| routed wire length | 1564.7 um |
-| bits per square millimetre of die | 3903 |
+| die | 66.20 by 66.20 um, 4383.1 um2 |
+| core | 56.16 by 55.44 um, 3113.5 um2, 11 rows |
+| area of the device cells | 1441.8 um2 |
+| utilisation of the core by device cells | 46.3 percent |
+| routed wire length | 1635.5 um |
+| bits per square millimetre of die | 3650 |
 
 | cell | instances | area each (um2) |
 |---|---|---|
 | peral_a22oi_1 | 28 | 14.5152 |
 | peral_dlhq_1 | 23 | 38.7072 |
-| peral_inv_1 | 5 | 7.2576 |
-| peral_tap | 579 | 2.4192 |
+| peral_inv_1 | 20 | 7.2576 |
+| peral_tap | 691 | 2.4192 |
 
 The wire length is OpenDB's length of the routed wire of every net, the supply nets included. The peral_tap count holds the row ends and the filler.
 
 Made by `make block`.
+
+## Timing and standby leakage
+
+OpenSTA times the routed netlist with OpenRCX parasitics and block/regfile/regfile.sdc (10 ns clock, 3 ns input and output budgets, propagated clocks, word gate data checks). The standby leakage is the sum over the instances of each cell's leakage in the state that the Icarus testbench leaves after its last write, with CLK low, from ngspice runs on the extracted cells. The same netlist on the kit's cells takes each instance's state from the same dump.
+
+| corner | setup slack (ns) | hold slack (ns) | leakage (nW) | on kit cells (nW) | ratio |
+|---|---|---|---|---|---|
+| tt | 2.020 | 0.052 | 5.85 | 12.37 | 0.473 |
+| ss | 2.024 | 0.106 | 24.66 | 59.25 | 0.416 |
+
+| cell | instances | tt (nW) | kit, tt (nW) | ss (nW) | kit, ss (nW) |
+|---|---|---|---|---|---|
+| peral_a22oi_1 | 28 | 2.74 | 3.30 | 10.50 | 12.62 |
+| peral_dlhq_1 | 23 | 2.22 | 7.95 | 9.57 | 40.91 |
+| peral_inv_1 | 20 | 0.89 | 1.12 | 4.59 | 5.73 |
+
+Made by `make block`, which runs `python -m peral.regfile_bench --corner CORNER` at each corner. signoff runs the same bench for the regfile rows, with the latch taken from its own extraction.
