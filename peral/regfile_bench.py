@@ -31,12 +31,14 @@ def main(arguments):
         if os.environ.get("SIGNOFF_NETLIST"):
             netlists[CELL] = os.environ["SIGNOFF_NETLIST"]
         header = os.environ.get("SIGNOFF_HEADER") or bench.own_header(corner, folder / "leakage")
-        figures.update(block_leakage.measure(corner, header, folder / "leakage", netlists))
+        leakage = block_leakage.measure(corner, header, folder / "leakage", netlists)
     except (TimingError, LeakageError, BenchError, OSError, ValueError) as error:
         sys.exit(f"regfile_bench: {error}")
-    (folder / "figures.json").write_text(json.dumps({"corner": corner, **figures}, indent=1) + "\n")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    (folder / "figures.json").write_text(json.dumps({"corner": corner, **figures, **leakage}, indent=1) + "\n")
+
+    # Slacks keep six decimals, so that one just below zero is never printed in exponent form.
+    print(block_timing.printed(figures))
+    print(block_leakage.printed(leakage))
 
 
 if __name__ == "__main__":

@@ -75,7 +75,7 @@ def test_signoff_netlist_is_the_latch(monkeypatch, tmp_path, capsys):
     assert seen == {"corner": "tt", "header": str(tmp_path / "header.spice"),
                     "netlists": {"peral_dlhq_1": str(tmp_path / "cells.spice")}}
     printed = dict(FIGURE.findall(capsys.readouterr().out))
-    assert list(printed) == NAMES and printed["hold_slack_ns"] == "-0.001"
+    assert list(printed) == NAMES and printed["hold_slack_ns"] == "-0.001000"
     assert json.loads((tmp_path / "figures.json").read_text())["corner"] == "tt"
 
 
@@ -90,3 +90,14 @@ def test_real_run_at_ss(tmp_path):
     assert list(printed) == NAMES
     assert float(printed["leakage_ratio"]) == pytest.approx(float(printed["leakage_nw"])
                                                             / float(printed["kit_leakage_nw"]), rel=1e-4)
+
+
+@pytest.mark.parametrize("slack, text", [(-0.000001, "-0.000001"), (0.000012, "0.000012")])
+def test_small_slack_is_printed_without_an_exponent(monkeypatch, tmp_path, capsys, slack, text):
+    clean_environment(monkeypatch)
+    monkeypatch.setattr(block_timing, "run", lambda corner, folder: "log")
+    monkeypatch.setattr(block_timing, "read_log", lambda log: {"setup_slack_ns": slack, "hold_slack_ns": 0.1})
+    monkeypatch.setattr(block_leakage, "measure",
+                        lambda *_: {"leakage_nw": 5.0, "kit_leakage_nw": 10.0, "leakage_ratio": 0.5})
+    regfile_bench.main(["--corner", "tt", "--out", str(tmp_path)])
+    assert dict(FIGURE.findall(capsys.readouterr().out))["setup_slack_ns"] == text
