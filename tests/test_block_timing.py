@@ -144,7 +144,7 @@ def test_unannotated_net_fails():
         read_log(log(parts))
 
 
-DETACHED = "Warning 1651: /tmp/regfile.spef line 2997, u_bit1_1 not connected to net word[1].\n"
+DETACHED = "Warning 1651: build/block/bench_ss/timing/regfile.spef line 2997, u_bit1_1 not connected to net word[1].\n"
 
 
 def planted_sections(unannotated="12", partial="1"):
@@ -172,7 +172,7 @@ def test_planted_copy_with_other_annotation_fails(unannotated, partial):
 
 
 def test_other_warning_fails_in_a_planted_copy():
-    line = "Warning 1650: /tmp/regfile.spef line 12, net word[9] not found.\n"
+    line = "Warning 1650: build/block/bench_ss/timing/regfile.spef line 12, net word[9] not found.\n"
     with pytest.raises(TimingError, match="reports a problem"):
         read_report(log(planted_sections(), before=line), planted=12)
 
