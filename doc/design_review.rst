@@ -319,8 +319,9 @@ row now binds the hold states, and no requirement was eased.
        way to the storage latches.
      - A planted patch on a copy of the routed netlist (extra inverters in
        one word line) that must give negative hold slack at ss.
-     - built. The storage latches' hold slack at the falling edge is 0.210 ns
-       at tt and 0.368 ns at ss. The planted patch (tests/faults/
+     - built. The storage latches' hold slack at the falling edge was 0.210 ns
+       at tt and 0.368 ns at ss with the first latch, and is 0.224 ns and
+       0.366 ns with the resized one. The planted patch (tests/faults/
        word_line_delay.patch) needs twelve inverters in word line 1, since
        the two that the plan named add less than that slack, and gives
        -0.106 ns at ss. The same copy with ideal clocks reports no hold
@@ -349,11 +350,13 @@ row now binds the hold states, and no requirement was eased.
        against CLK.
      - A planted extra inverter pair in one decode line that must give
        negative gating setup at a stated short period.
-     - built. The word gates' setup check has 4.134 ns of slack at tt and
-       3.588 ns at ss at 10 ns. The planted pair (tests/faults/
-       decode_delay.patch, on select[1]) adds 47 ps at ss, and at a
-       2.87 ns period the word gates' setup slack is positive without it and
-       negative with it (tests/test_block_faults.py)
+     - built. With the resized latch the word gates' setup check has
+       4.267 ns of slack at tt and 3.816 ns at ss at 10 ns. The planted pair
+       (tests/faults/decode_delay.patch, on select[1]) takes 109 ps of it
+       at ss, and at a 2.48 ns period the word gates' setup slack is
+       positive without it (0.056 ns) and negative with it (-0.053 ns)
+       (tests/test_block_faults.py). With the first latch the period was
+       2.87 ns
    * - DR-16
      - Tabulating every sensitizing state per output edge and a bracketed
        search of about ten runs a point bring the full library to about
@@ -438,9 +441,10 @@ the word gate checks or the decode, and reported the two cases below.
        (0.257 to 0.210 ns at tt, 0.449 to 0.368 ns at ss).
      - The regfile_hold_slack and regfile_setup_slack rows at tt and ss, and
        the storage latches' hold slack in the same run.
-     - met. Hold slack 0.052 ns at tt and 0.106 ns at ss. With derates the
-       falling-edge race fails only past about 29 percent at tt and 31 percent at
-       ss
+     - met. Hold slack 0.052 ns at tt and 0.106 ns at ss with the first
+       latch, and 0.143 ns and 0.249 ns with the resized one. With the first
+       latch and derates the falling-edge race failed only past about 29
+       percent at tt and 31 percent at ss
    * - DR-19
      - The SDC set no transition on CLK, so the CLK inverter was timed at
        zero input slew, below the Liberty's first index. With a CLK
@@ -454,3 +458,105 @@ the word gate checks or the decode, and reported the two cases below.
        credit.
      - The regfile_hold_slack row at tt and ss.
      - met at the stated transitions (figures as DR-18)
+
+Review of the latch resize and the second release
+-------------------------------------------------
+
+One reviewer, given the request and the plan as changed for the latch resize
+and the second release, worked the new parts through by reading, four short
+DC operating points with the kit's ss models and a replay of the search rules
+on the first latch's constraint tables. The latch resize brings DR-21,
+DR-22 and a report for DR-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 24 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - DR-20
+     - In the second release peral_inv_4 drove each word's gated clock to
+       its storage latches. GCLK = CLK & EN is high only while the word is
+       written, so its inverse opens every unwritten word for the whole
+       high phase. After a write of 0x5 to word 0 and 0xA to word 1, a
+       read of word 0 returns 0xA. The plan also moved the falling-edge race
+       onto the clock gate's hold, which a latch_posedge gate checks at the
+       rising edge.
+     - high
+     - GCLK drives the four storage latch GATE pins of its word directly
+       (about 6 fF), and peral_inv_4 becomes the CLK inverter of the input
+       latches. The falling-edge race stays the storage latches' hold at the
+       fall of GCLK, with the planted word-line patch on it.
+     - The second-release Icarus test that writes two words in turn and
+       reads both, and the planted word-line patch at ss.
+     - open. The second-release register file is not built. peral_inv_4
+       and peral_dlclkp_1 are rows of signoff/pending, and so is the block
+       built by OpenROAD-flow-scripts (request:block:orfs)
+   * - DR-21
+     - The device groups sized the closing-edge GATE devices (MP0, MN1)
+       for leakage, but with GATE low both are on. The off devices are MN0
+       and MP1, which the plan sized for delay alone. Doubling them to
+       0.60 um adds about 127 pA at ss to every hold state (mean 428 to
+       about 555 pA, 0.26 to 0.33 of the kit's). Both clock devices of the
+       input clocked inverter are off in hold, not one.
+     - medium
+     - MN0 and MP1 are sized by the worst arc and the hold leakage at ss
+       together, and the single GATE inverter form is weighed as the way to
+       drop an off device. MP0 and MN1 are sized by the closing edge's
+       setup and hold only.
+     - The leakage study's drawn candidates, with the worst arc and the
+       hold leakage of each at tt and ss, and the dlhq_1 rows.
+     - met by the latch resize. The drawn candidates weigh MN0 and MP1 at
+       0.45 um against one GATE inverter, which drops MP1 and is chosen.
+       MN0 and MP0 stay at 0.30 um. The latch's worst arc is 1.38 times the
+       kit's at tt and 1.43 at ss, and its hold leakage 0.146 and 0.144 of
+       the kit's
+   * - DR-22
+     - The plan said a stacked output inverter at twice the width leaks a
+       third to a half as much. At ss two stacked 0.60 um PMOS leak
+       118.4 pA against 98.3 pA for one 0.30 um device (on current 33.8
+       against 35.7 uA), because about 28 pA of the single device's current
+       flows into the NWell and scales with the bottom device's width. The
+       NMOS ratio is 0.65.
+     - medium
+     - The output inverter is widened plain, and every sizing choice comes
+       from ss runs that count the bulk current, with the added leakage of
+       a wider output in the study.
+     - The leakage study's output inverter candidates at ss, each a drawn
+       and extracted latch on the dlhq_1 bench.
+     - met by the latch resize. Three candidates widen the output inverter
+       plain, and the chosen one widens only its NMOS, to 0.45 um, which adds
+       13.9 pW to the hold mean at ss (229.7 to 243.6 pW). No stacked output
+       inverter is drawn
+   * - DR-23
+     - The CI projection of 47 minutes on two cores took the low end of
+       every measured spread and was already past the 45 minutes at which
+       DR-16 reduces the grid. A replay of the first latch's tables gave 7
+       to 10 runs a search with warm guesses and a 2 ps first bracket, not
+       6, so warm starts save 2 to 4 minutes, not 8. At the slow end CI
+       reaches 56 minutes, and a run 40 percent slower passes 60. An ff
+       corner for block hold does not fit at all.
+     - high
+     - Constraint tables of 3 by 3, warm guesses along the grid index with
+       the first bracket at the expected interpolation error, the
+       characteriser's time per point as the next lever, and no ff claim
+       until two-core CI is below 40 minutes.
+     - Runs per search, and the characterisation and CI times on two pinned
+       cores, reported by every issue that adds or redraws a cell.
+     - STATUS_DR23
+   * - DR-24
+     - The locked row dlclkp_1_leakage_ratio is the mean over all states,
+       but the planned bench printed the mean over the two states with CLK
+       low. A clock gate at 0.8 of the kit's leakage with CLK low and 1.3
+       with CLK high passes as planned and fails as locked (1.13). The
+       kit's own CLK-high state leaks 10 percent more.
+     - low
+     - The bench prints the six-state mean as leakage_ratio and the CLK-low
+       mean for information.
+     - The dlclkp_1 leakage row at tt and ss.
+     - open. peral_dlclkp_1 and its bench are not built, and its rows are in
+       signoff/pending

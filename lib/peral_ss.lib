@@ -168,30 +168,30 @@ library (peral_ss) {
     }
   }
   cell (peral_dlhq_1) {
-    area : 38.7072;
-    cell_leakage_power : 419.388;
+    area : 29.0304;
+    cell_leakage_power : 266.038;
     leakage_power () {
-      value : 412.099;
+      value : 214.277;
       when : "!D&!GATE&!Q";
     }
     leakage_power () {
-      value : 477.275;
+      value : 305.242;
       when : "!D&!GATE&Q";
     }
     leakage_power () {
-      value : 434.462;
+      value : 236.637;
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 390.182;
+      value : 218.172;
       when : "D&!GATE&Q";
     }
     leakage_power () {
-      value : 412.116;
+      value : 294.952;
       when : "!D&GATE&!Q";
     }
     leakage_power () {
-      value : 390.196;
+      value : 326.95;
       when : "D&GATE&Q";
     }
     latch (IQ, IQN) {
@@ -210,52 +210,52 @@ library (peral_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.225422, 0.62237, 0.875008, 1.29276, 1.99194, 3.15707, 5.09883", \
-            "0.256887, 0.654028, 0.906922, 1.32468, 2.02388, 3.189, 5.13076", \
-            "0.288224, 0.685223, 0.938212, 1.35603, 2.05526, 3.2204, 5.16218", \
-            "0.351911, 0.748684, 1.00179, 1.41971, 2.11902, 3.28423, 5.22604", \
-            "0.463195, 0.863678, 1.11681, 1.53481, 2.23421, 3.39949, 5.34135", \
-            "0.620189, 1.04055, 1.29369, 1.7115, 2.41083, 3.57611, 5.51799", \
-            "0.824244, 1.28942, 1.54266, 1.96129, 2.66068, 3.82566, 5.76739" \
+            "0.212709, 0.604028, 0.85697, 1.27491, 1.97421, 3.13941, 5.08121", \
+            "0.243874, 0.635272, 0.888483, 1.30646, 2.00578, 3.17098, 5.11279", \
+            "0.275714, 0.666785, 0.920114, 1.33819, 2.03758, 3.20283, 5.14467", \
+            "0.339983, 0.730611, 0.984058, 1.40228, 2.10182, 3.26717, 5.20907", \
+            "0.447972, 0.841932, 1.09531, 1.51358, 2.21323, 3.37871, 5.3207", \
+            "0.599074, 1.01033, 1.26357, 1.68146, 2.38096, 3.54641, 5.48844", \
+            "0.794701, 1.24734, 1.50002, 1.91826, 2.61759, 3.78259, 5.7244" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0815923, 0.571183, 0.921604, 1.5065, 2.48662, 4.12021, 6.84287", \
-            "0.0815935, 0.571183, 0.921678, 1.50653, 2.48662, 4.12021, 6.84287", \
-            "0.0816056, 0.571247, 0.921679, 1.50653, 2.48663, 4.12021, 6.84287", \
-            "0.0820525, 0.571226, 0.921679, 1.50654, 2.48664, 4.12021, 6.84287", \
-            "0.0925842, 0.571402, 0.921694, 1.50654, 2.48665, 4.12021, 6.84287", \
-            "0.118205, 0.576391, 0.923606, 1.50689, 2.48665, 4.12021, 6.84287", \
-            "0.163904, 0.587387, 0.928616, 1.51027, 2.48881, 4.12064, 6.84287" \
+            "0.0802101, 0.578798, 0.928225, 1.51289, 2.49301, 4.1266, 6.84925", \
+            "0.0802069, 0.578798, 0.92824, 1.51292, 2.49302, 4.1266, 6.84925", \
+            "0.0802412, 0.578831, 0.928243, 1.51293, 2.49302, 4.1266, 6.84925", \
+            "0.0810996, 0.578804, 0.928246, 1.51292, 2.49303, 4.1266, 6.84925", \
+            "0.0925558, 0.57901, 0.928264, 1.51292, 2.49303, 4.1266, 6.84925", \
+            "0.118891, 0.584672, 0.930369, 1.51344, 2.49303, 4.1266, 6.84925", \
+            "0.165809, 0.597113, 0.935515, 1.51676, 2.49524, 4.12713, 6.84925" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.329213, 0.640039, 0.790651, 1.03283, 1.43318, 2.09294, 3.18283", \
-            "0.356342, 0.667353, 0.818217, 1.06057, 1.46145, 2.1221, 3.213", \
-            "0.38592, 0.696878, 0.847791, 1.09028, 1.49165, 2.15316, 3.24506", \
-            "0.448412, 0.759243, 0.91021, 1.15294, 1.55512, 2.21821, 3.31208", \
-            "0.575585, 0.886935, 1.03798, 1.28097, 1.68433, 2.35012, 3.44774", \
-            "0.777018, 1.11502, 1.2666, 1.50967, 1.91406, 2.58362, 3.68788", \
-            "1.05162, 1.4523, 1.60795, 1.85302, 2.25931, 2.93199, 4.04554" \
+            "0.283805, 0.52261, 0.628345, 0.792635, 1.06127, 1.50327, 2.2333", \
+            "0.311164, 0.550125, 0.656105, 0.820517, 1.08952, 1.53212, 2.26284", \
+            "0.341006, 0.579888, 0.68591, 0.850416, 1.11974, 1.56293, 2.29432", \
+            "0.403977, 0.64264, 0.748705, 0.913377, 1.18326, 1.62751, 2.36021", \
+            "0.528428, 0.769322, 0.875421, 1.04026, 1.31093, 1.757, 2.49222", \
+            "0.714342, 0.988994, 1.09693, 1.2621, 1.53327, 1.9817, 2.72129", \
+            "0.965454, 1.309, 1.42237, 1.59024, 1.86304, 2.3147, 3.06006" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0965926, 0.363566, 0.54455, 0.863718, 1.41172, 2.33141, 3.8657", \
-            "0.0965929, 0.36356, 0.544556, 0.863733, 1.41175, 2.33142, 3.8657", \
-            "0.096597, 0.363544, 0.544557, 0.863715, 1.41175, 2.33143, 3.86571", \
-            "0.0966491, 0.363551, 0.544534, 0.863705, 1.41174, 2.33143, 3.86571", \
-            "0.100331, 0.363716, 0.544592, 0.863699, 1.41173, 2.33143, 3.86571", \
-            "0.129928, 0.372762, 0.548699, 0.864909, 1.41191, 2.33143, 3.86571", \
-            "0.179877, 0.403128, 0.567309, 0.876009, 1.41724, 2.33357, 3.86577" \
+            "0.0834172, 0.277338, 0.38705, 0.590539, 0.949923, 1.55947, 2.57918", \
+            "0.0834155, 0.277308, 0.38703, 0.590495, 0.949896, 1.55947, 2.57919", \
+            "0.0834155, 0.277294, 0.387042, 0.590506, 0.949893, 1.55946, 2.57919", \
+            "0.0835075, 0.277178, 0.386917, 0.59042, 0.949848, 1.55946, 2.5792", \
+            "0.0918445, 0.277546, 0.38703, 0.590449, 0.94983, 1.55945, 2.5792", \
+            "0.125145, 0.294848, 0.396, 0.594363, 0.950805, 1.55955, 2.5792", \
+            "0.177899, 0.33938, 0.423484, 0.610335, 0.959958, 1.564, 2.58098" \
           );
         }
       }
@@ -267,52 +267,52 @@ library (peral_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.429792, 0.824161, 1.07684, 1.49458, 2.19376, 3.3589, 5.30068", \
-            "0.465866, 0.860528, 1.11347, 1.53121, 2.23039, 3.39552, 5.3373", \
-            "0.501898, 0.896644, 1.14958, 1.56732, 2.2665, 3.43163, 5.3734", \
-            "0.567369, 0.962234, 1.21522, 1.63296, 2.33213, 3.49726, 5.43903", \
-            "0.667168, 1.06214, 1.31513, 1.73287, 2.43203, 3.59715, 5.53892", \
-            "0.80797, 1.20299, 1.45598, 1.87373, 2.57289, 3.738, 5.67976", \
-            "0.994623, 1.38973, 1.64272, 2.06048, 2.75966, 3.92476, 5.86652" \
+            "0.201906, 0.592366, 0.845357, 1.26334, 1.96266, 3.12785, 5.06961", \
+            "0.234609, 0.625204, 0.878416, 1.29641, 1.99577, 3.16098, 5.10277", \
+            "0.265755, 0.65611, 0.90942, 1.32748, 2.0269, 3.19216, 5.13399", \
+            "0.325953, 0.715974, 0.969382, 1.38756, 2.08708, 3.25243, 5.19432", \
+            "0.426229, 0.819661, 1.07306, 1.4913, 2.19092, 3.35637, 5.29835", \
+            "0.56993, 0.978666, 1.23178, 1.64975, 2.34926, 3.51471, 5.45673", \
+            "0.754935, 1.19985, 1.4525, 1.87016, 2.56923, 3.73428, 5.67611" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0815126, 0.570922, 0.921637, 1.50654, 2.48665, 4.12021, 6.84287", \
-            "0.0815121, 0.570918, 0.921641, 1.50653, 2.48663, 4.12021, 6.84287", \
-            "0.081531, 0.570928, 0.921645, 1.50653, 2.48663, 4.12021, 6.84287", \
-            "0.0815614, 0.570931, 0.921633, 1.50654, 2.48665, 4.12021, 6.84287", \
-            "0.0815951, 0.570941, 0.92164, 1.50654, 2.48665, 4.12021, 6.84287", \
-            "0.0816312, 0.570939, 0.921644, 1.50654, 2.48665, 4.12021, 6.84287", \
-            "0.0817799, 0.570934, 0.921647, 1.50653, 2.48665, 4.12021, 6.84287" \
+            "0.0801026, 0.5788, 0.92826, 1.51292, 2.49301, 4.1266, 6.84925", \
+            "0.0800803, 0.578814, 0.928255, 1.51293, 2.49303, 4.1266, 6.84925", \
+            "0.0801018, 0.57881, 0.928258, 1.51293, 2.49302, 4.1266, 6.84925", \
+            "0.081105, 0.578758, 0.928245, 1.51293, 2.49303, 4.1266, 6.84925", \
+            "0.0906466, 0.578902, 0.928251, 1.51293, 2.49303, 4.1266, 6.84925", \
+            "0.111719, 0.583515, 0.929518, 1.51317, 2.49303, 4.1266, 6.84925", \
+            "0.152506, 0.595369, 0.933914, 1.515, 2.49399, 4.12682, 6.84925" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.366344, 0.671764, 0.822298, 1.06485, 1.46655, 2.12872, 3.22144", \
-            "0.402678, 0.708367, 0.859196, 1.10185, 1.50396, 2.16695, 3.26071", \
-            "0.438897, 0.744595, 0.895416, 1.13815, 1.54062, 2.2044, 3.29917", \
-            "0.502514, 0.808228, 0.959064, 1.20193, 1.60501, 2.27021, 3.36698", \
-            "0.59861, 0.904336, 1.05518, 1.29817, 1.7021, 2.36971, 3.47027", \
-            "0.735072, 1.04066, 1.19156, 1.43464, 1.83941, 2.51032, 3.61743", \
-            "0.920932, 1.22653, 1.3774, 1.62052, 2.0257, 2.69955, 3.81551" \
+            "0.345191, 0.580113, 0.685694, 0.850306, 1.12034, 1.56494, 2.29809", \
+            "0.38003, 0.615711, 0.721648, 0.886305, 1.15657, 1.60169, 2.33553", \
+            "0.413744, 0.649452, 0.755226, 0.919928, 1.1904, 1.636, 2.37053", \
+            "0.467736, 0.703576, 0.809463, 0.974236, 1.24503, 1.69149, 2.42731", \
+            "0.545956, 0.781966, 0.887862, 1.0527, 1.32395, 1.77182, 2.51001", \
+            "0.654324, 0.890278, 0.995922, 1.16052, 1.43219, 1.88202, 2.62427", \
+            "0.795715, 1.03232, 1.1381, 1.30279, 1.57435, 2.02532, 2.77297" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0962224, 0.361503, 0.543686, 0.863428, 1.41167, 2.3314, 3.8657", \
-            "0.096223, 0.361512, 0.543776, 0.863487, 1.41169, 2.33141, 3.8657", \
-            "0.0962267, 0.361512, 0.54378, 0.863458, 1.41165, 2.3314, 3.8657", \
-            "0.0961986, 0.361563, 0.543783, 0.863472, 1.41169, 2.33142, 3.86571", \
-            "0.0962261, 0.361609, 0.543808, 0.863471, 1.41168, 2.33142, 3.86571", \
-            "0.096342, 0.361593, 0.54384, 0.863488, 1.41168, 2.33142, 3.86571", \
-            "0.0979719, 0.361395, 0.543735, 0.863441, 1.41167, 2.33142, 3.86572" \
+            "0.0832163, 0.274167, 0.385777, 0.590048, 0.949753, 1.55943, 2.57917", \
+            "0.083318, 0.274373, 0.385858, 0.590012, 0.949694, 1.5594, 2.57917", \
+            "0.0833356, 0.274426, 0.385897, 0.590088, 0.949756, 1.55944, 2.5792", \
+            "0.0833549, 0.274481, 0.385903, 0.590054, 0.949732, 1.55943, 2.57919", \
+            "0.0832198, 0.274666, 0.386001, 0.59008, 0.94972, 1.55943, 2.5792", \
+            "0.0835433, 0.274191, 0.385314, 0.589498, 0.949376, 1.55938, 2.57919", \
+            "0.0847408, 0.274539, 0.385497, 0.58931, 0.948375, 1.5582, 2.57839" \
           );
         }
       }
@@ -322,26 +322,26 @@ library (peral_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00566583, 0.00579984, 0.00564049, 0.00455033, 0.000776863, -0.00828054, -0.0261488", \
-            "0.00561126, 0.00573827, 0.00558335, 0.00452623, 0.000803912, -0.00820295, -0.0260317", \
-            "0.00557102, 0.0056919, 0.005551, 0.00452842, 0.000859854, -0.00809412, -0.0258838", \
-            "0.00550503, 0.00561902, 0.00550046, 0.004545, 0.000982244, -0.00786575, -0.0255769", \
-            "0.00548062, 0.00557968, 0.00550017, 0.00468661, 0.0013729, -0.00721138, -0.0247161", \
-            "0.0055811, 0.00565202, 0.00562907, 0.00510276, 0.00240773, -0.00542831, -0.0223007", \
-            "0.00594597, 0.00596561, 0.00597991, 0.00581816, 0.00429984, -0.00169165, -0.0167432" \
+            "0.00495319, 0.00514138, 0.00499273, 0.003922, 0.000182353, -0.00883375, -0.0266631", \
+            "0.00489905, 0.00507798, 0.00493657, 0.00390008, 0.000212252, -0.00875112, -0.0265398", \
+            "0.00485782, 0.00502381, 0.00489705, 0.00389553, 0.000260862, -0.00865, -0.0264006", \
+            "0.00479295, 0.00494196, 0.00483651, 0.00390214, 0.000373905, -0.00843281, -0.0261041", \
+            "0.00477455, 0.00489784, 0.00483085, 0.00404167, 0.000772671, -0.00775458, -0.0252052", \
+            "0.0048827, 0.00496559, 0.00495278, 0.00445218, 0.00181729, -0.00593084, -0.0227146", \
+            "0.00525676, 0.0052734, 0.00529276, 0.00514703, 0.00368456, -0.00219095, -0.0170986" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00765124, 0.00774729, 0.00776017, 0.00780076, 0.00784913, 0.0079028, 0.00799535", \
-            "0.00756456, 0.00767442, 0.00768646, 0.0077202, 0.00779348, 0.00790482, 0.00802976", \
-            "0.00752186, 0.0076294, 0.00764499, 0.00768317, 0.00777803, 0.00793175, 0.008106", \
-            "0.00748042, 0.00758255, 0.00760209, 0.00764671, 0.0077761, 0.00800448, 0.00827472", \
-            "0.00746837, 0.00755522, 0.0075762, 0.00762543, 0.00779288, 0.00813484, 0.00857756", \
-            "0.00759275, 0.00763872, 0.00765911, 0.00769983, 0.00786927, 0.00832083, 0.00903027", \
-            "0.0079913, 0.00796074, 0.00797574, 0.00799843, 0.00809963, 0.00852318, 0.00948077" \
+            "0.00687786, 0.00700413, 0.00701938, 0.00705653, 0.00710115, 0.00715109, 0.0072334", \
+            "0.00679316, 0.00693056, 0.0069447, 0.00697765, 0.00704728, 0.00715261, 0.00727023", \
+            "0.00675311, 0.00688673, 0.00690451, 0.00694254, 0.0070341, 0.00718156, 0.0073483", \
+            "0.00671068, 0.00683677, 0.00685933, 0.00690503, 0.00703171, 0.00725347, 0.00751536", \
+            "0.00670799, 0.00680878, 0.00683322, 0.00688402, 0.00704887, 0.00738257, 0.00781435", \
+            "0.0068499, 0.00688915, 0.00691234, 0.00695458, 0.00712136, 0.0075632, 0.00825792", \
+            "0.00728068, 0.00720548, 0.00722028, 0.00724279, 0.00734214, 0.00775587, 0.00869521" \
           );
         }
       }
@@ -351,35 +351,35 @@ library (peral_ss) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0108658, 0.0109674, 0.0106751, 0.00918893, 0.00476252, -0.00501101, -0.023489", \
-            "0.0107794, 0.0108897, 0.0106064, 0.00915174, 0.00476428, -0.00497889, -0.0234368", \
-            "0.0107242, 0.0108351, 0.0105639, 0.00914125, 0.00479346, -0.00491681, -0.0233562", \
-            "0.0106818, 0.0107991, 0.0105628, 0.00921881, 0.00497517, -0.00464371, -0.02302", \
-            "0.0106899, 0.0108169, 0.0106503, 0.00951743, 0.0055935, -0.0037182, -0.0218666", \
-            "0.0108118, 0.0109457, 0.0108846, 0.0101759, 0.00704468, -0.00138947, -0.0188352", \
-            "0.0111864, 0.0113216, 0.0113271, 0.0111179, 0.00942778, 0.0031081, -0.0123261" \
+            "0.00551579, 0.00570046, 0.00555062, 0.00450089, 0.000797007, -0.00817814, -0.0259712", \
+            "0.00537061, 0.00555226, 0.00541012, 0.00439064, 0.00073448, -0.00819267, -0.0259503", \
+            "0.00530505, 0.00547678, 0.00535438, 0.00436941, 0.000768108, -0.00810541, -0.0258209", \
+            "0.00523083, 0.00538923, 0.00528672, 0.00437242, 0.000886634, -0.00786651, -0.02549", \
+            "0.00522564, 0.00536276, 0.00530137, 0.00453918, 0.00133066, -0.00711636, -0.024493", \
+            "0.00540894, 0.00550941, 0.00550128, 0.00502783, 0.00246732, -0.00517066, -0.021842", \
+            "0.00601305, 0.00605371, 0.00607604, 0.00594558, 0.00455271, -0.00117888, -0.0159065" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0110533, 0.0111595, 0.0111768, 0.0112145, 0.0112454, 0.0113306, 0.0114297", \
-            "0.010956, 0.0110695, 0.0110804, 0.0111082, 0.0111737, 0.0113042, 0.0114543", \
-            "0.0108891, 0.0110002, 0.0110122, 0.0110379, 0.011124, 0.0112899, 0.0114983", \
-            "0.0108429, 0.0109547, 0.0109686, 0.011001, 0.0111112, 0.0113439, 0.0116504", \
-            "0.0108544, 0.0109651, 0.0109788, 0.0110101, 0.0111439, 0.0114689, 0.011942", \
-            "0.0109816, 0.0110902, 0.0111047, 0.0111282, 0.0112518, 0.0116512, 0.0123639", \
-            "0.0113494, 0.0114521, 0.0114686, 0.0114839, 0.0115507, 0.0118939, 0.0127872" \
+            "0.00681528, 0.00695351, 0.00697135, 0.00702349, 0.00703359, 0.00711342, 0.0072149", \
+            "0.00666927, 0.00681415, 0.00682943, 0.00685742, 0.00691071, 0.00703552, 0.00718191", \
+            "0.00660382, 0.00674358, 0.0067632, 0.00678417, 0.00685697, 0.00700917, 0.00721537", \
+            "0.00656277, 0.00670503, 0.00672175, 0.00675049, 0.00684018, 0.007049, 0.00734426", \
+            "0.00659616, 0.00673695, 0.00675379, 0.00678077, 0.00689025, 0.00717736, 0.00762325", \
+            "0.00674921, 0.00688533, 0.00690386, 0.00692589, 0.00702827, 0.0073805, 0.0080446", \
+            "0.00714391, 0.00727286, 0.00729277, 0.00730988, 0.007369, 0.00767686, 0.00850967" \
           );
         }
       }
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.0016635;
-      rise_capacitance : 0.00166308;
-      fall_capacitance : 0.00166392;
+      capacitance : 0.0016335;
+      rise_capacitance : 0.00163307;
+      fall_capacitance : 0.00163394;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
@@ -388,20 +388,20 @@ library (peral_ss) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.000393147, -0.210098, -0.403328, -0.605759", \
-            "0.191428, -0.021775, -0.217018, -0.424332", \
-            "0.370279, 0.156033, -0.0465204, -0.261677", \
-            "0.560904, 0.345291, 0.138528, -0.0813717" \
+            "0.161464, 0.330933, 0.520693, 0.728241", \
+            "0.356712, 0.48703, 0.643278, 0.821926", \
+            "0.542899, 0.642141, 0.785414, 0.955589", \
+            "0.73633, 0.812643, 0.94469, 1.11136" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.21176, 0.0572913, -0.0572702, -0.17338", \
-            "0.408534, 0.250158, 0.132806, 0.00812481", \
-            "0.655492, 0.482573, 0.355341, 0.225132", \
-            "0.927058, 0.745334, 0.607195, 0.469523" \
+            "0.190007, 0.0634725, -0.0282996, -0.12274", \
+            "0.386756, 0.251499, 0.162991, 0.0711895", \
+            "0.622669, 0.471362, 0.372146, 0.272406", \
+            "0.884995, 0.718773, 0.606376, 0.496925" \
           );
         }
       }
@@ -412,20 +412,20 @@ library (peral_ss) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.00860342, 0.221327, 0.413178, 0.61572", \
-            "-0.179724, 0.0344395, 0.230621, 0.436294", \
-            "-0.355216, -0.137627, 0.0663646, 0.279611", \
-            "-0.541234, -0.321329, -0.112268, 0.108833" \
+            "-0.154408, -0.322481, -0.510223, -0.717433", \
+            "-0.350133, -0.476099, -0.630176, -0.810467", \
+            "-0.532541, -0.624819, -0.768203, -0.942058", \
+            "-0.721803, -0.789105, -0.920306, -1.09343" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.201674, -0.0462067, 0.067226, 0.183313", \
-            "-0.397976, -0.239366, -0.121948, 0.00245471", \
-            "-0.638944, -0.466369, -0.339365, -0.209451", \
-            "-0.903198, -0.720042, -0.58346, -0.446772" \
+            "-0.169322, -0.0396506, 0.0539033, 0.148068", \
+            "-0.366122, -0.228471, -0.138487, -0.0433192", \
+            "-0.593408, -0.436756, -0.335089, -0.235113", \
+            "-0.841212, -0.668825, -0.555484, -0.444275" \
           );
         }
       }
@@ -433,60 +433,60 @@ library (peral_ss) {
         when : "!GATE&!Q";
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.00049286, -0.000505033, -0.000508376, -0.000512819, -0.000518907, -0.000527978, -0.000542676");
+          values ("-0.00070902, -0.000720102, -0.000723751, -0.000728306, -0.000734257, -0.000743116, -0.000757139");
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000882505, 0.000893672, 0.00089499, 0.000896576, 0.000898252, 0.00089979, 0.00090181");
+          values ("0.000915131, 0.000924389, 0.000925729, 0.00092747, 0.000929266, 0.000930914, 0.000932963");
         }
       }
       internal_power () {
         when : "!GATE&Q";
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000336211, -0.000344826, -0.000344722, -0.000344627, -0.000344457, -0.000344026, -0.000343549");
+          values ("-0.000421843, -0.000429787, -0.000429692, -0.000429592, -0.000429431, -0.000429041, -0.000428599");
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000486834, 0.000493086, 0.000493441, 0.000492802, 0.000490708, 0.000486421, 0.000478637");
+          values ("0.00054265, 0.000548038, 0.000548245, 0.000547636, 0.000545784, 0.000542026, 0.000535309");
         }
       }
     }
     pin (GATE) {
       direction : "input";
       clock : true;
-      capacitance : 0.00152216;
-      rise_capacitance : 0.00152062;
-      fall_capacitance : 0.0015237;
+      capacitance : 0.00302866;
+      rise_capacitance : 0.00302362;
+      fall_capacitance : 0.00303369;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (width_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.212474, 0.42641, 0.635986, 0.83677");
+          values ("0.150739, 0.440732, 0.66634, 0.865342");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00421585, 0.00411788, 0.00405556, 0.00400849, 0.0040173, 0.00414857, 0.00454004");
+          values ("0.000465918, 0.000325501, 0.000280247, 0.000261025, 0.000301723, 0.0004624, 0.000877635");
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00595618, 0.00585266, 0.00580427, 0.005763, 0.0057744, 0.00590221, 0.00627813");
+          values ("0.00344004, 0.00328463, 0.003249, 0.00324007, 0.00328357, 0.00343606, 0.00382458");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00438301, 0.00428467, 0.004223, 0.00417812, 0.00418849, 0.00432154, 0.00471436");
+          values ("0.000247124, 0.000104374, 6.04748e-05, 4.37117e-05, 8.65878e-05, 0.000249732, 0.000668071");
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00578583, 0.00568337, 0.00563609, 0.00559533, 0.0056069, 0.0057339, 0.00610804");
+          values ("0.00364381, 0.00349726, 0.00346221, 0.00345222, 0.0034945, 0.00364607, 0.00403389");
         }
       }
     }

@@ -168,30 +168,30 @@ library (peral_tt) {
     }
   }
   cell (peral_dlhq_1) {
-    area : 38.7072;
-    cell_leakage_power : 96.7659;
+    area : 29.0304;
+    cell_leakage_power : 57.1851;
     leakage_power () {
-      value : 99.7363;
+      value : 52.4318;
       when : "!D&!GATE&!Q";
     }
     leakage_power () {
-      value : 95.6167;
+      value : 46.519;
       when : "!D&!GATE&Q";
     }
     leakage_power () {
-      value : 99.9423;
+      value : 52.6376;
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 92.7818;
+      value : 43.6841;
       when : "D&!GATE&Q";
     }
     leakage_power () {
-      value : 99.7363;
+      value : 74.4352;
       when : "!D&GATE&!Q";
     }
     leakage_power () {
-      value : 92.7818;
+      value : 73.4029;
       when : "D&GATE&Q";
     }
     latch (IQ, IQN) {
@@ -210,52 +210,52 @@ library (peral_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.133679, 0.378218, 0.534195, 0.79219, 1.22398, 1.9435, 3.14261", \
-            "0.163682, 0.408292, 0.564553, 0.822598, 1.25441, 1.97394, 3.17307", \
-            "0.19383, 0.438292, 0.59461, 0.852708, 1.28457, 2.00413, 3.20327", \
-            "0.246794, 0.492733, 0.649103, 0.907264, 1.33918, 2.05879, 3.25796", \
-            "0.321063, 0.57625, 0.732525, 0.990615, 1.42253, 2.14216, 3.34136", \
-            "0.415873, 0.691323, 0.84786, 1.10652, 1.53826, 2.25779, 3.45695", \
-            "0.527069, 0.845212, 1.00141, 1.25938, 1.6916, 2.4116, 3.61054" \
+            "0.127121, 0.367966, 0.524132, 0.782236, 1.2141, 1.93366, 3.13281", \
+            "0.157292, 0.398046, 0.55451, 0.812699, 1.24462, 1.96421, 3.16337", \
+            "0.187718, 0.428167, 0.584692, 0.842965, 1.27496, 1.99461, 3.19381", \
+            "0.239387, 0.481153, 0.637694, 0.896025, 1.3281, 2.04783, 3.24708", \
+            "0.311392, 0.56126, 0.717559, 0.975749, 1.4078, 2.12755, 3.32684", \
+            "0.403265, 0.671594, 0.827857, 1.08641, 1.51816, 2.23776, 3.437", \
+            "0.511518, 0.819666, 0.975136, 1.23274, 1.66469, 2.38458, 3.58352" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.049354, 0.356112, 0.575266, 0.941018, 1.5539, 2.57541, 4.27791", \
-            "0.0493514, 0.356106, 0.575365, 0.941074, 1.55395, 2.57543, 4.27791", \
-            "0.0495474, 0.356136, 0.575352, 0.941079, 1.55394, 2.57541, 4.27791", \
-            "0.0546063, 0.3562, 0.575378, 0.941074, 1.55395, 2.57543, 4.27791", \
-            "0.0670543, 0.358407, 0.57615, 0.94112, 1.55394, 2.57543, 4.27791", \
-            "0.0890888, 0.363268, 0.578605, 0.942833, 1.55484, 2.57544, 4.27791", \
-            "0.122461, 0.376142, 0.582714, 0.944655, 1.55675, 2.57728, 4.27866" \
+            "0.0488397, 0.359741, 0.579044, 0.944852, 1.55774, 2.57923, 4.28173", \
+            "0.0488496, 0.359741, 0.579141, 0.944872, 1.55774, 2.57924, 4.28174", \
+            "0.0492689, 0.359777, 0.579131, 0.944903, 1.55777, 2.57925, 4.28173", \
+            "0.0550475, 0.35981, 0.579155, 0.94489, 1.55777, 2.57925, 4.28174", \
+            "0.0684447, 0.362043, 0.579983, 0.944942, 1.55777, 2.57925, 4.28174", \
+            "0.0921637, 0.366687, 0.582255, 0.946667, 1.55868, 2.57926, 4.28174", \
+            "0.128344, 0.379337, 0.586232, 0.948546, 1.56059, 2.58108, 4.28248" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.198351, 0.385801, 0.474842, 0.617585, 0.854972, 1.25015, 1.9084", \
-            "0.224964, 0.412541, 0.501818, 0.644572, 0.881968, 1.27717, 1.93546", \
-            "0.254331, 0.441841, 0.531152, 0.673932, 0.911341, 1.30658, 1.96489", \
-            "0.315093, 0.502611, 0.591958, 0.73476, 0.9722, 1.36748, 2.02587", \
-            "0.415489, 0.61449, 0.704032, 0.846823, 1.08423, 1.47953, 2.13802", \
-            "0.553134, 0.783242, 0.875031, 1.01913, 1.2569, 1.65199, 2.31046", \
-            "0.741861, 1.02246, 1.11813, 1.26319, 1.50119, 1.89742, 2.55651" \
+            "0.173791, 0.318882, 0.382063, 0.480184, 0.641287, 0.908879, 1.35445", \
+            "0.200694, 0.345883, 0.409306, 0.507434, 0.668555, 0.936153, 1.38174", \
+            "0.230311, 0.375411, 0.438861, 0.537008, 0.698139, 0.965762, 1.41138", \
+            "0.290576, 0.436004, 0.499467, 0.597625, 0.758775, 1.02643, 1.47209", \
+            "0.384545, 0.545186, 0.609135, 0.707327, 0.868384, 1.13598, 1.58166", \
+            "0.512777, 0.706421, 0.773084, 0.872796, 1.0348, 1.30246, 1.74792", \
+            "0.689567, 0.934319, 1.00641, 1.10855, 1.27055, 1.53837, 1.98498" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0583656, 0.216991, 0.322921, 0.509865, 0.831885, 1.37346, 2.27737", \
-            "0.0583692, 0.216976, 0.322912, 0.50988, 0.831943, 1.37349, 2.27737", \
-            "0.0583822, 0.216981, 0.32288, 0.509866, 0.831946, 1.37349, 2.2774", \
-            "0.0593623, 0.21703, 0.322917, 0.50988, 0.831938, 1.37349, 2.27739", \
-            "0.0737459, 0.220488, 0.324336, 0.510333, 0.832029, 1.37351, 2.27739", \
-            "0.0984129, 0.235863, 0.334296, 0.515956, 0.83462, 1.37418, 2.27741", \
-            "0.133531, 0.264116, 0.351075, 0.524698, 0.839674, 1.378, 2.28005" \
+            "0.0516331, 0.165895, 0.231827, 0.353165, 0.566839, 0.929887, 1.53771", \
+            "0.0516294, 0.165909, 0.231871, 0.35316, 0.566876, 0.929895, 1.53775", \
+            "0.0516552, 0.165861, 0.231855, 0.353174, 0.566871, 0.929911, 1.53775", \
+            "0.0544873, 0.165862, 0.231788, 0.353156, 0.566862, 0.929909, 1.53775", \
+            "0.0717432, 0.172199, 0.234936, 0.354383, 0.567185, 0.929953, 1.53775", \
+            "0.0990637, 0.191959, 0.247718, 0.362586, 0.571704, 0.932018, 1.53816", \
+            "0.137628, 0.227613, 0.271067, 0.375723, 0.578345, 0.93634, 1.54172" \
           );
         }
       }
@@ -267,52 +267,52 @@ library (peral_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.255256, 0.498386, 0.654429, 0.912425, 1.34422, 2.06374, 3.26286", \
-            "0.289461, 0.532872, 0.689117, 0.947116, 1.3789, 2.09842, 3.29755", \
-            "0.32003, 0.563555, 0.719882, 0.977885, 1.40967, 2.12919, 3.32832", \
-            "0.366595, 0.610177, 0.766524, 1.02452, 1.45629, 2.17581, 3.37493", \
-            "0.431587, 0.675178, 0.831517, 1.08951, 1.52129, 2.2408, 3.43992", \
-            "0.516054, 0.759659, 0.915967, 1.17398, 1.60577, 2.32528, 3.52439", \
-            "0.616513, 0.860189, 1.01649, 1.27452, 1.70632, 2.42583, 3.62494" \
+            "0.12089, 0.361391, 0.517498, 0.775617, 1.2075, 1.92708, 3.12622", \
+            "0.150368, 0.390754, 0.547211, 0.805373, 1.2373, 1.95691, 3.15608", \
+            "0.178044, 0.418208, 0.574712, 0.832943, 1.26492, 1.98457, 3.18377", \
+            "0.224341, 0.465975, 0.622514, 0.880806, 1.31285, 2.03256, 3.23181", \
+            "0.290761, 0.539469, 0.695834, 0.954047, 1.38608, 2.10582, 3.3051", \
+            "0.376866, 0.641374, 0.797558, 1.0557, 1.4875, 2.20711, 3.40635", \
+            "0.477546, 0.77437, 0.930042, 1.18756, 1.61917, 2.33862, 3.53758" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0493553, 0.355928, 0.575325, 0.941072, 1.55391, 2.57541, 4.27791", \
-            "0.0493663, 0.355953, 0.575329, 0.941074, 1.5539, 2.57541, 4.27791", \
-            "0.0493841, 0.35596, 0.575333, 0.941062, 1.55394, 2.57541, 4.27791", \
-            "0.0494064, 0.355968, 0.575342, 0.941087, 1.55391, 2.57541, 4.27791", \
-            "0.0494216, 0.355954, 0.575357, 0.941077, 1.55395, 2.57544, 4.27791", \
-            "0.0495107, 0.355951, 0.575315, 0.941077, 1.55395, 2.57543, 4.27791", \
-            "0.0497148, 0.355947, 0.575342, 0.941056, 1.55394, 2.57543, 4.27791" \
+            "0.0487169, 0.359775, 0.579069, 0.944846, 1.55774, 2.57923, 4.28173", \
+            "0.0487149, 0.359779, 0.579148, 0.944893, 1.55773, 2.57924, 4.28174", \
+            "0.0492384, 0.35976, 0.579139, 0.944905, 1.55777, 2.57923, 4.28173", \
+            "0.0540633, 0.359785, 0.579135, 0.944906, 1.55777, 2.57925, 4.28173", \
+            "0.0646083, 0.36152, 0.579615, 0.944935, 1.55777, 2.57925, 4.28173", \
+            "0.0843113, 0.365896, 0.581266, 0.94575, 1.55814, 2.57926, 4.28174", \
+            "0.114334, 0.376598, 0.585083, 0.947245, 1.55922, 2.58005, 4.28203" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.219277, 0.403765, 0.492791, 0.635518, 0.872918, 1.26816, 1.92651", \
-            "0.253739, 0.438455, 0.527646, 0.670383, 0.907787, 1.30304, 1.96142", \
-            "0.283319, 0.468055, 0.557333, 0.700065, 0.937482, 1.33275, 1.99116", \
-            "0.327825, 0.512557, 0.601819, 0.744564, 0.981982, 1.37728, 2.03575", \
-            "0.390165, 0.574864, 0.664134, 0.806881, 1.04432, 1.43966, 2.09822", \
-            "0.473147, 0.657689, 0.746953, 0.889714, 1.12716, 1.52256, 2.18126", \
-            "0.576303, 0.761886, 0.85116, 0.993932, 1.2314, 1.62681, 2.28566" \
+            "0.209836, 0.35274, 0.415966, 0.514047, 0.675169, 0.942813, 1.38847", \
+            "0.241849, 0.385151, 0.448318, 0.546413, 0.707541, 0.97519, 1.42087", \
+            "0.266306, 0.409694, 0.473111, 0.571206, 0.732341, 0.999997, 1.4457", \
+            "0.301501, 0.444995, 0.508394, 0.606505, 0.767639, 1.03531, 1.48104", \
+            "0.349687, 0.493064, 0.556295, 0.654343, 0.815477, 1.08318, 1.52897", \
+            "0.410938, 0.554694, 0.618004, 0.715963, 0.87683, 1.14419, 1.59006", \
+            "0.483084, 0.627152, 0.690392, 0.788357, 0.94937, 1.21689, 1.66249" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0580798, 0.215848, 0.322454, 0.50963, 0.831878, 1.37345, 2.27737", \
-            "0.0580819, 0.215868, 0.32246, 0.509732, 0.831913, 1.37349, 2.27737", \
-            "0.0580593, 0.215881, 0.322452, 0.509729, 0.831923, 1.37349, 2.27739", \
-            "0.058031, 0.215909, 0.322475, 0.509736, 0.831913, 1.37349, 2.2774", \
-            "0.0580387, 0.215927, 0.322495, 0.509753, 0.831917, 1.3735, 2.27739", \
-            "0.0585813, 0.215824, 0.322463, 0.509715, 0.831927, 1.37349, 2.2774", \
-            "0.0615193, 0.215911, 0.322499, 0.509755, 0.831925, 1.3735, 2.2774" \
+            "0.0514199, 0.164489, 0.231345, 0.352856, 0.566723, 0.929832, 1.5377", \
+            "0.051505, 0.164547, 0.231313, 0.352957, 0.566816, 0.929896, 1.53775", \
+            "0.0515267, 0.16458, 0.231331, 0.35296, 0.566819, 0.929895, 1.53775", \
+            "0.0515121, 0.164632, 0.231398, 0.353013, 0.566828, 0.929905, 1.53775", \
+            "0.0515918, 0.164309, 0.231086, 0.352744, 0.566758, 0.929892, 1.53775", \
+            "0.0520573, 0.16455, 0.231113, 0.352436, 0.566011, 0.929246, 1.53739", \
+            "0.0541203, 0.16423, 0.230903, 0.352469, 0.56626, 0.929064, 1.53671" \
           );
         }
       }
@@ -322,26 +322,26 @@ library (peral_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00690839, 0.00709858, 0.00712507, 0.00711701, 0.00699687, 0.00655188, 0.00545335", \
-            "0.00681088, 0.00698685, 0.00700855, 0.00700478, 0.00689049, 0.00645459, 0.00536593", \
-            "0.00674262, 0.00690309, 0.0069297, 0.00693196, 0.00682594, 0.00640027, 0.00532142", \
-            "0.00672235, 0.00685567, 0.0068873, 0.00689771, 0.00680553, 0.00640085, 0.00534523", \
-            "0.00686099, 0.00694792, 0.00697941, 0.00699832, 0.00693214, 0.00657255, 0.00557222", \
-            "0.00734475, 0.0073562, 0.00738366, 0.0074082, 0.00738063, 0.00711176, 0.00623635", \
-            "0.00856018, 0.00844492, 0.00845818, 0.00847846, 0.00848569, 0.00835572, 0.00773036" \
+            "0.0060044, 0.00626369, 0.00630253, 0.00630362, 0.00618926, 0.0057483, 0.00465305", \
+            "0.00590734, 0.0061414, 0.00618385, 0.00619224, 0.00608646, 0.00565575, 0.0045703", \
+            "0.0058441, 0.00604852, 0.00608893, 0.00610538, 0.00600985, 0.00559048, 0.00451716", \
+            "0.00583825, 0.00600111, 0.00604618, 0.00607156, 0.00599333, 0.00559774, 0.00454933", \
+            "0.00600089, 0.00609937, 0.00614263, 0.00617517, 0.00612285, 0.00577686, 0.00478742", \
+            "0.00652141, 0.00652039, 0.00655339, 0.00658798, 0.00657395, 0.00632071, 0.00546028", \
+            "0.00780765, 0.0076334, 0.00764571, 0.00767011, 0.00768589, 0.00756888, 0.00695957" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00945323, 0.00956343, 0.00957873, 0.00961053, 0.00961753, 0.00960191, 0.0096301", \
-            "0.00931634, 0.00944097, 0.00945473, 0.00946948, 0.00947759, 0.00948194, 0.00949175", \
-            "0.0092735, 0.00939275, 0.00940923, 0.00942417, 0.00943428, 0.00944337, 0.0094569", \
-            "0.00927431, 0.00937361, 0.00939541, 0.00941205, 0.00942592, 0.00944117, 0.00946185", \
-            "0.00946644, 0.0095063, 0.00953089, 0.0095498, 0.00956612, 0.00958845, 0.00961875", \
-            "0.0100357, 0.00996026, 0.00997749, 0.00999513, 0.0100115, 0.0100353, 0.0100766", \
-            "0.0113654, 0.0110888, 0.0110881, 0.0110948, 0.0111052, 0.0111217, 0.0111615" \
+            "0.00849298, 0.00863097, 0.0086486, 0.00867793, 0.00868578, 0.00867409, 0.00869836", \
+            "0.00836391, 0.00851179, 0.00852901, 0.00854464, 0.00855381, 0.00855939, 0.00856916", \
+            "0.00832415, 0.0084651, 0.00848635, 0.00850304, 0.00851459, 0.00852472, 0.00853848", \
+            "0.00834881, 0.00845452, 0.00848021, 0.00849909, 0.00851453, 0.00853069, 0.00855162", \
+            "0.008596, 0.00860455, 0.00863033, 0.00865056, 0.00866845, 0.00869116, 0.00872148", \
+            "0.00926833, 0.00908673, 0.00910183, 0.00911787, 0.0091337, 0.00915662, 0.00919686", \
+            "0.0107652, 0.0102699, 0.0102561, 0.0102548, 0.0102588, 0.0102713, 0.0103081" \
           );
         }
       }
@@ -351,35 +351,35 @@ library (peral_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0132931, 0.0134647, 0.0134927, 0.0134774, 0.0133331, 0.0128469, 0.0117002", \
-            "0.0131362, 0.0133072, 0.0133127, 0.0132986, 0.0131583, 0.012679, 0.0115393", \
-            "0.0130871, 0.0132697, 0.0132805, 0.0132679, 0.0131331, 0.0126606, 0.0115293", \
-            "0.0131004, 0.0132789, 0.0133084, 0.0133001, 0.0131769, 0.0127254, 0.0116166", \
-            "0.0132672, 0.0134448, 0.0134651, 0.0134634, 0.0133657, 0.0129635, 0.0119146", \
-            "0.0137739, 0.0139501, 0.013969, 0.013976, 0.0139226, 0.01362, 0.0127051", \
-            "0.0150334, 0.0152073, 0.0152319, 0.0152448, 0.0152353, 0.0150843, 0.0144367" \
+            "0.0066221, 0.00686596, 0.00690508, 0.00690649, 0.00679433, 0.00635783, 0.00526501", \
+            "0.00642443, 0.00666832, 0.00670601, 0.00671292, 0.00660884, 0.00618157, 0.00510002", \
+            "0.00635552, 0.00657136, 0.00660737, 0.006621, 0.00652553, 0.00611042, 0.00504082", \
+            "0.00638304, 0.00656763, 0.00661395, 0.00663676, 0.0065578, 0.00616554, 0.0051228", \
+            "0.00668843, 0.00681661, 0.00686134, 0.0068937, 0.0068425, 0.00650009, 0.00551864", \
+            "0.00762523, 0.00766627, 0.00770396, 0.00774077, 0.00772861, 0.007481, 0.00663127", \
+            "0.00985631, 0.00975579, 0.00977635, 0.00980638, 0.00982725, 0.00971707, 0.00912056" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0136233, 0.0137445, 0.0137821, 0.0138142, 0.0137979, 0.0138038, 0.0138101", \
-            "0.0134429, 0.0135692, 0.0135729, 0.013587, 0.0135897, 0.0136021, 0.0136073", \
-            "0.0133882, 0.0135236, 0.0135457, 0.0135531, 0.013561, 0.0135701, 0.0135853", \
-            "0.0134039, 0.0135397, 0.0135554, 0.0135674, 0.0135745, 0.0135861, 0.0136052", \
-            "0.0135798, 0.0137131, 0.0137302, 0.0137419, 0.0137522, 0.0137661, 0.0137913", \
-            "0.014093, 0.0142189, 0.0142388, 0.0142518, 0.0142623, 0.0142763, 0.0143094", \
-            "0.0153553, 0.0154642, 0.0154861, 0.0155021, 0.015514, 0.0155262, 0.0155568" \
+            "0.00834561, 0.00849872, 0.00853686, 0.008592, 0.00855827, 0.00856346, 0.00857326", \
+            "0.00812547, 0.00827996, 0.00829561, 0.00831705, 0.00831886, 0.00833556, 0.00833794", \
+            "0.00807787, 0.0082387, 0.00826265, 0.0082721, 0.00828222, 0.00829223, 0.00830951", \
+            "0.00811952, 0.00827704, 0.00829587, 0.00831256, 0.00832111, 0.00833304, 0.0083527", \
+            "0.00833047, 0.00848427, 0.00850579, 0.00852111, 0.0085343, 0.0085486, 0.00857255", \
+            "0.0088767, 0.00902157, 0.00904475, 0.00906092, 0.00907408, 0.009091, 0.00912093", \
+            "0.010159, 0.0102846, 0.0103101, 0.0103292, 0.0103444, 0.0103573, 0.0103876" \
           );
         }
       }
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00170412;
-      rise_capacitance : 0.00170375;
-      fall_capacitance : 0.00170449;
+      capacitance : 0.00167415;
+      rise_capacitance : 0.00167376;
+      fall_capacitance : 0.00167453;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
@@ -388,20 +388,20 @@ library (peral_tt) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.00392778, -0.172294, -0.297991, -0.433517", \
-            "0.149408, -0.0252194, -0.156737, -0.297367", \
-            "0.261279, 0.0851625, -0.0517788, -0.197638", \
-            "0.366203, 0.188597, 0.0492982, -0.100677" \
+            "0.094377, 0.238742, 0.360758, 0.48256", \
+            "0.250338, 0.350128, 0.451989, 0.558718", \
+            "0.362374, 0.444585, 0.543336, 0.657736", \
+            "0.468714, 0.542158, 0.645828, 0.768802" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.127224, 0.00989507, -0.0680001, -0.152601", \
-            "0.307083, 0.180142, 0.0967158, 0.00464362", \
-            "0.480093, 0.342894, 0.253484, 0.158498", \
-            "0.672079, 0.5278, 0.43448, 0.335923" \
+            "0.111661, 0.0194575, -0.0441973, -0.112501", \
+            "0.287498, 0.182174, 0.118618, 0.0477064", \
+            "0.451455, 0.332231, 0.259196, 0.185149", \
+            "0.633526, 0.503675, 0.42105, 0.335934" \
           );
         }
       }
@@ -412,20 +412,20 @@ library (peral_tt) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.00998025, 0.178767, 0.304776, 0.440244", \
-            "-0.139311, 0.0350935, 0.166945, 0.306776", \
-            "-0.248265, -0.0697057, 0.0671948, 0.212522", \
-            "-0.350356, -0.167938, -0.0265139, 0.123097" \
+            "-0.0929146, -0.236627, -0.359236, -0.481809", \
+            "-0.248604, -0.347793, -0.449604, -0.558133", \
+            "-0.360254, -0.440606, -0.542795, -0.65639", \
+            "-0.467427, -0.53768, -0.643793, -0.767343" \
           );
         }
         fall_constraint (constraint_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.118097, -0.00249861, 0.0748476, 0.158731", \
-            "-0.296589, -0.170872, -0.0879984, 0.00250068", \
-            "-0.46327, -0.327028, -0.239035, -0.146441", \
-            "-0.647288, -0.50441, -0.412963, -0.318234" \
+            "-0.10257, -0.010625, 0.0532977, 0.121717", \
+            "-0.277667, -0.171343, -0.10665, -0.0365515", \
+            "-0.436917, -0.315652, -0.243546, -0.168541", \
+            "-0.613511, -0.479788, -0.397379, -0.313945" \
           );
         }
       }
@@ -433,60 +433,60 @@ library (peral_tt) {
         when : "!GATE&!Q";
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000787055, -0.000803215, -0.000807327, -0.000812321, -0.00081846, -0.000827544, -0.000842279");
+          values ("-0.000872018, -0.000886232, -0.00089049, -0.000895092, -0.000900939, -0.000909717, -0.000923804");
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00111097, 0.00112537, 0.00112746, 0.00112952, 0.00113135, 0.00113286, 0.00113484");
+          values ("0.00115171, 0.00116351, 0.00116537, 0.00116751, 0.00116946, 0.00117118, 0.00117316");
         }
       }
       internal_power () {
         when : "!GATE&Q";
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.000415106, -0.000426375, -0.000426299, -0.00042623, -0.000426103, -0.000425727, -0.000425406");
+          values ("-0.000520666, -0.000531266, -0.000531173, -0.000531107, -0.000530992, -0.000530656, -0.000530356");
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.000578192, 0.000585965, 0.000586577, 0.000586165, 0.000584377, 0.000580509, 0.000573295");
+          values ("0.000661107, 0.000667456, 0.00066798, 0.000667556, 0.000665947, 0.000662527, 0.000656265");
         }
       }
     }
     pin (GATE) {
       direction : "input";
       clock : true;
-      capacitance : 0.00156251;
-      rise_capacitance : 0.00156077;
-      fall_capacitance : 0.00156425;
+      capacitance : 0.0030987;
+      rise_capacitance : 0.00309388;
+      fall_capacitance : 0.00310352;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (width_4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.123376, 0.28882, 0.403396, 0.493418");
+          values ("0.0891434, 0.29825, 0.41926, 0.509924");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00515897, 0.00499122, 0.00494188, 0.00495867, 0.00513696, 0.00566497, 0.00694046");
+          values ("0.00049021, 0.000314718, 0.000295153, 0.000351075, 0.000567861, 0.00112884, 0.00242147");
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00736034, 0.00721256, 0.00717446, 0.00720776, 0.0074002, 0.00793555, 0.00919789");
+          values ("0.00419241, 0.00402529, 0.00402723, 0.00409755, 0.00432039, 0.00487034, 0.0061289");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00536228, 0.00519452, 0.0051494, 0.00516898, 0.00535024, 0.00588087, 0.0071588");
+          values ("0.000211606, 3.80851e-05, 2.05276e-05, 7.86806e-05, 0.000297694, 0.000861371, 0.00215814");
         }
         fall_power (passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0071525, 0.00700703, 0.00696903, 0.00700229, 0.00719285, 0.00772519, 0.00898303");
+          values ("0.00445134, 0.00429288, 0.00429201, 0.00436075, 0.00458166, 0.00512998, 0.00638689");
         }
       }
     }

@@ -173,8 +173,8 @@ def place_stages(cell):
 
 # CELL DESCRIPTIONS
 
-# Widths come from schematic-level sweeps against sg13g2_inv_1 at tt and ss, and
-# stay provisional until the inv_1 bench runs on the extracted cell.
+# Widths from schematic-level sweeps against sg13g2_inv_1 at tt and ss. The inv_1 bench
+# on the extracted cell keeps them inside the locked delay, power and leakage rows.
 INV_1 = Cell(
     name="peral_inv_1",
     outputs=("Y",),
@@ -184,8 +184,8 @@ INV_1 = Cell(
     pmos_width=0.94,
 )
 
-# A first leakage sizing, narrower than the kit's 0.74 and 1.12 um by about the
-# inverter's ratios. The a22oi_1 bench will tune it.
+# Narrower than the kit's 0.74 and 1.12 um by about the inverter's ratios. The a22oi_1
+# bench on the extracted cell keeps them inside the locked rows, so they were not tuned.
 A22OI_1 = Cell(
     name="peral_a22oi_1",
     outputs=("Y",),
@@ -195,39 +195,52 @@ A22OI_1 = Cell(
     pmos_width=0.94,
 )
 
-# Storage latch, sized in doc/leakage_study.md: every device at the narrowest contacted
-# width. D drives the input clocked inverter directly, so the storage node qint holds !D
-# and Q is taken through an inverter from qint. The GATE inverters stand at either end of
-# the loop, which starts and ends on the rails, so only the output stage breaks the strip.
-def latch_device(name, drain, gate, source, width=0.30):
-    return Device(name, NMOS if name.startswith("MN") else PMOS, drain, gate, source, width)
+# STORAGE LATCH
+
+# D drives the input clocked inverter directly, so the storage node qint holds !D and Q is
+# taken through an inverter from qint. The GATE inverters stand at either end of the loop,
+# which starts and ends on the rails, so only the output stage breaks the strip. With
+# one GATE inverter, GATE and GATE_B clock both clocked inverters and GATE_BB goes.
+FIRST_LATCH = {name: 0.30 for name in ("MN0", "MP0", "MN1", "MP1", "MN2", "MP2", "MN3", "MP3",
+                                       "MN4", "MP4", "MN5", "MP5", "MN6", "MP6", "MN7", "MP7")}
 
 
-DLHQ_1 = Cell(
-    name="peral_dlhq_1",
-    outputs=("Q",),
-    inputs=("D", "GATE"),
-    latch=("D", "GATE"),
-    storage=("qint_b", "qint"),
-    stages=(
+def latch(name, widths, single_gate=False):
+    """peral_dlhq_1's topology with a width for each device, in the two GATE inverter form
+    (GATE_B and GATE_BB) or the single one (GATE and GATE_B)."""
+    def device(label, drain, gate, source):
+        return Device(label, NMOS if label.startswith("MN") else PMOS, drain, gate, source, widths[label])
+
+    late = "GATE" if single_gate else "GATE_BB"
+    stages = [
         Stage("gate_b",
-              (latch_device("MN0", "GATE_B", "GATE", "VSS"), latch_device("MP0", "GATE_B", "GATE", "VDD")),
+              (device("MN0", "GATE_B", "GATE", "VSS"), device("MP0", "GATE_B", "GATE", "VDD")),
               (("MN0", "MP0"),)),
         Stage("loop",
-              (latch_device("MN2", "n1", "GATE_BB", "VSS"), latch_device("MN3", "qint", "D", "n1"),
-               latch_device("MN4", "qint", "qint_b", "n2"), latch_device("MN5", "n2", "GATE_B", "VSS"),
-               latch_device("MP2", "p1", "GATE_B", "VDD"), latch_device("MP3", "qint", "D", "p1"),
-               latch_device("MP4", "qint", "qint_b", "p2"), latch_device("MP5", "p2", "GATE_BB", "VDD")),
+              (device("MN2", "n1", late, "VSS"), device("MN3", "qint", "D", "n1"),
+               device("MN4", "qint", "qint_b", "n2"), device("MN5", "n2", "GATE_B", "VSS"),
+               device("MP2", "p1", "GATE_B", "VDD"), device("MP3", "qint", "D", "p1"),
+               device("MP4", "qint", "qint_b", "p2"), device("MP5", "p2", late, "VDD")),
               (("MN2", "MP2"), ("MN3", "MP3"), ("MN4", "MP4"), ("MN5", "MP5"))),
-        Stage("gate_bb",
-              (latch_device("MN1", "GATE_BB", "GATE_B", "VSS"), latch_device("MP1", "GATE_BB", "GATE_B", "VDD")),
-              (("MN1", "MP1"),)),
-        Stage("output",
-              (latch_device("MN6", "qint_b", "qint", "VSS"), latch_device("MP6", "qint_b", "qint", "VDD"),
-               latch_device("MN7", "Q", "qint", "VSS"), latch_device("MP7", "Q", "qint", "VDD")),
-              (("MN6", "MP6"), ("MN7", "MP7"))),
-    ),
-)
+    ]
+    if not single_gate:
+        stages.append(Stage("gate_bb",
+                            (device("MN1", "GATE_BB", "GATE_B", "VSS"), device("MP1", "GATE_BB", "GATE_B", "VDD")),
+                            (("MN1", "MP1"),)))
+    stages.append(Stage("output",
+                        (device("MN6", "qint_b", "qint", "VSS"), device("MP6", "qint_b", "qint", "VDD"),
+                         device("MN7", "Q", "qint", "VSS"), device("MP7", "Q", "qint", "VDD")),
+                        (("MN6", "MP6"), ("MN7", "MP7"))))
+    return Cell(name=name, outputs=("Q",), inputs=("D", "GATE"), latch=("D", "GATE"),
+                storage=("qint_b", "qint"), stages=tuple(stages))
+
+
+# The drawn candidate chosen in doc/leakage_study.md: one GATE inverter, the storage loop at
+# 0.15 um for its hold leakage, the output NMOS widened to 0.45 um for the GATE to Q fall,
+# and every other device at 0.30 um, the narrowest contacted width, because each of them
+# is on a timed arc.
+DLHQ_1_WIDTHS = dict(FIRST_LATCH, MN4=0.15, MP4=0.15, MN5=0.15, MP5=0.15, MN6=0.15, MP6=0.15, MN7=0.45)
+DLHQ_1 = latch("peral_dlhq_1", DLHQ_1_WIDTHS, single_gate=True)
 
 TAP = Cell(name="peral_tap")
 

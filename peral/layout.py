@@ -10,13 +10,17 @@ from peral.cells import network
 from peral.route import Board, RouteError, grow, overlaps
 
 # SG13G2 RULES USED BY THE BUILDER
+ACTIV_WIDTH = 0.15               # Act.a
 ACTIV_ENCLOSE_CONT = 0.07        # Cnt.c
+CONT_SPACE = 0.18                # Cnt.b
 CONT_TO_GATE = 0.11              # Cnt.f
+ACTIV_BEYOND_GATE = 0.23         # Act.c
 ACTIV_SPACE = 0.21               # Act.b
 POLY_ENDCAP = 0.18               # Gat.c
 POLY_SPACE = 0.18                # Gat.b
 POLY_ENCLOSE_CONT = 0.07         # Cnt.d
 GATE_CONT_TO_ACTIV = 0.14        # Cnt.e
+GATE_TO_JOG = 0.07               # Gat.d
 METAL1_ENDCAP = 0.05             # M1.c1
 METAL1_SPACE = 0.18              # M1.b
 
@@ -25,6 +29,7 @@ PSD_ENCLOSE_ACTIV = 0.18         # pSD.c, and a cell's pSD stops at its sides
 
 CONT_HALF = t.CONTACT / 2
 DIFFUSION_END = CONT_HALF + ACTIV_ENCLOSE_CONT       # contact centre to the end of its Activ
+CONTACTED_WIDTH = 2 * DIFFUSION_END                   # narrowest diffusion that holds a contact
 TAB = CONT_HALF + POLY_ENCLOSE_CONT                   # half a gate contact's poly pad
 RAILS = ("VDD", "VSS")
 TRACK_PITCH = 0.40               # a pad, M1.b and half a wire
@@ -184,14 +189,46 @@ def links(cell, nodes, needed):
             and node.nets["nmos"] == node.nets["pmos"] and node.nets["nmos"] not in RAILS}
 
 
+def diffusion_widths(nodes, gates):
+    """Widths of the diffusion that meets at each node, by (node, row)."""
+    widths = defaultdict(set)
+    for gate in gates:
+        for row, width in gate.widths.items():
+            widths[(gate.left, row)].add(width)
+            widths[(gate.right, row)].add(width)
+        for row in nodes[gate.right].bridged:
+            widths[(gate.right, row)].add(min(widths[(gate.left, row)]))
+    return widths
+
+
+def narrow_edge(widths, width, contacted):
+    """Least distance from a node to the poly edge of a device whose diffusion steps there, or 0.0."""
+    narrowest = min(widths)
+    beyond = max(narrowest, CONTACTED_WIDTH) if contacted else narrowest
+    if width > beyond + 1e-9:
+        # this device's Activ steps down at the node, so its gate keeps Act.c to the step
+        return ACTIV_BEYOND_GATE
+    if contacted and width < CONTACTED_WIDTH - 1e-9:
+        return DIFFUSION_END + GATE_TO_JOG
+    if width < max(widths) - 1e-9:
+        return GATE_TO_JOG
+    return 0.0
+
+
 def space_columns(nodes, gates, needed, linked, spread):
-    def clearance(index, half):
+    widths = diffusion_widths(nodes, gates)
+
+    def clearance(index, gate):
+        half = gate.length / 2
         if index in linked:
             # a link's contact may stand level with the next gate's
             return max(TAB + POLY_SPACE + half, 2 * TAB + POLY_SPACE)
-        if any(node == index for node, _ in needed):
-            return CONT_HALF + CONT_TO_GATE + half
-        return (TAB + POLY_SPACE + half) / 2
+        contacted = {row for node, row in needed if node == index}
+        edge = max((narrow_edge(widths[(index, row)], width, row in contacted)
+                    for row, width in gate.widths.items()), default=0.0)
+        if contacted:
+            return max(CONT_HALF + CONT_TO_GATE + half, edge + half)
+        return max((TAB + POLY_SPACE + half) / 2, edge + half)
 
     x = 0.0
     for gate in gates:
@@ -201,9 +238,8 @@ def space_columns(nodes, gates, needed, linked, spread):
             if gate.left - 1 in linked or gate.left in linked:
                 x = max(x, nodes[gate.left - 1].x + 2 * TAB + POLY_SPACE + spread)
         left.x = x
-        half = gate.length / 2
-        gate.x = left.x + clearance(gate.left, half) + spread / 2
-        x = gate.x + clearance(gate.right, half) + spread / 2
+        gate.x = left.x + clearance(gate.left, gate) + spread / 2
+        x = gate.x + clearance(gate.right, gate) + spread / 2
         right.x = x
 
 
@@ -277,6 +313,19 @@ def draw(cell, spread):
             activ.append((row, (snap(left), y0, snap(right), y1)))
             spans[(gate.left, row)].append((y0, y1))
             spans[(gate.right, row)].append((y0, y1))
+
+    # CONTACT PADS
+    # Beside a device narrower than a contact, the diffusion widens from the band edge over the contact region only.
+    reach = {}
+    for index, row in sorted(needed):
+        y0 = max(low for low, _ in spans[(index, row)])
+        y1 = min(high for _, high in spans[(index, row)])
+        if y1 - y0 < CONTACTED_WIDTH - 1e-9:
+            y0, y1 = band(cell, row, CONTACTED_WIDTH)
+            x = nodes[index].x
+            activ.append((row, (snap(x - DIFFUSION_END), y0, snap(x + DIFFUSION_END), y1)))
+        reach[(index, row)] = (y0, y1)
+
     boxes["Activ"] += [box for _, box in activ]
     gap = (max((box[3] for row, box in activ if row == "nmos"), default=t.NMOS_BAND[0]),
            min((box[1] for row, box in activ if row == "pmos"), default=t.PMOS_BAND[1]))
@@ -285,10 +334,7 @@ def draw(cell, spread):
     for index, row in sorted(needed):
         node = nodes[index]
         net = node.nets[row]
-        y0 = max(low for low, _ in spans[(index, row)])
-        y1 = min(high for _, high in spans[(index, row)])
-        if y1 - y0 < t.CONTACT + 2 * ACTIV_ENCLOSE_CONT - 1e-9:
-            raise LayoutError(f"{cell.name}: diffusion {y1 - y0:.3f} um is too narrow for a contact")
+        y0, y1 = reach[(index, row)]
         toward_rail = (row == "nmos") == (net in RAILS)
         y = y0 + DIFFUSION_END if toward_rail else y1 - DIFFUSION_END
         node.contact[row] = (node.x - CONT_HALF, snap(y - CONT_HALF), node.x + CONT_HALF, snap(y + CONT_HALF))
@@ -400,6 +446,8 @@ def poly_pieces(cell, gates, activ, gap):
 
 
 def band(cell, row, width):
+    if width < ACTIV_WIDTH - 1e-9:
+        raise LayoutError(f"{cell.name}: a {width} um {row} device is narrower than Act.a allows ({ACTIV_WIDTH} um)")
     if row == "nmos":
         y0, y1 = t.NMOS_BAND[0], t.NMOS_BAND[0] + width
         fits = y1 <= t.NMOS_BAND[1] + 1e-9
@@ -463,6 +511,9 @@ def fits(board, plan, net, y, verticals, low, high):
         _, x, piece = vertical
         for other_x, other_y, other in plan.tabs:
             if other is vertical:
+                # a track that meets a link away from the link's own contact needs Cnt.b to it
+                if 1e-9 < abs(other_y - y) < t.CONTACT + CONT_SPACE - 1e-9:
+                    return False
                 continue
             partner = other[2]
             if piece is not None and partner is not None and partner.gate is piece.gate:

@@ -6,6 +6,10 @@ import klayout.db as db
 from peral import template as t
 
 # SG13G2 RULES
+ACTIV_WIDTH = 0.15               # Act.a
+ACTIV_SPACE = 0.21               # Act.b
+ACTIV_BEYOND_GATE = 0.23         # Act.c
+GATE_SPACE_ACTIV = 0.07          # Gat.d
 NWELL_ENCLOSE_NTAP = 0.24        # NW.e
 NWELL_ENCLOSE_PMOS = 0.31        # NW.c
 NWELL_SPACE_NMOS = 0.31          # NW.d
@@ -175,11 +179,13 @@ def strips(sheet):
     return lines
 
 
+def device_activ(sheet):
+    return sheet.region(t.LAYERS["Activ"]) - sheet.area(t.ptap_box(sheet.width), t.ntap_box(sheet.width))
+
+
 def devices(sheet):
-    width = sheet.width
-    activ = sheet.region(t.LAYERS["Activ"])
     nwell = sheet.region(t.LAYERS["NWell"])
-    device = activ - sheet.area(t.ptap_box(width), t.ntap_box(width))
+    device = device_activ(sheet)
     return device.overlapping(nwell), device.not_overlapping(nwell)
 
 
@@ -209,6 +215,26 @@ def bands(sheet):
     pmos, nmos = devices(sheet)
     lines = sheet.each("band", f"NMOS Activ outside y {t.NMOS_BAND}", nmos - sheet.rows(*t.NMOS_BAND))
     lines += sheet.each("band", f"PMOS Activ outside y {t.PMOS_BAND}", pmos - sheet.rows(*t.PMOS_BAND))
+    return lines
+
+
+def jogs(sheet):
+    device = device_activ(sheet)
+    activ = sheet.region(t.LAYERS["Activ"])
+    poly = sheet.region(t.LAYERS["GatPoly"])
+    euclidian = db.Region.Euclidian
+
+    narrow = device.width_check(sheet.units(ACTIV_WIDTH), metrics=euclidian)
+    lines = [f"Act.a: device Activ narrower than {ACTIV_WIDTH} {sheet.where(pair)}" for pair in narrow.each()]
+    crowded = device.space_check(sheet.units(ACTIV_SPACE), metrics=euclidian)
+    lines += [f"Act.b: device Activ space or notch under {ACTIV_SPACE} {sheet.where(pair)}" for pair in crowded.each()]
+    # Poly that crosses Activ meets its edges head on, which the separation check does not count.
+    near = poly.separation_check(activ, sheet.units(GATE_SPACE_ACTIV), metrics=euclidian)
+    lines += [f"Gat.d: GatPoly closer than {GATE_SPACE_ACTIV} to Activ {sheet.where(pair)}" for pair in near.each()]
+    short = device.enclosing_check(poly, sheet.units(ACTIV_BEYOND_GATE), metrics=db.Region.Projection)
+    lines += [f"Act.c: Activ beyond a gate under {ACTIV_BEYOND_GATE} {sheet.where(pair)}" for pair in short.each()]
+    lines += [f"Gat.f: gate is not a rectangle {sheet.where(gate)}"
+              for gate in (poly & activ).merged().each() if not gate.is_box()]
     return lines
 
 
@@ -262,7 +288,7 @@ def routing(sheet):
     return lines
 
 
-ITEMS = (boundary, rails, strips, wells, implants, bands, sides, pins, routing)
+ITEMS = (boundary, rails, strips, wells, implants, bands, jogs, sides, pins, routing)
 
 
 def check(path, cell_name):

@@ -10,7 +10,7 @@ from peral.block_timing import read_report
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-DECODE_PERIOD = 2.87     # ns; half of it lies between the decode path's delay at ss with and without the pair
+DECODE_PERIOD = 2.48     # ns; half of it lies between the decode path's delay at ss with and without the pair
 BUDGET = 0.3             # input and output budgets as a share of a short period
 PLANTED = re.compile(r"^\+ peral_\w+ ", re.MULTILINE)
 

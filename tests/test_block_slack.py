@@ -162,7 +162,7 @@ def test_worst_hold_path_ends_at_an_input_latch(run):
     path = hold_path(log)
     *_, path_slack = read_path(path)
     assert path_slack == pytest.approx(reported, abs=5e-5)
-    assert f" {CLOCK_TO_Q - SKEW:.4f} ^ input external delay\n" in path
+    assert re.search(rf" {CLOCK_TO_Q - SKEW:.4f} [\^v] input external delay\n", path)
 
 
 def test_hand_slack_matches_the_log(run):
@@ -216,7 +216,7 @@ def test_path_missing_an_inverter_fails(run):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("timing_type : hold_falling;", "timing_type : hold_other;", "no fall_constraint table in hold_falling"),
+    ("timing_type : hold_falling;", "timing_type : hold_other;", "_constraint table in hold_falling"),
     ("cell_fall (delay_7x7)", "cell_fall_x (delay_7x7)", "no cell_fall table"),
     ("variable_1 : constrained_pin_transition;", "variable_1 : related_pin_transition;", "indexed by"),
 ])

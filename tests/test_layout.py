@@ -2,6 +2,7 @@ import dataclasses
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from peral import build, cells, layout, route
@@ -17,6 +18,18 @@ MODELS = {"nmos": cells.NMOS, "pmos": cells.PMOS}
 
 def gate_lines(drawing):
     return [box for box in drawing.boxes["GatPoly"] if box[3] - box[1] > 1.0]
+
+
+def region(boxes):
+    shapes = db.Region()
+    for box in boxes:
+        shapes.insert(db.Box(*(round(value / t.DBU) for value in box)))
+    return shapes.merged()
+
+
+def device_activ(drawing):
+    strips = region([t.ptap_box(drawing.width), t.ntap_box(drawing.width)])
+    return region(drawing.boxes["Activ"]) - strips
 
 
 # CELLS OF THE LIBRARY
@@ -90,10 +103,10 @@ def test_clocked_buffer_cuts_its_clock_column_and_shares_diffusion():
 
 def test_latch_stages_place_with_one_break():
     placed = cells.network(DLHQ_1)
-    # the loop starts and ends on the rails, so only the output stage, which starts on
-    # qint_b or Q, breaks the strip
+    # The loop starts and ends on the rails, and the output stage's two inverters meet only at a
+    # rail, so the strip breaks once, inside the output stage.
     assert placed.breaks == (6,)
-    assert [stage[3] for stage in placed.stages] == [(), (), (), (0,)]
+    assert [stage[3] for stage in placed.stages] == [(), (), (1,)]
     cut = [column for column in placed.columns
            if len({layout.network_device(DLHQ_1, device[0]).gate for device in (column.nmos, column.pmos)}) == 2]
     assert len(cut) == 2
@@ -152,16 +165,82 @@ def test_column_with_two_gates_and_full_bands_fails():
         layout.build_drawing(dataclasses.replace(cell, stages=wide))
 
 
-# ERRORS
+# NARROW DEVICES
 
-def test_device_wider_than_its_band_fails():
-    with pytest.raises(layout.LayoutError, match="does not fit"):
-        layout.build_drawing(dataclasses.replace(INV_1, nmos_width=1.30))
+def gate_regions(drawing):
+    return sorted((region(drawing.boxes["GatPoly"]) & region(drawing.boxes["Activ"])).merged().each(),
+                  key=lambda gate: (gate.bbox().bottom, gate.bbox().left))
 
 
-def test_device_too_narrow_for_a_contact_fails():
-    with pytest.raises(layout.LayoutError, match="too narrow"):
-        layout.build_drawing(dataclasses.replace(INV_1, nmos_width=0.29))
+def test_narrow_channels_are_drawn_at_their_widths():
+    cell = stage_cell("narrow_clocked_buffer")
+    gates = gate_regions(layout.build_drawing(cell))
+    assert all(gate.is_box() for gate in gates)
+    heights = sorted(round(gate.bbox().height() * t.DBU, 3) for gate in gates)
+    assert heights == sorted(device.width for stage in cell.stages for device in stage.devices)
+
+
+def beside(activ, x, rows):
+    """Heights of the Activ pieces that a thin vertical slice at x meets between two heights."""
+    piece = activ & db.Region(db.Box(x - 1, rows[0], x + 1, rows[1]))
+    return [round(part.bbox().height() * t.DBU, 3) for part in piece.each()]
+
+
+def test_narrow_contacts_sit_on_pads_and_series_nodes_stay_narrow():
+    drawing = layout.build_drawing(stage_cell("narrow_clocked_buffer"))
+    activ = device_activ(drawing)
+    enclosure = round(layout.ACTIV_ENCLOSE_CONT / t.DBU)
+    padded = 0
+    for contact in region(drawing.boxes["Cont"]).each():
+        if not (db.Region(contact.bbox()) - activ).is_empty():
+            continue
+        pad = contact.bbox().enlarged(enclosure, enclosure)
+        band = t.NMOS_BAND if pad.top < t.NMOS_BAND[1] / t.DBU else t.PMOS_BAND
+        rows = (round(band[0] / t.DBU), round(band[1] / t.DBU))
+        if not any(height < layout.CONTACTED_WIDTH - 1e-9 for x in (pad.left - 1, pad.right + 1)
+                   for height in beside(activ, x, rows)):
+            continue
+        padded += 1
+        assert (db.Region(pad) - activ).is_empty()
+        edge = pad.bottom if band == t.NMOS_BAND else pad.top
+        assert edge * t.DBU == pytest.approx(band[0] if band == t.NMOS_BAND else band[1])
+    # NMOS: VSS between MN0 and MN1, Y and the far VSS; PMOS: VDD and Y
+    assert padded == 5
+
+    # the series nodes n1 and p1 lie between the clocked inverter's two gates
+    nmos = [gate.bbox() for gate in gate_regions(drawing) if gate.bbox().bottom == round(t.NMOS_BAND[0] / t.DBU)]
+    middle = (nmos[1].right + nmos[2].left) // 2
+    assert beside(activ, middle, (0, round(t.ROW_HEIGHT / t.DBU))) == [0.15, 0.15]
+
+
+def jog_distances(drawing):
+    """Each vertical Activ edge inside a diffusion, with its distance to the nearest poly."""
+    distances = []
+    for polygon in device_activ(drawing).each():
+        box = polygon.bbox()
+        for edge in polygon.each_edge():
+            if edge.dx() == 0 and box.left < edge.x1 < box.right:
+                x = edge.x1 * t.DBU
+                jog = (x, min(edge.y1, edge.y2) * t.DBU, x, max(edge.y1, edge.y2) * t.DBU)
+                distances.append(min(layout.spaced(jog, poly) for poly in drawing.boxes["GatPoly"]))
+    return distances
+
+
+def test_narrow_jogs_keep_clear_of_the_poly():
+    distances = jog_distances(layout.build_drawing(stage_cell("narrow_clocked_buffer")))
+    # NMOS: four pad jogs; PMOS: three pad jogs and the step down from MP0
+    assert len(distances) == 8
+    assert min(distances) >= layout.GATE_TO_JOG - 1e-9
+
+
+def test_device_under_act_a_fails():
+    with pytest.raises(layout.LayoutError, match="Act.a"):
+        layout.build_drawing(dataclasses.replace(INV_1, nmos_width=0.145))
+
+
+def test_device_at_act_a_draws():
+    drawing = layout.build_drawing(dataclasses.replace(INV_1, nmos_width=0.15))
+    assert drawing.width == pytest.approx(3 * t.SITE_WIDTH)
 
 
 def placed(monkeypatch, columns, breaks=(), devices=None):
@@ -265,13 +344,9 @@ def test_notches_under_the_spacing_rule_are_filled():
 # TRACKS OF A CELL OF STAGES
 
 def test_latch_wiring_leaves_no_poly_notch():
-    import klayout.db as db
-    drawing = layout.build_drawing(DLHQ_1)
-    poly = db.Region()
-    for box in drawing.boxes["GatPoly"]:
-        poly.insert(db.Box(*(round(value * 1000) for value in box)))
-    assert poly.merged().space_check(180).is_empty()
-    assert poly.merged().notch_check(180).is_empty()
+    poly = region(layout.build_drawing(DLHQ_1).boxes["GatPoly"])
+    assert poly.space_check(180).is_empty()
+    assert poly.notch_check(180).is_empty()
 
 
 def test_track_search_past_its_count_fails(monkeypatch):
@@ -298,6 +373,15 @@ def test_cut_column_takes_its_nmos_contact_below_the_pmos_one(nmos_y, pmos_y, fi
     plan = layout.Plan(tabs=[(vertical["pmos"][1], pmos_y, vertical["pmos"])])
     board = route.Board((-1.0, -1.0, 10.0, 6.0))
     assert layout.fits(board, plan, vertical["nmos"][0], nmos_y, [vertical["nmos"]], 1.0, 4.0) == fits
+
+
+@pytest.mark.parametrize("y, fits", [(4.0, True), (3.66, True), (3.665, False)],
+                         ids=["on the link contact", "Cnt.b apart", "5 nm closer"])
+def test_track_keeps_cont_space_to_a_link_contact(y, fits):
+    link = ("qint_b", 2.0, None)
+    plan = layout.Plan(tabs=[(2.0, 1.0, link), (2.0, 4.0, link)])
+    board = route.Board((-1.0, -1.0, 10.0, 6.0))
+    assert layout.fits(board, plan, "qint_b", y, [link], 1.0, 4.0) == fits
 
 
 def test_stage_net_joined_in_one_row_only_fails():

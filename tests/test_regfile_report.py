@@ -44,8 +44,8 @@ def test_cell_counts_are_the_rtl_instances(written):
 
 
 def test_area_and_utilisation_by_hand(written):
-    # device area from the LEF sizes and the counts: 20 x 1.44, 28 x 2.88 and 23 x 7.68, times 5.04
-    device = (20 * 1.44 + 28 * 2.88 + 23 * 7.68) * 5.04
+    # device area from the LEF sizes and the counts: 20 x 1.44, 28 x 2.88 and 23 x 5.76, times 5.04
+    device = (20 * 1.44 + 28 * 2.88 + 23 * 5.76) * 5.04
     assert float(value(written, "area of the device cells").split()[0]) == pytest.approx(device, abs=0.05)
     definition = (BLOCK / "regfile.def").read_text()
     rows = re.findall(r"^ROW \S+ PeralSite \d+ \d+ \S+ DO (\d+) BY 1", definition, re.MULTILINE)

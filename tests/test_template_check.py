@@ -1,3 +1,4 @@
+import dataclasses
 import random
 import subprocess
 import sys
@@ -16,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 EDGES = ("left", "bottom", "right", "top")
 STEP = t.GRID
 AT_AND_PAST = pytest.mark.parametrize("past", [0.0, STEP], ids=["at limit", "past limit"])
+NARROW_INV = dataclasses.replace(INV_1, nmos_width=tc.ACTIV_WIDTH, pmos_width=tc.ACTIV_WIDTH)
 
 
 # HELPERS
@@ -60,6 +62,16 @@ def device(drawing, band):
 
 def expect(past, failing):
     return failing if past else set()
+
+
+def gate_line(drawing):
+    return next(box for box in drawing.boxes["GatPoly"] if box[3] - box[1] > 1.0)
+
+
+def nmos_boxes(drawing, height):
+    """NMOS Activ boxes of one height, left to right."""
+    return sorted(box for box in drawing.boxes["Activ"]
+                  if box[1] == t.NMOS_BAND[0] and round(box[3] - box[1], 3) == height)
 
 
 # REAL CELLS
@@ -152,6 +164,64 @@ def test_psd_corner_space_to_nfet_gate(past, tmp_path):
     assert rules(drawing, tmp_path) == expect(past, {"pSD.j"})
 
 
+# JOGS
+
+def test_narrow_inverter_is_clean(tmp_path):
+    assert check(write(NARROW_INV, tmp_path), NARROW_INV.name) == []
+
+
+@AT_AND_PAST
+def test_device_activ_width(past, tmp_path):
+    drawing = build_drawing(NARROW_INV)
+    (channel,) = nmos_boxes(drawing, tc.ACTIV_WIDTH)
+    move(drawing, "Activ", channel, "top", channel[1] + tc.ACTIV_WIDTH - past)
+    assert rules(drawing, tmp_path) == expect(past, {"Act.a"})
+
+
+# A bar above the contact pad, and for a notch a prong that joins them, opening toward the gate.
+@AT_AND_PAST
+@pytest.mark.parametrize("shape", ["space", "notch"])
+def test_device_activ_space_and_notch(shape, past, tmp_path):
+    drawing = build_drawing(NARROW_INV)
+    pad = nmos_boxes(drawing, 0.3)[-1]
+    bottom = snap(pad[3] + tc.ACTIV_SPACE - past)
+    drawing.boxes["Activ"].append((pad[0], bottom, pad[2], snap(bottom + tc.ACTIV_WIDTH)))
+    if shape == "notch":
+        drawing.boxes["Activ"].append((snap(pad[2] - tc.ACTIV_WIDTH), pad[3], pad[2], bottom))
+    assert rules(drawing, tmp_path) == expect(past, {"Act.b"})
+
+
+@AT_AND_PAST
+def test_gate_poly_space_to_jog(past, tmp_path):
+    drawing = build_drawing(NARROW_INV)
+    pad = nmos_boxes(drawing, 0.3)[-1]
+    move(drawing, "Activ", pad, "left", gate_line(drawing)[2] + tc.GATE_SPACE_ACTIV - past)
+    assert rules(drawing, tmp_path) == expect(past, {"Gat.d"})
+
+
+def step_nmos(drawing, x):
+    """The NMOS diffusion of INV_1 steps down to a contact's width at x, beyond the gate."""
+    nmos = device(drawing, t.NMOS_BAND)
+    replace(drawing, "Activ", nmos, (nmos[0], nmos[1], x, nmos[3]))
+    drawing.boxes["Activ"].append((x, nmos[1], nmos[2], snap(nmos[1] + 0.3)))
+
+
+# At the limit the step is flush with the poly edge, where the gate is still a rectangle and
+# only Act.c reports the step. Past it the step lies under the gate.
+@AT_AND_PAST
+def test_gate_sees_one_width(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    step_nmos(drawing, snap(gate_line(drawing)[2] - past))
+    assert rules(drawing, tmp_path) == ({"Gat.f"} if past else {"Act.c"})
+
+
+@AT_AND_PAST
+def test_activ_beyond_a_gate_before_a_step(past, tmp_path):
+    drawing = build_drawing(INV_1)
+    step_nmos(drawing, snap(gate_line(drawing)[2] + tc.ACTIV_BEYOND_GATE - past))
+    assert rules(drawing, tmp_path) == expect(past, {"Act.c"})
+
+
 # BANDS
 
 @AT_AND_PAST
@@ -161,10 +231,12 @@ def test_nmos_band(past, tmp_path):
     assert rules(drawing, tmp_path) == expect(past, {"band", "pSD.j"})
 
 
-# The band's lower edge is also the NW.c and pSD.i limit.
+# The band's lower edge is also the NW.c and pSD.i limit. The gate contact in the gap is
+# taken out first, because the stretched Activ would run under it and bend the gate (Gat.f).
 @AT_AND_PAST
 def test_pmos_band(past, tmp_path):
     drawing = build_drawing(INV_1)
+    drawing.boxes["GatPoly"].remove(next(box for box in drawing.boxes["GatPoly"] if box[3] - box[1] < 1.0))
     move(drawing, "Activ", device(drawing, t.PMOS_BAND), "bottom", t.PMOS_BAND[0] - past)
     assert rules(drawing, tmp_path) == expect(past, {"band", "NW.c", "pSD.i"})
 

@@ -10,9 +10,9 @@ module peral_dlhq_1 (Q, D, GATE);
       Q = D;
 
   specify
-    (D => Q) = (0.4083, 0.4125);
-    (posedge GATE => (Q +: D)) = (0.5329, 0.4385);
-    $setuphold(negedge GATE, D, 0.6721, 0.4402);
-    $width(posedge GATE, 0.4934);
+    (D => Q) = (0.3980, 0.3459);
+    (posedge GATE => (Q +: D)) = (0.3908, 0.3852);
+    $setuphold(negedge GATE, D, 0.7688, 0.1217);
+    $width(posedge GATE, 0.5099);
   endspecify
 endmodule

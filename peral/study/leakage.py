@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from peral.liberty import LibertyError, parse
+from peral.study import sizing
 
 # CORNERS AND FILES
 CORNERS = {
@@ -1005,7 +1006,7 @@ def delay_table(results, order):
     return lines
 
 
-def document(currents, bulks, stack_checks, candidate_list, results, chosen, extracted, checked):
+def document(currents, bulks, stack_checks, candidate_list, results, chosen, extracted, checked, drawn=None):
     kit_label = KIT_CELL
     order = [kit_label] + [candidate.label for candidate in candidate_list]
     lines = ["# Latch leakage study", "",
@@ -1014,8 +1015,10 @@ def document(currents, bulks, stack_checks, candidate_list, results, chosen, ext
              "peral_dlhq_1 spends almost all of its life holding, so its hold-state leakage at ss is the "
              "figure it is sized for. The latch is a static latch with a buffered GATE, an input clocked "
              "inverter driven by D, a storage inverter, a clocked feedback inverter and an output inverter, "
-             "16 devices with no D inverter. The study measures how off current moves with width, length "
-             "and stacking, then compares latch candidates built from those findings with sg13g2_dlhq_1.", "",
+             "with no D inverter. The study measures how off current moves with width, length and stacking, "
+             "then compares latch candidates built from those findings with sg13g2_dlhq_1, first from their "
+             "schematics and then drawn and extracted. The library's latch is the drawn candidate chosen at "
+             "the end, with one GATE inverter and a narrow storage loop.", "",
              "| corner | models | VDD (V) | temperature (C) |", "|---|---|---|---|"]
     for corner, settings in CORNERS.items():
         lines.append(f"| {corner} | {settings['section']} | {settings['vdd']:g} | {settings['temp']:g} |")
@@ -1060,8 +1063,9 @@ def document(currents, bulks, stack_checks, candidate_list, results, chosen, ext
                      f"| {ratio:.4f} |")
     lines.append("")
 
-    lines += ["## Latch candidates", "",
-              f"Every candidate uses our topology, with each device at least 0.30 um wide (0.16 um contact and "
+    lines += ["## Schematic candidates", "",
+              f"These candidates are simulated from their schematics, with no layout. Every candidate uses our "
+              f"topology, with each device at least 0.30 um wide (0.16 um contact and "
               f"0.07 um enclosure each side) and NMOS at L = 0.13 um. The kit's sg13g2_dlhq_1 is read from "
               f"$PDK_ROOT/{KIT}/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl at run time and simulated in the "
               f"same deck form. Stacked inverters have two series devices per network at the same width. Keeper "
@@ -1086,21 +1090,25 @@ def document(currents, bulks, stack_checks, candidate_list, results, chosen, ext
     lines.append("")
 
     lines += recommendation(candidate_list, results, chosen, currents)
+    lines += drawn if drawn is not None else [
+        "## Drawn candidates", "", f"This section is filled by `{COMMAND} --extracted`, which draws and extracts "
+        "each candidate. It was not run for this version of the note.", ""]
     lines += extracted_section(extracted)
     lines += liberty_section(*checked, extracted is not None)
     return "\n".join(lines)
 
 
 def recommendation(candidate_list, results, chosen, currents):
-    lines = ["## Recommendation", ""]
+    lines = ["## First sizing", ""]
     if chosen is None:
         return lines + [f"No candidate keeps every delay within {DELAY_LIMIT:g} times the kit's at both corners, "
-                        "so none is recommended.", ""]
+                        "so none was chosen.", ""]
     candidate = next(item for item in candidate_list if item.label == chosen["label"])
     hold_ss = results[chosen["label"]]["ss"][0]
     kit_ss = results[KIT_CELL]["ss"][0]
     ratio = chosen["leakage_ratio"]["ss"]
-    lines += [f"We recommend **{candidate.label}** ({candidate.about}). Of the candidates whose worst delay "
+    lines += [f"The first latch was drawn as **{candidate.label}** ({candidate.about}), because the builder "
+              f"could not yet draw a device under 0.30 um. Of the candidates whose worst delay "
               f"stays within {DELAY_LIMIT:g} times the kit's at tt and ss, it has the least hold leakage at ss, "
               f"where leakage within {NEAR * 100:g} percent of the least counts as equal and the smaller worst "
               f"delay decides. It leaks {ratio:.3f} times the kit's mean ({pico(mean(hold_ss.values()))} pW against "
@@ -1147,8 +1155,7 @@ def stretch_reason(results, currents):
             f"widening the output to buy back the delay costs more than it saves. A PMOS at 0.15 um leaks "
             f"{currents['ss'][('p', 0.3, MINIMUM_LENGTH, 1)] / currents['ss'][('p', NARROW, MINIMUM_LENGTH, 1)]:.1f} "
             f"times less than at 0.3 um, so narrow PMOS under the gate (with the diffusion widened at the "
-            f"contacts) is the change that could approach the stretch, which our layout builder cannot draw yet, "
-            f"because it gives a device one width along its whole column.")
+            f"contacts) is the change that could approach the stretch. The drawn candidates below use it.")
 
 
 def extracted_section(extracted, areas=None):
@@ -1298,7 +1305,7 @@ def extracted_finding(leakage, delay):
     ratios = " and ".join(f"{delay[corner]:.2f} at {corner}" for corner in CORNERS)
     if slow:
         words.append(f"Its worst delay is {ratios} times the kit's, over the {DELAY_LIMIT} that the delay row "
-                     "will bind once the latch's bench exists, because extraction adds wiring and diffusion "
+                     "binds, because extraction adds wiring and diffusion "
                      "capacitance to devices sized at the narrowest width.")
     else:
         words.append(f"Its worst delay is {ratios} times the kit's, within {DELAY_LIMIT}.")
@@ -1380,7 +1387,20 @@ def study(extracted_dir=None, runs=RUNS):
               f"Liberty {row.kit * 1e12:.1f} ps, ratio {row.ratio:.4f}, swapped {row.swapped:.4f}")
     failures += liberty_failures(checked[0])
 
-    text = document(currents, bulks, stack_checks, candidate_list, results, chosen, extracted, checked)
+    # drawn candidates, and the library's latch against the choice
+    drawn = None
+    if extracted_list is not None:
+        try:
+            found = sizing.study()
+        except sizing.SizingError as error:
+            raise StudyError(f"drawn candidates: {error}") from error
+        drawn = sizing.section(found, f"{COMMAND} --extracted")
+        failures += sizing.drawn_failures(found)
+        rows, crossed = sizing.cross_check(found, extracted[0][f"{CELL} extracted"])
+        drawn += sizing.cross_lines(rows, f"{COMMAND} --extracted")
+        failures += crossed
+
+    text = document(currents, bulks, stack_checks, candidate_list, results, chosen, extracted, checked, drawn)
     print(f"study ran in {time.perf_counter() - start:.0f} s with {WORKERS} ngspice processes of one thread each")
     return text, failures
 

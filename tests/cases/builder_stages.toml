@@ -22,3 +22,26 @@ columns = [["MN1", "MP1"], ["MN2", "MP2"]]
 name = "clear"
 devices = [["MN3", "nmos", "Y", "CLR", "VSS", 0.3]]
 columns = [["MN3", ""]]
+
+# Narrow devices: the clocked inverter's series devices are at Act.a, the enable inverter
+# shares its rail nodes with them, and the clear device is 0.20 um. Every contact beside a
+# narrow device needs a pad, and the series nodes n1 and p1 stay narrow.
+[narrow_clocked_buffer]
+outputs = ["Y"]
+inputs = ["A", "EN", "CLR"]
+
+[[narrow_clocked_buffer.stage]]
+name = "enable"
+devices = [["MN0", "nmos", "ENB", "EN", "VSS", 0.3], ["MP0", "pmos", "ENB", "EN", "VDD", 0.4]]
+columns = [["MN0", "MP0"]]
+
+[[narrow_clocked_buffer.stage]]
+name = "clocked"
+devices = [["MN1", "nmos", "n1", "EN", "VSS", 0.15], ["MN2", "nmos", "Y", "A", "n1", 0.15],
+           ["MP1", "pmos", "p1", "ENB", "VDD", 0.15], ["MP2", "pmos", "Y", "A", "p1", 0.15]]
+columns = [["MN1", "MP1"], ["MN2", "MP2"]]
+
+[[narrow_clocked_buffer.stage]]
+name = "clear"
+devices = [["MN3", "nmos", "Y", "CLR", "VSS", 0.2]]
+columns = [["MN3", ""]]

@@ -11,11 +11,11 @@ The template is described in doc/template.md, and the review of the plan in doc/
 | cell | function | sites | area (um2) | nearest kit cell |
 |---|---|---|---|---|
 | peral_inv_1 | Y = !A | 3 | 7.2576 | sg13g2_inv_1 (5.4432) |
-| peral_dlhq_1 | Q follows D while GATE is high | 16 | 38.7072 | sg13g2_dlhq_1 (30.8448) |
+| peral_dlhq_1 | Q follows D while GATE is high | 12 | 29.0304 | sg13g2_dlhq_1 (30.8448) |
 | peral_a22oi_1 | Y = !(A1&A2 \| B1&B2) | 6 | 14.5152 | sg13g2_a22oi_1 (10.8864) |
 | peral_tap | well and substrate tie at row ends | 1 | 2.4192 | none |
 
-What the request asks for and is not built yet is listed in signoff/pending. peral_dlhq_1's topology and sizes come from doc/leakage_study.md, which compares it with sg13g2_dlhq_1 on both extracted netlists. Its Liberty carries setup, hold and pulse width as well as its delays, and doc/latch_timing.md compares these with sg13g2_dlhq_1's Liberty.
+What the request asks for and is not built yet is listed in signoff/pending. peral_dlhq_1's topology and sizes come from doc/leakage_study.md, which draws, extracts and benches latch candidates against sg13g2_dlhq_1 and fails if the latch in `peral/cells.py` is not the one it chooses. The latch has one GATE inverter and a storage loop of 0.15 um devices, whose diffusion widens to 0.30 um only where a contact lands (doc/template.md). Its Liberty carries setup, hold and pulse width as well as its delays, and doc/latch_timing.md compares these with sg13g2_dlhq_1's Liberty.
 
 ## Building
 
@@ -27,7 +27,7 @@ make study    # places the handout's functions and writes build/doc/euler_study.
 make extract-kit    # extracts sg13g2_inv_1, sg13g2_a22oi_1 and sg13g2_dlhq_1 with signoff/kit.toml (also part of make)
 make bench    # runs each cell and its kit cell on the bench into build/bench (also part of make)
 make datasheets     # writes build/datasheets/CELL.md and CELL.svg from the bench, Liberty, LEF and GDS (also part of make)
-make leakage-study  # DC sweeps, latch candidates and both extracted latches into doc/leakage_study.md
+make leakage-study  # DC sweeps, schematic and drawn latch candidates and both extracted latches into doc/leakage_study.md
 ```
 
 Characterisation and the benches against the kit are described in doc/characterisation.md, and each cell has a one-page datasheet in doc/datasheets/. It runs one ngspice process per table on `nproc` workers (set JOBS to use fewer).

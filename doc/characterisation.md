@@ -70,10 +70,10 @@ Each cell is compared with its nearest kit cell by `peral/bench.py`, which share
 | peral_inv_1 | ss | 1.105 | 0.970 | 0.807 |
 | peral_a22oi_1 | tt | 1.122 | 0.956 | 0.825 |
 | peral_a22oi_1 | ss | 1.129 | 0.957 | 0.830 |
-| peral_dlhq_1 | tt | 1.732 | 0.590 | 0.290 |
-| peral_dlhq_1 | ss | 1.843 | 0.593 | 0.253 |
+| peral_dlhq_1 | tt | 1.376 | 0.555 | 0.146 |
+| peral_dlhq_1 | ss | 1.434 | 0.559 | 0.144 |
 
-These come from `.venv/bin/python -m peral.bench --out build/bench`, and signoff's spec check printed the same ratios. peral_dlhq_1 misses its delay row (at most 1.5), and the miss is pending. The latch's output rise and fall times are 3.3 to 3.5 times the kit's, because its output inverter and GATE buffers are 0.30 um devices.
+These come from `.venv/bin/python -m peral.bench --out build/bench`, and signoff's spec check printed the same ratios. The latch's output rise time is 3.4 times the kit's at tt and 3.5 times at ss, and its fall time 2.6 times at both, because its output PMOS is 0.30 um and its NMOS 0.45 um against the kit's 1.12 and 0.74 um. A wider output costs hold leakage, which the drawn candidates of doc/leakage_study.md count, and the delay row is met without it.
 
 Two tests hold the bench to our Liberty. At 96.6 ps and 23.4 fF, a point of the tables, the slowest bench delay of each AOI pin and edge equals the Liberty entry within 2 percent, and the AOI's rise and fall differ there by about a quarter. At the bench's own point, the inverter's power equals C V^2 f plus the Liberty's rise and fall energy times f plus its leakage within 3 percent, of which the load's share is 1.44 uW of about 1.74 uW.
 
@@ -83,8 +83,8 @@ Two tests hold the bench to our Liberty. At 96.6 ps and 23.4 fF, a point of the 
 |---|---|---|---|
 | peral_inv_1 | 1 | 2 | 8.7 |
 | peral_a22oi_1 | 12 | 13 | 253.5 |
-| peral_dlhq_1 | none (GATE held high for D to Q) | 50 at tt, 53 at ss, with 967 and 998 transient runs | 903.4 |
+| peral_dlhq_1 | none (GATE held high for D to Q) | 50 at tt and ss, with 1002 and 980 transient runs | 867.9 |
 
-The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The latch's time comes from such a run of `peral.characterise --jobs 1 peral_dlhq_1`, taken with this round's searches.
+The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The latch's time comes from such a run of `peral.characterise --jobs 1 peral_dlhq_1` on the resized latch, pinned to core 7 while other work ran on cores 0 to 6. The first latch took 903.4 s in the same kind of run.
 
 In one run of .ci/run on a clean clone at the commit that added the latch's characterisation, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 783.0 s with two workers and the whole of .ci/run 1319 s. The same run for the two logic cells alone took 291.6 s and 657 s in the previous round, so the latch adds about 490 s, most of it in its setup and hold searches. Tabulating every side state will not scale to peral_a222oi_1, whose inputs each have nine, so that cell will need the slowest states chosen from a few grid points first.

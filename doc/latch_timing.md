@@ -17,19 +17,19 @@ We read these Liberty files:
 
 | figure | sg13g2_dlhq_1 (ps) | peral_dlhq_1 (ps) | ratio | difference (ps) |
 |---|---|---|---|---|
-| D to Q rise | 216.8 | 244.0 | 1.125 | 27.2 |
-| D to Q fall | 192.4 | 284.4 | 1.478 | 92.0 |
-| D to Q, worst | 216.8 (rise) | 284.4 (fall) | 1.312 | 67.6 |
-| GATE to Q rise | 190.9 | 366.8 | 1.922 | 175.9 |
-| GATE to Q fall | 197.1 | 307.3 | 1.559 | 110.2 |
-| GATE to Q, worst | 197.1 (fall) | 366.8 (rise) | 1.860 | 169.6 |
-| setup, D rising | 108.8 | -4.9 | n/a | -113.7 |
-| setup, D falling | 45.8 | 131.1 | 2.864 | 85.3 |
-| setup, worst | 108.8 (rise) | 131.1 (fall) | 1.206 | 22.4 |
-| hold, D rising | -100.5 | 11.2 | n/a | 111.7 |
-| hold, D falling | -36.3 | -122.0 | n/a | -85.7 |
-| hold, worst | -36.3 (fall) | 11.2 (rise) | n/a | 47.5 |
-| min pulse width, GATE high | 128.5 | 133.8 | 1.041 | 5.3 |
+| D to Q rise | 216.8 | 236.0 | 1.088 | 19.2 |
+| D to Q fall | 192.4 | 242.9 | 1.263 | 50.5 |
+| D to Q, worst | 216.8 (rise) | 242.9 (fall) | 1.120 | 26.1 |
+| GATE to Q rise | 190.9 | 229.4 | 1.202 | 38.5 |
+| GATE to Q fall | 197.1 | 280.2 | 1.421 | 83.1 |
+| GATE to Q, worst | 197.1 (fall) | 280.2 (fall) | 1.421 | 83.1 |
+| setup, D rising | 108.8 | 113.1 | 1.040 | 4.4 |
+| setup, D falling | 45.8 | 116.9 | 2.553 | 71.1 |
+| setup, worst | 108.8 (rise) | 116.9 (fall) | 1.075 | 8.1 |
+| hold, D rising | -100.5 | -111.6 | n/a | -11.1 |
+| hold, D falling | -36.3 | -107.8 | n/a | -71.5 |
+| hold, worst | -36.3 (fall) | -107.8 (fall) | n/a | -71.5 |
+| min pulse width, GATE high | 128.5 | 102.3 | 0.796 | -26.2 |
 
 Made by `.venv/bin/python -m peral.study.latch --ours build/lib`.
 
@@ -37,18 +37,18 @@ Made by `.venv/bin/python -m peral.study.latch --ours build/lib`.
 
 | figure | sg13g2_dlhq_1 (ps) | peral_dlhq_1 (ps) | ratio | difference (ps) |
 |---|---|---|---|---|
-| D to Q rise | 330.9 | 397.6 | 1.201 | 66.7 |
-| D to Q fall | 294.3 | 465.0 | 1.580 | 170.8 |
-| D to Q, worst | 330.9 (rise) | 465.0 (fall) | 1.405 | 134.1 |
-| GATE to Q rise | 290.8 | 602.8 | 2.073 | 312.0 |
-| GATE to Q fall | 304.3 | 503.7 | 1.655 | 199.4 |
-| GATE to Q, worst | 304.3 (fall) | 602.8 (rise) | 1.981 | 298.5 |
-| setup, D rising | 167.0 | -0.8 | n/a | -167.9 |
-| setup, D falling | 75.2 | 214.4 | 2.851 | 139.2 |
-| setup, worst | 167.0 (rise) | 214.4 (fall) | 1.284 | 47.4 |
-| hold, D rising | -153.7 | 10.1 | n/a | 163.8 |
-| hold, D falling | -60.8 | -204.2 | n/a | -143.4 |
-| hold, worst | -60.8 (fall) | 10.1 (rise) | n/a | 70.9 |
-| min pulse width, GATE high | 167.5 | 226.0 | 1.349 | 58.4 |
+| D to Q rise | 330.9 | 382.5 | 1.156 | 51.5 |
+| D to Q fall | 294.3 | 390.8 | 1.328 | 96.5 |
+| D to Q, worst | 330.9 (rise) | 390.8 (fall) | 1.181 | 59.8 |
+| GATE to Q rise | 290.8 | 372.0 | 1.279 | 81.2 |
+| GATE to Q fall | 304.3 | 453.7 | 1.491 | 149.4 |
+| GATE to Q, worst | 304.3 (fall) | 453.7 (fall) | 1.491 | 149.4 |
+| setup, D rising | 167.0 | 184.3 | 1.103 | 17.3 |
+| setup, D falling | 75.2 | 194.4 | 2.585 | 119.2 |
+| setup, worst | 167.0 (rise) | 194.4 (fall) | 1.164 | 27.4 |
+| hold, D rising | -153.7 | -177.2 | n/a | -23.5 |
+| hold, D falling | -60.8 | -173.5 | n/a | -112.7 |
+| hold, worst | -60.8 (fall) | -173.5 (fall) | n/a | -112.7 |
+| min pulse width, GATE high | 167.5 | 169.0 | 1.009 | 1.5 |
 
 Made by `.venv/bin/python -m peral.study.latch --ours build/lib`.

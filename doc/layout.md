@@ -5,7 +5,7 @@ Written by `make` (peral/build.py) from the cell descriptions. The order lists t
 | cell | columns | order | diffusion breaks | sites | width (um) | area (um2) |
 |---|---|---|---|---|---|---|
 | peral_inv_1 | 1 | A | none | 3 | 1.44 | 7.2576 |
-| peral_dlhq_1 | 8 | GATE GATE_BB/GATE_B D qint_b GATE_B/GATE_BB GATE_B qint qint | before column 7 | 16 | 7.68 | 38.7072 |
+| peral_dlhq_1 | 7 | GATE GATE/GATE_B D qint_b GATE_B/GATE qint qint | before column 7 | 12 | 5.76 | 29.0304 |
 | peral_a22oi_1 | 4 | A1 A2 B2 B1 | none | 6 | 2.88 | 14.5152 |
 | peral_tap | 0 | none | none | 1 | 0.48 | 2.4192 |
 
@@ -14,6 +14,5 @@ Cells of several stages are placed stage by stage, left to right. A break before
 | cell | stage | columns | order | diffusion breaks |
 |---|---|---|---|---|
 | peral_dlhq_1 | gate_b | 1 | GATE | none |
-| peral_dlhq_1 | loop | 4 | GATE_BB/GATE_B D qint_b GATE_B/GATE_BB | none |
-| peral_dlhq_1 | gate_bb | 1 | GATE_B | none |
+| peral_dlhq_1 | loop | 4 | GATE/GATE_B D qint_b GATE_B/GATE | none |
 | peral_dlhq_1 | output | 2 | qint qint | before column 7 |

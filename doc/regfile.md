@@ -4,19 +4,19 @@ The first-release register file (block/regfile/regfile.v) is a 4-word by 4-bit l
 
 | figure | value |
 |---|---|
-| die | 66.20 by 66.20 um, 4383.1 um2 |
-| core | 56.16 by 55.44 um, 3113.5 um2, 11 rows |
-| area of the device cells | 1441.8 um2 |
-| utilisation of the core by device cells | 46.3 percent |
-| routed wire length | 1635.5 um |
-| bits per square millimetre of die | 3650 |
+| die | 61.65 by 61.65 um, 3800.7 um2 |
+| core | 51.84 by 50.40 um, 2612.7 um2, 10 rows |
+| area of the device cells | 1219.3 um2 |
+| utilisation of the core by device cells | 46.7 percent |
+| routed wire length | 1585.0 um |
+| bits per square millimetre of die | 4210 |
 
 | cell | instances | area each (um2) |
 |---|---|---|
 | peral_a22oi_1 | 28 | 14.5152 |
-| peral_dlhq_1 | 23 | 38.7072 |
+| peral_dlhq_1 | 23 | 29.0304 |
 | peral_inv_1 | 20 | 7.2576 |
-| peral_tap | 691 | 2.4192 |
+| peral_tap | 576 | 2.4192 |
 
 The wire length is OpenDB's length of the routed wire of every net, the supply nets included. The peral_tap count holds the row ends and the filler.
 
@@ -28,13 +28,13 @@ OpenSTA times the routed netlist with OpenRCX parasitics and block/regfile/regfi
 
 | corner | setup slack (ns) | hold slack (ns) | leakage (nW) | on kit cells (nW) | ratio |
 |---|---|---|---|---|---|
-| tt | 2.020 | 0.052 | 5.85 | 12.37 | 0.473 |
-| ss | 2.024 | 0.106 | 24.66 | 59.25 | 0.416 |
+| tt | 2.045 | 0.143 | 4.93 | 12.37 | 0.398 |
+| ss | 2.061 | 0.249 | 21.07 | 59.25 | 0.356 |
 
 | cell | instances | tt (nW) | kit, tt (nW) | ss (nW) | kit, ss (nW) |
 |---|---|---|---|---|---|
 | peral_a22oi_1 | 28 | 2.74 | 3.30 | 10.50 | 12.62 |
-| peral_dlhq_1 | 23 | 2.22 | 7.95 | 9.57 | 40.91 |
+| peral_dlhq_1 | 23 | 1.30 | 7.95 | 5.98 | 40.91 |
 | peral_inv_1 | 20 | 0.89 | 1.12 | 4.59 | 5.73 |
 
 Made by `make block`, which runs `python -m peral.regfile_bench --corner CORNER` at each corner. signoff runs the same bench for the regfile rows, with the latch taken from its own extraction.

@@ -42,6 +42,10 @@ The layout builder (`peral/layout.py`) draws the columns in the Euler placer's o
 
 A cell of several stages (the latch) is described as a list of stages, each with the devices that share its columns. The placer orders each stage and starts it where the last one ended, so a break between stages is counted like any other. A column may pair two different gates, and the poly is then cut between the bands, which needs 0.92 between the bands for two contacts a tab and Gat.b apart. A column may also hold a device in one row only, and the other row's diffusion runs on under no gate. Single Metal1 wires from the NMOS to the PMOS contact of each output would wall the gap into pieces that the clock and storage nets must cross, so in such a cell every node with a contact in both rows is joined across the gap by a poly line with a contact next to each row. Each net then runs along one Metal1 track, or two tracks that meet on one of its poly lines, with a contact on every poly line of the net that the track passes. The tracks are 0.40 apart, a pad and M1.b with half a wire, and a search over track heights that stops after 20,000 plans finds them. A node joined in poly keeps 0.48 between its centre and the next gate, so two contacts may stand level there.
 
+## Narrow devices
+
+A device may be as narrow as 0.15 (Act.a). Its channel is drawn at its own width, and where a contact lands beside it the diffusion widens to 0.30 over the contact only, from the same band edge (NMOS from 0.63 upward, PMOS from 4.53 downward). The pad's vertical edge, the jog, keeps 0.07 from the poly (Gat.d), so a contact beside a narrow device stands 0.22 from the gate edge instead of 0.19 and the gate stays a rectangle of one width. A node inside a series stack has no contact and no pad, so a stack of narrow devices stays narrow between its end contacts. Wherever a device's diffusion steps down to a narrower one at a node, its gate keeps 0.23 of Activ before the step (Act.c). The template check reports Act.a, Act.b (a jog can leave a notch), Act.c, Gat.d and Gat.f on every cell.
+
 ## Side edges
 
 Inside a cell, every shape on Activ, GatPoly, Cont and Metal1 keeps half of its layer's spacing rule from the left and right edges: 0.105 for Activ (Act.b), 0.09 for GatPoly (Gat.b), Cont (Cnt.b) and Metal1 (M1.b). PMOS Activ keeps 0.18 from the edges as well, because the cell's pSD stops there and a row-end tap has none (pSD.c). Two cells abutted in any flip then keep each rule. Only the rails and the guard strips run to the edges, where they merge with the neighbour's. Metal1 and GatPoly are the only routing layers inside a cell, so Via1 and Metal2 and above stay free for the router.
@@ -55,8 +59,8 @@ Every row cell carries both guard strips with a contact at every site, so each c
 | cell | width (sites) | area (um2) | kit cell | kit area (um2) |
 |---|---|---|---|---|
 | peral_inv_1 | 3 | 7.2576 | sg13g2_inv_1 | 5.4432 |
-| peral_dlhq_1 | 16 | 38.7072 | sg13g2_dlhq_1 | 30.8448 |
+| peral_dlhq_1 | 12 | 29.0304 | sg13g2_dlhq_1 | 30.8448 |
 | peral_a22oi_1 | 6 | 14.5152 | sg13g2_a22oi_1 | 10.8864 |
 | peral_tap | 1 | 2.4192 | none | |
 
-The areas are those that signoff's lvs check reports. peral_inv_1 needs three sites because its contacted gate spans 0.81 of Activ, which with 0.105 kept from each edge is more than two sites. peral_a22oi_1 places its four columns on one strip with no break, 2.34 of Activ, which rounds up to six sites. peral_dlhq_1 has eight columns, two of them cut, with one break before its output stage, and its five poly-joined nodes widen it to sixteen sites. The order and breaks of every cell are in doc/layout.md.
+The areas are those that signoff's lvs check reports. peral_inv_1 needs three sites because its contacted gate spans 0.81 of Activ, which with 0.105 kept from each edge is more than two sites. peral_a22oi_1 places its four columns on one strip with no break, 2.34 of Activ, which rounds up to six sites. peral_dlhq_1 has seven columns, two of them cut, with one break between its storage and output inverters, and its poly-joined nodes take it to twelve sites. The order and breaks of every cell are in doc/layout.md.
