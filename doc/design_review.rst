@@ -547,7 +547,10 @@ DR-22 and a report for DR-23.
        until two-core CI is below 40 minutes.
      - Runs per search, and the characterisation and CI times on two pinned
        cores, reported by every issue that adds or redraws a cell.
-     - STATUS_DR23
+     - reported. For the latch resize, one clean-clone run of .ci/run on
+       two pinned cores took 1496 s, 818.9 s of it in characterisation
+       (doc/characterisation.md), with 1002 and 980 transient runs for the
+       latch at tt and ss. The ff corner is not claimed
    * - DR-24
      - The locked row dlclkp_1_leakage_ratio is the mean over all states,
        but the planned bench printed the mean over the two states with CLK

@@ -87,4 +87,4 @@ Two tests hold the bench to our Liberty. At 96.6 ps and 23.4 fF, a point of the 
 
 The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The latch's time comes from such a run of `peral.characterise --jobs 1 peral_dlhq_1` on the resized latch, pinned to core 7 while other work ran on cores 0 to 6. The first latch took 903.4 s in the same kind of run.
 
-In one run of .ci/run on a clean clone at the commit that added the latch's characterisation, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 783.0 s with two workers and the whole of .ci/run 1319 s. The same run for the two logic cells alone took 291.6 s and 657 s in the previous round, so the latch adds about 490 s, most of it in its setup and hold searches. Tabulating every side state will not scale to peral_a222oi_1, whose inputs each have nine, so that cell will need the slowest states chosen from a few grid points first.
+In one run of .ci/run on a clean clone of c3e8f46, the commit that resized the latch, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 818.9 s with two workers and the whole of .ci/run 1496 s. With the first latch the same kind of run of f05adc3 took 782.1 s and 1495 s, and in the round before the latch's characterisation the two logic cells alone took 291.6 s and 657 s, so the latch adds about 530 s, most of it in its setup and hold searches. Tabulating every side state will not scale to peral_a222oi_1, whose inputs each have nine, so that cell will need the slowest states chosen from a few grid points first.
