@@ -5,8 +5,8 @@ export PYENV_ROOT
 PYTHON312 ?= $(shell pyenv prefix 3.12 2>/dev/null)/bin/python3.12
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := peral_inv_1 peral_dlhq_1 peral_a22oi_1 peral_tap
-CHARACTERISED := peral_inv_1 peral_a22oi_1 peral_dlhq_1
+CELLS := peral_inv_1 peral_dlhq_1 peral_a22oi_1 peral_tap peral_inv_4 peral_buf_4 peral_tiehl peral_fill_1
+CHARACTERISED := peral_inv_1 peral_a22oi_1 peral_dlhq_1 peral_inv_4 peral_buf_4 peral_tiehl
 EXTRACTED := $(CHARACTERISED)
 JOBS ?= $(shell nproc)
 
@@ -21,7 +21,7 @@ ifneq ($(wildcard $(SYSTEM_CERTS)),)
 export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
 endif
 
-.PHONY: all cells extract extract-kit bench datasheets block regfile-test characterise models views study leakage-study test unit placer-test builder-test leakage signoff pending clean
+.PHONY: all cells extract extract-kit bench datasheets block regfile-test characterise models views study leakage-study driver-sizing test unit placer-test builder-test leakage signoff pending clean
 
 all: cells models study datasheets block
 
@@ -41,13 +41,14 @@ extract: cells
 	signoff extract signoff/peral.toml $(EXTRACTED)
 
 # The kit's cells, extracted by the same command from their own configuration
-KIT_CELLS := sg13g2_inv_1 sg13g2_a22oi_1 sg13g2_dlhq_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_a22oi_1 sg13g2_dlhq_1 sg13g2_inv_4 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo
 extract-kit:
 	signoff extract signoff/kit.toml $(KIT_CELLS) --to build/extracted
 
 # Each cell beside its kit cell at 50 ps and 10 fF, the runs that signoff's benches repeat
 bench: extract extract-kit
 	$(PY) -m peral.bench --out build/bench --jobs $(JOBS)
+	$(PY) -m peral.tie_bench --out build/bench --jobs $(JOBS)
 
 datasheets: bench models
 	$(PY) -m peral.datasheet
@@ -101,6 +102,11 @@ study: $(VENV)/ready
 leakage-study: extract extract-kit
 	$(PY) -m peral.study.leakage --extracted
 	cp build/doc/leakage_study.md doc/
+
+# Driver candidates drawn, extracted and benched against the kit's drivers
+driver-sizing: cells extract-kit
+	$(PY) -m peral.study.drivers
+	cp build/doc/driver_sizing.md doc/
 
 test: all unit leakage regfile-test signoff pending
 

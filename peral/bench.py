@@ -17,6 +17,8 @@ BENCHES = {
     "inv_1": ("peral_inv_1", "sg13g2_inv_1"),
     "a22oi_1": ("peral_a22oi_1", "sg13g2_a22oi_1"),
     "dlhq_1": ("peral_dlhq_1", "sg13g2_dlhq_1"),
+    "inv_4": ("peral_inv_4", "sg13g2_inv_4"),
+    "buf_4": ("peral_buf_4", "sg13g2_buf_4"),
 }
 CORNERS = {
     "tt": {"section": "mos_tt", "vdd": 1.2, "temp": 25.0},

@@ -42,6 +42,10 @@ class Cell:
     stages: tuple = ()
     latch: tuple = ()    # (data pin, enable pin): the output follows data while enable is high
     storage: tuple = ()  # (node at the output's level, node at its inverse) inside a latch
+    fingers: int = 1     # parallel devices that each transistor of a function is drawn as
+    levels: dict = field(default_factory=dict)   # output -> constant level of a tie cell
+    spacer: bool = False  # a filler, with no device
+    maze: bool = False   # stated stages wired by the maze router, as a single gate is
 
     @property
     def pins(self):
@@ -96,7 +100,7 @@ def place(cell):
     if len(cell.function) != 1:
         raise ValueError(f"{cell.name}: one output per complex gate")
     (output, text), = cell.function.items()
-    placement = euler.place_function(text, output=output)
+    placement = euler.place_function(text, output=output, fingers=cell.fingers)
 
     devices = []
     columns = []
@@ -242,6 +246,60 @@ def latch(name, widths, single_gate=False):
 DLHQ_1_WIDTHS = dict(FIRST_LATCH, MN4=0.15, MP4=0.15, MN5=0.15, MP5=0.15, MN6=0.15, MP6=0.15, MN7=0.45)
 DLHQ_1 = latch("peral_dlhq_1", DLHQ_1_WIDTHS, single_gate=True)
 
-TAP = Cell(name="peral_tap")
+# DRIVERS
 
-CELLS = {cell.name: cell for cell in (INV_1, DLHQ_1, A22OI_1, TAP)}
+# The drivers are the least leaky of the candidates in doc/driver_sizing.md that keep the
+# delay, power and leakage rows against sg13g2_inv_4 and sg13g2_buf_4 at tt and ss.
+INV_4 = Cell(
+    name="peral_inv_4",
+    outputs=("Y",),
+    inputs=("A",),
+    function={"Y": "!A"},
+    fingers=4,
+    nmos_width=0.40,
+    pmos_width=0.60,
+)
+
+
+def device(name, drain, gate, source, width):
+    return Device(name, NMOS if name.startswith("MN") else PMOS, drain, gate, source, width)
+
+
+def buffer(name, first, last, fingers, first_fingers=1):
+    """Two inverters of parallel fingers. first and last are a finger's (NMOS, PMOS) widths."""
+    def inverter(start, count, output, gate, widths):
+        numbers = range(start, start + count)
+        devices = tuple(device(f"M{kind}{number}", output, gate, rail, width) for number in numbers
+                        for kind, rail, width in (("N", "VSS", widths[0]), ("P", "VDD", widths[1])))
+        return devices, tuple((f"MN{number}", f"MP{number}") for number in numbers)
+
+    return Cell(name=name, outputs=("X",), inputs=("A",), function={"X": "A"},
+                stages=(Stage("input", *inverter(0, first_fingers, "A_B", "A", first)),
+                        Stage("output", *inverter(first_fingers, fingers, "X", "A_B", last))))
+
+
+BUF_4 = buffer("peral_buf_4", (0.60, 0.90), (0.50, 0.75), 3)
+
+# TIE CELL
+
+# MP1 holds HI at VDD while LO is low, and MN1 holds LO at VSS while HI is high. From the
+# other stable state of that pair (HI low, LO high, both devices off) the diode-connected
+# MP2 and MN2 pull HI up and LO down, and once the outputs reach their rails both diodes
+# sit with no voltage across them.
+TIEHL = Cell(
+    name="peral_tiehl",
+    outputs=("HI", "LO"),
+    levels={"HI": 1, "LO": 0},
+    maze=True,
+    stages=(Stage("tie",
+                  (device("MN1", "LO", "HI", "VSS", 0.30), device("MN2", "LO", "LO", "VSS", 0.15),
+                   device("MP1", "HI", "LO", "VDD", 0.30), device("MP2", "HI", "HI", "VDD", 0.15)),
+                  (("MN1", "MP2"), ("MN2", "MP1"))),),
+)
+
+# TAP AND FILLER
+
+TAP = Cell(name="peral_tap")
+FILL_1 = Cell(name="peral_fill_1", spacer=True)
+
+CELLS = {cell.name: cell for cell in (INV_1, DLHQ_1, A22OI_1, TAP, INV_4, BUF_4, TIEHL, FILL_1)}

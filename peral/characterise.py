@@ -20,6 +20,7 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 DELAY_LEVEL = 0.5
 CAPACITANCE_POINT = (1, 0)       # the grid point whose input charge gives the pin capacitance
+LEVEL_SHARE = 0.1                # a tie output within this share of the supply of its level
 
 CORNERS = {
     "tt": {"section": "mos_tt", "vdd": 1.2, "temp": 25.0},
@@ -169,6 +170,9 @@ def leakage_deck(cell, ports, netlist, corner):
         delivered = " + ".join([f"{vdd} * i(vvdd)"] + [f"{vdd if value else 0} * i(vin_{name})"
                                                      for name, value in state.items()])
         lines += ["op", f"let r{index}_power = -({delivered})", f"print r{index}_power"]
+        for output in cell.levels:
+            label = f"r{index}_level_{output.lower()}"
+            lines += [f"let {label} = v({output})", f"print {label}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -251,8 +255,14 @@ def leakage_task(task):
     cell = CELLS[cell_name]
     ports = read_netlist(netlist, cell)
     values = run(leakage_deck(cell, ports, netlist, corner), folder)
+    vdd = CORNERS[corner]["vdd"]
     leakage = []
     for index, state in enumerate(states(cell.inputs)):
+        # a tie cell's leakage counts only in the state it is used in
+        for output, level in cell.levels.items():
+            found = need(values, f"r{index}_level_{output.lower()}", folder)
+            if abs(found - vdd * level) > LEVEL_SHARE * vdd:
+                raise CharacteriseError(f"{folder}: {cell.name} has {output} at {found:.4g} V, not {vdd * level:g} V")
         leakage.append({"state": state, "power": need(values, f"r{index}_power", folder) * 1e12})
     return leakage
 
@@ -301,6 +311,14 @@ def combine(cell, corner, results, leakage):
             "slews": list(SLEWS), "loads": list(LOADS), "pins": pins, "leakage": leakage}
 
 
+def combine_tie(cell, corner, leakage):
+    """A tie cell has no arc, so its data is its levels and its one leakage state."""
+    if len(leakage) != 1:
+        raise CharacteriseError(f"{cell.name}: {len(leakage)} leakage states, not the one of a cell with no input")
+    return {"cell": cell.name, "corner": corner, "vdd": CORNERS[corner]["vdd"], "temp": CORNERS[corner]["temp"],
+            "levels": dict(cell.levels), "leakage": leakage}
+
+
 # COMMAND LINE
 
 def characterise(names, corners, jobs, extracted="build/extracted", out="build/char"):
@@ -316,6 +334,10 @@ def characterise(names, corners, jobs, extracted="build/extracted", out="build/c
             if cell.latch:
                 tasks += [(name, corner, key, function, argument)
                           for key, function, argument in sequential.tasks(name, corner, str(netlist), base)]
+                continue
+            if cell.levels:
+                tasks.append((name, corner, "leakage", leakage_task,
+                              (name, corner, str(netlist), str(base / "leakage"))))
                 continue
             for number, arc in enumerate(arcs(cell)):
                 tasks.append((name, corner, f"arc{number}", table_task,
@@ -340,6 +362,9 @@ def characterise(names, corners, jobs, extracted="build/extracted", out="build/c
                 data = sequential.combine(cell, corner, found)
                 decks = sum(outcome.get("decks", 1) if isinstance(outcome, dict) else 1 for outcome in found.values())
                 runs = f"{decks} ngspice decks, {sum(data['runs'].values())} transient runs"
+            elif cell.levels:
+                data = combine_tie(cell, corner, found["leakage"])
+                runs = "1 ngspice deck"
             else:
                 results = [outcome for key, outcome in found.items() if key.startswith("arc")]
                 data = combine(cell, corner, results, found["leakage"])
@@ -356,7 +381,7 @@ def main(arguments):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     options = parser.parse_args(arguments)
-    names = options.cells or [name for name, cell in CELLS.items() if cell.function or cell.latch]
+    names = options.cells or [name for name, cell in CELLS.items() if cell.function or cell.latch or cell.levels]
     corners = options.corners.split(",")
     for corner in corners:
         if corner not in CORNERS:

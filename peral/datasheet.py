@@ -10,6 +10,7 @@ import klayout.db as db
 
 from peral.cells import CELLS
 from peral.liberty import LibertyError, parse
+from peral.tie_bench import LOAD, STARTS, STEP, STEPS
 
 SITE_WIDTH = 0.48
 CORNERS = ("tt", "ss")
@@ -32,6 +33,10 @@ SUMMARIES = {
     "peral_inv_1": "an inverter of unit drive strength",
     "peral_a22oi_1": "a two-by-two AND-OR-invert gate of unit drive strength",
     "peral_dlhq_1": "a D latch, transparent while its gate is high, with a Q output of unit drive strength",
+    "peral_inv_4": "an inverter of four parallel fingers, the library's driver",
+    "peral_buf_4": "a two-stage buffer whose output inverter has three parallel fingers",
+    "peral_tiehl": "a tie cell with a high output HI and a low output LO",
+    "peral_fill_1": "a filler with no device",
 }
 
 FIGURES = (
@@ -42,6 +47,12 @@ FIGURES = (
     ("leakage_pw", "Standby leakage (pW)"),
 )
 LATCH_FIGURES = ("leakage_all_pw",)
+TIE_FIGURES = (
+    ("hi_pct", f"HI with {LOAD * 1e6:g} uA drawn from it (% of VDD)"),
+    ("lo_pct", f"LO with {LOAD * 1e6:g} uA driven into it (% of VDD)"),
+    ("leakage_pw", "Standby leakage, outputs unloaded (pW)"),
+)
+START_FIGURES = (("start_hi_pct", True), ("start_lo_pct", False))   # (key, must be positive)
 
 
 class DatasheetError(Exception):
@@ -79,6 +90,13 @@ def lef_size(path):
     if abs(sites * SITE_WIDTH - width) > 1e-6:
         raise DatasheetError(f"{path}: width {width:g} um is not a whole number of {SITE_WIDTH:g} um sites")
     return width, height, sites
+
+
+def lef_pins(path, cell):
+    """The LEF must hold exactly the cell's pins."""
+    found = re.findall(r"^\s*PIN\s+(\S+)", path.read_text(), re.MULTILINE)
+    if sorted(found) != sorted(cell.pins):
+        raise DatasheetError(f"{path}: pins {' '.join(found) or 'none'}, not {' '.join(cell.pins)}")
 
 
 # LIBERTY
@@ -156,14 +174,21 @@ def read_bench(path, cell):
         raise DatasheetError(f"{path}: not a JSON object")
     if data.get("cell") != cell.name:
         raise DatasheetError(f"{path}: bench of {data.get('cell')!r}, not {cell.name}")
-    for key in ("kit", "command"):
-        if not isinstance(data.get(key), str) or not data[key].strip():
-            raise DatasheetError(f"{path}: no {key}")
+    # a tie cell is set beside the kit's pair, a list of two names
+    kits = data.get("kit") if cell.levels else [data.get("kit")]
+    if (not isinstance(kits, list) or len(kits) != (2 if cell.levels else 1)
+            or not all(isinstance(kit, str) and kit.strip() for kit in kits)):
+        raise DatasheetError(f"{path}: no kit")
+    if not isinstance(data.get("command"), str) or not data["command"].strip():
+        raise DatasheetError(f"{path}: no command")
     corners = data.get("corners")
     if not isinstance(corners, dict):
         raise DatasheetError(f"{path}: no corners")
 
-    keys = [key for key, _ in FIGURES] + (list(LATCH_FIGURES) if cell.latch else [])
+    if cell.levels:
+        keys, alone = [key for key, _ in TIE_FIGURES], START_FIGURES
+    else:
+        keys, alone = [key for key, _ in FIGURES] + (list(LATCH_FIGURES) if cell.latch else []), ()
     results = {}
     for corner in CORNERS:
         where = f"{path}, corner {corner}"
@@ -175,6 +200,8 @@ def read_bench(path, cell):
         for key in keys:
             result[key] = bench_number(figures, key, where)
             result[f"kit_{key}"] = bench_number(figures, f"kit_{key}", where)
+        for key, positive in alone:
+            result[key] = bench_number(figures, key, where, positive)
         results[corner] = result
     return data["kit"], data["command"], results
 
@@ -344,10 +371,68 @@ def page(cell, kit, command, bench, capacitances, size, bench_path, liberty_path
     return "\n".join(lines) + "\n"
 
 
+def tie_page(cell, kits, command, bench, size, bench_path, liberty_paths):
+    width, height, sites = size
+    pair = " and ".join(kits)
+    lines = [f"# {cell.name}", "",
+             f"{cell.name} is {SUMMARIES.get(cell.name, 'a tie cell')}, drawn on the IHP SG13G2 kit.", "",
+             "| Property | Value |", "|---|---|",
+             "| Function | " + ", ".join(f"`{output} = {level}`" for output, level in cell.levels.items()) + " |",
+             f"| Nearest kit cells | {pair} |",
+             f"| Size | {width:g} by {height:g} um |",
+             f"| Area | {significant(width * height)} um2 |",
+             f"| Sites | {sites} |", "",
+             f"![layout]({cell.name}.svg)", ""]
+
+    lines += ["## Pins", "", "| Pin | Direction |", "|---|---|"]
+    lines += [f"| {pin} | output |" for pin in cell.outputs]
+    lines += ["| VDD | power |", "| VSS | ground |", ""]
+
+    names = {corner: corner_name(corner, bench[corner]) for corner in CORNERS}
+    lines += ["## Bench figures", "",
+              f"HI is compared with the output of {kits[0]} and LO with that of {kits[1]}, under the same load. "
+              "The kit's leakage is the sum of both cells.", "",
+              f"| Figure | Corner | {cell.name} | {pair} |", "|---|---|---|---|"]
+    for key, label in TIE_FIGURES:
+        for corner in CORNERS:
+            lines.append(f"| {label} | {names[corner]} | {significant(bench[corner][key])} | "
+                         f"{significant(bench[corner][f'kit_{key}'])} |")
+    ratios = [significant(bench[corner]["leakage_pw"] / bench[corner]["kit_leakage_pw"]) for corner in CORNERS]
+    starts = " or ".join(", ".join(STARTS).rsplit(", ", 1))
+    lowest = min(bench[corner]["start_hi_pct"] for corner in CORNERS)
+    highest = max(bench[corner]["start_lo_pct"] for corner in CORNERS)
+    lines += ["",
+              f"Our leakage is {ratios[0]} times the pair's at {names['tt']} and {ratios[1]} times at "
+              f"{names['ss']}.", "",
+              f"Started with no load from {starts}, the cell ends a run of {STEPS} steps of {STEP * 1000:g} ps "
+              f"with HI at {significant(lowest)} % of VDD or more and LO at {significant(highest)} % or less "
+              "at both corners.", "",
+              f"The figures were measured by `{command}` ({bench_path}). The pins are checked against "
+              f"{' and '.join(str(path) for path in liberty_paths)}."]
+    return "\n".join(lines) + "\n"
+
+
+def filler_page(cell, size, lef_path):
+    width, height, sites = size
+    lines = [f"# {cell.name}", "",
+             f"{cell.name} is {SUMMARIES.get(cell.name, 'a filler')}, drawn on the IHP SG13G2 kit. It carries the "
+             "rails, the NWell and both guard strips across a gap in a row.", "",
+             "| Property | Value |", "|---|---|",
+             f"| Size | {width:g} by {height:g} um |",
+             f"| Area | {significant(width * height)} um2 |",
+             f"| Sites | {sites} |", "",
+             f"![layout]({cell.name}.svg)", "",
+             "## Pins", "",
+             "| Pin | Direction |", "|---|---|",
+             "| VDD | power |", "| VSS | ground |", "",
+             f"It has no logic, so it has no Liberty and no bench figures. Its size and pins are read from {lef_path}."]
+    return "\n".join(lines) + "\n"
+
+
 # WRITING
 
 def datasheet_cells():
-    return [name for name, cell in CELLS.items() if cell.function or cell.latch]
+    return [name for name, cell in CELLS.items() if cell.function or cell.latch or cell.levels or cell.spacer]
 
 
 def build(name, gds="build/gds", lef="build/lef", lib="build/lib", bench="build/bench"):
@@ -355,8 +440,15 @@ def build(name, gds="build/gds", lef="build/lef", lib="build/lib", bench="build/
     if name not in CELLS:
         raise DatasheetError(f"{name}: no such cell")
     cell = CELLS[name]
+    if cell.spacer:
+        lef_path = Path(lef) / f"{name}.lef"
+        size = lef_size(lef_path)
+        lef_pins(lef_path, cell)
+        return filler_page(cell, size, lef_path), svg(Path(gds) / f"{name}.gds")
+    if cell.levels:
+        return tie_build(cell, gds, lef, lib, bench)
     if not (cell.function or cell.latch):
-        raise DatasheetError(f"{name}: no function or latch, so no datasheet")
+        raise DatasheetError(f"{name}: no function, latch or tie levels, and not a filler, so no datasheet")
 
     bench_path = Path(bench) / f"{name}.json"
     kit, command, figures = read_bench(bench_path, cell)
@@ -367,6 +459,19 @@ def build(name, gds="build/gds", lef="build/lef", lib="build/lib", bench="build/
     picture = svg(Path(gds) / f"{name}.gds")
     text = page(cell, kit, command, figures, capacitances, size, bench_path, liberty_paths)
     return text, picture
+
+
+def tie_build(cell, gds, lef, lib, bench):
+    bench_path = Path(bench) / f"{cell.name}.json"
+    kits, command, figures = read_bench(bench_path, cell)
+    liberty_paths = [Path(lib) / f"peral_{corner}.lib" for corner in CORNERS]
+    for corner, path in zip(CORNERS, liberty_paths):
+        pin_capacitances(path, cell, figures[corner]["vdd"], figures[corner]["temp"])
+    lef_path = Path(lef) / f"{cell.name}.lef"
+    size = lef_size(lef_path)
+    lef_pins(lef_path, cell)
+    picture = svg(Path(gds) / f"{cell.name}.gds")
+    return tie_page(cell, kits, command, figures, size, bench_path, liberty_paths), picture
 
 
 def write(name, out="build/datasheets", **folders):

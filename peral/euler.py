@@ -174,9 +174,19 @@ def place_networks(nmos_tree, pmos_tree, reorder=True, output="Y"):
     return best
 
 
-def place_function(text, reorder=True, output="Y"):
+def fingered(tree, count):
+    """A network with each transistor split into count parallel fingers."""
+    if isinstance(tree, Input):
+        return Parallel((tree,) * count)
+    return type(tree)(tuple(fingered(child, count) for child in tree.children))
+
+
+def place_function(text, reorder=True, output="Y", fingers=1):
     nmos_tree = pull_down(text)
-    return place_networks(nmos_tree, dual(nmos_tree), reorder, output)
+    pmos_tree = dual(nmos_tree)
+    if fingers > 1:
+        nmos_tree, pmos_tree = fingered(nmos_tree, fingers), fingered(pmos_tree, fingers)
+    return place_networks(nmos_tree, pmos_tree, reorder, output)
 
 
 def place_devices(nmos, pmos, columns, start=(None, None)):

@@ -177,12 +177,17 @@ def contacted(cell, nodes, gates):
     return needed
 
 
+def tracked(cell):
+    """Cells of several stages are wired along Metal1 tracks, and the rest by the maze router."""
+    return bool(cell.stages) and not cell.maze
+
+
 def links(cell, nodes, needed):
     """Nodes whose NMOS and PMOS contacts are joined by a poly line across the gap.
 
     In a cell of several stages a Metal1 wire from row to row would wall off the nets on
     either side of it, so such nodes cross the gap in poly and leave the Metal1 free."""
-    if not cell.stages:
+    if not tracked(cell):
         return set()
     return {index for index, node in enumerate(nodes)
             if (index, "nmos") in needed and (index, "pmos") in needed
@@ -387,7 +392,7 @@ def draw(cell, spread):
             raise LayoutError(f"{cell.name}: column {index} pairs gates {gate.label()}, and no poly cut fits in the "
                               f"{gap[1] - gap[0]:.2f} um between the bands ({cut:.2f} um needed)")
     poly = poly_pieces(cell, gates, activ, gap)
-    if cell.stages:
+    if tracked(cell):
         wired = sorted(net for net, groups in terminals.items() if groups)
         if wired:
             raise LayoutError(f"{cell.name}: {', '.join(wired)} joins diffusion in one row only, "

@@ -72,7 +72,7 @@ def macro(cell, gds):
     height = boundary.height() * dbu
     lines = [
         f"MACRO {cell.name}",
-        "  CLASS CORE ;",
+        "  CLASS CORE SPACER ;" if cell.spacer else "  CLASS CORE ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell.name} 0 0 ;",
         f"  SIZE {um(width)} BY {um(height)} ;",

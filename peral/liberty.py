@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from peral.cells import CELLS
+from peral.characterise import LOADS, SLEWS
 from peral.sequential import CONSTRAINT_SLEWS
 
 HEADER = """library ({name}) {{
@@ -231,15 +232,44 @@ def latch_group(data, lef):
     return lines
 
 
+def tie_group(data, lef):
+    """A cell of constant outputs: its area, its one leakage state and a pin for each output."""
+    cell = CELLS[data["cell"]]
+    width, height = cell_size(lef)
+    if not cell.levels or cell.inputs:
+        raise LibertyError(f"{cell.name}: a tie cell has levels and no input")
+    if data["levels"] != cell.levels:
+        raise LibertyError(f"{cell.name}: characterised with levels {data['levels']}, not {cell.levels}")
+    leakage = data["leakage"]
+    if len(leakage) != 1:
+        raise LibertyError(f"{cell.name}: {len(leakage)} leakage states, not the one of a cell with no input")
+    if leakage[0]["state"]:
+        raise LibertyError(f"{cell.name}: its leakage state sets {when(leakage[0]['state'])}, but it has no input")
+    power = leakage[0]["power"]
+    if not power > 0:
+        raise LibertyError(f"{cell.name}: leakage of {power} pW is not positive")
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(width * height)};",
+             f"    cell_leakage_power : {number(power)};"]
+    for output in cell.outputs:
+        if cell.levels.get(output) not in (0, 1):
+            raise LibertyError(f"{cell.name}: output {output} has no level 0 or 1")
+        lines += [f"    pin ({output}) {{", '      direction : "output";',
+                  f'      function : "{cell.levels[output]}";', "    }"]
+    lines.append("  }")
+    return lines
+
+
 def library(corner, datas, lefs):
     if not datas:
         raise LibertyError(f"no characterised cell at {corner}")
     first = datas[0]
+    # a tie cell has no table, so the templates take the grid of the first cell that has one
+    timed = next((data for data in datas if "slews" in data), {"slews": SLEWS, "loads": LOADS})
     name = f"peral_{corner}"
     text = HEADER.format(name=name, vdd=number(first["vdd"]), temp=number(first["temp"]),
-                         max_slew=number(first["slews"][-1]),
-                         slews=", ".join(number(s) for s in first["slews"]),
-                         loads=", ".join(number(c) for c in first["loads"]),
+                         max_slew=number(timed["slews"][-1]),
+                         slews=", ".join(number(s) for s in timed["slews"]),
+                         loads=", ".join(number(c) for c in timed["loads"]),
                          constraint_slews=", ".join(number(s) for s in CONSTRAINT_SLEWS))
     lines = [f"/* {name}, written by peral.liberty from peral.characterise runs on build/extracted */",
              text.rstrip("\n")]
@@ -248,6 +278,8 @@ def library(corner, datas, lefs):
             raise LibertyError(f"{data['cell']} was characterised at another condition")
         if "latch" in data:
             lines += latch_group(data, lefs[data["cell"]])
+        elif "levels" in data:
+            lines += tie_group(data, lefs[data["cell"]])
         else:
             lines += cell_group(data, lefs[data["cell"]])
     lines.append("}")
@@ -344,7 +376,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m peral.liberty")
     parser.add_argument("--corners", default="tt,ss")
     options = parser.parse_args(arguments)
-    names = [name for name, cell in CELLS.items() if cell.function or cell.latch]
+    names = [name for name, cell in CELLS.items() if cell.function or cell.latch or cell.levels]
     try:
         for corner in options.corners.split(","):
             print(f"wrote {write(corner, names)}")

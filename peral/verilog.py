@@ -202,6 +202,33 @@ def latch_module(cell, library):
     return "\n".join(lines) + "\n"
 
 
+def tie_module(cell, library):
+    """Constant outputs, as the Liberty's functions give them. There is no path, so no specify block."""
+    group = liberty_cell(library, cell)
+    if cell.inputs:
+        raise VerilogError(f"{cell.name}: a tie cell has no input, not {', '.join(cell.inputs)}")
+    assigns = []
+    for output in cell.outputs:
+        level = cell.levels.get(output)
+        if level not in (0, 1):
+            raise VerilogError(f"{cell.name}: output {output} has no level 0 or 1")
+        function = liberty_pin(group, cell, output)["attributes"].get("function")
+        if function is None:
+            raise VerilogError(f"{cell.name}: the Liberty gives {output} no function, where its level is {level}")
+        if function != str(level):
+            raise VerilogError(f"{cell.name}: the Liberty gives {output} the function {function!r}, not \"{level}\"")
+        assigns.append(f"  assign {output} = 1'b{level};")
+    lines = [f"// {cell.name}, written by peral.verilog from the typical Liberty.",
+             "`timescale 1ns/1ps",
+             "",
+             f"module {cell.name} ({', '.join(cell.outputs)});",
+             f"  output {', '.join(cell.outputs)};",
+             "",
+             *assigns,
+             "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m peral.verilog")
     parser.add_argument("--liberty", default="build/lib/peral_tt.lib")
@@ -218,6 +245,8 @@ def main(arguments):
                 text = module(cell, library)
             elif cell.latch:
                 text = latch_module(cell, library)
+            elif cell.levels:
+                text = tie_module(cell, library)
             else:
                 continue
             target = Path(options.out) / f"{name}.v"

@@ -166,6 +166,18 @@ def test_unknown_corner_stops_the_bench(tmp_path):
     assert result.returncode != 0 and "SIGNOFF_CORNER" in result.stderr
 
 
+@pytest.mark.parametrize("names", [["inv_1", "a22oi_1"], []], ids=["two benches", "no bench"])
+def test_signoff_run_names_exactly_one_bench(names, tmp_path):
+    header = own_header("tt", tmp_path)
+    environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(EXTRACTED / "peral_inv_1.spice"), SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "peral.bench", *names], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "name one bench of inv_1, a22oi_1, dlhq_1" in result.stderr
+
+
 # AGAINST OUR LIBERTY
 
 def test_bench_delays_equal_the_liberty_at_a_grid_point(monkeypatch, tmp_path):

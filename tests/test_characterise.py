@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from peral import characterise, leakage_bench
-from peral.cells import A22OI_1, INV_1, NMOS, PMOS, network
+from peral import characterise, leakage_bench, tie_bench
+from peral.bench import own_header
+from peral.cells import A22OI_1, CELLS, INV_1, NMOS, PMOS, TIEHL, network
 from peral.characterise import CharacteriseError, arcs, leakage_deck, read_netlist, run, slowest, table_task
 from peral.liberty import parse
 
@@ -293,6 +294,45 @@ def test_leakage_bench_state_matches_liberty(tmp_path):
     assert bench > 0
 
 
+# TIE CELL
+
+def test_tie_cell_is_characterised_by_its_leakage_alone(tmp_path):
+    characterise.characterise([TIEHL.name], ["tt"], 1, extracted=EXTRACTED, out=tmp_path)
+    data = json.loads((tmp_path / "tt" / f"{TIEHL.name}.json").read_text())
+    assert data["levels"] == {"HI": 1, "LO": 0}
+    assert [state["state"] for state in data["leakage"]] == [{}]
+    assert "pins" not in data and "slews" not in data
+    assert sorted(path.name for path in (tmp_path / "tt" / TIEHL.name).iterdir()) == ["leakage"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_tie_leakage_matches_the_tie_bench(corner, tmp_path):
+    # the bench writes its own deck, with the corner's own model header and its own supply source
+    netlist = EXTRACTED / f"{TIEHL.name}.spice"
+    (state,) = characterise.leakage_task((TIEHL.name, corner, str(netlist), str(tmp_path / "char")))
+    vdd = characterise.CORNERS[corner]["vdd"]
+    figures = tie_bench.levels(TIEHL.name, netlist, own_header(corner, tmp_path), vdd, tmp_path / "bench")
+    assert state["power"] == pytest.approx(figures["leakage_pw"], rel=0.01)
+    assert state["power"] > 0
+
+
+def test_tie_cell_off_its_levels_raises(tmp_path):
+    # HI and LO swapped inside the subcircuit, so the port named HI sits low
+    title, subckt, body = (EXTRACTED / f"{TIEHL.name}.spice").read_text().split("\n", 2)
+    body = body.replace("HI", "SWAP").replace("LO", "HI").replace("SWAP", "LO")
+    netlist = tmp_path / f"{TIEHL.name}.spice"
+    netlist.write_text(f"{title}\n{subckt}\n{body}")
+    assert read_netlist(netlist, TIEHL) == ["HI", "LO", "VDD", "VSS"]
+    with pytest.raises(CharacteriseError, match="has HI at .* V, not 1.2 V"):
+        characterise.leakage_task((TIEHL.name, "tt", str(netlist), str(tmp_path / "run")))
+
+
+def test_tie_data_with_two_states_raises():
+    states = [{"state": {}, "power": 9.5}, {"state": {}, "power": 9.6}]
+    with pytest.raises(CharacteriseError, match="2 leakage states"):
+        characterise.combine_tie(TIEHL, "tt", states)
+
+
 # LEAKAGE BENCH
 
 @pytest.mark.parametrize("liberty, failed", [(102.1, True), (101.9, False), (97.9, True), (98.1, False)])
@@ -323,7 +363,9 @@ def test_bench_passes_on_the_liberty(tmp_path):
     result = bench_cli(LIBERTY_TT, "--corner", "tt", "--out", tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 2 + 6 + 16 + 1
+    # one line a leakage state of each logic cell, six for the latch, and the summary
+    states = sum(2 ** len(cell.inputs) for cell in CELLS.values() if cell.function)
+    assert len(lines) == states + 6 + 1
     assert lines[-1].startswith("worst difference")
 
 

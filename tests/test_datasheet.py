@@ -9,7 +9,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from peral import datasheet
+from peral import datasheet, liberty
+from peral.cells import CELLS
 from peral.datasheet import DatasheetError, significant
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -176,8 +177,9 @@ def test_significant(value, text):
     assert significant(value) == text
 
 
-def test_writer_covers_every_cell_with_a_function_or_latch():
-    assert sorted(datasheet.datasheet_cells()) == sorted(NAMES)
+def test_writer_covers_every_cell_but_the_tap():
+    assert sorted(datasheet.datasheet_cells()) == sorted(name for name in CELLS if name != "peral_tap")
+    assert {*NAMES, "peral_tiehl", "peral_fill_1"} <= set(datasheet.datasheet_cells())
 
 
 # LAYOUT PICTURE
@@ -194,7 +196,7 @@ def test_picture_is_identical_across_processes(folders, tmp_path):
     assert pictures[0] == pictures[1]
 
 
-@pytest.mark.parametrize("name", ["peral_inv_1", "peral_dlhq_1", "peral_tap"])
+@pytest.mark.parametrize("name", ["peral_inv_1", "peral_dlhq_1", "peral_tap", "peral_tiehl", "peral_fill_1"])
 def test_picture_holds_every_drawn_layer(name):
     layout = db.Layout()
     layout.read(str(BUILD / "gds" / f"{name}.gds"))
@@ -204,7 +206,7 @@ def test_picture_holds_every_drawn_layer(name):
         index = layout.find_layer(number, datatype)
         merged = 0 if index is None else db.Region(top.begin_shapes_rec(index)).merged().count()
         assert groups.get(layer, "").count("<path") == merged, layer
-    if name == "peral_tap":
+    if name in ("peral_tap", "peral_fill_1"):
         assert "GatPoly" not in groups
 
 
@@ -398,7 +400,7 @@ def test_latch_bench_without_six_state_leakage_fails(folders, tmp_path, key):
 
 
 def test_tap_and_unknown_cells_get_no_page(folders, tmp_path):
-    fails(folders, "peral_tap", "no function or latch", tmp_path)
+    fails(folders, "peral_tap", "no function, latch or tie levels, and not a filler", tmp_path)
     fails(folders, "peral_nand9_1", "no such cell", tmp_path)
 
 
@@ -412,3 +414,168 @@ def test_command_line_writes_the_good_cells_and_exits_non_zero(folders, tmp_path
     assert stop.value.code and "peral_dlhq_1" in str(stop.value.code)
     assert "no bench results" in capsys.readouterr().err
     assert sorted(path.name for path in out.iterdir()) == ["peral_inv_1.md", "peral_inv_1.svg"]
+
+
+# TIE CELL
+
+TIE = "peral_tiehl"
+TIE_KEYS = ("hi_pct", "lo_pct", "leakage_pw")
+
+
+@pytest.fixture
+def tie_folders(tmp_path):
+    """The tie cell's views, with a Liberty of that cell alone written for each corner."""
+    paths = {key: tmp_path / key for key in ("gds", "lef", "lib", "bench")}
+    for path in paths.values():
+        path.mkdir()
+    shutil.copy(BUILD / "gds" / f"{TIE}.gds", paths["gds"])
+    shutil.copy(BUILD / "lef" / f"{TIE}.lef", paths["lef"])
+    shutil.copy(CASES / "datasheet_tiehl.json", paths["bench"] / f"{TIE}.json")
+    for corner, vdd, temp, power in (("tt", 1.2, 25.0, 9.55), ("ss", 1.08, 125.0, 2.08)):
+        data = {"cell": TIE, "corner": corner, "vdd": vdd, "temp": temp, "levels": {"HI": 1, "LO": 0},
+                "leakage": [{"state": {}, "power": power}]}
+        text = liberty.library(corner, [data], {TIE: paths["lef"] / f"{TIE}.lef"})
+        (paths["lib"] / f"peral_{corner}.lib").write_text(text)
+    return paths
+
+
+def test_tie_page(tie_folders, tmp_path):
+    text = write(tie_folders, TIE, tmp_path / "out").read_text()
+    bench = json.loads((CASES / "datasheet_tiehl.json").read_text())
+
+    assert text.startswith("# peral_tiehl\n\nperal_tiehl is a tie cell with a high output HI and a low output LO")
+    assert "| Function | `HI = 1`, `LO = 0` |" in text
+    assert "| Nearest kit cells | sg13g2_tiehi and sg13g2_tielo |" in text
+    assert "| Size | 1.92 by 5.04 um |" in text
+    assert "| Area | 9.677 um2 |" in text
+    assert "| Sites | 4 |" in text
+    assert (tmp_path / "out" / "peral_tiehl.svg").is_file()
+
+    header, rows = table(text, "## Pins")
+    assert header == ["Pin", "Direction"]
+    assert rows == [["HI", "output"], ["LO", "output"], ["VDD", "power"], ["VSS", "ground"]]
+
+    header, rows = table(text, "## Bench figures")
+    assert header == ["Figure", "Corner", "peral_tiehl", "sg13g2_tiehi and sg13g2_tielo"]
+    assert len(rows) == 2 * len(TIE_KEYS)
+    for number, row in enumerate(rows):
+        key, corner = TIE_KEYS[number // 2], ("tt", "ss")[number % 2]
+        figures = bench["corners"][corner]
+        assert close(row[2], figures[key]) and close(row[3], figures[f"kit_{key}"])
+    assert "| HI with 1 uA drawn from it (% of VDD) | tt (1.2 V, 25 C) | 99.52 | 99.86 |" in text
+    assert "| LO with 1 uA driven into it (% of VDD) | ss (1.08 V, 125 C) | 0.3601 | 0.1142 |" in text
+
+    assert ("Our leakage is 0.08884 times the pair's at tt (1.2 V, 25 C) and 0.08624 times at ss (1.08 V, 125 C)."
+            in text)
+    assert "with HI at 99.95 % of VDD or more and LO at 0.004700 % or less at both corners" in text
+    assert "`make bench`" in text
+
+
+def test_tie_page_is_the_same_on_a_rebuild(tie_folders, tmp_path):
+    first = write(tie_folders, TIE, tmp_path / "first").read_bytes()
+    assert write(tie_folders, TIE, tmp_path / "second").read_bytes() == first
+
+
+@pytest.mark.parametrize("key", [prefix + key for key in TIE_KEYS for prefix in ("", "kit_")]
+                         + ["start_hi_pct", "start_lo_pct"])
+def test_tie_bench_missing_a_figure_fails(tie_folders, tmp_path, key):
+    edit_bench(tie_folders, TIE, lambda data: data["corners"]["ss"].pop(key))
+    fails(tie_folders, TIE, f"corner ss: no {key}$", tmp_path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("hi_pct", "99.5", "not a number"),
+    ("kit_lo_pct", None, "not a number"),
+    ("leakage_pw", 0.0, "not positive"),
+    ("start_hi_pct", -1.0, "not positive"),
+    ("start_lo_pct", float("nan"), "not a number"),
+])
+def test_tie_bench_garbled_figure_fails(tie_folders, tmp_path, key, value, message):
+    edit_bench(tie_folders, TIE, lambda data: data["corners"]["tt"].update({key: value}))
+    fails(tie_folders, TIE, f"{key} is .*{message}", tmp_path)
+
+
+def test_tie_final_low_level_may_be_zero(tie_folders, tmp_path):
+    edit_bench(tie_folders, TIE, lambda data: [figures.update(start_lo_pct=0.0)
+                                               for figures in data["corners"].values()])
+    assert "LO at 0 % or less" in write(tie_folders, TIE, tmp_path / "out").read_text()
+
+
+@pytest.mark.parametrize("kit", ["sg13g2_tiehi", ["sg13g2_tiehi"], ["sg13g2_tiehi", ""], None],
+                         ids=["one name", "list of one", "empty name", "none"])
+def test_tie_bench_without_the_kit_pair_fails(tie_folders, tmp_path, kit):
+    edit_bench(tie_folders, TIE, lambda data: data.update(kit=kit))
+    fails(tie_folders, TIE, "no kit", tmp_path)
+
+
+def test_tie_liberty_without_the_cell_fails(tie_folders, tmp_path):
+    path = tie_folders["lib"] / "peral_ss.lib"
+    path.write_text(path.read_text().replace("cell (peral_tiehl)", "cell (peral_tiehl_2)"))
+    fails(tie_folders, TIE, "0 cell groups for peral_tiehl", tmp_path)
+
+
+def test_tie_liberty_with_an_input_pin_fails(tie_folders, tmp_path):
+    path = tie_folders["lib"] / "peral_tt.lib"
+    path.write_text(path.read_text().replace('pin (LO) {\n      direction : "output";',
+                                             'pin (LO) {\n      direction : "input";'))
+    fails(tie_folders, TIE, "pin LO is input, not output", tmp_path)
+
+
+@pytest.mark.parametrize("old, new", [("PIN LO", "PIN LOW"), ("  PIN HI\n", "  PIN HI\n  PIN A\n")],
+                         ids=["renamed", "extra"])
+def test_tie_lef_of_other_pins_fails(tie_folders, tmp_path, old, new):
+    path = tie_folders["lef"] / f"{TIE}.lef"
+    path.write_text(path.read_text().replace(old, new, 1))
+    fails(tie_folders, TIE, "pins .* not HI LO VDD VSS", tmp_path)
+
+
+def test_missing_tie_bench_fails(tie_folders, tmp_path):
+    (tie_folders["bench"] / f"{TIE}.json").unlink()
+    fails(tie_folders, TIE, "no bench results", tmp_path)
+
+
+# FILLER
+
+FILL = "peral_fill_1"
+
+
+@pytest.fixture
+def fill_folders(tmp_path):
+    """GDS and LEF of the filler alone, with no Liberty and no bench."""
+    paths = {key: tmp_path / key for key in ("gds", "lef", "lib", "bench")}
+    for path in paths.values():
+        path.mkdir()
+    shutil.copy(BUILD / "gds" / f"{FILL}.gds", paths["gds"])
+    shutil.copy(BUILD / "lef" / f"{FILL}.lef", paths["lef"])
+    return paths
+
+
+def test_filler_page(fill_folders, tmp_path):
+    text = write(fill_folders, FILL, tmp_path / "out").read_text()
+    assert text.startswith("# peral_fill_1\n\nperal_fill_1 is a filler with no device")
+    assert "| Size | 0.48 by 5.04 um |" in text
+    assert "| Area | 2.419 um2 |" in text
+    assert "| Sites | 1 |" in text
+    assert "Function" not in text and "## Bench figures" not in text
+    header, rows = table(text, "## Pins")
+    assert header == ["Pin", "Direction"]
+    assert rows == [["VDD", "power"], ["VSS", "ground"]]
+    assert (tmp_path / "out" / "peral_fill_1.svg").is_file()
+
+
+def test_filler_lef_with_a_signal_pin_fails(fill_folders, tmp_path):
+    path = fill_folders["lef"] / f"{FILL}.lef"
+    text = path.read_text()
+    path.write_text(text.replace("  PIN VDD\n", "  PIN A\n    DIRECTION INPUT ;\n  END A\n  PIN VDD\n", 1))
+    fails(fill_folders, FILL, "pins A VDD VSS, not VDD VSS", tmp_path)
+
+
+def test_filler_lef_without_pins_fails(fill_folders, tmp_path):
+    path = fill_folders["lef"] / f"{FILL}.lef"
+    path.write_text(re.sub(r"  PIN .*?  END VSS\n", "", path.read_text(), flags=re.DOTALL))
+    fails(fill_folders, FILL, "pins none, not VDD VSS", tmp_path)
+
+
+def test_filler_without_gds_fails(fill_folders, tmp_path):
+    (fill_folders["gds"] / f"{FILL}.gds").unlink()
+    fails(fill_folders, FILL, "no GDS", tmp_path)

@@ -412,3 +412,31 @@ def test_stage_device_of_an_unknown_model_fails():
                                                enable.devices[1]))
     with pytest.raises(DescriptionError, match="no known model nokit_nmos"):
         cells.network(dataclasses.replace(cell, stages=(odd,) + cell.stages[1:]))
+
+
+# DRIVERS AND TIE CELL
+
+def test_fingers_are_parallel_edges_that_share_every_node():
+    placed = cells.network(cells.INV_4)
+    assert placed.breaks == ()
+    nets = [placed.columns[0].nmos[1]] + [column.nmos[2] for column in placed.columns]
+    assert nets in (["VSS", "Y", "VSS", "Y", "VSS"], ["Y", "VSS", "Y", "VSS", "Y"])
+    widths = {(device.model, device.width) for device in placed.devices}
+    assert len(placed.devices) == 8 and widths == {(cells.NMOS, 0.40), (cells.PMOS, 0.60)}
+
+
+def test_one_finger_draws_as_the_plain_gate():
+    single = dataclasses.replace(cells.INV_4, fingers=1)
+    assert len(cells.network(single).devices) == 2
+
+
+def test_buffer_and_tie_cell_place_without_a_break():
+    for cell in (cells.BUF_4, cells.TIEHL):
+        assert cells.network(cell).breaks == (), cell.name
+
+
+def test_tie_cell_pairs_each_diode_with_the_device_it_starts():
+    placed = cells.network(cells.TIEHL)
+    gates = [{layout.network_device(cells.TIEHL, device[0]).gate for device in (column.nmos, column.pmos)}
+             for column in placed.columns]
+    assert sorted(map(sorted, gates)) == [["HI"], ["LO"]]

@@ -2,12 +2,13 @@ import copy
 import json
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from peral import liberty, verilog
-from peral.cells import A22OI_1, CELLS, INV_1
+from peral.cells import A22OI_1, CELLS, INV_1, TIEHL
 from peral.liberty import LibertyError, parse
 from peral.verilog import POINT, VerilogError
 
@@ -17,7 +18,7 @@ LEF = ROOT / "build" / "lef"
 LIBERTY_TT = ROOT / "build" / "lib" / "peral_tt.lib"
 VERILOG = ROOT / "build" / "verilog"
 NAMES = [name for name, cell in CELLS.items() if cell.function]
-WRITTEN = [name for name, cell in CELLS.items() if cell.function or cell.latch]
+WRITTEN = [name for name, cell in CELLS.items() if cell.function or cell.latch or cell.levels]
 FIGURES = (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
            ("rise_transition", "slew_rise"), ("fall_transition", "slew_fall"))
 
@@ -93,8 +94,10 @@ def test_written_liberty_parses(written):
     for name in NAMES:
         cell = liberty_cell(written, name)
         assert len(subgroups(cell, "leakage_power")) == 2 ** len(CELLS[name].inputs)
+        # every logic cell is an inverting gate but the buffer
+        sense = "positive_unate" if CELLS[name].function == {"X": "A"} else "negative_unate"
         for pin in CELLS[name].inputs:
-            assert timing(cell, pin)["attributes"]["timing_sense"] == "negative_unate"
+            assert timing(cell, pin)["attributes"]["timing_sense"] == sense
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -236,6 +239,76 @@ def test_spoiled_latch_data_raises(change, message, tmp_path):
     spoil(folder, LATCH, change)
     with pytest.raises(LibertyError, match=message):
         liberty.write("tt", [LATCH], char=tmp_path / "char", lef=LEF, out=tmp_path / "lib")
+
+
+# TIE CELL
+
+TIE = TIEHL.name
+
+
+def tie_copy(target, corner="tt"):
+    folder = target / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CHAR / corner / f"{TIE}.json", folder / f"{TIE}.json")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def tie_written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tie")
+    tie_copy(folder / "char")
+    path = liberty.write("tt", [TIE], char=folder / "char", lef=LEF, out=folder / "lib")
+    return path, json.loads((CHAR / "tt" / f"{TIE}.json").read_text())
+
+
+def test_tie_pins_are_constant_outputs(tie_written):
+    path, _ = tie_written
+    cell = liberty_cell(parse(path.read_text()), TIE)
+    pins = {pin["args"][0]: pin for pin in subgroups(cell, "pin")}
+    assert sorted(pins) == ["HI", "LO"]
+    assert pins["HI"]["attributes"] == {"direction": "output", "function": "1"}
+    assert pins["LO"]["attributes"] == {"direction": "output", "function": "0"}
+    assert all(not pin["groups"] for pin in pins.values())
+
+
+def test_tie_area_and_leakage(tie_written):
+    path, data = tie_written
+    cell = liberty_cell(parse(path.read_text()), TIE)
+    assert float(cell["attributes"]["area"]) == pytest.approx(1.92 * 5.04)
+    (state,) = data["leakage"]
+    assert state["state"] == {} and state["power"] > 0
+    assert float(cell["attributes"]["cell_leakage_power"]) == pytest.approx(state["power"], rel=1e-5)
+
+
+@pytest.mark.parametrize("tool", ["sta", "yosys"])
+def test_tools_read_the_tie_cell_without_warning(tie_written, tool, tmp_path):
+    path, _ = tie_written
+    assert shutil.which(tool), f"{tool} is needed for this test"
+    if tool == "sta":
+        script = tmp_path / "read.tcl"
+        script.write_text(f"read_liberty {path}\nexit\n")
+        command = ["sta", "-no_splash", "-exit", str(script)]
+    else:
+        command = ["yosys", "-p", f"read_liberty -lib {path}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert not re.search(r"warning|error", log, re.IGNORECASE), log
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.update(levels={"HI": 0, "LO": 1}), "characterised with levels"),
+    (lambda data: data["leakage"].append(dict(data["leakage"][0])), "2 leakage states"),
+    (lambda data: data["leakage"].clear(), "0 leakage states"),
+    (lambda data: data["leakage"][0].update(state={"A": 1}), "sets A, but it has no input"),
+    (lambda data: data["leakage"][0].update(power=-9.5), "not positive"),
+    (lambda data: data["leakage"][0].update(power=float("nan")), "not positive"),
+], ids=["swapped levels", "two states", "no state", "state with an input", "negative leakage", "nan leakage"])
+def test_spoiled_tie_data_raises(change, message, tmp_path):
+    folder = tie_copy(tmp_path / "char")
+    spoil(folder, TIE, change)
+    with pytest.raises(LibertyError, match=message):
+        liberty.write("tt", [TIE], char=tmp_path / "char", lef=LEF, out=tmp_path / "lib")
 
 
 # READING

@@ -6,12 +6,35 @@ from pathlib import Path
 
 import pytest
 
-from peral import verilog
-from peral.cells import DLHQ_1, Cell
+from peral import liberty, verilog
+from peral.cells import DLHQ_1, TIEHL, Cell
 from peral.liberty import parse
 from peral.verilog import VerilogError
 
 LATCH_LIBERTY = Path(__file__).resolve().parent / "cases" / "latch_tt.lib"
+TIE_LEF = Path(__file__).resolve().parents[1] / "build" / "lef" / "peral_tiehl.lef"
+TIE_DATA = {"cell": "peral_tiehl", "corner": "tt", "vdd": 1.2, "temp": 25.0, "levels": {"HI": 1, "LO": 0},
+            "leakage": [{"state": {}, "power": 9.55}]}
+TIE_MODULE = """// peral_tiehl, written by peral.verilog from the typical Liberty.
+`timescale 1ns/1ps
+
+module peral_tiehl (HI, LO);
+  output HI, LO;
+
+  assign HI = 1'b1;
+  assign LO = 1'b0;
+endmodule
+"""
+TIE_BENCH = """`timescale 1ns/1ps
+module bench;
+  wire HI, LO;
+  peral_tiehl dut (.HI(HI), .LO(LO));
+  initial begin
+    #1 $display("levels %b %b", HI, LO);
+    $finish;
+  end
+endmodule
+"""
 
 # The numbers of tests/cases/latch_tt.lib, worked out by hand from its tables
 SPECIFY = ["    (D => Q) = (0.1619, 0.1551);",
@@ -353,7 +376,73 @@ def test_icarus_skips_the_timing_checks(tmp_path, library):
         assert [line for line in output if "$finish called" not in line] == ["stored 1"], name
 
 
+# TIE CELL
+
+def tie_liberty_text():
+    return liberty.library("tt", [TIE_DATA], {TIEHL.name: TIE_LEF})
+
+
+@pytest.fixture
+def tie_library():
+    return parse(tie_liberty_text())
+
+
+def tie_pin(library, name):
+    return child(child(library, "cell", [TIEHL.name]), "pin", [name])
+
+
+def test_tie_module_assigns_the_levels(tie_library):
+    assert verilog.tie_module(TIEHL, tie_library) == TIE_MODULE
+
+
+@pytest.mark.parametrize("flags", [(), ("-gspecify",)], ids=["plain", "specify"])
+def test_tie_module_drives_its_levels_in_icarus(tmp_path, tie_library, flags):
+    _, output = icarus(tmp_path, verilog.tie_module(TIEHL, tie_library), TIE_BENCH, *flags)
+    assert [line for line in output if line.startswith("levels")] == ["levels 1 0"]
+
+
+@pytest.mark.parametrize("pin_name, function, message", [
+    ("HI", "0", "gives HI the function '0', not \"1\""),
+    ("LO", "1", "gives LO the function '1', not \"0\""),
+    ("LO", None, "gives LO no function, where its level is 0"),
+], ids=["HI low", "LO high", "LO without function"])
+def test_tie_liberty_of_other_levels_fails(tie_library, pin_name, function, message):
+    attributes = tie_pin(tie_library, pin_name)["attributes"]
+    if function is None:
+        del attributes["function"]
+    else:
+        attributes["function"] = function
+    with pytest.raises(VerilogError, match=message):
+        verilog.tie_module(TIEHL, tie_library)
+
+
+def test_tie_liberty_without_a_pin_fails(tie_library):
+    child(tie_library, "cell", [TIEHL.name])["groups"].remove(tie_pin(tie_library, "LO"))
+    with pytest.raises(VerilogError, match="the Liberty has no pin LO"):
+        verilog.tie_module(TIEHL, tie_library)
+
+
+def test_tie_liberty_without_the_cell_fails(tie_library):
+    child(tie_library, "cell", [TIEHL.name])["args"] = ["peral_other_1"]
+    with pytest.raises(VerilogError, match="no cell peral_tiehl in the Liberty"):
+        verilog.tie_module(TIEHL, tie_library)
+
+
+def test_tie_cell_with_an_input_fails(tie_library):
+    cell = Cell("peral_tiehl", outputs=("HI", "LO"), inputs=("A",), levels={"HI": 1, "LO": 0})
+    with pytest.raises(VerilogError, match="a tie cell has no input, not A"):
+        verilog.tie_module(cell, tie_library)
+
+
 # MAIN
+
+def test_main_writes_the_tie_cell_from_the_liberty(tmp_path, monkeypatch):
+    monkeypatch.setattr(verilog, "CELLS", {TIEHL.name: TIEHL})
+    path = tmp_path / "peral_tt.lib"
+    path.write_text(tie_liberty_text())
+    verilog.main(["--liberty", str(path), "--out", str(tmp_path / "verilog")])
+    assert (tmp_path / "verilog" / "peral_tiehl.v").read_text() == TIE_MODULE
+
 
 def test_main_writes_the_latch_from_the_liberty(tmp_path, monkeypatch, library):
     monkeypatch.setattr(verilog, "CELLS", {DLHQ_1.name: DLHQ_1})

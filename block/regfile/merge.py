@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-CELLS = ("peral_inv_1", "peral_a22oi_1", "peral_dlhq_1", "peral_tap")
+CELLS = ("peral_inv_1", "peral_a22oi_1", "peral_dlhq_1", "peral_tap", "peral_fill_1")
 
 
 def merge(definition, top, out, gds="build/gds", lef="build/lef"):

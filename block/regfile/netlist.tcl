@@ -9,4 +9,4 @@ foreach net [[ord::get_db_block] getNets] {
     }
   }
 }
-write_verilog -remove_cells {peral_tap} build/block/regfile_routed.v
+write_verilog -remove_cells {peral_tap peral_fill_1} build/block/regfile_routed.v

@@ -80,7 +80,7 @@ def document(found, benches):
              "input latches on WE, WADDR and WDATA, each behind an inverter pair that holds it past the latch's "
              "closing edge, a CLK inverter for the input latches and one for the word gates, word gates and read "
              "decode from peral_inv_1 and peral_a22oi_1, and an AOI read mux. Yosys flattens it, and our OpenROAD script (block/regfile/flow.tcl) places and "
-             "routes it on PeralSite rows with peral_tap at both ends of every row and as filler.", "",
+             "routes it on PeralSite rows with peral_tap at both ends of every row and peral_fill_1 as filler.", "",
              "| figure | value |", "|---|---|",
              f"| die | {die[0]:.2f} by {die[1]:.2f} um, {die[2]:.1f} um2 |",
              f"| core | {core[0]:.2f} by {core[1]:.2f} um, {core[2]:.1f} um2, {found['rows']} rows |",
@@ -92,7 +92,7 @@ def document(found, benches):
     for name in sorted(found["counts"]):
         lines.append(f"| {name} | {found['counts'][name]} | {found['areas'][name]:.4f} |")
     lines += ["", "The wire length is OpenDB's length of the routed wire of every net, the supply nets included. "
-              "The peral_tap count holds the row ends and the filler.", "",
+              "The peral_tap count holds the row ends.", "",
               f"Made by `{COMMAND}`.", ""]
     lines += bench_section(benches)
     return "\n".join(lines) + "\n"

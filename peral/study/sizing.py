@@ -105,9 +105,10 @@ def bench_one(cell, netlist, corner, folder, name=None):
     settings = bench.CORNERS[corner]
     header = bench.own_header(corner, folder / "header")
     figures, details = bench.measure(cell, name or cell.name, netlist, header, settings["vdd"], folder / "bench")
-    held = bench.leakage_states(cell)
-    figures["hold"] = {(state[cell.latch[0]], stored): power
-                       for power, (state, stored) in zip(details["leakages"], held) if not state[cell.latch[1]]}
+    if cell.latch:
+        held = bench.leakage_states(cell)
+        figures["hold"] = {(state[cell.latch[0]], stored): power
+                           for power, (state, stored) in zip(details["leakages"], held) if not state[cell.latch[1]]}
     figures["arcs"] = {(pin, edge): delay for pin, _, edge, delay in details["delays"]}
     return figures
 

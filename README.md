@@ -14,6 +14,10 @@ The template is described in doc/template.md, and the review of the plan in doc/
 | peral_dlhq_1 | Q follows D while GATE is high | 12 | 29.0304 | sg13g2_dlhq_1 (30.8448) |
 | peral_a22oi_1 | Y = !(A1&A2 \| B1&B2) | 6 | 14.5152 | sg13g2_a22oi_1 (10.8864) |
 | peral_tap | well and substrate tie at row ends | 1 | 2.4192 | none |
+| peral_inv_4 | Y = !A, four fingers | 6 | 14.5152 | sg13g2_inv_4 (10.8864) |
+| peral_buf_4 | X = A, two stages, the second of three fingers | 8 | 19.3536 | sg13g2_buf_4 (14.5152) |
+| peral_tiehl | HI = 1, LO = 0 | 4 | 9.6768 | sg13g2_tiehi and sg13g2_tielo (7.2576 each) |
+| peral_fill_1 | filler, no device | 1 | 2.4192 | sg13g2_fill_1 (1.8144) |
 
 What the request asks for and is not built yet is listed in signoff/pending. peral_dlhq_1's topology and sizes come from doc/leakage_study.md, which draws, extracts and benches latch candidates against sg13g2_dlhq_1 and fails if the latch in `peral/cells.py` is not the one it chooses. The latch has one GATE inverter and a storage loop of 0.15 um devices, whose diffusion widens to 0.30 um only where a contact lands (doc/template.md). Its Liberty carries setup, hold and pulse width as well as its delays, and doc/latch_timing.md compares these with sg13g2_dlhq_1's Liberty.
 
@@ -24,13 +28,14 @@ make          # builds every cell into build/: spice, gds, lef, extraction, lib 
 make test     # builds, runs our own tests, the leakage bench, the register file testbench and `signoff run`, then prints signoff/pending
 make views    # copies build/{spice,lef,lib,verilog} and the layout, study and latch timing reports of build/doc into the committed tree
 make study    # places the handout's functions and writes build/doc/euler_study.md (also part of make)
-make extract-kit    # extracts sg13g2_inv_1, sg13g2_a22oi_1 and sg13g2_dlhq_1 with signoff/kit.toml (also part of make)
+make extract-kit    # extracts the kit's counterparts of our cells with signoff/kit.toml (also part of make)
 make bench    # runs each cell and its kit cell on the bench into build/bench (also part of make)
 make datasheets     # writes build/datasheets/CELL.md and CELL.svg from the bench, Liberty, LEF and GDS (also part of make)
 make leakage-study  # DC sweeps, schematic and drawn latch candidates and both extracted latches into doc/leakage_study.md
+make driver-sizing  # peral_inv_4 and peral_buf_4 candidates drawn, extracted and benched against the kit's into doc/driver_sizing.md
 ```
 
-Characterisation and the benches against the kit are described in doc/characterisation.md, and each cell has a one-page datasheet in doc/datasheets/. It runs one ngspice process per table on `nproc` workers (set JOBS to use fewer).
+Characterisation and the benches against the kit are described in doc/characterisation.md, and each cell has a one-page datasheet in doc/datasheets/. peral_tiehl has a bench of its own (`.venv/bin/python -m peral.tie_bench`), which loads HI and LO with 1 uA, starts the cell from the wrong levels and compares its leakage with sg13g2_tiehi and sg13g2_tielo together. peral_inv_4 and peral_buf_4 are sized in doc/driver_sizing.md. It runs one ngspice process per table on `nproc` workers (set JOBS to use fewer).
 
 The first `make` creates a Python 3.12 virtual environment in .venv with uv, installs the pinned requirements.txt and then ihp-gdsfactory 2.0.1 with --no-deps. The gdsfactory stack installs and runs here, so the fallback to our own layer map with klayout.db is not used.
 

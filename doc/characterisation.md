@@ -19,6 +19,8 @@ We characterise every logic cell with our own ngspice runs on the netlist that `
 
 Each ngspice process runs one thread in its own folder under build/char/CORNER/CELL, and the decks are spread over `nproc` workers.
 
+A fingered driver is characterised as any logic cell, on its extracted netlist with the fingers as parallel devices. The tie cell has no input and no arc, so its Liberty gives HI and LO the functions "1" and "0" and carries only its leakage, from one operating point in which both outputs are checked at their rails. The filler, like peral_tap, has no device and no Liberty cell.
+
 ## The storage latch
 
 peral_dlhq_1 is characterised on the same netlist, corners, thresholds and input ramp. Every run starts with GATE high, so that the DC point fixes the stored value. The edges that bring the latch into a state before a measured edge are 20 ps ramps, and Q carries 1 fF wherever the load is not a table index.
@@ -52,11 +54,11 @@ doc/latch_timing.md, written by `python -m peral.study.latch` from both librarie
 
 ## Cross-checks
 
-signoff's models checks simulate the tables, capacitances, energies and leakage again. Our own second simulation, `peral/leakage_bench.py`, shares no code with the characteriser. It simulates every input state of every cell with its own deck and compares each with Liberty's leakage_power, and `make test` fails if any state differs by more than 2 percent. It holds each of the latch's six states by a DC operating point started from `.nodeset` on both storage nodes, where the characteriser writes the state in a transient. A test runs the latch's tabulated setup and hold at the smallest slews, and 30 percent short of each, in a deck of its own. The tests also compare one pin capacitance with a hand calculation from the kit's model parameters, and one table delay with a transient bench written apart from the characteriser.
+signoff's models checks simulate the tables, capacitances, energies and leakage again. Our own second simulation, `peral/leakage_bench.py`, shares no code with the characteriser. It simulates every input state of every logic cell and the latch with its own deck and compares each with Liberty's leakage_power, and `make test` fails if any state differs by more than 2 percent. The tie cell is left out of it, and a test compares its Liberty leakage with the tie bench's instead. It holds each of the latch's six states by a DC operating point started from `.nodeset` on both storage nodes, where the characteriser writes the state in a transient. A test runs the latch's tabulated setup and hold at the smallest slews, and 30 percent short of each, in a deck of its own. The tests also compare one pin capacitance with a hand calculation from the kit's model parameters, and one table delay with a transient bench written apart from the characteriser.
 
 ## Benches against the kit
 
-Each cell is compared with its nearest kit cell by `peral/bench.py`, which shares no code with the characteriser. signoff runs it as the [[bench]] of the cell (inv_1, a22oi_1, dlhq_1) at tt and ss with its own model header and the cell's extracted netlist, and the same deck runs on the kit cell, extracted by `signoff extract signoff/kit.toml` into build/extracted. `make bench` runs it with a header of our own (the MOS models of the corner, temperature and supply) and writes build/bench/CELL.json for the datasheets.
+Each cell is compared with its nearest kit cell by `peral/bench.py`, which shares no code with the characteriser. signoff runs it as the [[bench]] of the cell (inv_1, a22oi_1, dlhq_1, inv_4, buf_4) at tt and ss with its own model header and the cell's extracted netlist, and the same deck runs on the kit cell, extracted by `signoff extract signoff/kit.toml` into build/extracted. `make bench` runs it with a header of our own (the MOS models of the corner, temperature and supply) and writes build/bench/CELL.json for the datasheets.
 
 - Every input is driven by a 50 ps ramp (20 to 80 percent) into 10 fF on the output.
 - Every arc is timed in every side state in which the output follows, on both edges. For the latch this means D to Q with GATE high, and GATE to Q on the opening edge after D has moved. tpd_ps is the largest delay (50 to 50 percent), and tr_ps and tf_ps are the largest output rise and fall times (10 to 90 percent).
@@ -72,8 +74,14 @@ Each cell is compared with its nearest kit cell by `peral/bench.py`, which share
 | peral_a22oi_1 | ss | 1.129 | 0.957 | 0.830 |
 | peral_dlhq_1 | tt | 1.376 | 0.555 | 0.146 |
 | peral_dlhq_1 | ss | 1.434 | 0.559 | 0.144 |
+| peral_inv_4 | tt | 1.227 | 0.833 | 0.523 |
+| peral_inv_4 | ss | 1.239 | 0.834 | 0.508 |
+| peral_buf_4 | tt | 1.143 | 0.797 | 0.522 |
+| peral_buf_4 | ss | 1.153 | 0.807 | 0.509 |
 
-These come from `.venv/bin/python -m peral.bench --out build/bench`, and signoff's spec check printed the same ratios. The latch's output rise time is 3.4 times the kit's at tt and 3.5 times at ss, and its fall time 2.6 times at both, because its output PMOS is 0.30 um and its NMOS 0.45 um against the kit's 1.12 and 0.74 um. A wider output costs hold leakage, which the drawn candidates of doc/leakage_study.md count, and the delay row is met without it.
+These come from `.venv/bin/python -m peral.bench --out build/bench`, and signoff's spec check printed the same ratios. The latch's output rise time is 3.4 times the kit's at tt and 3.5 times at ss, and its fall time 2.6 times at both, because its output PMOS is 0.30 um and its NMOS 0.45 um against the kit's 1.12 and 0.74 um. A wider output costs hold leakage, which the drawn candidates of doc/leakage_study.md count, and the delay row is met without it. The drivers are the least leaky candidates of doc/driver_sizing.md that keep their rows, so peral_inv_4 sits 2 percent under its delay row at ss.
+
+The tie cell's bench (`.venv/bin/python -m peral.tie_bench`) holds HI at 99.52 and 99.20 percent of VDD with 1 uA drawn from it, and LO at 0.20 and 0.36 percent with 1 uA driven into it, at tt and ss. Its leakage is 0.089 and 0.086 of sg13g2_tiehi and sg13g2_tielo together, because with both outputs at their rails no device has a voltage across its channel, so the leakage is mostly gate current. Started from HI low and LO high, both low or both high, it reaches its levels within the run at both corners. The figures are from `.venv/bin/python -m peral.tie_bench --out build/bench` (build/bench/peral_tiehl.json).
 
 Two tests hold the bench to our Liberty. At 96.6 ps and 23.4 fF, a point of the tables, the slowest bench delay of each AOI pin and edge equals the Liberty entry within 2 percent, and the AOI's rise and fall differ there by about a quarter. At the bench's own point, the inverter's power equals C V^2 f plus the Liberty's rise and fall energy times f plus its leakage within 3 percent, of which the load's share is 1.44 uW of about 1.74 uW.
 

@@ -8,6 +8,10 @@ Written by `make` (peral/build.py) from the cell descriptions. The order lists t
 | peral_dlhq_1 | 7 | GATE GATE/GATE_B D qint_b GATE_B/GATE qint qint | before column 7 | 12 | 5.76 | 29.0304 |
 | peral_a22oi_1 | 4 | A1 A2 B2 B1 | none | 6 | 2.88 | 14.5152 |
 | peral_tap | 0 | none | none | 1 | 0.48 | 2.4192 |
+| peral_inv_4 | 4 | A A A A | none | 6 | 2.88 | 14.5152 |
+| peral_buf_4 | 4 | A A_B A_B A_B | none | 8 | 3.84 | 19.3536 |
+| peral_tiehl | 2 | HI LO | none | 4 | 1.92 | 9.6768 |
+| peral_fill_1 | 0 | none | none | 1 | 0.48 | 2.4192 |
 
 Cells of several stages are placed stage by stage, left to right. A break before a stage's first column is counted with that stage.
 
@@ -16,3 +20,6 @@ Cells of several stages are placed stage by stage, left to right. A break before
 | peral_dlhq_1 | gate_b | 1 | GATE | none |
 | peral_dlhq_1 | loop | 4 | GATE/GATE_B D qint_b GATE_B/GATE | none |
 | peral_dlhq_1 | output | 2 | qint qint | before column 7 |
+| peral_buf_4 | input | 1 | A | none |
+| peral_buf_4 | output | 3 | A_B A_B A_B | none |
+| peral_tiehl | tie | 2 | HI LO | none |

@@ -1,6 +1,6 @@
 # Register file block
 
-The first-release register file (block/regfile/regfile.v) is a 4-word by 4-bit latch array with input latches on WE, WADDR and WDATA, each behind an inverter pair that holds it past the latch's closing edge, a CLK inverter for the input latches and one for the word gates, word gates and read decode from peral_inv_1 and peral_a22oi_1, and an AOI read mux. Yosys flattens it, and our OpenROAD script (block/regfile/flow.tcl) places and routes it on PeralSite rows with peral_tap at both ends of every row and as filler.
+The first-release register file (block/regfile/regfile.v) is a 4-word by 4-bit latch array with input latches on WE, WADDR and WDATA, each behind an inverter pair that holds it past the latch's closing edge, a CLK inverter for the input latches and one for the word gates, word gates and read decode from peral_inv_1 and peral_a22oi_1, and an AOI read mux. Yosys flattens it, and our OpenROAD script (block/regfile/flow.tcl) places and routes it on PeralSite rows with peral_tap at both ends of every row and peral_fill_1 as filler.
 
 | figure | value |
 |---|---|
@@ -15,10 +15,11 @@ The first-release register file (block/regfile/regfile.v) is a 4-word by 4-bit l
 |---|---|---|
 | peral_a22oi_1 | 28 | 14.5152 |
 | peral_dlhq_1 | 23 | 29.0304 |
+| peral_fill_1 | 556 | 2.4192 |
 | peral_inv_1 | 20 | 7.2576 |
-| peral_tap | 576 | 2.4192 |
+| peral_tap | 20 | 2.4192 |
 
-The wire length is OpenDB's length of the routed wire of every net, the supply nets included. The peral_tap count holds the row ends and the filler.
+The wire length is OpenDB's length of the routed wire of every net, the supply nets included. The peral_tap count holds the row ends.
 
 Made by `make block`.
 

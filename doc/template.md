@@ -38,7 +38,7 @@ The bands are maximum extents. Leakage-sized devices are narrower, and NMOS Acti
 
 ## Wiring inside a cell
 
-The layout builder (`peral/layout.py`) draws the columns in the Euler placer's order. Diffusion is shared wherever neighbouring columns meet at a common net, and a node gets one contact only where its net connects anywhere else, so the internal nets of a series stack have none. A contact on a rail net sits at the rail side of its Activ and is strapped straight to the rail. Every other contact sits at the side facing the gap between the bands, which leaves the rest of the Activ free for Metal1 to cross. The builder then routes each remaining net in Metal1 with a maze router (`peral/route.py`) that keeps M1.b to other nets and M1.e to the rails, places one poly contact per gate between the bands, and puts each signal pin on a pad at an access point. Metal1 notches under 0.18 within a net are filled. If a cell does not route, the builder tries other net orders and then 0.1 and 0.2 more room between columns.
+The layout builder (`peral/layout.py`) draws the columns in the Euler placer's order. Diffusion is shared wherever neighbouring columns meet at a common net, and a node gets one contact only where its net connects anywhere else, so the internal nets of a series stack have none. A contact on a rail net sits at the rail side of its Activ and is strapped straight to the rail. Every other contact sits at the side facing the gap between the bands, which leaves the rest of the Activ free for Metal1 to cross. The builder then routes each remaining net in Metal1 with a maze router (`peral/route.py`) that keeps M1.b to other nets and M1.e to the rails, places one poly contact per gate between the bands, and puts each signal pin on a pad at an access point. Metal1 notches under 0.18 within a net are filled. If a cell does not route, the builder tries other net orders and then 0.1 and 0.2 more room between columns. peral_inv_4's transistors are split into four parallel fingers before placement, so each is a set of parallel edges of one label, and neighbouring fingers share every node, with VSS or VDD and Y in turn along each row. peral_buf_4 states the fingers of its output inverter as parallel devices of one gate in its second stage. The tie cell states its two columns, each pairing devices of one gate, and is wired by the maze router as a single gate is.
 
 A cell of several stages (the latch) is described as a list of stages, each with the devices that share its columns. The placer orders each stage and starts it where the last one ended, so a break between stages is counted like any other. A column may pair two different gates, and the poly is then cut between the bands, which needs 0.92 between the bands for two contacts a tab and Gat.b apart. A column may also hold a device in one row only, and the other row's diffusion runs on under no gate. Single Metal1 wires from the NMOS to the PMOS contact of each output would wall the gap into pieces that the clock and storage nets must cross, so in such a cell every node with a contact in both rows is joined across the gap by a poly line with a contact next to each row. Each net then runs along one Metal1 track, or two tracks that meet on one of its poly lines, with a contact on every poly line of the net that the track passes. The tracks are 0.40 apart, a pad and M1.b with half a wire, and a search over track heights that stops after 20,000 plans finds them. A node joined in poly keeps 0.48 between its centre and the next gate, so two contacts may stand level there.
 
@@ -52,7 +52,7 @@ Inside a cell, every shape on Activ, GatPoly, Cont and Metal1 keeps half of its 
 
 ## Tap policy
 
-Every row cell carries both guard strips with a contact at every site, so each cell is latch-up safe wherever it is placed (LU.a and LU.b ask for a tie within 20 of any device Activ). peral_tap is one site wide and holds only the strips, their contacts, the rails and the NWell. The block places it at both ends of every row as the end cell, and signoff places every cell between two of them. The plan gave peral_tap extra contacts as well. They are not drawn, because a second contact in a 0.48 wide tie needs a wider Activ tab, and two taps abutted side by side would then break Act.b.
+Every row cell carries both guard strips with a contact at every site, so each cell is latch-up safe wherever it is placed (LU.a and LU.b ask for a tie within 20 of any device Activ). peral_tap is one site wide and holds only the strips, their contacts, the rails and the NWell. The block places it at both ends of every row as the end cell, and signoff places every cell between two of them. The plan gave peral_tap extra contacts as well. They are not drawn, because a second contact in a 0.48 wide tie needs a wider Activ tab, and two taps abutted side by side would then break Act.b. peral_fill_1 is the filler. It is drawn with the same shapes as peral_tap, because every row cell carries the strips with their contacts, and differs in its LEF class (CORE SPACER), so that a flow can tell the end cell from the filler. The block fills its rows with it.
 
 ## Cells
 
@@ -61,6 +61,10 @@ Every row cell carries both guard strips with a contact at every site, so each c
 | peral_inv_1 | 3 | 7.2576 | sg13g2_inv_1 | 5.4432 |
 | peral_dlhq_1 | 12 | 29.0304 | sg13g2_dlhq_1 | 30.8448 |
 | peral_a22oi_1 | 6 | 14.5152 | sg13g2_a22oi_1 | 10.8864 |
+| peral_inv_4 | 6 | 14.5152 | sg13g2_inv_4 | 10.8864 |
+| peral_buf_4 | 8 | 19.3536 | sg13g2_buf_4 | 14.5152 |
+| peral_tiehl | 4 | 9.6768 | sg13g2_tiehi and sg13g2_tielo | 7.2576 each |
 | peral_tap | 1 | 2.4192 | none | |
+| peral_fill_1 | 1 | 2.4192 | sg13g2_fill_1 | 1.8144 |
 
 The areas are those that signoff's lvs check reports. peral_inv_1 needs three sites because its contacted gate spans 0.81 of Activ, which with 0.105 kept from each edge is more than two sites. peral_a22oi_1 places its four columns on one strip with no break, 2.34 of Activ, which rounds up to six sites. peral_dlhq_1 has seven columns, two of them cut, with one break between its storage and output inverters, and its poly-joined nodes take it to twelve sites. The order and breaks of every cell are in doc/layout.md.
