@@ -550,7 +550,9 @@ DR-22 and a report for DR-23.
      - reported. For the latch resize, one clean-clone run of .ci/run on
        two pinned cores took 1496 s, 818.9 s of it in characterisation
        (doc/characterisation.md), with 1002 and 980 transient runs for the
-       latch at tt and ss. The ff corner is not claimed
+       latch at tt and ss. With the drivers, the tie cell and the filler
+       the same kind of run took 1692 s, 905.3 s of it in characterisation.
+       The ff corner is not claimed
    * - DR-24
      - The locked row dlclkp_1_leakage_ratio is the mean over all states,
        but the planned bench printed the mean over the two states with CLK

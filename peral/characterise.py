@@ -258,7 +258,7 @@ def leakage_task(task):
     vdd = CORNERS[corner]["vdd"]
     leakage = []
     for index, state in enumerate(states(cell.inputs)):
-        # a tie cell's leakage counts only in the state it is used in
+        # a tie cell's leakage is read only with its outputs at their levels
         for output, level in cell.levels.items():
             found = need(values, f"r{index}_level_{output.lower()}", folder)
             if abs(found - vdd * level) > LEVEL_SHARE * vdd:

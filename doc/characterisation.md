@@ -92,7 +92,10 @@ Two tests hold the bench to our Liberty. At 96.6 ps and 23.4 fF, a point of the 
 | peral_inv_1 | 1 | 2 | 8.7 |
 | peral_a22oi_1 | 12 | 13 | 253.5 |
 | peral_dlhq_1 | none (GATE held high for D to Q) | 50 at tt and ss, with 1002 and 980 transient runs | 867.9 |
+| peral_inv_4 | 1 | 2 | 49.6 |
+| peral_buf_4 | 1 | 2 | 52.9 |
+| peral_tiehl | none (no input, leakage only) | 1 | 0.6 |
 
-The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The latch's time comes from such a run of `peral.characterise --jobs 1 peral_dlhq_1` on the resized latch, pinned to core 7 while other work ran on cores 0 to 6. The first latch took 903.4 s in the same kind of run.
+The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The latch's time comes from such a run of `peral.characterise --jobs 1 peral_dlhq_1` on the resized latch, pinned to core 7 while other work ran on cores 0 to 6. The first latch took 903.4 s in the same kind of run. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b.
 
-In one run of .ci/run on a clean clone of c3e8f46, the commit that resized the latch, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 818.9 s with two workers and the whole of .ci/run 1496 s. With the first latch the same kind of run of f05adc3 took 782.1 s and 1495 s, and in the round before the latch's characterisation the two logic cells alone took 291.6 s and 657 s, so the latch adds about 530 s, most of it in its setup and hold searches. Tabulating every side state will not scale to peral_a222oi_1, whose inputs each have nine, so that cell will need the slowest states chosen from a few grid points first.
+In one run of .ci/run on a clean clone of 775c02b, which adds the drivers, the tie cell and the filler, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all six characterised cells took 905.3 s with two workers and the whole of .ci/run 1692 s. In the same kind of run of c3e8f46, the commit that resized the latch, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 818.9 s with two workers and the whole of .ci/run 1496 s. With the first latch the same kind of run of f05adc3 took 782.1 s and 1495 s, and in the round before the latch's characterisation the two logic cells alone took 291.6 s and 657 s, so the latch adds about 530 s, most of it in its setup and hold searches. Tabulating every side state will not scale to peral_a222oi_1, whose inputs each have nine, so that cell will need the slowest states chosen from a few grid points first.
