@@ -563,5 +563,7 @@ DR-22 and a report for DR-23.
      - The bench prints the six-state mean as leakage_ratio and the CLK-low
        mean for information.
      - The dlclkp_1 leakage row at tt and ss.
-     - open. peral_dlclkp_1 and its bench are not built, and its rows are in
-       signoff/pending
+     - met. peral/bench.py prints the mean over all six states as
+       leakage_pw, and the two CLK-low states' mean as leakage_clk_low_pw.
+       In `make bench` the six-state ratio is 0.450 at tt and 0.368 at ss,
+       and the CLK-low ratio 0.434 and 0.347

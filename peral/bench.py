@@ -19,6 +19,7 @@ BENCHES = {
     "dlhq_1": ("peral_dlhq_1", "sg13g2_dlhq_1"),
     "inv_4": ("peral_inv_4", "sg13g2_inv_4"),
     "buf_4": ("peral_buf_4", "sg13g2_buf_4"),
+    "dlclkp_1": ("peral_dlclkp_1", "sg13g2_lgcp_1"),
 }
 CORNERS = {
     "tt": {"section": "mos_tt", "vdd": 1.2, "temp": 25.0},
@@ -55,6 +56,9 @@ def arcs(cell):
     if cell.latch:
         data, enable = cell.latch
         return [(data, {enable: 1}), (enable, {})]
+    if cell.clock_gate:
+        enable, clock = cell.clock_gate
+        return [(clock, {enable: 1})]
     (_, text), = cell.function.items()
     tree = parse(text)
     found = []
@@ -106,29 +110,47 @@ def arc_run(cell, pin, side, vdd):
     return waves, end, starts, output
 
 
-def power_runs(cell, vdd):
-    """Each input toggles at 100 MHz in turn, with the others in each side state in which the output
-    follows it. The latch's GATE moves no output, so it toggles with D at either level."""
-    runs = []
+def toggled(cell):
+    """(input, side state) of each power run. The latch's GATE moves no output, so it toggles with D
+    at either level. The clock gate's CLK toggles with GATE high and low, and its GATE with CLK low."""
+    if cell.clock_gate:
+        enable, clock = cell.clock_gate
+        return [(clock, {enable: 1}), (clock, {enable: 0}), (enable, {clock: 0})]
+    found = []
     for pin in cell.inputs:
         if cell.latch and pin == cell.latch[1]:
-            sides = [{cell.latch[0]: level} for level in (0, 1)]
+            found += [(pin, {cell.latch[0]: level}) for level in (0, 1)]
         else:
-            sides = [side for arc_pin, side in arcs(cell) if arc_pin == pin]
-        for side in sides:
-            waves = {name: steady(vdd * side.get(name, 0)) for name in cell.inputs}
-            points = [(0.0, vdd if cell.latch and pin == cell.latch[1] else 0.0)]
-            level = points[0][1]
-            for half in range(6):
-                points += edge(0.2 + half * PERIOD / 2, level, vdd - level)
-                level = vdd - level
-            waves[pin] = points
-            runs.append((pin, side, waves))
+            found += [(pin, side) for arc_pin, side in arcs(cell) if arc_pin == pin]
+    return found
+
+
+def power_runs(cell, vdd):
+    """Each toggled input at 100 MHz with the others held in its side state."""
+    runs = []
+    for pin, side in toggled(cell):
+        waves = {name: steady(vdd * side.get(name, 0)) for name in cell.inputs}
+        points = [(0.0, vdd if cell.latch and pin == cell.latch[1] else 0.0)]
+        level = points[0][1]
+        for half in range(6):
+            points += edge(0.2 + half * PERIOD / 2, level, vdd - level)
+            level = vdd - level
+        waves[pin] = points
+        runs.append((pin, side, waves))
     return runs
 
 
 def leakage_states(cell):
-    """Input states of a logic cell, or the latch's four hold states and two transparent ones."""
+    """Input states of a logic cell, the latch's four hold states and two transparent ones, or the
+    clock gate's two states with CLK low and four with CLK high, with the enable it stores."""
+    if cell.clock_gate:
+        enable, clock = cell.clock_gate
+        found = []
+        for clocked, value, stored in itertools.product((0, 1), repeat=3):
+            if not clocked and value != stored:
+                continue
+            found.append(({clock: clocked, enable: value}, stored))
+        return found
     if not cell.latch:
         return [(state, None) for state in states(list(cell.inputs))]
     data, enable = cell.latch
@@ -140,20 +162,36 @@ def leakage_states(cell):
     return found
 
 
+def output_level(cell, state, stored):
+    """The output's level in a leakage state."""
+    if cell.latch:
+        return stored
+    if cell.clock_gate:
+        return state[cell.clock_gate[1]] & stored
+    (text,) = cell.function.values()
+    return evaluate(parse(text), state)
+
+
 def state_key(state, stored):
     """A leakage state as a dictionary key, whatever order its pins came in."""
     return tuple(sorted(dict(state).items())), stored
 
 
 def leakage_runs(cell, held, vdd):
-    """A logic cell's state from a short transient, a latch's by writing it and holding it. Each run
-    also averages the output, so that a caller can see that the cell sat in its state."""
+    """A logic cell's state from a short transient, a latch's or clock gate's by writing it and
+    holding it. Each run also averages the output, so that a caller can see that the cell sat in
+    its state."""
     (output,) = cell.outputs
     runs = []
     for state, stored in held:
         waves = {name: steady(vdd * state[name]) for name in cell.inputs}
         end = 1.0
-        if stored is not None:
+        if cell.clock_gate:
+            enable, clock = cell.clock_gate
+            waves[clock] = [(0.0, 0.0)] + edge(0.2, 0.0, vdd * state[clock])
+            waves[enable] = [(0.0, vdd * stored)] + edge(0.5, vdd * stored, vdd * state[enable])
+            end = HOLD_TIME
+        elif stored is not None:
             data, enable = cell.latch
             waves[enable] = [(0.0, vdd)] + edge(0.2, vdd, 0.0) if not state[enable] else steady(vdd)
             waves[data] = [(0.0, vdd * stored)] + edge(0.5, vdd * stored, vdd * state[data])
@@ -177,6 +215,22 @@ def leakage_figures(cell, held, values, first, vdd, folder):
         power -= sum(vdd * state[pin] * need(values, f"b{index}_input_{pin.lower()}", folder) for pin in cell.inputs)
         leakages.append(power * 1e12)
     return leakages
+
+
+def check_levels(cell, name, held, values, first, vdd, folder):
+    """A leakage run whose output is not at its state's level is an error."""
+    for offset, (state, stored) in enumerate(held):
+        level = output_level(cell, state, stored)
+        found = need(values, f"b{first + offset}_output", folder)
+        if abs(found - vdd * level) > 0.1 * vdd:
+            raise BenchError(f"{folder}: {name} in {state} (stored {stored}) has its output at {found:.3g} V, "
+                             f"not {vdd * level:g} V")
+
+
+def mean(values, where):
+    if not values:
+        raise BenchError(f"no {where} was measured")
+    return sum(values) / len(values)
 
 
 # DECK
@@ -268,8 +322,8 @@ def measure(cell, name, netlist, header, vdd, folder):
     timed = arcs(cell)
     for pin, side in timed:
         waves, end, starts, output = arc_run(cell, pin, side, vdd)
-        inverting = not cell.latch and evaluate(parse(next(iter(cell.function.values()))),
-                                                 dict(side, **{pin: 1})) == 0
+        inverting = bool(cell.function) and evaluate(parse(next(iter(cell.function.values()))),
+                                                      dict(side, **{pin: 1})) == 0
         measurements = []
         for number, start in enumerate(starts):
             out_edge = ("fall" if inverting else "rise") if number == 0 else ("rise" if inverting else "fall")
@@ -306,16 +360,21 @@ def measure(cell, name, netlist, header, vdd, folder):
     for offset, (pin, side, _) in enumerate(toggles):
         powers.append(-vdd * need(values, f"b{len(timed) + offset}_supply", folder) * 1e6)
         details["powers"].append((pin, side, powers[-1]))
+    check_levels(cell, name, held, values, len(timed) + len(toggles), vdd, folder)
     leakages = leakage_figures(cell, held, values, len(timed) + len(toggles), vdd, folder)
 
     figures = {"tpd_ps": worst(delays, "delay"), "tr_ps": worst(rises, "rise time"),
                "tf_ps": worst(falls, "fall time"), "power_uw": worst(powers, "power")}
     if cell.latch:
         hold = [power for power, (state, _) in zip(leakages, held) if not state[cell.latch[1]]]
-        figures["leakage_pw"] = sum(hold) / len(hold)
-        figures["leakage_all_pw"] = sum(leakages) / len(leakages)
+        figures["leakage_pw"] = mean(hold, "hold-state leakage")
+        figures["leakage_all_pw"] = mean(leakages, "leakage")
+    elif cell.clock_gate:
+        clock_low = [power for power, (state, _) in zip(leakages, held) if not state[cell.clock_gate[1]]]
+        figures["leakage_pw"] = mean(leakages, "leakage")
+        figures["leakage_clk_low_pw"] = mean(clock_low, "leakage with CLK low")
     else:
-        figures["leakage_pw"] = sum(leakages) / len(leakages)
+        figures["leakage_pw"] = mean(leakages, "leakage")
     details["leakages"] = leakages
     return figures, details
 
@@ -339,18 +398,7 @@ def leakage(cell, name, netlist, header, vdd, folder, asked):
     ports = checked_ports(cell, netlist, name)
     runs = leakage_runs(cell, held, vdd)
     values = run(deck(name, (list(cell.inputs), list(cell.outputs)), ports, header, netlist, runs, vdd), folder)
-
-    if cell.latch:
-        expected = [stored for _, stored in held]
-    else:
-        (text,) = cell.function.values()
-        tree = parse(text)
-        expected = [evaluate(tree, state) for state, _ in held]
-    for index, ((state, stored), level) in enumerate(zip(held, expected)):
-        found = need(values, f"b{index}_output", folder)
-        if abs(found - vdd * level) > 0.1 * vdd:
-            raise BenchError(f"{folder}: {name} in {state} (stored {stored}) has its output at {found:.3g} V, "
-                             f"not {vdd * level:g} V")
+    check_levels(cell, name, held, values, 0, vdd, folder)
     return dict(zip(keys, leakage_figures(cell, held, values, 0, vdd, folder)))
 
 
@@ -367,6 +415,8 @@ def compare(bench, corner, header, netlist, kit_netlist, folder):
     for key in ("tpd", "power", "leakage"):
         unit = {"tpd": "ps", "power": "uw", "leakage": "pw"}[key]
         figures[f"{key}_ratio"] = mine[f"{key}_{unit}"] / theirs[f"{key}_{unit}"]
+    if "leakage_clk_low_pw" in mine:
+        figures["leakage_clk_low_ratio"] = mine["leakage_clk_low_pw"] / theirs["leakage_clk_low_pw"]
     return figures
 
 
@@ -386,7 +436,7 @@ def own_header(corner, folder):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m peral.bench")
-    parser.add_argument("benches", nargs="*", help="inv_1, a22oi_1 or dlhq_1; all when --out is given")
+    parser.add_argument("benches", nargs="*", help=f"one of {', '.join(BENCHES)}; all when --out is given")
     parser.add_argument("--out", help="write build/bench/CELL.json at both corners instead of running for signoff")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)

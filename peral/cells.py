@@ -41,7 +41,9 @@ class Cell:
     pmos_length: float = 0.13
     stages: tuple = ()
     latch: tuple = ()    # (data pin, enable pin): the output follows data while enable is high
-    storage: tuple = ()  # (node at the output's level, node at its inverse) inside a latch
+    storage: tuple = ()  # (node at the stored level, node at its inverse) inside a latch or clock gate
+    clock_gate: tuple = ()   # (enable pin, clock pin): the output is the clock ANDed with the enable
+                             # that a latch, transparent while the clock is low, holds
     fingers: int = 1     # parallel devices that each transistor of a function is drawn as
     levels: dict = field(default_factory=dict)   # output -> constant level of a tie cell
     spacer: bool = False  # a filler, with no device
@@ -135,12 +137,29 @@ def stage_devices(cell):
     return devices
 
 
+def wired_nets(cell):
+    """Nets that need a diffusion contact wherever they meet diffusion: pins and gate nets."""
+    gates = {device.gate for stage in cell.stages for device in stage.devices}
+    return (gates | set(cell.pins)) - {"VDD", "VSS"}
+
+
 def place_stage(cell, stage, start):
+    """The fewest-break placement of a stage. In a cell wired along tracks, where it leaves a
+    wired net in one row at some node, a placement as short that joins more of them across the
+    rows is taken instead."""
     edges = {NMOS: [], PMOS: []}
     for device in stage.devices:
         edges[device.model].append((device.name, device.gate, device.drain, device.source))
+    wired = wired_nets(cell)
     try:
-        return euler.place_devices(edges[NMOS], edges[PMOS], stage.columns, start)
+        placement = euler.place_devices(edges[NMOS], edges[PMOS], stage.columns, start)
+        apart = 0 if cell.maze else euler.placement_misaligned(placement, wired, start)
+        if apart:
+            joined = euler.place_devices(edges[NMOS], edges[PMOS], stage.columns, start, wired)
+            if (len(joined.breaks) == len(placement.breaks)
+                    and euler.placement_misaligned(joined, wired, start) < apart):
+                placement = joined
+        return placement
     except euler.PlacerError as error:
         raise DescriptionError(f"{cell.name}, stage {stage.name}: {error}") from error
 
@@ -246,6 +265,57 @@ def latch(name, widths, single_gate=False):
 DLHQ_1_WIDTHS = dict(FIRST_LATCH, MN4=0.15, MP4=0.15, MN5=0.15, MP5=0.15, MN6=0.15, MP6=0.15, MN7=0.45)
 DLHQ_1 = latch("peral_dlhq_1", DLHQ_1_WIDTHS, single_gate=True)
 
+# WORD-LINE CLOCK GATE
+
+# A latch transparent while CLK is low, as peral_dlhq_1's single-inverter form with CLK_B in
+# GATE's place, so CLK and CLK_B clock both clocked inverters. GATE drives the input clocked
+# inverter, so en_b holds !GATE and en, through the loop inverter, the enable itself. A NAND of
+# en and CLK and an inverter of parallel fingers make GCLK, so CLK reaches GCLK through two
+# stages, as in the kit. The NAND's pull-down is two series pairs side by side, so each device
+# stays narrow enough to leave the Metal1 tracks their room between the bands, and its two
+# pull-ups stand at the ends, where both rows meet on GCLK_B.
+def clock_gate(name, widths, fingers=2, order=("nand", "output", "en")):
+    def device(label, drain, gate, source):
+        return Device(label, NMOS if label.startswith("MN") else PMOS, drain, gate, source, widths[label])
+
+    outputs = range(11, 11 + fingers)
+    last = {
+        "en": Stage("en", (device("MN6", "en", "en_b", "VSS"), device("MP6", "en", "en_b", "VDD")),
+                    (("MN6", "MP6"),)),
+        "nand": Stage("nand",
+                      (device("MN7", "GCLK_B", "en", "n3"), device("MN8", "n3", "CLK", "VSS"),
+                       device("MN9", "n4", "CLK", "VSS"), device("MN10", "GCLK_B", "en", "n4"),
+                       device("MP7", "GCLK_B", "en", "VDD"), device("MP8", "GCLK_B", "CLK", "VDD")),
+                      (("MN7", "MP7"), ("MN8", None), ("MN9", None), ("MN10", "MP8"))),
+        "output": Stage("output", tuple(device(f"M{kind}{number}", "GCLK", "GCLK_B", rail) for number in outputs
+                                        for kind, rail in (("N", "VSS"), ("P", "VDD"))),
+                        tuple((f"MN{number}", f"MP{number}") for number in outputs)),
+    }
+    stages = (
+        Stage("clk_b",
+              (device("MN0", "CLK_B", "CLK", "VSS"), device("MP0", "CLK_B", "CLK", "VDD")),
+              (("MN0", "MP0"),)),
+        Stage("loop",
+              (device("MN2", "n1", "CLK_B", "VSS"), device("MN3", "en_b", "GATE", "n1"),
+               device("MN4", "en_b", "en", "n2"), device("MN5", "n2", "CLK", "VSS"),
+               device("MP2", "p1", "CLK", "VDD"), device("MP3", "en_b", "GATE", "p1"),
+               device("MP4", "en_b", "en", "p2"), device("MP5", "p2", "CLK_B", "VDD")),
+              (("MN2", "MP2"), ("MN3", "MP3"), ("MN4", "MP4"), ("MN5", "MP5"))),
+    ) + tuple(last[stage] for stage in order)
+    return Cell(name=name, outputs=("GCLK",), inputs=("GATE", "CLK"), clock_gate=("GATE", "CLK"),
+                storage=("en", "en_b"), stages=stages)
+
+
+# The NAND's en pull-up MP7 is off the CLK to GCLK arcs and stays at Act.a. Every PMOS is at
+# most 0.47 um and every NMOS at most 0.55 um, because wider devices leave the Metal1 tracks
+# between the bands too little room for a track plan. Within that, the output NMOS is widened
+# until the slower GCLK fall meets the delay row against sg13g2_lgcp_1.
+DLCLKP_1_WIDTHS = {"MN0": 0.30, "MP0": 0.30, "MN2": 0.30, "MP2": 0.30, "MN3": 0.30, "MP3": 0.30,
+                   "MN4": 0.15, "MP4": 0.15, "MN5": 0.15, "MP5": 0.15, "MN6": 0.30, "MP6": 0.30,
+                   "MN7": 0.45, "MN8": 0.45, "MN9": 0.45, "MN10": 0.45, "MP7": 0.15, "MP8": 0.47,
+                   "MN11": 0.55, "MP11": 0.40, "MN12": 0.55, "MP12": 0.40}
+DLCLKP_1 = clock_gate("peral_dlclkp_1", DLCLKP_1_WIDTHS)
+
 # DRIVERS
 
 # The drivers are the least leaky of the candidates in doc/driver_sizing.md that keep the
@@ -302,4 +372,4 @@ TIEHL = Cell(
 TAP = Cell(name="peral_tap")
 FILL_1 = Cell(name="peral_fill_1", spacer=True)
 
-CELLS = {cell.name: cell for cell in (INV_1, DLHQ_1, A22OI_1, TAP, INV_4, BUF_4, TIEHL, FILL_1)}
+CELLS = {cell.name: cell for cell in (INV_1, DLHQ_1, A22OI_1, TAP, INV_4, BUF_4, TIEHL, FILL_1, DLCLKP_1)}

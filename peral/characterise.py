@@ -322,7 +322,7 @@ def combine_tie(cell, corner, leakage):
 # COMMAND LINE
 
 def characterise(names, corners, jobs, extracted="build/extracted", out="build/char"):
-    from peral import sequential
+    from peral import clock_gate, sequential
 
     tasks = []
     for corner in corners:
@@ -331,9 +331,10 @@ def characterise(names, corners, jobs, extracted="build/extracted", out="build/c
             netlist = Path(extracted) / f"{name}.spice"
             read_netlist(netlist, cell)
             base = Path(out) / corner / name
-            if cell.latch:
+            if cell.latch or cell.clock_gate:
+                module = sequential if cell.latch else clock_gate
                 tasks += [(name, corner, key, function, argument)
-                          for key, function, argument in sequential.tasks(name, corner, str(netlist), base)]
+                          for key, function, argument in module.tasks(name, corner, str(netlist), base)]
                 continue
             if cell.levels:
                 tasks.append((name, corner, "leakage", leakage_task,
@@ -344,7 +345,7 @@ def characterise(names, corners, jobs, extracted="build/extracted", out="build/c
                               (name, corner, str(netlist), arc, str(base / f"arc{number}"))))
             tasks.append((name, corner, "leakage", leakage_task, (name, corner, str(netlist), str(base / "leakage"))))
 
-    # the latch's searches are the longest runs, so they start first
+    # the constraint searches are the longest runs, so they start first
     tasks.sort(key=lambda task: not task[2].startswith("capture"))
     started = time.perf_counter()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -358,8 +359,8 @@ def characterise(names, corners, jobs, extracted="build/extracted", out="build/c
             cell = CELLS[name]
             found = {key: outcome for (task_name, task_corner, key, _, _), outcome in zip(tasks, outcomes)
                      if task_name == name and task_corner == corner}
-            if cell.latch:
-                data = sequential.combine(cell, corner, found)
+            if cell.latch or cell.clock_gate:
+                data = (sequential if cell.latch else clock_gate).combine(cell, corner, found)
                 decks = sum(outcome.get("decks", 1) if isinstance(outcome, dict) else 1 for outcome in found.values())
                 runs = f"{decks} ngspice decks, {sum(data['runs'].values())} transient runs"
             elif cell.levels:
@@ -381,7 +382,8 @@ def main(arguments):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     options = parser.parse_args(arguments)
-    names = options.cells or [name for name, cell in CELLS.items() if cell.function or cell.latch or cell.levels]
+    names = options.cells or [name for name, cell in CELLS.items()
+                               if cell.function or cell.latch or cell.clock_gate or cell.levels]
     corners = options.corners.split(",")
     for corner in corners:
         if corner not in CORNERS:

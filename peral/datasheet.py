@@ -37,6 +37,7 @@ SUMMARIES = {
     "peral_buf_4": "a two-stage buffer whose output inverter has three parallel fingers",
     "peral_tiehl": "a tie cell with a high output HI and a low output LO",
     "peral_fill_1": "a filler with no device",
+    "peral_dlclkp_1": "an integrated clock gate for a word line, whose enable is latched while its clock is low",
 }
 
 FIGURES = (
@@ -47,6 +48,7 @@ FIGURES = (
     ("leakage_pw", "Standby leakage (pW)"),
 )
 LATCH_FIGURES = ("leakage_all_pw",)
+CLOCK_GATE_FIGURES = ("leakage_clk_low_pw",)
 TIE_FIGURES = (
     ("hi_pct", f"HI with {LOAD * 1e6:g} uA drawn from it (% of VDD)"),
     ("lo_pct", f"LO with {LOAD * 1e6:g} uA driven into it (% of VDD)"),
@@ -124,8 +126,10 @@ def pin_capacitances(path, cell, vdd, temp):
     groups = [group for group in library["groups"] if group["name"] == "cell" and group["args"] == [cell.name]]
     if len(groups) != 1:
         raise DatasheetError(f"{path}: {len(groups)} cell groups for {cell.name}")
+    # a clock gate's statetable node is an internal pin, which no port draws
     pins = {group["args"][0]: group["attributes"] for group in groups[0]["groups"]
-            if group["name"] == "pin" and len(group["args"]) == 1}
+            if group["name"] == "pin" and len(group["args"]) == 1
+            and group["attributes"].get("direction") != "internal"}
     if set(pins) != set(cell.inputs + cell.outputs):
         raise DatasheetError(f"{path}: {cell.name} has pins {sorted(pins)}, "
                              f"not {sorted(cell.inputs + cell.outputs)}")
@@ -188,7 +192,8 @@ def read_bench(path, cell):
     if cell.levels:
         keys, alone = [key for key, _ in TIE_FIGURES], START_FIGURES
     else:
-        keys, alone = [key for key, _ in FIGURES] + (list(LATCH_FIGURES) if cell.latch else []), ()
+        extra = LATCH_FIGURES if cell.latch else CLOCK_GATE_FIGURES if cell.clock_gate else ()
+        keys, alone = [key for key, _ in FIGURES] + list(extra), ()
     results = {}
     for corner in CORNERS:
         where = f"{path}, corner {corner}"
@@ -321,6 +326,10 @@ def function_text(cell):
         data, enable = cell.latch
         output, = cell.outputs
         return f"{output} follows {data} while {enable} is high, and holds while {enable} is low"
+    if cell.clock_gate:
+        enable, clock = cell.clock_gate
+        output, = cell.outputs
+        return f"{output} = {clock} & {enable}, with {enable} latched while {clock} is low"
     # a bar must be escaped even inside a code span, or it splits the table cell
     return ", ".join(f"`{output} = {expression}`".replace("|", "\\|")
                      for output, expression in cell.function.items())
@@ -366,6 +375,13 @@ def page(cell, kit, command, bench, capacitances, size, bench_path, liberty_path
         lines += ["Standby leakage is the mean of the four hold states. The mean of all six states is "
                   f"{ours[0]} pW at {names['tt']} and {ours[1]} pW at {names['ss']}, "
                   f"against {theirs[0]} and {theirs[1]} pW for {kit}.", ""]
+    if cell.clock_gate:
+        clock = cell.clock_gate[1]
+        ours = [significant(bench[corner]["leakage_clk_low_pw"]) for corner in CORNERS]
+        theirs = [significant(bench[corner]["kit_leakage_clk_low_pw"]) for corner in CORNERS]
+        lines += [f"Standby leakage is the mean of the six states that exist. With {clock} low, as a stopped "
+                  f"block rests, the mean of the two states is {ours[0]} pW at {names['tt']} and {ours[1]} pW "
+                  f"at {names['ss']}, against {theirs[0]} and {theirs[1]} pW for {kit}.", ""]
     lines.append(f"The figures were measured by `{command}` ({bench_path}). The pin capacitances are "
                  f"read from {' and '.join(str(path) for path in liberty_paths)}.")
     return "\n".join(lines) + "\n"
@@ -432,7 +448,8 @@ def filler_page(cell, size, lef_path):
 # WRITING
 
 def datasheet_cells():
-    return [name for name, cell in CELLS.items() if cell.function or cell.latch or cell.levels or cell.spacer]
+    return [name for name, cell in CELLS.items()
+            if cell.function or cell.latch or cell.clock_gate or cell.levels or cell.spacer]
 
 
 def build(name, gds="build/gds", lef="build/lef", lib="build/lib", bench="build/bench"):
@@ -447,7 +464,7 @@ def build(name, gds="build/gds", lef="build/lef", lib="build/lib", bench="build/
         return filler_page(cell, size, lef_path), svg(Path(gds) / f"{name}.gds")
     if cell.levels:
         return tie_build(cell, gds, lef, lib, bench)
-    if not (cell.function or cell.latch):
+    if not (cell.function or cell.latch or cell.clock_gate):
         raise DatasheetError(f"{name}: no function, latch or tie levels, and not a filler, so no datasheet")
 
     bench_path = Path(bench) / f"{name}.json"

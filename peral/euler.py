@@ -82,11 +82,37 @@ def series_orders(tree):
 
 # SEARCH
 
-def search(nmos, pmos, pairs, start=(None, None)):
+def misaligned(left, right, wired):
+    """Nodes of one column, left where it starts a strip and always right, at which a wired net
+    stands in one row only. A row with no device in the column has no node there."""
+    count = 0
+    for node in (left, right):
+        if node is None:
+            continue
+        nets = {net for net in node if net is not None}
+        if any(net in wired for net in nets) and (len(nets) > 1 or None in node):
+            count += 1
+    return count
+
+
+def placement_misaligned(placement, wired, start=(None, None)):
+    """misaligned() summed over a placement's columns, as search counts it."""
+    count = 0
+    for index, (step_n, step_p) in enumerate(placement.columns):
+        starts = index in placement.breaks or (index == 0 and start == (None, None))
+        left = (step_n.left if step_n else None, step_p.left if step_p else None) if starts else None
+        right = (step_n.right if step_n else None, step_p.right if step_p else None)
+        count += misaligned(left, right, wired)
+    return count
+
+
+def search(nmos, pmos, pairs, start=(None, None), wired=None):
     """Fewest-break column order for given edges and allowed (nmos, pmos) index pairs.
 
     Where start names the nets that the strip already reaches on its left, a first column
-    that does not continue them costs a break before it."""
+    that does not continue them costs a break before it. Where wired names the nets that need a
+    contact, a placement with as few breaks and fewer nodes that hold one of them in one row only
+    is preferred, so that a cell of stages can join each such node across the gap."""
     full_n = (1 << len(nmos)) - 1
     full_p = (1 << len(pmos)) - 1
     if not pairs:
@@ -97,11 +123,13 @@ def search(nmos, pmos, pairs, start=(None, None)):
             return [None]
         return [(edge.a, edge.b)] if edge.a == edge.b else [(edge.a, edge.b), (edge.b, edge.a)]
 
+    begin = start
     start = (0, 0, *start)
-    best = {start: 0}
+    zero = (0, 0) if wired is not None else 0
+    best = {start: zero}
     back = {}
     tie = itertools.count()
-    queue = [(0, next(tie), start)]
+    queue = [(zero, next(tie), start)]
     while queue:
         cost, _, state = heapq.heappop(queue)
         if cost > best[state]:
@@ -130,10 +158,19 @@ def search(nmos, pmos, pairs, start=(None, None)):
                     following = (used_n | (1 << index_n if index_n is not None else 0),
                                  used_p | (1 << index_p if index_p is not None else 0),
                                  next_n, next_p)
-                    if cost + step < best.get(following, cost + step + 1):
-                        best[following] = cost + step
+                    if wired is None:
+                        reached = cost + step
+                        better = reached < best.get(following, reached + 1)
+                    else:
+                        first = not step and (used_n, used_p) == (0, 0) and begin == (None, None)
+                        left = (way_n[0] if way_n else None, way_p[0] if way_p else None) if step or first else None
+                        right = (way_n[1] if way_n else None, way_p[1] if way_p else None)
+                        reached = (cost[0] + step, cost[1] + misaligned(left, right, wired))
+                        better = following not in best or reached < best[following]
+                    if better:
+                        best[following] = reached
                         back[following] = (state, (edge_n, way_n), (edge_p, way_p), step)
-                        heapq.heappush(queue, (cost + step, next(tie), following))
+                        heapq.heappush(queue, (reached, next(tie), following))
     raise PlacerError("the pairs cannot cover every device")
 
 
@@ -148,7 +185,7 @@ def unwind(state, back, cost):
     columns.reverse()
     restarts.reverse()
     breaks = tuple(index for index, step in enumerate(restarts) if step)
-    assert len(breaks) == cost
+    assert len(breaks) == (cost[0] if isinstance(cost, tuple) else cost)
     return Placement(tuple(columns), breaks)
 
 
@@ -189,7 +226,7 @@ def place_function(text, reorder=True, output="Y", fingers=1):
     return place_networks(nmos_tree, pmos_tree, reorder, output)
 
 
-def place_devices(nmos, pmos, columns, start=(None, None)):
+def place_devices(nmos, pmos, columns, start=(None, None), wired=None):
     """Placement of stated columns: (nmos device, pmos device) names, either may be None."""
     edges_n = tuple(Edge(name, gate, a, b, name) for name, gate, a, b in nmos)
     edges_p = tuple(Edge(name, gate, a, b, name) for name, gate, a, b in pmos)
@@ -208,4 +245,4 @@ def place_devices(nmos, pmos, columns, start=(None, None)):
     stated_p = [j for _, j in pairs if j is not None]
     if sorted(stated_n) != list(range(len(edges_n))) or sorted(stated_p) != list(range(len(edges_p))):
         raise PlacerError("the columns must name every device exactly once")
-    return search(edges_n, edges_p, pairs, start)
+    return search(edges_n, edges_p, pairs, start, wired)

@@ -47,13 +47,41 @@ def latch_states(cell):
     return states
 
 
+def clock_gate_states(cell):
+    """CLK low with the stored enable following GATE, then CLK high with every GATE and stored enable,
+    which GCLK shows."""
+    clock, enable, output = state_pins(cell)
+    states = []
+    for clocked, level, shown in itertools.product((0, 1), repeat=3):
+        if not clocked and shown:
+            continue
+        states.append({clock: clocked, enable: level, output: shown})
+    return states
+
+
 def cell_states(cell):
+    if cell.clock_gate:
+        return clock_gate_states(cell)
     return latch_states(cell) if cell.latch else input_states(cell)
 
 
 def state_pins(cell):
-    """The pins a when string of the cell names: its inputs, and for a latch also the stored output."""
+    """The pins a when string of the cell names: its inputs, and for a latch or clock gate also the
+    output, which shows the stored level."""
+    if cell.clock_gate:
+        enable, clock = cell.clock_gate
+        return (clock, enable) + cell.outputs
     return cell.latch + cell.outputs if cell.latch else cell.inputs
+
+
+def stored_level(cell, state):
+    """The level a latch or clock gate stores in a state: a latch's output, or the clock gate's
+    enable, which is GATE while CLK is low and shows on GCLK while CLK is high."""
+    output, = cell.outputs
+    if cell.clock_gate:
+        enable, clock = cell.clock_gate
+        return state[output] if state[clock] else state[enable]
+    return state[output]
 
 
 def label(state):
@@ -104,12 +132,17 @@ def subckt_ports(path, name):
 
 
 def check_latch(cell, path):
-    """A latch is benched only with one data and one enable input, one output and two storage nodes that exist."""
-    if len(cell.latch) != 2 or sorted(cell.latch) != sorted(cell.inputs) or len(cell.outputs) != 1:
-        raise BenchError(f"{cell.name}: a latch needs exactly its data and enable pins as inputs and one output, "
-                         f"not latch {cell.latch}, inputs {cell.inputs}, outputs {cell.outputs}")
+    """A latch is benched only with one data and one enable input, one output and two storage nodes that
+    exist, and a clock gate only with one enable and one clock input, likewise."""
+    if cell.clock_gate:
+        kind, pins, named = "clock gate", cell.clock_gate, "enable and clock"
+    else:
+        kind, pins, named = "latch", cell.latch, "data and enable"
+    if len(pins) != 2 or sorted(pins) != sorted(cell.inputs) or len(cell.outputs) != 1:
+        raise BenchError(f"{cell.name}: a {kind} needs exactly its {named} pins as inputs and one output, "
+                         f"not {kind} {pins}, inputs {cell.inputs}, outputs {cell.outputs}")
     if len(cell.storage) != 2 or len(set(cell.storage)) != 2:
-        raise BenchError(f"{cell.name}: a latch needs two storage nodes, not {cell.storage}")
+        raise BenchError(f"{cell.name}: a {kind} needs two storage nodes, not {cell.storage}")
     _, body = subckt(path, cell.name)
     nodes = {word.lower() for words in body for word in words[1:] if "=" not in word}
     for node in cell.storage:
@@ -126,8 +159,8 @@ def source_names(copy, cell):
 
 
 def storage_levels(cell, state, copy, vdd):
-    """Node inside copy and its expected voltage, for both storage nodes of a latch."""
-    level = vdd if state[cell.outputs[0]] else 0.0
+    """Node inside copy and its expected voltage, for both storage nodes of a latch or clock gate."""
+    level = vdd if stored_level(cell, state) else 0.0
     same, inverse = cell.storage
     return {f"x{copy}.{same.lower()}": level, f"x{copy}.{inverse.lower()}": vdd - level}
 
@@ -156,7 +189,7 @@ def deck(cell, ports, netlist, corner, states):
 
         # A .nodeset clamps the node through op's first pass and then lets go, so the loop settles
         # on that side. An .ic is forced only in the bias point before a transient, not in op.
-        if cell.latch:
+        if cell.latch or cell.clock_gate:
             levels = storage_levels(cell, state, copy, vdd)
             lines.append(".nodeset " + " ".join(f"v({node})={level:g}" for node, level in levels.items()))
             probe += [f"v({node})" for node in levels]
@@ -213,9 +246,11 @@ def simulate(cell, netlist, corner, folder):
     ports = subckt_ports(netlist, cell.name)
     if sorted(ports) != sorted(cell.pins):
         raise BenchError(f"{netlist}: ports {' '.join(ports)} are not the pins {' '.join(cell.pins)}")
-    if cell.latch:
+    held = ""
+    if cell.latch or cell.clock_gate:
         check_latch(cell, netlist)
         output, = cell.outputs
+        held = f", so the {'clock gate' if cell.clock_gate else 'latch'} did not hold its state"
     else:
         (output, function), = cell.function.items()
     states = cell_states(cell)
@@ -237,7 +272,7 @@ def simulate(cell, netlist, corner, folder):
         power = -sum(voltage * value(f"i({name})") for name, voltage in voltages.items())
 
         # the copy is in its state
-        if cell.latch:
+        if cell.latch or cell.clock_gate:
             expected = {output: vdd if state[output] else 0.0}
             expected.update(storage_levels(cell, state, copy, vdd))
         else:
@@ -246,9 +281,8 @@ def simulate(cell, netlist, corner, folder):
             net = f"{output.lower()}_{copy}" if node == output else node
             level = value(f"v({net})")
             if abs(level - target) > 0.1 * vdd:
-                flipped = ", so the latch did not hold its state" if cell.latch else ""
                 raise BenchError(f"{cell.name} {label(state)}: {node} sits at {level:.3g} V, "
-                                 f"not {target:g} V{flipped}")
+                                 f"not {target:g} V{held}")
         if not power > 0:
             raise BenchError(f"{cell.name} {label(state)}: the sources deliver {power:.4g} W")
         results.append((state, power))
@@ -351,7 +385,7 @@ def bench(liberty, corner, extracted="build/extracted", out="build/leakage_bench
     worst = (0.0, "none")
     failed = False
     for name, cell in CELLS.items():
-        if not cell.function and not cell.latch:
+        if not cell.function and not cell.latch and not cell.clock_gate:
             continue
         results = simulate(cell, Path(extracted) / f"{name}.spice", corner, Path(out) / corner / name)
         rows, cell_failed = compare(cell, results, library_leakage(library, name), limit)
@@ -361,7 +395,7 @@ def bench(liberty, corner, extracted="build/extracted", out="build/leakage_bench
             if row[3] > worst[0]:
                 worst = (row[3], f"{name} {row[0]}")
     if not lines:
-        raise BenchError("no cell with a function or a latch to compare")
+        raise BenchError("no cell with a function, a latch or a clock gate to compare")
     lines.append(f"worst difference {worst[0] * 100:.3f}% at {worst[1]}, limit {limit * 100:g}%")
     return lines, worst[0], failed
 

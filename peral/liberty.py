@@ -232,6 +232,108 @@ def latch_group(data, lef):
     return lines
 
 
+def characterised(data, *keys):
+    value = data
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise LibertyError(f"{data['cell']}: no {' '.join(keys[:depth + 1])} in the characterisation")
+        value = value[key]
+    return value
+
+
+def passive_group(condition, points, slews):
+    lines = ["      internal_power () {", f'        when : "{condition}";']
+    for kind, figure in (("rise_power", "energy_rise"), ("fall_power", "energy_fall")):
+        lines += row_table(kind, "passive_7", [point[figure] for point in points], slews)
+    return lines + ["      }"]
+
+
+def capacitances(data, pin):
+    rise = characterised(data, "pins", pin, "rise_capacitance")
+    fall = characterised(data, "pins", pin, "fall_capacitance")
+    return [f"      capacitance : {number((rise + fall) / 2)};", f"      rise_capacitance : {number(rise)};",
+            f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(data['slews'][-1])};"]
+
+
+def clock_gate_group(data, lef):
+    cell = CELLS[data["cell"]]
+    width, height = cell_size(lef)
+    if not cell.clock_gate or len(cell.outputs) != 1:
+        raise LibertyError(f"{cell.name}: not a clock gate of one output")
+    enable, clock = cell.clock_gate
+    (output,) = cell.outputs
+    pins = characterised(data, "clock_gate")
+    if (pins.get("enable"), pins.get("clock"), pins.get("output")) != (enable, clock, output):
+        raise LibertyError(f"{cell.name}: characterised as a clock gate of other pins")
+    leakage = characterised(data, "leakage")
+    if len(leakage) != 6:
+        raise LibertyError(f"{cell.name}: {len(leakage)} leakage states, not the six a clock gate has")
+    for state in leakage:
+        if set(state["state"]) != {enable, clock, output}:
+            raise LibertyError(f"{cell.name}: a leakage state sets {when(state['state'])}, "
+                               f"not exactly {clock}, {enable} and {output}")
+    mean = sum(state["power"] for state in leakage) / len(leakage)
+    slews, loads, constraint = data["slews"], data["loads"], data["constraint_slews"]
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(width * height)};",
+             f"    cell_leakage_power : {number(mean)};",
+             '    clock_gating_integrated_cell : "latch_posedge";']
+    for state in leakage:
+        lines += ["    leakage_power () {", f"      value : {number(state['power'])};",
+                  f'      when : "{when(state["state"])}";', "    }"]
+
+    # enable latch, transparent while the clock is low
+    lines += [f'    statetable ("{clock} {enable}", "int_{enable}") {{',
+              '      table : "L L : - : L ,\\',
+              '               L H : - : H ,\\',
+              '               H - : - : N ";',
+              "    }",
+              f"    pin (int_{enable}) {{", '      direction : "internal";',
+              f'      internal_node : "int_{enable}";', "    }"]
+
+    # output
+    points = characterised(data, "arcs", clock)
+    lines += [f"    pin ({output}) {{", '      direction : "output";', "      clock_gate_out_pin : true;",
+              f'      state_function : "{clock} * int_{enable}";',
+              f"      max_capacitance : {number(loads[-1])};",
+              "      timing () {", f'        related_pin : "{clock}";', "        timing_sense : positive_unate;",
+              "        timing_type : combinational;"]
+    for kind, figure in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
+                         ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
+        lines += table(kind, "delay_7x7", grid(data, clock, figure, points), slews, loads)
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{clock}";']
+    for kind, figure in (("rise_power", "energy_rise"), ("fall_power", "energy_fall")):
+        lines += table(kind, "energy_7x7", grid(data, clock, figure, points), slews, loads)
+    lines += ["      }", "    }"]
+
+    # clock
+    lines += [f"    pin ({clock}) {{", '      direction : "input";', "      clock : true;",
+              "      clock_gate_clock_pin : true;", *capacitances(data, clock),
+              "      timing () {", f'        related_pin : "{clock}";', "        timing_type : min_pulse_width;"]
+    lines += row_table("rise_constraint", "width_4", characterised(data, "width", "high"), constraint)
+    lines += row_table("fall_constraint", "width_4", characterised(data, "width", "low"), constraint)
+    lines.append("      }")
+    # The runs toggle CLK with GATE low and the stored enable 0, which before either CLK edge is
+    # exactly !GATE&!GCLK. A bare !GATE would also cover a falling edge with the enable still 1,
+    # where GCLK falls.
+    lines += passive_group(f"!{enable}&!{output}", characterised(data, "passive", clock, "disabled"), slews)
+    lines.append("    }")
+
+    # enable
+    lines += [f"    pin ({enable}) {{", '      direction : "input";', "      clock_gate_enable_pin : true;",
+              *capacitances(data, enable)]
+    for figure, kind in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {kind};"]
+        for sense in ("rise", "fall"):
+            lines += square_table(f"{sense}_constraint", "constraint_4x4", characterised(data, figure, sense),
+                                  constraint)
+        lines.append("      }")
+    for condition, stored in ((f"!{clock}", "low"), (f"{clock}&{output}", "stored1"),
+                              (f"{clock}&!{output}", "stored0")):
+        lines += passive_group(condition, characterised(data, "passive", enable, stored), slews)
+    lines += ["    }", "  }"]
+    return lines
+
+
 def tie_group(data, lef):
     """A cell of constant outputs: its area, its one leakage state and a pin for each output."""
     cell = CELLS[data["cell"]]
@@ -278,6 +380,8 @@ def library(corner, datas, lefs):
             raise LibertyError(f"{data['cell']} was characterised at another condition")
         if "latch" in data:
             lines += latch_group(data, lefs[data["cell"]])
+        elif "clock_gate" in data:
+            lines += clock_gate_group(data, lefs[data["cell"]])
         elif "levels" in data:
             lines += tie_group(data, lefs[data["cell"]])
         else:
@@ -376,7 +480,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m peral.liberty")
     parser.add_argument("--corners", default="tt,ss")
     options = parser.parse_args(arguments)
-    names = [name for name, cell in CELLS.items() if cell.function or cell.latch or cell.levels]
+    names = [name for name, cell in CELLS.items() if cell.function or cell.latch or cell.clock_gate or cell.levels]
     try:
         for corner in options.corners.split(","):
             print(f"wrote {write(corner, names)}")

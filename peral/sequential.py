@@ -168,15 +168,15 @@ def width_run(gate_slew, width, vdd):
     return {"D": data, "GATE": gate}, end, vdd
 
 
-def deck(cell, ports, netlist, corner, title, runs):
-    """One deck of several transient runs. Each run is (waves, end, measurements, tmax)."""
+def deck(cell, ports, netlist, corner, title, runs, inputs=("D", "GATE"), output="Q"):
+    """One deck of several transient runs. Each run is (waves, end, measurements, load, tmax), and
+    each input is driven by the source vin_ and its name in lower case."""
     lines = deck_header(cell, netlist, corner, title)
-    lines += ["vin_d D 0 pwl(0 0 1 0)", "vin_gate GATE 0 pwl(0 0 1 0)", f"xcell {' '.join(ports)} {cell.name}",
-              "cload Q 0 1f", ".control", "set num_threads=1"]
+    lines += [f"vin_{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in inputs]
+    lines += [f"xcell {' '.join(ports)} {cell.name}", f"cload {output} 0 1f", ".control", "set num_threads=1"]
     for index, (waves, end, measurements, load, tmax) in enumerate(runs):
-        lines += [f"alter @vin_d[pwl] = [ {vector(waves['D'])} ]",
-                  f"alter @vin_gate[pwl] = [ {vector(waves['GATE'])} ]",
-                  f"alter cload = {load * 1e-12:.6g}",
+        lines += [f"alter @vin_{pin.lower()}[pwl] = [ {vector(waves[pin])} ]" for pin in inputs]
+        lines += [f"alter cload = {load * 1e-12:.6g}",
                   f"tran {seconds(min(tmax, SEARCH_STEP))} {seconds(end + TAIL)} 0 {seconds(tmax)}"]
         lines += [f"meas tran r{index}_{line}" for line in measurements]
     lines += ["quit", ".endc", ".end"]

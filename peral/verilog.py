@@ -202,6 +202,59 @@ def latch_module(cell, library):
     return "\n".join(lines) + "\n"
 
 
+def clock_gate_module(cell, library):
+    enable, clock = cell.clock_gate
+    if set(cell.inputs) != {enable, clock} or len(cell.outputs) != 1:
+        raise VerilogError(f"{cell.name}: a clock gate has exactly the inputs {enable} and {clock} and one output")
+    (output,) = cell.outputs
+
+    # Liberty groups
+    group = liberty_cell(library, cell)
+    through, through_where = timing(liberty_pin(group, cell, output), cell, clock, "combinational")
+    enable_pin = liberty_pin(group, cell, enable)
+    setup_group, setup_where = timing(enable_pin, cell, clock, "setup_rising")
+    hold_group, hold_where = timing(enable_pin, cell, clock, "hold_rising")
+    width_group, width_where = timing(liberty_pin(group, cell, clock), cell, clock, "min_pulse_width")
+
+    # Each check takes the worst entry over every slew of the table for its edge, as in the latch.
+    checks = []
+    for edge, table_name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        setup = largest(setup_group, (table_name,), setup_where)
+        hold = largest(hold_group, (table_name,), hold_where)
+        if setup + hold <= 0:
+            raise VerilogError(f"{cell.name}: setup {setup:g} ns and hold {hold:g} ns of {edge} {enable} "
+                               f"leave no window at {clock} rising")
+        checks.append(f"    $setuphold(posedge {clock}, {edge} {enable}, {nanoseconds(setup)}, {nanoseconds(hold)});")
+    for edge, table_name, phase in (("posedge", "rise_constraint", "high"), ("negedge", "fall_constraint", "low")):
+        width = largest(width_group, (table_name,), width_where)
+        if width <= 0:
+            raise VerilogError(f"{cell.name}: the min_pulse_width of {clock} {phase} is {width:g} ns, not positive")
+        checks.append(f"    $width({edge} {clock}, {nanoseconds(width)});")
+
+    rise, fall = delay(through, "cell_rise", through_where), delay(through, "cell_fall", through_where)
+    lines = [f"// {cell.name}, written by peral.verilog from the typical Liberty.",
+             "`timescale 1ns/1ps",
+             "",
+             f"module {cell.name} ({', '.join(cell.outputs + cell.inputs)});",
+             f"  output {output};",
+             f"  input {', '.join(cell.inputs)};",
+             "  reg enable;",
+             "",
+             f"  always @({clock} or {enable})",
+             f"    if (!{clock})",
+             f"      enable = {enable};",
+             "",
+             f"  assign {output} = {clock} & enable;",
+             "",
+             "  specify",
+             f"    (posedge {clock} => ({output} : {clock})) = ({nanoseconds(rise)}, {nanoseconds(fall)});",
+             f"    (negedge {clock} => ({output} : {clock})) = ({nanoseconds(rise)}, {nanoseconds(fall)});",
+             *checks,
+             "  endspecify",
+             "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
 def tie_module(cell, library):
     """Constant outputs, as the Liberty's functions give them. There is no path, so no specify block."""
     group = liberty_cell(library, cell)
@@ -245,6 +298,8 @@ def main(arguments):
                 text = module(cell, library)
             elif cell.latch:
                 text = latch_module(cell, library)
+            elif cell.clock_gate:
+                text = clock_gate_module(cell, library)
             elif cell.levels:
                 text = tie_module(cell, library)
             else:

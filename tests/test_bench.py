@@ -2,12 +2,13 @@ import os
 import subprocess
 import sys
 from pathlib import Path
+from string import Template
 
 import pytest
 
 from peral import bench
 from peral.bench import BenchError, arcs, measure, own_header
-from peral.cells import A22OI_1, CELLS, DLHQ_1, INV_1
+from peral.cells import A22OI_1, CELLS, DLCLKP_1, DLHQ_1, INV_1
 from peral.liberty import parse
 from peral.study.latch import interpolate
 
@@ -32,7 +33,8 @@ def table(group, kind):
 
 
 def canned(cell, delays, powers, leakages):
-    """What ngspice would print for the inverter: delays per arc and edge, powers and leakage runs."""
+    """What ngspice would print for the inverter: delays per arc and edge, powers and leakage runs,
+    each leakage run with its output at the level of its state."""
     values = {}
     for index, (rise, fall) in enumerate(delays):
         values.update({f"b{index}_delay_rise": rise * 1e-12, f"b{index}_delay_fall": fall * 1e-12,
@@ -41,8 +43,9 @@ def canned(cell, delays, powers, leakages):
     for offset, power in enumerate(powers):
         values[f"b{base + offset}_supply"] = -power * 1e-6 / 1.2
     base += len(powers)
-    for offset, leakage in enumerate(leakages):
+    for offset, (leakage, (state, stored)) in enumerate(zip(leakages, bench.leakage_states(cell), strict=True)):
         values[f"b{base + offset}_supply"] = -leakage * 1e-12 / 1.2
+        values[f"b{base + offset}_output"] = 1.2 * bench.output_level(cell, state, stored)
         for pin in cell.inputs:
             values[f"b{base + offset}_input_{pin.lower()}"] = 0.0
     return values
@@ -66,6 +69,46 @@ def test_latch_leakage_states_are_the_six_that_exist():
     assert len(found) == 6
     assert all(stored == state["D"] for state, stored in found if state["GATE"])
     assert sum(1 for state, _ in found if not state["GATE"]) == 4
+
+
+def test_clock_gate_arc_is_clk_with_gate_high():
+    assert arcs(DLCLKP_1) == [("CLK", {"GATE": 1})]
+    waves, end, starts, output = bench.arc_run(DLCLKP_1, "CLK", {"GATE": 1}, 1.2)
+    assert waves["GATE"] == [(0.0, 1.2)]
+    assert [level for _, level in waves["CLK"]] == [0.0, 0.0, 1.2, 1.2, 0.0]
+    assert output == "GCLK" and starts == (0.2, 0.2 + bench.SETTLE)
+
+
+def test_clock_gate_leakage_states_are_the_six_that_exist():
+    found = bench.leakage_states(DLCLKP_1)
+    assert found == [({"CLK": 0, "GATE": 0}, 0), ({"CLK": 0, "GATE": 1}, 1),
+                     ({"CLK": 1, "GATE": 0}, 0), ({"CLK": 1, "GATE": 0}, 1),
+                     ({"CLK": 1, "GATE": 1}, 0), ({"CLK": 1, "GATE": 1}, 1)]
+    assert [state for state, _ in found if not state["CLK"]] == [{"CLK": 0, "GATE": 0}, {"CLK": 0, "GATE": 1}]
+    assert [bench.output_level(DLCLKP_1, state, stored) for state, stored in found] == [0, 0, 0, 1, 0, 1]
+
+
+def test_clock_gate_leakage_runs_write_the_enable_before_clk_rises():
+    held = [({"CLK": 1, "GATE": 0}, 1), ({"CLK": 0, "GATE": 1}, 1)]
+    (high, end, _, _), (low, _, _, _) = bench.leakage_runs(DLCLKP_1, held, 1.2)
+    assert end == pytest.approx(bench.HOLD_TIME * 1.001)
+
+    # GATE holds 1 through the rise of CLK and falls only once CLK is high
+    assert high["GATE"][:2] == [(0.0, 1.2), (0.5, 1.2)] and high["GATE"][-1][1] == 0.0
+    assert high["CLK"][:2] == [(0.0, 0.0), (0.2, 0.0)] and high["CLK"][-1] == (0.2 + bench.ramp(), 1.2)
+    assert high["CLK"][-1][0] < high["GATE"][1][0]
+    assert {level for _, level in low["CLK"]} == {0.0}
+    assert {level for _, level in low["GATE"]} == {1.2}
+
+
+def test_clock_gate_power_runs():
+    runs = bench.power_runs(DLCLKP_1, 1.2)
+    assert [(pin, side) for pin, side, _ in runs] == [("CLK", {"GATE": 1}), ("CLK", {"GATE": 0}), ("GATE", {"CLK": 0})]
+    for pin, side, waves in runs:
+        (other,) = side
+        assert waves[other] == [(0.0, 1.2 * side[other])]
+        rises = [time for (time, low), (_, high) in zip(waves[pin], waves[pin][1:]) if high > low]
+        assert rises == pytest.approx([0.2, 0.2 + bench.PERIOD, 0.2 + 2 * bench.PERIOD])
 
 
 def test_power_runs_toggle_each_input_in_its_following_states():
@@ -117,6 +160,78 @@ def test_latch_leakage_is_the_mean_of_its_hold_states(monkeypatch, tmp_path):
     figures, _ = measure(cell, "peral_dlhq_1", EXTRACTED / "peral_dlhq_1.spice", tmp_path / "h", 1.2, tmp_path)
     assert figures["leakage_pw"] == pytest.approx(250.0)
     assert figures["leakage_all_pw"] == pytest.approx(500.0)
+
+
+@pytest.mark.parametrize("leakages, low, every", [
+    ([100.0, 300.0, 1000.0, 2000.0, 4000.0, 8000.0], 200.0, 2566.6666667),
+    ([8000.0, 4000.0, 2000.0, 1000.0, 300.0, 100.0], 6000.0, 2566.6666667),
+], ids=["low states least", "low states most"])
+def test_clock_gate_leakage_means(leakages, low, every, monkeypatch, tmp_path):
+    cell = DLCLKP_1
+    monkeypatch.setattr(bench, "run", lambda *_: canned(cell, [(120.0, 130.0)], [3.4, 0.4, 1.7], leakages))
+    figures, details = measure(cell, "peral_dlclkp_1", EXTRACTED / "peral_dlclkp_1.spice", tmp_path / "h", 1.2,
+                               tmp_path)
+    assert figures["leakage_pw"] == pytest.approx(every)
+    assert figures["leakage_clk_low_pw"] == pytest.approx(low)
+    assert figures["tpd_ps"] == pytest.approx(130.0)
+    assert figures["power_uw"] == pytest.approx(3.4)
+    assert details["leakages"] == pytest.approx(leakages)
+
+
+@pytest.mark.parametrize("index, level, expected", [(3, 0.05, "not 1.2 V"), (1, 1.15, "not 0 V"), (4, 0.2, "not 0 V")],
+                         ids=["enable lost with CLK high", "GCLK high with CLK low", "GCLK partly up"])
+def test_clock_gate_output_at_the_wrong_level_fails(index, level, expected, monkeypatch, tmp_path):
+    values = canned(DLCLKP_1, [(120.0, 130.0)], [3.4, 0.4, 1.7], [150.0] * 6)
+    first = len(arcs(DLCLKP_1)) + len(bench.toggled(DLCLKP_1))
+    values[f"b{first + index}_output"] = level
+    monkeypatch.setattr(bench, "run", lambda *_: values)
+    with pytest.raises(BenchError, match=f"has its output at {level:.3g} V, {expected}"):
+        measure(DLCLKP_1, "peral_dlclkp_1", EXTRACTED / "peral_dlclkp_1.spice", tmp_path / "h", 1.2, tmp_path)
+
+
+def test_leakage_alone_takes_the_clock_gate_states(monkeypatch, tmp_path):
+    asked = [({"GATE": 0, "CLK": 1}, 1), ({"CLK": 0, "GATE": 1}, 1), ({"CLK": 1, "GATE": 0}, 1)]
+    values = {}
+    for index, (power, level) in enumerate([(150.0, 1.2), (140.0, 0.0)]):
+        values.update({f"b{index}_supply": -power * 1e-12 / 1.2, f"b{index}_output": level,
+                       f"b{index}_input_gate": 0.0, f"b{index}_input_clk": 0.0})
+    monkeypatch.setattr(bench, "run", lambda *_: values)
+    found = bench.leakage(DLCLKP_1, "peral_dlclkp_1", EXTRACTED / "peral_dlclkp_1.spice", tmp_path / "h", 1.2,
+                          tmp_path, asked)
+    assert found == pytest.approx({bench.state_key({"CLK": 1, "GATE": 0}, 1): 150.0,
+                                   bench.state_key({"CLK": 0, "GATE": 1}, 1): 140.0})
+
+    values["b0_output"] = 0.0
+    with pytest.raises(BenchError, match="has its output at 0 V, not 1.2 V"):
+        bench.leakage(DLCLKP_1, "peral_dlclkp_1", EXTRACTED / "peral_dlclkp_1.spice", tmp_path / "h", 1.2,
+                      tmp_path, asked)
+    with pytest.raises(BenchError, match="with stored 0 is not a leakage state"):
+        bench.leakage(DLCLKP_1, "peral_dlclkp_1", EXTRACTED / "peral_dlclkp_1.spice", tmp_path / "h", 1.2,
+                      tmp_path, [({"CLK": 0, "GATE": 1}, 0)])
+
+
+def test_clock_gate_compare_prints_the_clk_low_ratio(monkeypatch, tmp_path):
+    def measured(cell, name, netlist, header, vdd, folder):
+        scale = 1.0 if name.startswith("peral_") else 2.0
+        figures = {"tpd_ps": 100.0 * scale, "power_uw": 3.0 * scale, "leakage_pw": 150.0 * scale}
+        if cell.clock_gate:
+            figures["leakage_clk_low_pw"] = 140.0 * scale ** 2
+        return figures, {}
+
+    monkeypatch.setattr(bench, "measure", measured)
+    figures = bench.compare("dlclkp_1", "tt", tmp_path / "h", tmp_path / "ours", tmp_path / "kit", tmp_path)
+    assert figures["kit_leakage_clk_low_pw"] == pytest.approx(560.0)
+    assert figures["leakage_clk_low_ratio"] == pytest.approx(0.25)
+    assert figures["leakage_ratio"] == pytest.approx(0.5)
+    assert "leakage_clk_low_ratio" not in bench.compare("inv_1", "tt", tmp_path / "h", tmp_path / "ours",
+                                                        tmp_path / "kit", tmp_path)
+
+
+def test_kit_clock_gate_is_connected_by_name():
+    ports = bench.checked_ports(DLCLKP_1, EXTRACTED / "sg13g2_lgcp_1.spice", "sg13g2_lgcp_1")
+    assert ports == ["GCLK", "CLK", "GATE", "VDD", "VSS"]
+    text = bench.deck("sg13g2_lgcp_1", (["GATE", "CLK"], ["GCLK"]), ports, "h", "n", [], 1.2)
+    assert "xdut GCLK CLK GATE VDD VSS sg13g2_lgcp_1" in text
 
 
 def test_missing_figure_stops_the_bench(monkeypatch, tmp_path):
@@ -210,3 +325,64 @@ def test_bench_power_is_cv2f_and_the_liberty_energy(tmp_path):
                 + float(cell["attributes"]["cell_leakage_power"]) * 1e-12) * 1e6
     assert figures["power_uw"] == pytest.approx(expected, rel=0.03)
     assert 10e-15 * 1.2 ** 2 * frequency * 1e6 < 0.9 * figures["power_uw"]
+
+
+# CLOCK GATE AGAINST A HAND DECK
+
+HAND_DECK = """* peral_dlclkp_1 by hand: GATE high, one CLK pulse of 50 ps edges into 10 fF
+.include $header
+.include $netlist
+vvdd VDD 0 1.2
+vvss VSS 0 0
+vgate GATE 0 1.2
+vclk CLK 0 pulse(0 1.2 1n 83.333p 83.333p 3n 20n)
+xdut GCLK GATE CLK VDD VSS peral_dlclkp_1
+cload GCLK 0 10f
+.control
+set num_threads=1
+tran 1p 8n
+meas tran b0_rise trig v(CLK) val=0.6 rise=1 targ v(GCLK) val=0.6 rise=1
+meas tran b0_fall trig v(CLK) val=0.6 fall=1 targ v(GCLK) val=0.6 fall=1
+meas tran b0_high integ i(vvdd) from=0.5n to=3.5n
+meas tran b0_low integ i(vvdd) from=3.5n to=6.5n
+quit
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def clock_gate_tt(tmp_path_factory):
+    """The bench's own figures of the extracted clock gate at tt, and the hand deck's."""
+    folder = tmp_path_factory.mktemp("clock_gate_tt")
+    header = own_header("tt", folder)
+    netlist = EXTRACTED / "peral_dlclkp_1.spice"
+    figures, details = measure(DLCLKP_1, "peral_dlclkp_1", netlist, header, 1.2, folder / "bench")
+    text = Template(HAND_DECK).substitute(header=header.resolve(), netlist=netlist.resolve())
+    return figures, details, bench.run(text, folder / "hand")
+
+
+def test_clock_gate_delays_match_the_hand_deck(clock_gate_tt):
+    # GCLK falls about 3.4 ps later than it rises at this point, more than twice the 1 percent
+    # tolerance, so a swapped edge fails.
+    figures, details, hand = clock_gate_tt
+    found = {edge: delay for pin, side, edge, delay in details["delays"]}
+    assert [(pin, side) for pin, side, *_ in details["delays"]] == [("CLK", {"GATE": 1})] * 2
+    for edge in ("rise", "fall"):
+        assert found[edge] == pytest.approx(hand[f"b0_{edge}"] * 1e12, rel=0.01), edge
+    assert abs(hand["b0_rise"] - hand["b0_fall"]) > 2.5e-12
+    assert figures["tpd_ps"] == pytest.approx(max(found.values()))
+
+
+def test_clock_gate_power_is_cv2f_and_the_hand_energy(clock_gate_tt):
+    # One CLK cycle draws C V^2 for the load and the cell's own internal energy; the 100 MHz run with
+    # GATE high must average to their sum times f. The cell's leakage adds under 0.2 nW.
+    figures, details, hand = clock_gate_tt
+    frequency = 1e8
+    load = 10e-15 * 1.2 ** 2
+    internal = -1.2 * (hand["b0_high"] + hand["b0_low"]) - load
+    print(f"internal energy {internal * 1e15:.3f} fJ per cycle, load {load * 1e15:.3f} fJ")
+    assert internal > 0.2 * load
+    (toggling,) = [power for pin, side, power in details["powers"] if pin == "CLK" and side == {"GATE": 1}]
+    assert toggling == pytest.approx((load + internal) * frequency * 1e6, rel=0.02)
+    assert figures["power_uw"] == pytest.approx(toggling)

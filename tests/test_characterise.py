@@ -363,9 +363,9 @@ def test_bench_passes_on_the_liberty(tmp_path):
     result = bench_cli(LIBERTY_TT, "--corner", "tt", "--out", tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
-    # one line a leakage state of each logic cell, six for the latch, and the summary
+    # one line a leakage state of each logic cell, six each for the latch and the clock gate, and the summary
     states = sum(2 ** len(cell.inputs) for cell in CELLS.values() if cell.function)
-    assert len(lines) == states + 6 + 1
+    assert len(lines) == states + 6 + 6 + 1
     assert lines[-1].startswith("worst difference")
 
 

@@ -119,6 +119,52 @@ def test_stated_columns_continue_from_where_the_strip_is(start, breaks):
         assert (nmos_step.left, pmos_step.left) == start
 
 
+# A NAND whose pull-down is a series pair and whose pull-ups stand one column apart. Its output
+# Z meets both rows at one node only in the placement where the PMOS pair shares VDD between them.
+NAND_NMOS = [["MN7", "en", "Z", "n3"], ["MN8", "CLK", "n3", "VSS"]]
+NAND_PMOS = [["MP7", "en", "Z", "VDD"], ["MP8", "CLK", "Z", "VDD"]]
+NAND_COLUMNS = [["MN8", None], ["MN7", "MP8"], [None, "MP7"]]
+
+
+def test_misaligned_counts_nodes_with_a_wired_net_in_one_row():
+    wired = {"Z", "en"}
+    assert euler.misaligned(None, ("Z", "Z"), wired) == 0
+    assert euler.misaligned(None, ("Z", "VDD"), wired) == 1
+    assert euler.misaligned(None, (None, "Z"), wired) == 1
+    assert euler.misaligned(("VSS", "VDD"), ("n3", None), wired) == 0
+    assert euler.misaligned(("Z", "VDD"), ("VDD", "Z"), wired) == 2
+
+
+def test_wired_search_joins_the_nand_output_across_the_rows():
+    plain = euler.place_devices(NAND_NMOS, NAND_PMOS, NAND_COLUMNS)
+    joined = euler.place_devices(NAND_NMOS, NAND_PMOS, NAND_COLUMNS, wired={"Z", "en", "CLK"})
+    assert len(joined.breaks) == len(plain.breaks) == 0
+    assert euler.placement_misaligned(plain, {"Z"}) > 0
+    assert euler.placement_misaligned(joined, {"Z"}) == 0
+    nmos_step, pmos_step = joined.columns[1]
+    assert nmos_step.right == pmos_step.right == "Z"
+
+
+def test_wired_search_never_adds_a_break():
+    nmos = [["MN0", "A", "Y", "VSS"], ["MN1", "B", "Z", "VSS"]]
+    pmos = [["MP0", "A", "Y", "VDD"], ["MP1", "B", "Z", "VDD2"]]
+    plain = euler.place_devices(nmos, pmos, [["MN0", "MP0"], ["MN1", "MP1"]])
+    joined = euler.place_devices(nmos, pmos, [["MN0", "MP0"], ["MN1", "MP1"]], wired={"Y", "Z"})
+    assert joined.breaks == plain.breaks == (1,)
+
+
+def test_clock_gate_stages_meet_both_rows_on_every_wired_node():
+    from peral import cells
+
+    network = cells.network(cells.DLCLKP_1)
+    wired = cells.wired_nets(cells.DLCLKP_1)
+    placement = euler.Placement(tuple((euler.Step(euler.Edge(n[0], "", n[1], n[2], n[0]), n[1], n[2]) if n else None,
+                                       euler.Step(euler.Edge(p[0], "", p[1], p[2], p[0]), p[1], p[2]) if p else None)
+                                      for n, p in ((column.nmos, column.pmos) for column in network.columns)),
+                                network.breaks)
+    assert euler.placement_misaligned(placement, wired) == 0
+
+
 def test_network_of_a_syntax_tree_fails():
     with pytest.raises(euler.PlacerError):
         euler.place_networks(parse("A&B | C"), parse("A&B | C"))

@@ -5,7 +5,7 @@ from string import Template
 import pytest
 
 from peral import leakage_bench
-from peral.cells import A22OI_1, DLHQ_1, Cell
+from peral.cells import A22OI_1, DLCLKP_1, DLHQ_1, Cell
 from peral.leakage_bench import BenchError, bench, cell_states, compare, deck, label, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,6 +13,18 @@ EXTRACTED = ROOT / "build" / "extracted"
 NETLIST = EXTRACTED / "peral_dlhq_1.spice"
 LIBERTY = Template((ROOT / "tests" / "cases" / "leakage_bench_latch_tt.lib").read_text())
 SIX = ["!D&!GATE&!Q", "!D&!GATE&Q", "D&!GATE&!Q", "D&!GATE&Q", "!D&GATE&!Q", "D&GATE&Q"]
+GATE_NETLIST = EXTRACTED / "peral_dlclkp_1.spice"
+GATE_SIX = ["!CLK&!GATE&!GCLK", "!CLK&GATE&!GCLK", "CLK&!GATE&!GCLK", "CLK&!GATE&GCLK", "CLK&GATE&!GCLK",
+            "CLK&GATE&GCLK"]
+GATE_LIBERTY = """library (peral_tt) {
+  leakage_power_unit : "1pW";
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  cell (peral_dlclkp_1) {
+$groups
+  }
+}
+"""
 
 
 # HELPERS
@@ -215,3 +227,80 @@ def test_absorbed_power_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(leakage_bench, "run", run)
     with pytest.raises(BenchError, match="D&!GATE&Q: the sources deliver -1.2e-10 W"):
         simulate(DLHQ_1, NETLIST, "tt", tmp_path)
+
+
+# CLOCK GATE
+
+def clock_gate(storage=("en", "en_b"), inputs=("GATE", "CLK"), pins=("GATE", "CLK")):
+    return Cell(name="peral_dlclkp_1", outputs=("GCLK",), inputs=inputs, clock_gate=pins, storage=storage)
+
+
+@pytest.fixture(scope="module")
+def gate_figures(tmp_path_factory):
+    """The bench's own leakage of the extracted clock gate at tt, in pW by state."""
+    results = simulate(DLCLKP_1, GATE_NETLIST, "tt", tmp_path_factory.mktemp("clock_gate_tt"))
+    return {label(state): power * 1e12 for state, power in results}
+
+
+def gate_bench(folder, groups):
+    text = "\n".join(f'    leakage_power () {{\n      value : {value:.6f};\n      when : "{when}";\n    }}'
+                     for when, value in groups)
+    path = folder / "clock_gate_tt.lib"
+    path.write_text(Template(GATE_LIBERTY).substitute(groups=text))
+    return bench(path, "tt", extracted=EXTRACTED, out=folder / "run")
+
+
+def test_clock_gate_has_the_six_states():
+    assert [label(state) for state in cell_states(DLCLKP_1)] == GATE_SIX
+    assert leakage_bench.state_pins(DLCLKP_1) == ("CLK", "GATE", "GCLK")
+
+
+def test_clock_gate_deck_forces_the_stored_enable():
+    # With CLK low the stored enable is GATE, and with CLK high it is GCLK.
+    text = deck(DLCLKP_1, ["GCLK", "GATE", "CLK", "VDD", "VSS"], GATE_NETLIST, "tt", cell_states(DLCLKP_1))
+    nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    enables = [0, 1, 0, 1, 0, 1]
+    assert nodesets == [f".nodeset v(x{copy}.en)={1.2 * level:g} v(x{copy}.en_b)={1.2 * (1 - level):g}"
+                        for copy, level in enumerate(enables)]
+    assert "vinput0_gclk" not in text
+
+
+def test_clock_gate_states_hold_and_match_their_liberty(gate_figures, monkeypatch, tmp_path):
+    monkeypatch.setattr(leakage_bench, "CELLS", {DLCLKP_1.name: DLCLKP_1})
+    for when, power in gate_figures.items():
+        print(f"tt {when}: {power:.4f} pW")
+        assert power > 0
+    lines, worst, failed = gate_bench(tmp_path, gate_figures.items())
+    assert not failed and worst < 1e-5
+    assert [line.split(":")[0] for line in lines[:-1]] == [f"peral_dlclkp_1 tt {when}" for when in GATE_SIX]
+
+    # one CLK-high state 3 percent off, and an impossible one
+    groups = dict(gate_figures)
+    groups["CLK&GATE&!GCLK"] *= 1.03
+    lines, worst, failed = gate_bench(tmp_path, list(groups.items()) + [("!CLK&GATE&GCLK", 100.0)])
+    assert failed and worst == math.inf
+    assert "peral_dlclkp_1 tt !CLK&GATE&GCLK: in the Liberty but no state of the cell" in lines
+    assert any(line.startswith("peral_dlclkp_1 tt CLK&GATE&!GCLK:") and "difference 3.000%" in line
+               for line in lines)
+
+
+def test_clock_gate_when_in_any_order_passes(gate_figures):
+    results = [(state, gate_figures[label(state)] * 1e-12) for state in cell_states(DLCLKP_1)]
+    entries = [("&".join(reversed(label(state).split("&"))), power) for state, power in results]
+    rows, failed = compare(DLCLKP_1, results, entries)
+    assert not failed and len(rows) == 6
+
+
+def test_clock_gate_swapped_storage_fails(tmp_path):
+    # With CLK low the latch drives en_b to !GATE, so the forced enable cannot stay.
+    with pytest.raises(BenchError, match=r"!CLK&!GATE&!GCLK: x0\.en_b sits at 1\.2 V, not 0 V, "
+                                         r"so the clock gate did not hold its state"):
+        simulate(clock_gate(("en_b", "en")), GATE_NETLIST, "tt", tmp_path)
+
+
+@pytest.mark.parametrize("cell", [clock_gate(("en",)), clock_gate(("en", "nonode")),
+                                  clock_gate(pins=("GATE",)), clock_gate(pins=("GATE", "CK"))],
+                         ids=["one node", "no such node", "no clock", "clock not an input"])
+def test_garbled_clock_gate_fails(cell, tmp_path):
+    with pytest.raises(BenchError, match="a clock gate needs|no storage node nonode"):
+        simulate(cell, GATE_NETLIST, "tt", tmp_path)

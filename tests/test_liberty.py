@@ -3,14 +3,18 @@ import json
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from peral import liberty, verilog
-from peral.cells import A22OI_1, CELLS, INV_1, TIEHL
+from peral.cells import A22OI_1, CELLS, DLCLKP_1, INV_1, TIEHL
 from peral.liberty import LibertyError, parse
 from peral.verilog import POINT, VerilogError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from test_clock_gating import clock_gate_data, clock_gate_liberty  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAR = ROOT / "build" / "char"
@@ -18,7 +22,7 @@ LEF = ROOT / "build" / "lef"
 LIBERTY_TT = ROOT / "build" / "lib" / "peral_tt.lib"
 VERILOG = ROOT / "build" / "verilog"
 NAMES = [name for name, cell in CELLS.items() if cell.function]
-WRITTEN = [name for name, cell in CELLS.items() if cell.function or cell.latch or cell.levels]
+WRITTEN = [name for name, cell in CELLS.items() if cell.function or cell.latch or cell.clock_gate or cell.levels]
 FIGURES = (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
            ("rise_transition", "slew_rise"), ("fall_transition", "slew_fall"))
 
@@ -309,6 +313,198 @@ def test_spoiled_tie_data_raises(change, message, tmp_path):
     spoil(folder, TIE, change)
     with pytest.raises(LibertyError, match=message):
         liberty.write("tt", [TIE], char=tmp_path / "char", lef=LEF, out=tmp_path / "lib")
+
+
+# CLOCK GATE
+
+GATE = DLCLKP_1.name
+GATE_STATES = ["!CLK&!GATE&!GCLK", "!CLK&GATE&!GCLK", "CLK&!GATE&!GCLK", "CLK&GATE&!GCLK", "CLK&!GATE&GCLK",
+               "CLK&GATE&GCLK"]
+
+
+@pytest.fixture(scope="module")
+def gate_written():
+    data = clock_gate_data()
+    return liberty_cell(parse(clock_gate_liberty(data)), GATE), data
+
+
+def flat(rows):
+    return [value for row in rows for value in row]
+
+
+def test_clock_gate_is_an_integrated_cell(gate_written):
+    cell, _ = gate_written
+    assert cell["attributes"]["clock_gating_integrated_cell"] == "latch_posedge"
+    assert float(cell["attributes"]["area"]) == pytest.approx(8.64 * 5.04)
+    assert sorted(pin["args"][0] for pin in subgroups(cell, "pin")) == ["CLK", "GATE", "GCLK", "int_GATE"]
+
+
+def test_clock_gate_statetable_is_the_kit_latch(gate_written):
+    cell, _ = gate_written
+    statetable, = subgroups(cell, "statetable")
+    assert statetable["args"] == ["CLK GATE", "int_GATE"]
+    rows = [" ".join(row.replace("\\", " ").split()) for row in statetable["attributes"]["table"].split(",")]
+    assert rows == ["L L : - : L", "L H : - : H", "H - : - : N"]
+    assert pin_group(cell, "int_GATE")["attributes"] == {"direction": "internal", "internal_node": "int_GATE"}
+
+
+def test_clock_gate_pin_attributes(gate_written):
+    cell, data = gate_written
+    output = pin_group(cell, "GCLK")["attributes"]
+    assert output["direction"] == "output" and output["clock_gate_out_pin"] == "true"
+    assert output["state_function"] == "CLK * int_GATE" and "function" not in output
+    assert float(output["max_capacitance"]) == pytest.approx(data["loads"][-1])
+    clock = pin_group(cell, "CLK")["attributes"]
+    assert clock["clock"] == "true" and clock["clock_gate_clock_pin"] == "true"
+    enable = pin_group(cell, "GATE")["attributes"]
+    assert enable["clock_gate_enable_pin"] == "true" and "clock" not in enable
+    for name, attributes in (("CLK", clock), ("GATE", enable)):
+        rise, fall = data["pins"][name]["rise_capacitance"], data["pins"][name]["fall_capacitance"]
+        assert attributes["direction"] == "input"
+        assert float(attributes["rise_capacitance"]) == pytest.approx(rise, rel=1e-5)
+        assert float(attributes["fall_capacitance"]) == pytest.approx(fall, rel=1e-5)
+        assert float(attributes["capacitance"]) == pytest.approx((rise + fall) / 2, rel=1e-5)
+        assert float(attributes["max_transition"]) == pytest.approx(data["slews"][-1])
+
+
+def test_clock_gate_arc_holds_the_characterised_figures(gate_written):
+    cell, data = gate_written
+    group = timing(cell, "CLK")
+    assert group["attributes"] == {"related_pin": "CLK", "timing_sense": "positive_unate",
+                                   "timing_type": "combinational"}
+    for table, figure in FIGURES:
+        assert flat(rows(group, table)) == pytest.approx([point[figure] for point in data["arcs"]["CLK"]], rel=1e-5)
+    power, = subgroups(pin_group(cell, "GCLK"), "internal_power")
+    assert power["attributes"] == {"related_pin": "CLK"}
+    for table, figure in (("rise_power", "energy_rise"), ("fall_power", "energy_fall")):
+        assert flat(rows(power, table)) == pytest.approx([point[figure] for point in data["arcs"]["CLK"]], rel=1e-5)
+
+
+def test_clock_gate_constraints_hold_the_characterised_figures(gate_written):
+    cell, data = gate_written
+    enable = pin_group(cell, "GATE")
+    for figure, kind in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        group = timing_of(enable, kind)
+        assert group["attributes"]["related_pin"] == "CLK"
+        for sense in ("rise", "fall"):
+            table, = subgroups(group, f"{sense}_constraint")
+            assert table["args"] == ["constraint_4x4"]
+            assert rows(group, f"{sense}_constraint") == [pytest.approx(row, rel=1e-5) for row in data[figure][sense]]
+    width = timing_of(pin_group(cell, "CLK"), "min_pulse_width")
+    assert width["attributes"]["related_pin"] == "CLK"
+    assert rows(width, "rise_constraint") == [pytest.approx(data["width"]["high"], rel=1e-5)]
+    assert rows(width, "fall_constraint") == [pytest.approx(data["width"]["low"], rel=1e-5)]
+
+
+def test_clock_gate_passive_power_by_state(gate_written):
+    cell, data = gate_written
+    for pin, conditions in (("CLK", {"!GATE&!GCLK": "disabled"}),
+                            ("GATE", {"!CLK": "low", "CLK&GCLK": "stored1", "CLK&!GCLK": "stored0"})):
+        groups = {group["attributes"]["when"]: group for group in subgroups(pin_group(cell, pin), "internal_power")}
+        assert sorted(groups) == sorted(conditions)
+        for condition, stored in conditions.items():
+            points = data["passive"][pin][stored]
+            for table, figure in (("rise_power", "energy_rise"), ("fall_power", "energy_fall")):
+                assert rows(groups[condition], table) == [pytest.approx([p[figure] for p in points], rel=1e-5)]
+
+
+def test_clock_gate_leakage_is_the_mean_of_six_states(gate_written):
+    cell, data = gate_written
+    powers = [state["power"] for state in data["leakage"]]
+    assert len(set(powers)) == 6
+    assert float(cell["attributes"]["cell_leakage_power"]) == pytest.approx(sum(powers) / 6, rel=1e-5)
+    found = {group["attributes"]["when"]: float(group["attributes"]["value"])
+             for group in subgroups(cell, "leakage_power")}
+    assert sorted(found) == sorted(GATE_STATES)
+    assert [found[state] for state in GATE_STATES] == pytest.approx(powers, rel=1e-5)
+
+
+def test_clock_gate_in_a_library_with_other_cells():
+    tie = {"cell": TIE, "corner": "tt", "vdd": 1.2, "temp": 25.0, "levels": {"HI": 1, "LO": 0},
+           "leakage": [{"state": {}, "power": 9.55}]}
+    text = liberty.library("tt", [tie, clock_gate_data()], {TIE: LEF / f"{TIE}.lef", GATE: LEF / f"{GATE}.lef"})
+    assert [group["args"][0] for group in subgroups(parse(text), "cell")] == [TIE, GATE]
+
+
+def extra_state(data):
+    data["leakage"].append({"state": {"CLK": 0, "GATE": 1, "GCLK": 1}, "power": 48.0})
+
+
+def missing(*keys):
+    def change(data):
+        for key in keys[:-1]:
+            data = data[key]
+        del data[keys[-1]]
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["leakage"].pop(), "5 leakage states, not the six"),
+    (extra_state, "7 leakage states, not the six"),
+    (lambda data: data["leakage"][2]["state"].pop("GCLK"), "sets CLK&!GATE, not exactly CLK, GATE and GCLK"),
+    (lambda data: data["clock_gate"].update(enable="CLK", clock="GATE"), "clock gate of other pins"),
+    (lambda data: data["clock_gate"].update(output="Q"), "clock gate of other pins"),
+    (missing("setup", "rise"), "no setup rise in the characterisation"),
+    (missing("hold"), "no hold in the characterisation"),
+    (missing("width", "low"), "no width low in the characterisation"),
+    (missing("arcs", "CLK"), "no arcs CLK in the characterisation"),
+    (missing("passive", "GATE", "stored1"), "no passive GATE stored1 in the characterisation"),
+    (missing("passive", "CLK"), "no passive CLK in the characterisation"),
+    (missing("pins", "GATE"), "no pins GATE in the characterisation"),
+    (lambda data: data["arcs"]["CLK"].pop(), "CLK has 48 points, not 49"),
+    (lambda data: data["setup"]["fall"][3].pop(), "not 4 by 4"),
+    (lambda data: data["hold"]["rise"].pop(), "not 4 by 4"),
+    (lambda data: data["width"]["high"].pop(), "3 values for 4"),
+    (lambda data: data["passive"]["CLK"]["disabled"].pop(), "6 values for 7"),
+], ids=["five states", "seven states", "state without GCLK", "swapped pins", "other output",
+        "no setup rise", "no hold", "no low width", "no clock arc", "no stored1 passive", "no clock passive",
+        "no GATE capacitance", "short arc", "setup row", "hold rows", "high width", "clock passive"])
+def test_spoiled_clock_gate_data_raises(change, message):
+    data = clock_gate_data()
+    change(data)
+    with pytest.raises(LibertyError, match=message):
+        clock_gate_liberty(data)
+
+
+def test_clock_gate_data_without_pin_names_raises():
+    data = clock_gate_data()
+    del data["clock_gate"]
+    with pytest.raises(LibertyError, match="no clock_gate in the characterisation"):
+        liberty.clock_gate_group(data, LEF / f"{GATE}.lef")
+    # library() reads data without the names as a logic cell's, and refuses it for its six states
+    with pytest.raises(LibertyError, match="6 leakage states for 2 inputs"):
+        clock_gate_liberty(data)
+
+
+def test_main_writes_the_clock_gate(monkeypatch):
+    written = []
+    monkeypatch.setattr(liberty, "write", lambda corner, names: written.append((corner, names)) or corner)
+    liberty.main(["--corners", "tt"])
+    (corner, names), = written
+    assert corner == "tt" and GATE in names
+
+
+@pytest.mark.parametrize("tool", ["sta", "yosys"])
+def test_tools_read_the_clock_gate_without_warning(tool, tmp_path):
+    path = tmp_path / "peral_tt.lib"
+    path.write_text(clock_gate_liberty())
+    assert shutil.which(tool), f"{tool} is needed for this test"
+    if tool == "sta":
+        script = tmp_path / "read.tcl"
+        script.write_text(f"read_liberty {path}\nreport_lib_cell peral_tt/{GATE}\nexit\n")
+        command = ["sta", "-no_splash", "-exit", str(script)]
+    else:
+        command = ["yosys", "-p", f"read_liberty -lib {path}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert not re.search(r"warning|error", log, re.IGNORECASE), log
+    if tool == "sta":
+        arcs = re.findall(r"^ (\w+ -> \w+)\n  (\w+)$", log, re.MULTILINE)
+        assert sorted(arcs) == [("CLK -> CLK", "width"), ("CLK -> GATE", "hold"), ("CLK -> GATE", "setup"),
+                                ("CLK -> GCLK", "combinational")], log
+    else:
+        assert "Imported 1 cell types" in log, log
 
 
 # READING

@@ -1,17 +1,22 @@
 import re
 import shutil
 import subprocess
+import sys
 from functools import partial
 from pathlib import Path
 
 import pytest
 
 from peral import liberty, verilog
-from peral.cells import DLHQ_1, TIEHL, Cell
+from peral.cells import DLCLKP_1, DLHQ_1, TIEHL, Cell
 from peral.liberty import parse
 from peral.verilog import VerilogError
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from test_clock_gating import clock_gate_liberty  # noqa: E402
+
 LATCH_LIBERTY = Path(__file__).resolve().parent / "cases" / "latch_tt.lib"
+CLOCK_GATE_BENCH = Path(__file__).resolve().parent / "cases" / "clock_gate_bench.v"
 TIE_LEF = Path(__file__).resolve().parents[1] / "build" / "lef" / "peral_tiehl.lef"
 TIE_DATA = {"cell": "peral_tiehl", "corner": "tt", "vdd": 1.2, "temp": 25.0, "levels": {"HI": 1, "LO": 0},
             "leakage": [{"state": {}, "power": 9.55}]}
@@ -374,6 +379,167 @@ def test_icarus_skips_the_timing_checks(tmp_path, library):
                                                      warnings)}
         assert warned == check_lines, warnings
         assert [line for line in output if "$finish called" not in line] == ["stored 1"], name
+
+
+# CLOCK GATE
+
+# The numbers of clock_gate_data in tests/test_clock_gating.py, worked out by hand from its formulas
+GATE_SPECIFY = ["    (posedge CLK => (GCLK : CLK)) = (0.1653, 0.1590);",
+                "    (negedge CLK => (GCLK : CLK)) = (0.1653, 0.1590);",
+                "    $setuphold(posedge CLK, posedge GATE, 0.7154, 0.2185);",
+                "    $setuphold(posedge CLK, negedge GATE, 0.8704, 0.2781);",
+                "    $width(posedge CLK, 1.6144);",
+                "    $width(negedge CLK, 1.8952);"]
+
+
+@pytest.fixture
+def gate_library():
+    return parse(clock_gate_liberty())
+
+
+def gate_pin(library, name):
+    return child(child(library, "cell", [DLCLKP_1.name]), "pin", [name])
+
+
+def gate_timing(library, pin_name, kind):
+    return child(gate_pin(library, pin_name), "timing", timing_type=kind)
+
+
+def set_gate_values(library, pin_name, kind, table, rows):
+    values = child(child(gate_timing(library, pin_name, kind), table), "values")
+    values["args"] = [", ".join(str(value) for value in row) for row in rows]
+
+
+def gate_checks(text):
+    return {edge: (setup, hold) for edge, setup, hold
+            in re.findall(r"\$setuphold\(posedge CLK, (\w+) GATE, (\S+), (\S+)\);", text)}
+
+
+def gate_widths(text):
+    return dict(re.findall(r"\$width\((\w+) CLK, (\S+)\);", text))
+
+
+def test_clock_gate_module_carries_the_liberty_timing(gate_library):
+    text = verilog.clock_gate_module(DLCLKP_1, gate_library)
+    lines = text.splitlines()
+    assert lines[:2] == ["// peral_dlclkp_1, written by peral.verilog from the typical Liberty.", "`timescale 1ns/1ps"]
+    assert "module peral_dlclkp_1 (GCLK, GATE, CLK);" in lines
+    assert "  reg enable;" in lines and "  assign GCLK = CLK & enable;" in lines
+    assert specify(text) == GATE_SPECIFY
+
+
+def test_clock_gate_with_another_input_fails(gate_library):
+    cell = Cell("peral_dlclkp_1", outputs=("GCLK",), inputs=("GATE", "CLK", "SCE"), clock_gate=("GATE", "CLK"))
+    with pytest.raises(VerilogError, match="exactly the inputs GATE and CLK and one output"):
+        verilog.clock_gate_module(cell, gate_library)
+
+
+# The peak goes into one table and must reach only the check of that edge, where the other
+# table keeps its own largest entry.
+@pytest.mark.parametrize("position", [(0, 0), (3, 3), (0, 3), (3, 0)],
+                         ids=lambda position: f"row{position[0]}_column{position[1]}")
+@pytest.mark.parametrize("table, edge", [("rise_constraint", "posedge"), ("fall_constraint", "negedge")])
+@pytest.mark.parametrize("kind, index", [("setup_rising", 0), ("hold_rising", 1)])
+def test_clock_gate_check_is_the_largest_entry_of_its_edge(gate_library, kind, index, table, edge, position):
+    before = gate_checks(verilog.clock_gate_module(DLCLKP_1, gate_library))
+    rows = [[0.01 + 0.001 * (4 * i + j) for j in range(4)] for i in range(4)]
+    rows[position[0]][position[1]] = 0.9437
+    set_gate_values(gate_library, "GATE", kind, table, rows)
+    after = gate_checks(verilog.clock_gate_module(DLCLKP_1, gate_library))
+    other = "negedge" if edge == "posedge" else "posedge"
+    assert after[edge][index] == "0.9437"
+    assert after[edge][1 - index] == before[edge][1 - index]
+    assert after[other] == before[other]
+
+
+@pytest.mark.parametrize("table, phase", [("rise_constraint", "posedge"), ("fall_constraint", "negedge")])
+@pytest.mark.parametrize("position", [0, 3], ids=["first_slew", "last_slew"])
+def test_clock_gate_width_is_the_largest_entry_of_its_phase(gate_library, table, phase, position):
+    before = gate_widths(verilog.clock_gate_module(DLCLKP_1, gate_library))
+    rows = [[0.2, 0.21, 0.22, 0.23]]
+    rows[0][position] = 2.2917
+    set_gate_values(gate_library, "CLK", "min_pulse_width", table, rows)
+    after = gate_widths(verilog.clock_gate_module(DLCLKP_1, gate_library))
+    assert after[phase] == "2.2917"
+    assert [after[edge] for edge in after if edge != phase] == [before[edge] for edge in before if edge != phase]
+
+
+@pytest.mark.parametrize("table, edge", [("rise_constraint", "posedge"), ("fall_constraint", "negedge")])
+@pytest.mark.parametrize("hold, fails", [(-0.2, True), (-0.1999, False)])
+def test_clock_gate_setup_and_hold_must_leave_a_window(gate_library, table, edge, hold, fails):
+    set_gate_values(gate_library, "GATE", "setup_rising", table, [[0.2] * 4] * 4)
+    set_gate_values(gate_library, "GATE", "hold_rising", table, [[hold] * 4] * 4)
+    if fails:
+        with pytest.raises(VerilogError, match=f"of {edge} GATE leave no window at CLK rising"):
+            verilog.clock_gate_module(DLCLKP_1, gate_library)
+    else:
+        checks = gate_checks(verilog.clock_gate_module(DLCLKP_1, gate_library))
+        assert checks[edge] == ("0.2000", "-0.1999")
+
+
+@pytest.mark.parametrize("table, phase", [("rise_constraint", "high"), ("fall_constraint", "low")])
+@pytest.mark.parametrize("width, fails", [(0.0, True), (0.0001, False)])
+def test_clock_gate_width_must_be_positive(gate_library, table, phase, width, fails):
+    set_gate_values(gate_library, "CLK", "min_pulse_width", table, [[width] * 4])
+    if fails:
+        with pytest.raises(VerilogError, match=f"min_pulse_width of CLK {phase} is 0 ns"):
+            verilog.clock_gate_module(DLCLKP_1, gate_library)
+    else:
+        assert "0.0001" in gate_widths(verilog.clock_gate_module(DLCLKP_1, gate_library)).values()
+
+
+GATE_PARTS = (("GCLK", "combinational", ("cell_rise", "cell_fall")),
+              ("GATE", "setup_rising", ("rise_constraint", "fall_constraint")),
+              ("GATE", "hold_rising", ("rise_constraint", "fall_constraint")),
+              ("CLK", "min_pulse_width", ("rise_constraint", "fall_constraint")))
+
+
+@pytest.mark.parametrize("pin_name, kind", [(pin_name, kind) for pin_name, kind, _ in GATE_PARTS],
+                         ids=lambda value: value)
+def test_clock_gate_liberty_without_a_group_fails(gate_library, pin_name, kind):
+    gate_pin(gate_library, pin_name)["groups"].remove(gate_timing(gate_library, pin_name, kind))
+    with pytest.raises(VerilogError, match=f"the {kind} group of {pin_name} related to CLK is missing"):
+        verilog.clock_gate_module(DLCLKP_1, gate_library)
+
+
+@pytest.mark.parametrize("pin_name, kind, table", [(pin_name, kind, table) for pin_name, kind, tables in GATE_PARTS
+                                                   for table in tables], ids=lambda value: value)
+def test_clock_gate_liberty_without_a_table_fails(gate_library, pin_name, kind, table):
+    group = gate_timing(gate_library, pin_name, kind)
+    group["groups"].remove(child(group, table))
+    with pytest.raises(VerilogError, match=f"the {kind} group of {pin_name} related to CLK has no {table}"):
+        verilog.clock_gate_module(DLCLKP_1, gate_library)
+
+
+def test_clock_gate_liberty_without_the_cell_fails(gate_library):
+    child(gate_library, "cell", [DLCLKP_1.name])["args"] = ["peral_other_1"]
+    with pytest.raises(VerilogError, match="no cell peral_dlclkp_1 in the Liberty"):
+        verilog.clock_gate_module(DLCLKP_1, gate_library)
+
+
+@pytest.mark.parametrize("flags", [(), ("-gspecify",)], ids=["plain", "specify"])
+def test_gated_clock_follows_the_enable_stored_at_the_rising_edge(tmp_path, gate_library, flags):
+    warnings, output = icarus(tmp_path, verilog.clock_gate_module(DLCLKP_1, gate_library),
+                              CLOCK_GATE_BENCH.read_text(), *flags)
+    states = [line for line in output if not line.startswith("GCLK ") and "$finish called" not in line]
+    assert states == ["enabled_high 1", "gate_falls_while_high 1", "enabled_low 0", "disabled_high 0",
+                      "gate_rises_while_high 0", "disabled_low 0"]
+    changes = [line.split()[1:] for line in output if line.startswith("GCLK ")]
+    assert [value for value, _ in changes] == ["1", "0"]
+    # CLK rises at 2 and falls at 4, and only that pulse passes
+    expected = [2 + 0.1653, 4 + 0.1590] if flags else [2, 4]
+    assert [float(time) for _, time in changes] == pytest.approx(expected, abs=0.0011)
+    if flags:
+        assert warnings.count("Timing checks are not supported") == 4, warnings
+
+
+def test_main_writes_the_clock_gate_from_the_liberty(tmp_path, monkeypatch, gate_library):
+    monkeypatch.setattr(verilog, "CELLS", {DLCLKP_1.name: DLCLKP_1})
+    path = tmp_path / "peral_tt.lib"
+    path.write_text(clock_gate_liberty())
+    verilog.main(["--liberty", str(path), "--out", str(tmp_path / "verilog")])
+    expected = verilog.clock_gate_module(DLCLKP_1, gate_library)
+    assert (tmp_path / "verilog" / "peral_dlclkp_1.v").read_text() == expected
 
 
 # TIE CELL

@@ -18,8 +18,9 @@ The template is described in doc/template.md, and the review of the plan in doc/
 | peral_buf_4 | X = A, two stages, the second of three fingers | 8 | 19.3536 | sg13g2_buf_4 (14.5152) |
 | peral_tiehl | HI = 1, LO = 0 | 4 | 9.6768 | sg13g2_tiehi and sg13g2_tielo (7.2576 each) |
 | peral_fill_1 | filler, no device | 1 | 2.4192 | sg13g2_fill_1 (1.8144) |
+| peral_dlclkp_1 | GCLK = CLK & GATE, with GATE latched while CLK is low | 18 | 43.5456 | sg13g2_lgcp_1 (27.216) |
 
-What the request asks for and is not built yet is listed in signoff/pending. peral_dlhq_1's topology and sizes come from doc/leakage_study.md, which draws, extracts and benches latch candidates against sg13g2_dlhq_1 and fails if the latch in `peral/cells.py` is not the one it chooses. The latch has one GATE inverter and a storage loop of 0.15 um devices, whose diffusion widens to 0.30 um only where a contact lands (doc/template.md). Its Liberty carries setup, hold and pulse width as well as its delays, and doc/latch_timing.md compares these with sg13g2_dlhq_1's Liberty.
+What the request asks for and is not built yet is listed in signoff/pending. peral_dlhq_1's topology and sizes come from doc/leakage_study.md, which draws, extracts and benches latch candidates against sg13g2_dlhq_1 and fails if the latch in `peral/cells.py` is not the one it chooses. The latch has one GATE inverter and a storage loop of 0.15 um devices, whose diffusion widens to 0.30 um only where a contact lands (doc/template.md). Its Liberty carries setup, hold and pulse width as well as its delays, and doc/latch_timing.md compares these with sg13g2_dlhq_1's Liberty. peral_dlclkp_1, the word-line clock gate, holds its enable in a latch of the same form that is transparent while CLK is low, and makes GCLK with a NAND and an inverter. Its Liberty cell is a `clock_gating_integrated_cell` with a statetable, so OpenSTA times GATE against the rising edge of CLK from the cell's own setup and hold.
 
 ## Building
 

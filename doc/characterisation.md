@@ -52,18 +52,39 @@ peral.verilog writes the latch's specify block from the typical Liberty. Its pat
 
 doc/latch_timing.md, written by `python -m peral.study.latch` from both libraries, compares the latch with sg13g2_dlhq_1 at the handout bench's point.
 
+## The word-line clock gate
+
+peral_dlclkp_1 is a latch that is transparent while CLK is low, followed by GCLK = CLK & en, where en is the stored enable. It is characterised by peral/clock_gate.py on the same netlist, corners, thresholds and input ramp as the latch, and uses the latch's search, deck and run code. Every run starts with CLK low, so that the DC point stores GATE, and GCLK carries 1 fF wherever the load is not a table index.
+
+| Liberty group | how it is measured |
+|---|---|
+| GCLK, related CLK, positive_unate | a 7 by 7 table as for a logic cell, with GATE held high so that GCLK follows CLK on both edges |
+| GATE, setup_rising and hold_rising | 4 by 4 tables of GATE's slew (rows) by CLK's slew (columns) on the kit's constraint index, for GATE rising and falling |
+| CLK, min_pulse_width | the narrowest high pulse of CLK that carries GCLK to within a tenth of the supply with the enable high, and the narrowest low pulse that stores a new high enable, by CLK's slew |
+| internal_power of GATE and CLK | edges that move no output: GATE with CLK low, GATE with CLK high at either stored enable, and CLK with GATE and the enable low |
+| leakage_power | the six states that exist, two with CLK low (en equal to GATE) and four with CLK high (every GATE and stored enable) |
+
+Setup is the least time from GATE's 50 percent point to CLK's rising 50 percent point at which GCLK settles within a tenth of the supply of CLK & the new enable. A new enable of 0 must also never lift GCLK half way, because a gated clock may not glitch. Hold is the least time from CLK's rise to GATE's at which GCLK never moves half its swing toward the new enable. When the old enable is high, GCLK is watched only once it has risen, which a probe of the CLK to GCLK delay at each CLK slew times. The search, its widenings and its 2 ps end are the latch's. Setup's first range runs from half of CLK's ramp after CLK's 50 percent point to half of both ramps plus 100 ps before it, and hold's from half of GATE's ramp plus 100 ps before CLK's rise to the time at which GCLK has risen.
+
+In `peral.characterise --jobs 8 peral_dlclkp_1` on this machine, the 32 setup and hold searches of one GATE edge took 402 to 407 runs at tt and ss (12.6 to 12.7 a search), and the 8 pulse width searches 109 to 118 runs. A corner took 52 decks and 1010 to 1022 transient runs, and both corners 257.7 s on eight cores.
+
+At the smallest slews the clock gate needs GATE 85 ps (tt) and 145 ps (ss) before CLK rises on a rising enable, against the kit Liberty's 75 and 120 ps, and 162 and 265 ps on a falling one, against 55 and 88 ps. The falling enable's setup grows with CLK's slew to 684 ps at tt and 921 ps at ss at 2.5 ns, where the kit's falls below zero. The input clocked inverter's PMOS and the feedback NMOS are both gated by CLK itself, so on a slow CLK ramp the feedback holds en from about the NMOS threshold on, well before CLK's 50 percent point. A clock tree drives CLK far faster than that, and the Liberty carries the slow-ramp values, so the block is timed with them.
+
+signoff's arcs check simulates the setup, hold and low pulse width of the clock gate again, and notes that it finds no input sequence for the high pulse. tests/test_clock_gate.py runs that pulse at the smallest slew at its tabulated width and 30 percent short of it, and the setup and hold likewise.
+
 ## Cross-checks
 
-signoff's models checks simulate the tables, capacitances, energies and leakage again. Our own second simulation, `peral/leakage_bench.py`, shares no code with the characteriser. It simulates every input state of every logic cell and the latch with its own deck and compares each with Liberty's leakage_power, and `make test` fails if any state differs by more than 2 percent. The tie cell is left out of it, and a test compares its Liberty leakage with the tie bench's instead. It holds each of the latch's six states by a DC operating point started from `.nodeset` on both storage nodes, where the characteriser writes the state in a transient. A test runs the latch's tabulated setup and hold at the smallest slews, and 30 percent short of each, in a deck of its own. The tests also compare one pin capacitance with a hand calculation from the kit's model parameters, and one table delay with a transient bench written apart from the characteriser.
+signoff's models checks simulate the tables, capacitances, energies and leakage again. Our own second simulation, `peral/leakage_bench.py`, shares no code with the characteriser. It simulates every input state of every logic cell, and every state of the latch and the clock gate, with its own deck and compares each with Liberty's leakage_power, and `make test` fails if any state differs by more than 2 percent. The tie cell is left out of it, and a test compares its Liberty leakage with the tie bench's instead. It holds each of the six states of the latch and of the clock gate by a DC operating point started from `.nodeset` on both storage nodes, where the characteriser writes the state in a transient. A test runs the latch's tabulated setup and hold at the smallest slews, and 30 percent short of each, in a deck of its own. The tests also compare one pin capacitance with a hand calculation from the kit's model parameters, and one table delay with a transient bench written apart from the characteriser.
 
 ## Benches against the kit
 
-Each cell is compared with its nearest kit cell by `peral/bench.py`, which shares no code with the characteriser. signoff runs it as the [[bench]] of the cell (inv_1, a22oi_1, dlhq_1, inv_4, buf_4) at tt and ss with its own model header and the cell's extracted netlist, and the same deck runs on the kit cell, extracted by `signoff extract signoff/kit.toml` into build/extracted. `make bench` runs it with a header of our own (the MOS models of the corner, temperature and supply) and writes build/bench/CELL.json for the datasheets.
+Each cell is compared with its nearest kit cell by `peral/bench.py`, which shares no code with the characteriser. signoff runs it as the [[bench]] of the cell (inv_1, a22oi_1, dlhq_1, inv_4, buf_4, dlclkp_1) at tt and ss with its own model header and the cell's extracted netlist, and the same deck runs on the kit cell, extracted by `signoff extract signoff/kit.toml` into build/extracted. `make bench` runs it with a header of our own (the MOS models of the corner, temperature and supply) and writes build/bench/CELL.json for the datasheets.
 
 - Every input is driven by a 50 ps ramp (20 to 80 percent) into 10 fF on the output.
 - Every arc is timed in every side state in which the output follows, on both edges. For the latch this means D to Q with GATE high, and GATE to Q on the opening edge after D has moved. tpd_ps is the largest delay (50 to 50 percent), and tr_ps and tf_ps are the largest output rise and fall times (10 to 90 percent).
 - For power, each input toggles at 100 MHz in turn with the others in each state in which the output follows it. The latch's GATE toggles with D at either level. The power is the average VDD power over two periods after the first, and power_uw is the largest.
 - leakage_pw is the power of all sources, as a mean over every input state of a logic cell (DC points) or over the latch's four hold states. Each hold state is written and then held for 1 ms, and the six-state mean is printed as leakage_all_pw.
+- The clock gate is timed from CLK to GCLK with GATE high, on both edges. Its power is the largest of CLK toggling with GATE high, CLK toggling with GATE low, and GATE toggling with CLK low. Its leakage_pw is the mean of all six states, as the locked row defines it, each written with CLK low and then held for 1 ms, and the mean of the two states with CLK low is printed as leakage_clk_low_pw for information.
 - Each ratio is our figure over the kit cell's.
 
 | cell | corner | tpd_ratio | power_ratio | leakage_ratio |
@@ -78,8 +99,10 @@ Each cell is compared with its nearest kit cell by `peral/bench.py`, which share
 | peral_inv_4 | ss | 1.239 | 0.834 | 0.508 |
 | peral_buf_4 | tt | 1.143 | 0.797 | 0.522 |
 | peral_buf_4 | ss | 1.153 | 0.807 | 0.509 |
+| peral_dlclkp_1 | tt | 1.230 | 0.783 | 0.450 |
+| peral_dlclkp_1 | ss | 1.228 | 0.787 | 0.368 |
 
-These come from `.venv/bin/python -m peral.bench --out build/bench`, and signoff's spec check printed the same ratios. The latch's output rise time is 3.4 times the kit's at tt and 3.5 times at ss, and its fall time 2.6 times at both, because its output PMOS is 0.30 um and its NMOS 0.45 um against the kit's 1.12 and 0.74 um. A wider output costs hold leakage, which the drawn candidates of doc/leakage_study.md count, and the delay row is met without it. The drivers are the least leaky candidates of doc/driver_sizing.md that keep their rows, so peral_inv_4 sits 2 percent under its delay row at ss.
+These come from `.venv/bin/python -m peral.bench --out build/bench`, and signoff's spec check printed the same ratios. The latch's output rise time is 3.4 times the kit's at tt and 3.5 times at ss, and its fall time 2.6 times at both, because its output PMOS is 0.30 um and its NMOS 0.45 um against the kit's 1.12 and 0.74 um. A wider output costs hold leakage, which the drawn candidates of doc/leakage_study.md count, and the delay row is met without it. The drivers are the least leaky candidates of doc/driver_sizing.md that keep their rows, so peral_inv_4 sits 2 percent under its delay row at ss. The clock gate's GCLK fall is its slower edge (128.4 ps at tt and 195.3 ps at ss, against the kit's slower rise of 104.4 and 159.1 ps), and its output NMOS was widened within the room that the tracks between the bands leave until that edge met the delay row. With CLK low, as a stopped block rests, it leaks 0.434 and 0.347 of sg13g2_lgcp_1.
 
 The tie cell's bench (`.venv/bin/python -m peral.tie_bench`) holds HI at 99.52 and 99.20 percent of VDD with 1 uA drawn from it, and LO at 0.20 and 0.36 percent with 1 uA driven into it, at tt and ss. Its leakage is 0.089 and 0.086 of sg13g2_tiehi and sg13g2_tielo together, because with both outputs at their rails no device has a voltage across its channel, so the leakage is mostly gate current. Started from HI low and LO high, both low or both high, it reaches its levels within the run at both corners. The figures are from `.venv/bin/python -m peral.tie_bench --out build/bench` (build/bench/peral_tiehl.json).
 
@@ -95,7 +118,8 @@ Two tests hold the bench to our Liberty. At 96.6 ps and 23.4 fF, a point of the 
 | peral_inv_4 | 1 | 2 | 49.6 |
 | peral_buf_4 | 1 | 2 | 52.9 |
 | peral_tiehl | none (no input, leakage only) | 1 | 0.6 |
+| peral_dlclkp_1 | none (GATE held high for CLK to GCLK) | 52 at tt and ss, with 1022 and 1010 transient runs | 1258.1 |
 
-The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The latch's time comes from such a run of `peral.characterise --jobs 1 peral_dlhq_1` on the resized latch, pinned to core 7 while other work ran on cores 0 to 6. The first latch took 903.4 s in the same kind of run. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b.
+The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The latch's time comes from such a run of `peral.characterise --jobs 1 peral_dlhq_1` on the resized latch, pinned to core 7 while other work ran on cores 0 to 6. The first latch took 903.4 s in the same kind of run. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b. The clock gate's time comes from `peral.characterise --jobs 1 peral_dlclkp_1` pinned to core 0 while other work ran on the other cores, on the cell as committed with it. It makes about as many transient runs as the latch, on an extracted netlist of 22 transistors against the latch's 14, and its two constraint tasks took about 220 s each at tt in a run of their own.
 
 In one run of .ci/run on a clean clone of 775c02b, which adds the drivers, the tie cell and the filler, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all six characterised cells took 905.3 s with two workers and the whole of .ci/run 1692 s. In the same kind of run of c3e8f46, the commit that resized the latch, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 818.9 s with two workers and the whole of .ci/run 1496 s. With the first latch the same kind of run of f05adc3 took 782.1 s and 1495 s, and in the round before the latch's characterisation the two logic cells alone took 291.6 s and 657 s, so the latch adds about 530 s, most of it in its setup and hold searches. Tabulating every side state will not scale to peral_a222oi_1, whose inputs each have nine, so that cell will need the slowest states chosen from a few grid points first.

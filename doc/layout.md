@@ -12,6 +12,7 @@ Written by `make` (peral/build.py) from the cell descriptions. The order lists t
 | peral_buf_4 | 4 | A A_B A_B A_B | none | 8 | 3.84 | 19.3536 |
 | peral_tiehl | 2 | HI LO | none | 4 | 1.92 | 9.6768 |
 | peral_fill_1 | 0 | none | none | 1 | 0.48 | 2.4192 |
+| peral_dlclkp_1 | 12 | CLK CLK_B/CLK GATE en CLK/CLK_B CLK en en/CLK CLK GCLK_B GCLK_B en_b | none | 18 | 8.64 | 43.5456 |
 
 Cells of several stages are placed stage by stage, left to right. A break before a stage's first column is counted with that stage.
 
@@ -23,3 +24,8 @@ Cells of several stages are placed stage by stage, left to right. A break before
 | peral_buf_4 | input | 1 | A | none |
 | peral_buf_4 | output | 3 | A_B A_B A_B | none |
 | peral_tiehl | tie | 2 | HI LO | none |
+| peral_dlclkp_1 | clk_b | 1 | CLK | none |
+| peral_dlclkp_1 | loop | 4 | CLK_B/CLK GATE en CLK/CLK_B | none |
+| peral_dlclkp_1 | nand | 4 | CLK en en/CLK CLK | none |
+| peral_dlclkp_1 | output | 2 | GCLK_B GCLK_B | none |
+| peral_dlclkp_1 | en | 1 | en_b | none |
