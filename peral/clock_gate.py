@@ -1,10 +1,11 @@
 from pathlib import Path
 
 from peral.cells import CELLS
-from peral.characterise import (CAPACITANCE_POINT, CORNERS, LOADS, SLEW_HIGH, SLEW_LOW, SLEWS, START, QUIET,
-                                CharacteriseError, need, read_netlist, run, table_task)
+from peral.simulation import (CAPACITANCE_POINT, CORNERS, LOADS, QUIET, SLEW_HIGH, SLEW_LOW, SLEWS, START,
+                              CharacteriseError, need, read_netlist, run, table_task)
 from peral.sequential import (CONSTRAINT_SLEWS, LEAKAGE_AVERAGE, LEAKAGE_END, PASSIVE_WINDOW, PREPARE, RESOLUTION,
-                              SEARCH_LOAD, SEARCH_STEP, SETTLE, deck, drive, edge, ramp, search, seconds)
+                              SEARCH_LOAD, SEARCH_STEP, SETTLE, constraint_step, deck, edge, ramp, search_tables,
+                              seconds)
 
 STORE = 0.5                      # ns from a CLK edge that stores the enable to the next input edge
 
@@ -91,18 +92,21 @@ def width_run(cell, phase, clock_slew, width, vdd):
     return waves, begin + width + full + SETTLE
 
 
-def judge(figure, final, highest, lowest, new, vdd):
+def judge(figure, final, highest, lowest, new, vdd, early=None):
     """(works, margin) of one constraint run, margin > 0 where it works.
 
     Setup works when GCLK settles within a tenth of the supply of CLK & the new enable, and a new
     enable of 0 also may not lift GCLK half way. Hold works when GCLK, which must keep the old
-    enable's level, never moves half its swing toward the new one while CLK is high."""
+    enable's level, never moves half its swing toward the new one while CLK is high. Where GCLK is
+    also read early, once it would have settled after CLK's rise, setup's margin takes its distance
+    from the new level then, which moves with the offset where the settled level only steps."""
     if figure == "hold":
         moved = (highest if new > vdd / 2 else vdd - lowest) / vdd
         return moved < 0.5, 0.5 - moved
     error = abs(final - new) / vdd
     glitch = highest / vdd if new < vdd / 2 else 0.0
-    return error <= 0.1 and glitch < 0.5, min(0.5 - error, 0.5 - glitch)
+    margin = min(0.5 - (error if early is None else abs(early - new) / vdd), 0.5 - glitch)
+    return error <= 0.1 and glitch < 0.5, margin
 
 
 def start_range(figure, settled, enable_full, clock_full):
@@ -125,17 +129,12 @@ def constraint_task(task):
     settled = clock_probe(cell, ports, netlist, corner, folder / "probe")
     count = len(CONSTRAINT_SLEWS)
 
-    searches = {}
     figures = ("high", "low") if kind == "width" else ("setup", "hold")
-    for figure in figures:
-        for i in range(1 if kind == "width" else count):
-            for j, clock_slew in enumerate(CONSTRAINT_SLEWS):
-                if kind == "width":
-                    low, high = 0.02, ramp(clock_slew) + 0.3
-                    searches[(figure, i, j)] = search(low, high, floor=RESOLUTION)
-                else:
-                    low, high = start_range(figure, settled[j], ramp(CONSTRAINT_SLEWS[i]), ramp(clock_slew))
-                    searches[(figure, i, j)] = search(low, high)
+
+    def cold(figure, i, j):
+        if kind == "width":
+            return 0.02, ramp(CONSTRAINT_SLEWS[j]) + 0.3
+        return start_range(figure, settled[j], ramp(CONSTRAINT_SLEWS[i]), ramp(CONSTRAINT_SLEWS[j]))
 
     rounds = []
 
@@ -155,10 +154,13 @@ def constraint_task(task):
                 # GCLK is low until CLK rises, so a held high enable is watched once GCLK has risen
                 watch = close + settled[j] if figure == "hold" and new < vdd / 2 else 0.0
                 test = figure
+            early = min(end, close + settled[j]) if kind != "width" else end
             measurements = [f"gclk find v({output}) at={seconds(end)}",
                             f"highest max v({output}) from={seconds(watch)} to={seconds(end)}",
-                            f"lowest min v({output}) from={seconds(watch)} to={seconds(end)}"]
-            runs.append((waves, end, measurements, SEARCH_LOAD, SEARCH_STEP))
+                            f"lowest min v({output}) from={seconds(watch)} to={seconds(end)}",
+                            f"early find v({output}) at={seconds(early)}"]
+            slews = (CONSTRAINT_SLEWS[j],) if kind == "width" else (CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j])
+            runs.append((waves, end, measurements, SEARCH_LOAD, constraint_step(*slews)))
             levels.append((test, new))
         where = folder / f"round{len(rounds)}"
         values = run(clock_deck(cell, ports, netlist, corner, f"{kind} {enable_edge} round {len(rounds)}", runs),
@@ -169,14 +171,17 @@ def constraint_task(task):
             final = need(values, f"r{index}_gclk", where)
             highest = need(values, f"r{index}_highest", where)
             lowest = need(values, f"r{index}_lowest", where)
+            early = need(values, f"r{index}_early", where)
             if test == "pulse":
                 reached = highest / vdd
                 outcomes.append((reached >= 0.9, reached - 0.9))
             else:
-                outcomes.append(judge(test, final, highest, lowest, new, vdd))
+                outcomes.append(judge(test, final, highest, lowest, new, vdd, None if kind == "width" else early))
         return outcomes
 
-    results = drive(searches, simulate)
+    rows = CONSTRAINT_SLEWS[:1] if kind == "width" else CONSTRAINT_SLEWS
+    results, _ = search_tables(figures, rows, CONSTRAINT_SLEWS, cold, simulate,
+                               floor=RESOLUTION if kind == "width" else None)
     found = {"kind": kind, "edge": enable_edge, "runs": sum(rounds) + count, "decks": len(rounds) + 1,
              "searches": {f"{figure} {i},{j}": result[2] for (figure, i, j), result in sorted(results.items())}}
     for figure in figures:

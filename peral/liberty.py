@@ -5,8 +5,11 @@ import sys
 from pathlib import Path
 
 from peral.cells import CELLS
-from peral.characterise import LOADS, SLEWS
+from peral.simulation import LOADS, SLEWS
 from peral.sequential import CONSTRAINT_SLEWS
+
+CONSTRAINT_TEMPLATE = f"constraint_{len(CONSTRAINT_SLEWS)}x{len(CONSTRAINT_SLEWS)}"
+WIDTH_TEMPLATE = f"width_{len(CONSTRAINT_SLEWS)}"
 
 HEADER = """library ({name}) {{
   delay_model : table_lookup;
@@ -52,13 +55,13 @@ HEADER = """library ({name}) {{
     index_1 ("{slews}");
     index_2 ("{loads}");
   }}
-  lu_table_template (constraint_4x4) {{
+  lu_table_template ({constraint_template}) {{
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("{constraint_slews}");
     index_2 ("{constraint_slews}");
   }}
-  lu_table_template (width_4) {{
+  lu_table_template ({width_template}) {{
     variable_1 : constrained_pin_transition;
     index_1 ("{constraint_slews}");
   }}
@@ -211,11 +214,11 @@ def latch_group(data, lef):
             for figure, kind in (("setup", "setup_falling"), ("hold", "hold_falling")):
                 lines += ["      timing () {", f'        related_pin : "{enable}";', f"        timing_type : {kind};"]
                 for sense in ("rise", "fall"):
-                    lines += square_table(f"{sense}_constraint", "constraint_4x4", data[figure][sense], constraint)
+                    lines += square_table(f"{sense}_constraint", CONSTRAINT_TEMPLATE, data[figure][sense], constraint)
                 lines.append("      }")
         else:
             lines += ["      timing () {", f'        related_pin : "{enable}";', "        timing_type : min_pulse_width;"]
-            lines += row_table("rise_constraint", "width_4", data["width"], constraint)
+            lines += row_table("rise_constraint", WIDTH_TEMPLATE, data["width"], constraint)
             lines.append("      }")
         for stored in ("0", "1"):
             points = data["passive"][pin][stored]
@@ -309,8 +312,8 @@ def clock_gate_group(data, lef):
     lines += [f"    pin ({clock}) {{", '      direction : "input";', "      clock : true;",
               "      clock_gate_clock_pin : true;", *capacitances(data, clock),
               "      timing () {", f'        related_pin : "{clock}";', "        timing_type : min_pulse_width;"]
-    lines += row_table("rise_constraint", "width_4", characterised(data, "width", "high"), constraint)
-    lines += row_table("fall_constraint", "width_4", characterised(data, "width", "low"), constraint)
+    lines += row_table("rise_constraint", WIDTH_TEMPLATE, characterised(data, "width", "high"), constraint)
+    lines += row_table("fall_constraint", WIDTH_TEMPLATE, characterised(data, "width", "low"), constraint)
     lines.append("      }")
     # The runs toggle CLK with GATE low and the stored enable 0, which before either CLK edge is
     # exactly !GATE&!GCLK. A bare !GATE would also cover a falling edge with the enable still 1,
@@ -324,7 +327,7 @@ def clock_gate_group(data, lef):
     for figure, kind in (("setup", "setup_rising"), ("hold", "hold_rising")):
         lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {kind};"]
         for sense in ("rise", "fall"):
-            lines += square_table(f"{sense}_constraint", "constraint_4x4", characterised(data, figure, sense),
+            lines += square_table(f"{sense}_constraint", CONSTRAINT_TEMPLATE, characterised(data, figure, sense),
                                   constraint)
         lines.append("      }")
     for condition, stored in ((f"!{clock}", "low"), (f"{clock}&{output}", "stored1"),
@@ -372,7 +375,8 @@ def library(corner, datas, lefs):
                          max_slew=number(timed["slews"][-1]),
                          slews=", ".join(number(s) for s in timed["slews"]),
                          loads=", ".join(number(c) for c in timed["loads"]),
-                         constraint_slews=", ".join(number(s) for s in CONSTRAINT_SLEWS))
+                         constraint_slews=", ".join(number(s) for s in CONSTRAINT_SLEWS),
+                         constraint_template=CONSTRAINT_TEMPLATE, width_template=WIDTH_TEMPLATE)
     lines = [f"/* {name}, written by peral.liberty from peral.characterise runs on build/extracted */",
              text.rstrip("\n")]
     for data in datas:

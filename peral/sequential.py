@@ -1,19 +1,23 @@
 from pathlib import Path
 
 from peral.cells import CELLS
-from peral.characterise import (CAPACITANCE_POINT, CORNERS, LOADS, QUIET, SLEW_HIGH, SLEW_LOW, SLEWS, START,
-                                CharacteriseError, deck_header, need, output_figures, read_netlist, run, step,
-                                table_task, window)
+from peral.simulation import (CAPACITANCE_POINT, CORNERS, LOADS, QUIET, SLEW_HIGH, SLEW_LOW, SLEWS, START,
+                              CharacteriseError, deck_header, need, output_figures, read_netlist, run, step,
+                              table_task, window)
 
 # GRID AND SEARCH
-CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)   # ns, the kit's constraint index
+CONSTRAINT_SLEWS = SLEWS[::3]    # ns, the first, middle and last slew of the delay grid
 RESOLUTION = 0.002               # ns, the widest bracket a search may end on
 FINEST = 0.0002                  # ns, the narrowest bracket a result near zero needs
 WIDENINGS = 4                    # times a range is widened before the search gives up
 STEPS = 30                       # secant or bisection steps after the bracket
 INFORMATIVE = 0.45               # a margin below this size still says how far the boundary is
+WARM_SHARE = 0.25                # a warm search's first half bracket, as a share of its neighbours' spread
+WARM_FLOOR = 0.005               # ns, the least first half bracket of a warm search
 SEARCH_LOAD = LOADS[0]           # Q is an inverter off the storage node, so its load does not move a boundary
 SEARCH_STEP = 0.005              # ns
+CONSTRAINT_STEP = 0.02           # ns, the longest time step of a constraint search's run
+RAMP_STEPS = 10                  # time steps at least along the slower input ramp of such a run
 PREPARE = 0.02                   # ns, full ramp of the edges that put the latch into a state
 SETTLE = 2.0                     # ns after the last edge before the stored level is read
 PASSIVE_WINDOW = 2.0             # ns after an input ramp whose energy moves no output
@@ -24,6 +28,13 @@ LEAKAGE_AVERAGE = 0.1            # last share of the run over which the supply c
 
 def ramp(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def constraint_step(*slews):
+    """Longest time step of a constraint run whose inputs have these slews. The boundary moves with the
+    step by about 2 ps only where every input ramp is fast, so those runs keep the step that the
+    other runs use, and a run with a slow ramp takes up to 20 ps between its edges."""
+    return min(CONSTRAINT_STEP, max(SEARCH_STEP, max(ramp(slew) for slew in slews) / RAMP_STEPS))
 
 
 # SEARCH
@@ -100,6 +111,75 @@ def precise(low, high, resolution):
     return span <= resolution and (span <= 0.1 * abs(high) or span <= FINEST)
 
 
+# WARM STARTS
+
+def phases(rows, columns):
+    """The points of a table in the order in which they are searched, as lists of (point, lines).
+
+    rows and columns are the table's index values. The corners come first and are searched cold,
+    with no lines. Each other point of an edge follows, with the line between the two corners of
+    its edge, and then each inner point, with the lines along its row and its column between edge
+    points. A line is (first point, last point, share), where share is how far along the index,
+    by value, from first to last the point lies."""
+    last_row, last_column = len(rows) - 1, len(columns) - 1
+
+    def along(index, i):
+        return (index[i] - index[0]) / (index[-1] - index[0])
+
+    corners, edges, inner = [], [], []
+    for i in range(len(rows)):
+        for j in range(len(columns)):
+            on_row_end, on_column_end = i in (0, last_row), j in (0, last_column)
+            if on_row_end and on_column_end:
+                corners.append(((i, j), []))
+            elif on_row_end:
+                edges.append(((i, j), [((i, 0), (i, last_column), along(columns, j))]))
+            elif on_column_end:
+                edges.append(((i, j), [((0, j), (last_row, j), along(rows, i))]))
+            else:
+                inner.append(((i, j), [((i, 0), (i, last_column), along(columns, j)),
+                                       ((0, j), (last_row, j), along(rows, i))]))
+    return [phase for phase in (corners, edges, inner) if phase]
+
+
+def warm_range(lines, floor=WARM_FLOOR, share=WARM_SHARE):
+    """First bracket of a search from its finished neighbours, each line (first, last, share) of
+    their results. It opens around the mean of the lines' interpolations by the expected error of
+    an interpolation, and also covers every line's own guess where the lines disagree."""
+    if not lines:
+        raise CharacteriseError("a warm search needs at least one line of finished neighbours")
+    guesses = [first + (last - first) * along for first, last, along in lines]
+    guess = sum(guesses) / len(guesses)
+    error = max(floor, share * max(abs(last - first) for first, last, _ in lines))
+    error += (max(guesses) - min(guesses)) / 2
+    return guess - error, guess + error
+
+
+def search_tables(figures, rows, columns, cold, simulate, floor=None):
+    """Setup, hold or width tables over the index values rows and columns, each point found by a
+    search. The corners start from cold(figure, i, j), and the other points warm from their finished
+    neighbours. Each phase's searches run side by side. Returns {(figure, i, j): (works, fails, runs)}
+    and {(figure, i, j): first bracket}."""
+    results = {}
+    starts = {}
+    for phase in phases(rows, columns):
+        searches = {}
+        for figure in figures:
+            for (i, j), lines in phase:
+                if lines:
+                    low, high = warm_range([(results[(figure, *first)][0], results[(figure, *last)][0], along)
+                                            for first, last, along in lines])
+                    if floor is not None:
+                        low = max(floor, low)
+                        high = max(high, low + 2 * RESOLUTION)
+                else:
+                    low, high = cold(figure, i, j)
+                starts[(figure, i, j)] = (low, high)
+                searches[(figure, i, j)] = search(low, high, floor=floor)
+        results.update(drive(searches, simulate))
+    return results, starts
+
+
 def drive(searches, simulate):
     """Runs searches side by side, one simulate(points) call per round, and returns their results.
 
@@ -135,8 +215,9 @@ def edge(start, full, low, high):
 
 
 def capture_run(data_edge, data_slew, gate_slew, offset, vdd):
-    """Waveforms and read time of one run in which D moves offset ns before GATE closes, and the
-    level D moves to. GATE starts high with D at its first level, so the DC point fixes the state."""
+    """Waveforms, closing time and read time of one run in which D moves offset ns before GATE
+    closes, and the level D moves to. GATE starts high with D at its first level, so the DC point
+    fixes the state."""
     data_full, gate_full = ramp(data_slew), ramp(gate_slew)
     first, second = (0.0, vdd) if data_edge == "rise" else (vdd, 0.0)
     close = START + max(gate_full / 2, data_full / 2 + offset)
@@ -144,7 +225,7 @@ def capture_run(data_edge, data_slew, gate_slew, offset, vdd):
     data = [(0.0, first)] + edge(data_middle - data_full / 2, data_full, first, second)
     gate = [(0.0, vdd)] + edge(close - gate_full / 2, gate_full, vdd, 0.0)
     end = max(close + gate_full / 2, data_middle + data_full / 2) + SETTLE
-    return {"D": data, "GATE": gate}, end, second
+    return {"D": data, "GATE": gate}, close, end, second
 
 
 def width_run(gate_slew, width, vdd):
@@ -208,16 +289,19 @@ def delay_probe(cell, ports, netlist, corner, folder):
     return [need(values, f"r{index}_delay", folder) * 1e9 for index in range(len(runs))]
 
 
-def judge(figure, final, highest, lowest, new, vdd):
+def judge(figure, final, highest, lowest, new, vdd, early=None):
     """(works, margin) of one run, margin > 0 where it works.
 
     Setup and pulse width work when Q settles within a tenth of the supply of the new level. Hold
-    works when Q, which must keep the old level, never moves as much as half its swing toward the new."""
+    works when Q, which must keep the old level, never moves as much as half its swing toward the new.
+    Where Q is also read early, shortly after closing, setup's margin is Q's distance from the new
+    level then, which moves with the offset near the boundary where the settled level only steps."""
     if figure == "hold":
         moved = (highest if new > vdd / 2 else vdd - lowest) / vdd
         return moved < 0.5, 0.5 - moved
     error = abs(final - new) / vdd
-    return error <= 0.1, 0.5 - error
+    margin = 0.5 - (error if early is None else abs(early - new) / vdd)
+    return error <= 0.1, margin
 
 
 def start_range(figure, delay, data_full, gate_full):
@@ -240,14 +324,11 @@ def constraint_task(task):
     delays = delay_probe(cell, ports, netlist, corner, folder / "probe")
     count = len(CONSTRAINT_SLEWS)
 
-    searches = {}
     figures = ("width",) if kind == "width" else ("setup", "hold")
-    for figure in figures:
-        for i in range(1 if kind == "width" else count):
-            for j, gate_slew in enumerate(CONSTRAINT_SLEWS):
-                data_full = 0.0 if kind == "width" else ramp(CONSTRAINT_SLEWS[i])
-                low, high = start_range(figure, delays[i], data_full, ramp(gate_slew))
-                searches[(figure, i, j)] = search(low, high, floor=RESOLUTION if kind == "width" else None)
+
+    def cold(figure, i, j):
+        data_full = 0.0 if kind == "width" else ramp(CONSTRAINT_SLEWS[i])
+        return start_range(figure, delays[i], data_full, ramp(CONSTRAINT_SLEWS[j]))
 
     rounds = []
 
@@ -260,19 +341,26 @@ def constraint_task(task):
             else:
                 # a hold offset is how long after closing D moves
                 lead = offset if figure == "setup" else -offset
-                waves, end, new = capture_run(data_edge, CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j], lead, vdd)
+                waves, close, end, new = capture_run(data_edge, CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j], lead,
+                                                     vdd)
+            # Q once GATE has closed and a D to Q delay has passed
+            early = end if figure == "width" else min(end, close + ramp(CONSTRAINT_SLEWS[j]) / 2 + delays[i])
             measurements = [f"q find v(Q) at={seconds(end)}", f"highest max v(Q) from=0 to={seconds(end)}",
-                            f"lowest min v(Q) from=0 to={seconds(end)}"]
-            runs.append((waves, end, measurements, SEARCH_LOAD, SEARCH_STEP))
+                            f"lowest min v(Q) from=0 to={seconds(end)}", f"early find v(Q) at={seconds(early)}"]
+            slews = (CONSTRAINT_SLEWS[j],) if figure == "width" else (CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j])
+            runs.append((waves, end, measurements, SEARCH_LOAD, constraint_step(*slews)))
             levels.append((figure, new))
         where = folder / f"round{len(rounds)}"
         values = run(deck(cell, ports, netlist, corner, f"{kind} {data_edge} round {len(rounds)}", runs), where)
         rounds.append(len(runs))
         return [judge(figure, need(values, f"r{index}_q", where), need(values, f"r{index}_highest", where),
-                      need(values, f"r{index}_lowest", where), new, vdd)
+                      need(values, f"r{index}_lowest", where), new, vdd,
+                      None if figure == "width" else need(values, f"r{index}_early", where))
                 for index, (figure, new) in enumerate(levels)]
 
-    results = drive(searches, simulate)
+    rows = CONSTRAINT_SLEWS[:1] if kind == "width" else CONSTRAINT_SLEWS
+    results, _ = search_tables(figures, rows, CONSTRAINT_SLEWS, cold, simulate,
+                               floor=RESOLUTION if kind == "width" else None)
     found = {"kind": kind, "edge": data_edge, "runs": sum(rounds) + count, "decks": len(rounds) + 1,
              "searches": {f"{figure} {i},{j}": result[2] for (figure, i, j), result in sorted(results.items())}}
     for figure in figures:

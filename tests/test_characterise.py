@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from peral import characterise, leakage_bench, tie_bench
+from peral import characterise, leakage_bench, simulation, tie_bench
 from peral.bench import own_header
 from peral.cells import A22OI_1, CELLS, INV_1, NMOS, PMOS, TIEHL, network
 from peral.characterise import CharacteriseError, arcs, leakage_deck, read_netlist, run, slowest, table_task
@@ -106,8 +106,8 @@ def test_extracted_netlists_read():
                          ids=["output held high", "output held low"])
 def test_unsensitized_arc_raises(side, monkeypatch, tmp_path):
     # table_task reads the grid from the module, so one point keeps the run short.
-    monkeypatch.setattr(characterise, "SLEWS", (0.0966,))
-    monkeypatch.setattr(characterise, "LOADS", (0.0234,))
+    monkeypatch.setattr(simulation, "SLEWS", (0.0966,))
+    monkeypatch.setattr(simulation, "LOADS", (0.0234,))
     arc = {"pin": "A1", "output": "Y", "side": side, "inverting": True}
     task = (A22OI_1.name, "tt", str(EXTRACTED / "peral_a22oi_1.spice"), arc, str(tmp_path / "arc"))
     with pytest.raises(CharacteriseError, match="measurement failed"):

@@ -6,7 +6,7 @@ import pytest
 
 from peral import clock_gate, sequential
 from peral.cells import DLCLKP_1
-from peral.characterise import CAPACITANCE_POINT, CORNERS, LOADS, SLEWS, read_netlist
+from peral.simulation import CAPACITANCE_POINT, CORNERS, LOADS, SLEWS, read_netlist
 from peral.clock_gate import (PASSIVE, capture_run, combine, gate_states, judge, start_range, stored_enables,
                               width_run)
 from peral.sequential import CONSTRAINT_SLEWS
@@ -42,6 +42,16 @@ def test_setup_of_a_low_enable_fails_on_a_half_glitch():
 ], ids=["low kept", "low half", "high kept", "high half"])
 def test_hold_fails_when_gclk_moves_half_its_swing(new, highest, lowest, works):
     assert judge("hold", VDD - new, highest, lowest, new, VDD)[0] is works
+
+
+def test_setup_margin_follows_gclk_read_early():
+    works, margin = judge("setup", 1.2, 1.2, 0.0, VDD, VDD, early=0.84)
+    assert works and margin == pytest.approx(0.2)
+    # a low enable takes the smaller of the early distance and the glitch
+    works, margin = judge("setup", 0.0, 0.36, 0.0, 0.0, VDD, early=0.12)
+    assert works and margin == pytest.approx(0.2)
+    works, margin = judge("setup", 0.0, 0.12, 0.0, 0.0, VDD, early=0.36)
+    assert works and margin == pytest.approx(0.2)
 
 
 def test_margins_grow_toward_working():
@@ -117,10 +127,11 @@ def outcomes(charge_clock=6e-15, charge_gate=(2e-15, 1.4e-15, 1.6e-15)):
                                                "charge_fall": charge} for _ in SLEWS], "runs": len(SLEWS)}
     found["passive_CLK_disabled"] = {"table": [{"energy_rise": -0.002, "energy_fall": 0.007, "charge_rise": 7e-15,
                                                 "charge_fall": 7e-15} for _ in SLEWS], "runs": len(SLEWS)}
-    square = [[0.1] * 4 for _ in range(4)]
+    size = len(CONSTRAINT_SLEWS)
+    square = [[0.1] * size for _ in range(size)]
     for edge in ("rise", "fall"):
         found[f"capture_{edge}"] = {"setup": square, "hold": square, "runs": 40, "searches": {}}
-    found["width"] = {"high": [0.06] * 4, "low": [0.13] * 4, "runs": 20, "searches": {}}
+    found["width"] = {"high": [0.06] * size, "low": [0.13] * size, "runs": 20, "searches": {}}
     found["leakage"] = [{"state": state, "power": 100.0 + index} for index, state in enumerate(gate_states(DLCLKP_1))]
     return found
 
@@ -141,7 +152,7 @@ def test_combined_tables_keep_their_grid():
     assert data["vdd"] == CORNERS["ss"]["vdd"]
     assert len(data["arcs"]["CLK"]) == len(SLEWS) * len(LOADS)
     assert data["constraint_slews"] == list(CONSTRAINT_SLEWS)
-    assert data["width"]["low"] == [0.13] * 4
+    assert data["width"]["low"] == [0.13] * len(CONSTRAINT_SLEWS)
 
 
 def test_missing_outcome_fails():

@@ -7,7 +7,7 @@ import pytest
 
 from peral import liberty
 from peral.cells import DLCLKP_1
-from peral.characterise import LOADS, SLEWS
+from peral.simulation import LOADS, SLEWS
 from peral.sequential import CONSTRAINT_SLEWS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -140,7 +140,8 @@ FLOP_END = "Endpoint: u_gate (rising edge-triggered flip-flop clocked by CLK)"
 def constrained():
     data = clock_gate_data()
     for figure, value in (("setup", SETUP), ("hold", HOLD)):
-        data[figure] = {sense: [[value] * 4 for _ in range(4)] for sense in ("rise", "fall")}
+        size = len(CONSTRAINT_SLEWS)
+        data[figure] = {sense: [[value] * size for _ in range(size)] for sense in ("rise", "fall")}
     # named peral_clock_gate, because OpenSTA warns when a second library is called peral_tt
     return clock_gate_liberty(data, corner="clock_gate")
 

@@ -11,6 +11,7 @@ import pytest
 from peral import liberty, verilog
 from peral.cells import A22OI_1, CELLS, DLCLKP_1, INV_1, TIEHL
 from peral.liberty import LibertyError, parse
+from peral.sequential import CONSTRAINT_SLEWS
 from peral.verilog import POINT, VerilogError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -18,6 +19,7 @@ from test_clock_gating import clock_gate_data, clock_gate_liberty  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAR = ROOT / "build" / "char"
+SIZE = len(CONSTRAINT_SLEWS)     # points along each axis of a constraint table
 LEF = ROOT / "build" / "lef"
 LIBERTY_TT = ROOT / "build" / "lib" / "peral_tt.lib"
 VERILOG = ROOT / "build" / "verilog"
@@ -220,6 +222,22 @@ def test_latch_leakage_has_the_six_states(latch_written):
     assert found == sorted(["!D&!GATE&!Q", "!D&!GATE&Q", "D&!GATE&!Q", "D&!GATE&Q", "!D&GATE&!Q", "D&GATE&Q"])
 
 
+def test_latch_cell_leakage_is_the_mean_of_its_states(latch_written):
+    cell, data = latch_written
+    powers = [state["power"] for state in data["leakage"]]
+    assert len(set(powers)) == 6
+    assert float(cell["attributes"]["cell_leakage_power"]) == pytest.approx(sum(powers) / 6, rel=1e-5)
+
+
+@pytest.mark.parametrize("name", ["peral_dlhq_1", "peral_dlclkp_1"])
+def test_committed_sequential_cell_leakage_is_the_mean_of_its_states(name):
+    for corner in ("tt", "ss"):
+        cell = liberty_cell(parse((ROOT / "lib" / f"peral_{corner}.lib").read_text()), name)
+        powers = [float(group["attributes"]["value"]) for group in subgroups(cell, "leakage_power")]
+        assert len(powers) == 6 and len(set(powers)) == 6
+        assert float(cell["attributes"]["cell_leakage_power"]) == pytest.approx(sum(powers) / 6, rel=1e-5)
+
+
 def test_latch_passive_power_by_state(latch_written):
     cell, data = latch_written
     for pin, conditions in (("D", ("!GATE&!Q", "!GATE&Q")), ("GATE", ("!D&!Q", "D&Q"))):
@@ -232,9 +250,9 @@ def test_latch_passive_power_by_state(latch_written):
 
 @pytest.mark.parametrize("change, message", [
     (lambda data: data["leakage"].pop(), "5 leakage states"),
-    (lambda data: data["setup"]["rise"].pop(), "not 4 by 4"),
-    (lambda data: data["hold"]["fall"][2].pop(), "not 4 by 4"),
-    (lambda data: data["width"].pop(), "3 values for 4"),
+    (lambda data: data["setup"]["rise"].pop(), f"not {SIZE} by {SIZE}"),
+    (lambda data: data["hold"]["fall"][SIZE - 1].pop(), f"not {SIZE} by {SIZE}"),
+    (lambda data: data["width"].pop(), f"{SIZE - 1} values for {SIZE}"),
     (lambda data: data["arcs"]["GATE"].pop(), "48 points"),
     (lambda data: data["latch"].update(data="GATE", enable="D"), "other pins"),
 ], ids=["five states", "setup rows", "hold row", "width", "gate arc", "swapped pins"])
@@ -388,7 +406,7 @@ def test_clock_gate_constraints_hold_the_characterised_figures(gate_written):
         assert group["attributes"]["related_pin"] == "CLK"
         for sense in ("rise", "fall"):
             table, = subgroups(group, f"{sense}_constraint")
-            assert table["args"] == ["constraint_4x4"]
+            assert table["args"] == [liberty.CONSTRAINT_TEMPLATE]
             assert rows(group, f"{sense}_constraint") == [pytest.approx(row, rel=1e-5) for row in data[figure][sense]]
     width = timing_of(pin_group(cell, "CLK"), "min_pulse_width")
     assert width["attributes"]["related_pin"] == "CLK"
@@ -452,9 +470,9 @@ def missing(*keys):
     (missing("passive", "CLK"), "no passive CLK in the characterisation"),
     (missing("pins", "GATE"), "no pins GATE in the characterisation"),
     (lambda data: data["arcs"]["CLK"].pop(), "CLK has 48 points, not 49"),
-    (lambda data: data["setup"]["fall"][3].pop(), "not 4 by 4"),
-    (lambda data: data["hold"]["rise"].pop(), "not 4 by 4"),
-    (lambda data: data["width"]["high"].pop(), "3 values for 4"),
+    (lambda data: data["setup"]["fall"][SIZE - 1].pop(), f"not {SIZE} by {SIZE}"),
+    (lambda data: data["hold"]["rise"].pop(), f"not {SIZE} by {SIZE}"),
+    (lambda data: data["width"]["high"].pop(), f"{SIZE - 1} values for {SIZE}"),
     (lambda data: data["passive"]["CLK"]["disabled"].pop(), "6 values for 7"),
 ], ids=["five states", "seven states", "state without GCLK", "swapped pins", "other output",
         "no setup rise", "no hold", "no low width", "no clock arc", "no stored1 passive", "no clock passive",

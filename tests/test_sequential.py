@@ -1,13 +1,15 @@
 import json
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from peral import sequential
 from peral.cells import DLHQ_1
-from peral.characterise import CORNERS, CharacteriseError, read_netlist
-from peral.sequential import (CONSTRAINT_SLEWS, FINEST, RESOLUTION, WIDENINGS, capture_run, drive, judge,
-                              latch_states, search, width_run)
+from peral.simulation import CORNERS, CharacteriseError, read_netlist
+from peral.sequential import (CONSTRAINT_SLEWS, FINEST, RESOLUTION, WARM_FLOOR, WARM_SHARE, WIDENINGS, capture_run,
+                              drive, judge, latch_states, phases, search, search_tables, warm_range, width_run)
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "peral_dlhq_1.spice"
@@ -68,6 +70,18 @@ def test_boundary_found_by_the_last_widening():
     # each widening moves the range past its far end and doubles it: up to 1.1, 2.7, 5.9, then 12.3
     (works, fails, _), _ = settle(search(-0.1, 0.3), boundary(12.29))
     assert fails < 12.29 <= works
+
+
+def test_boundary_below_found_by_the_last_downward_widening():
+    # downward the range doubles past its near end: down to -0.9, -2.5, -5.7, then -12.1
+    (works, fails, _), asked = settle(search(-0.1, 0.3), boundary(-12.09))
+    assert fails < -12.09 <= works
+    assert min(asked) == pytest.approx(-12.1)
+
+
+def test_boundary_below_one_widening_too_far_fails():
+    with pytest.raises(CharacteriseError, match=f"after {WIDENINGS} widenings: it works at both ends"):
+        settle(search(-0.1, 0.3), boundary(-12.11))
 
 
 def test_boundary_one_widening_too_far_fails():
@@ -149,6 +163,126 @@ def test_simulation_that_drops_a_run_fails():
         drive({"a": search(-0.1, 0.3)}, lambda requests: [(True, 0.5)])
 
 
+# WARM STARTS
+
+def test_phases_of_a_three_by_three_table():
+    corners, edges, inner = phases([0, 1, 2], [0, 1, 2])
+    assert [point for point, lines in corners] == [(0, 0), (0, 2), (2, 0), (2, 2)]
+    assert all(not lines for _, lines in corners)
+    assert dict(edges) == {(0, 1): [((0, 0), (0, 2), 0.5)], (1, 0): [((0, 0), (2, 0), 0.5)],
+                           (1, 2): [((0, 2), (2, 2), 0.5)], (2, 1): [((2, 0), (2, 2), 0.5)]}
+    assert inner == [((1, 1), [((1, 0), (1, 2), 0.5), ((0, 1), (2, 1), 0.5)])]
+
+
+def test_phases_of_a_row():
+    ends, middle = phases([0], [0, 1, 2])
+    assert [point for point, _ in ends] == [(0, 0), (0, 2)]
+    assert middle == [((0, 1), [((0, 0), (0, 2), 0.5)])]
+
+
+def test_phases_interpolate_along_the_index_values():
+    _, edges, inner = phases(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)
+    share = (CONSTRAINT_SLEWS[1] - CONSTRAINT_SLEWS[0]) / (CONSTRAINT_SLEWS[2] - CONSTRAINT_SLEWS[0])
+    assert share == pytest.approx(0.1249, abs=1e-4)
+    assert dict(edges)[(0, 1)] == [((0, 0), (0, 2), pytest.approx(share))]
+    assert [along for _, _, along in inner[0][1]] == [pytest.approx(share)] * 2
+
+
+def test_warm_range_opens_at_a_share_of_the_neighbours_spread():
+    low, high = warm_range([(0.1, 0.3, 0.5)])
+    assert (low + high) / 2 == pytest.approx(0.2)
+    assert (high - low) / 2 == pytest.approx(WARM_SHARE * 0.2)
+    low, high = warm_range([(0.3, 0.1, 0.5)])
+    assert (low, high) == pytest.approx((0.2 - WARM_SHARE * 0.2, 0.2 + WARM_SHARE * 0.2))
+
+
+def test_warm_range_of_close_neighbours_opens_at_the_floor():
+    low, high = warm_range([(0.100, 0.104, 0.5)])
+    assert (high - low) / 2 == pytest.approx(WARM_FLOOR)
+
+
+def test_warm_range_of_disagreeing_lines_covers_both_guesses():
+    row, column = (0.1, 0.3, 0.5), (0.3, 0.5, 0.5)      # guesses 0.2 and 0.4
+    for lines in ([row, column], [column, row]):
+        low, high = warm_range(lines)
+        assert (low + high) / 2 == pytest.approx(0.3)
+        assert (high - low) / 2 == pytest.approx(WARM_SHARE * 0.2 + 0.1)
+        assert low < 0.2 - WARM_SHARE * 0.2 + 1e-9 and high > 0.4 + WARM_SHARE * 0.2 - 1e-9
+
+
+def test_warm_range_needs_a_line():
+    with pytest.raises(CharacteriseError, match="at least one line"):
+        warm_range([])
+
+
+def table_of(boundaries):
+    """simulate() for search_tables over ideal latches, one boundary for each (figure, i, j)."""
+    calls = []
+
+    def simulate(requests):
+        calls.append(len(requests))
+        return [boundary(boundaries[key])(offset) for key, offset in requests]
+    return simulate, calls
+
+
+def cold_range(figure, i, j):
+    return -0.1, 0.3
+
+
+def settle_table(values):
+    boundaries = {("setup", i, j): value for (i, j), value in values.items()}
+    simulate, calls = table_of(boundaries)
+    results, starts = search_tables(("setup",), [0, 1, 2], [0, 1, 2], cold_range, simulate)
+    for key, at in boundaries.items():
+        works, fails, _ = results[key]
+        assert fails < at <= works, key
+    return results, starts, calls
+
+
+def linear_table(edge=0.0):
+    values = {(i, j): 0.05 + 0.04 * i + 0.02 * j for i in range(3) for j in range(3)}
+    values[(0, 1)] += edge
+    return values
+
+
+def test_warm_guess_that_brackets_takes_fewer_runs():
+    results, starts, _ = settle_table(linear_table())
+    low, high = starts[("setup", 0, 1)]
+    assert low < 0.07 < high and high - low < 0.4
+    assert starts[("setup", 0, 0)] == (-0.1, 0.3)
+    cold = max(results[("setup", i, j)][2] for i in (0, 2) for j in (0, 2))
+    warm = max(results[("setup", i, j)][2] for i, j in [(0, 1), (1, 0), (1, 2), (2, 1), (1, 1)])
+    assert warm < cold
+
+
+@pytest.mark.parametrize("wrong", [0.5, -0.5], ids=["above", "below"])
+def test_warm_guess_wrong_past_the_first_widening_still_finds_the_boundary(wrong):
+    values = linear_table(edge=wrong)
+    results, starts, _ = settle_table(values)
+    low, high = starts[("setup", 0, 1)]
+    span = high - low
+    # the first widening reaches two spans past the far end, and the boundary lies beyond it
+    assert values[(0, 1)] > high + 2 * span or values[(0, 1)] < low - 2 * span
+    # a wrong guess costs runs, never a wrong answer
+    right, _, _ = settle_table(linear_table())
+    assert results[("setup", 0, 1)][2] > right[("setup", 0, 1)][2]
+
+
+def test_table_whose_neighbours_disagree_opens_over_both():
+    # the row through the centre rises, the column through it falls, so their guesses differ
+    values = {(i, j): 0.1 for i in range(3) for j in range(3)}
+    values.update({(1, 0): 0.02, (1, 2): 0.22, (0, 1): 0.30, (2, 1): 0.26, (1, 1): 0.2})
+    _, starts, _ = settle_table(values)
+    low, high = starts[("setup", 1, 1)]
+    assert low < 0.12 and high > 0.28
+
+
+def test_phases_run_one_after_the_other():
+    _, _, calls = settle_table(linear_table())
+    # corners first, four searches of two runs each, alone in their first round
+    assert calls[0] == 8
+
+
 # JUDGING A RUN
 
 def test_setup_works_within_a_tenth_of_the_supply():
@@ -156,6 +290,15 @@ def test_setup_works_within_a_tenth_of_the_supply():
     assert not judge("setup", 1.079, 1.2, 0.0, 1.2, 1.2)[0]
     assert judge("width", 0.12, 1.2, 0.0, 0.0, 1.2)[0]
     assert not judge("width", 0.121, 1.2, 0.0, 0.0, 1.2)[0]
+
+
+def test_setup_margin_follows_q_read_early_while_q_read_late_decides():
+    # Q still on its way at the early read: works, with a margin that says how near the boundary is
+    works, margin = judge("setup", 1.2, 1.2, 0.0, 1.2, 1.2, early=0.84)
+    assert works and margin == pytest.approx(0.2)
+    works, margin = judge("setup", 0.0, 0.7, 0.0, 1.2, 1.2, early=0.48)
+    assert not works and margin == pytest.approx(-0.1)
+    assert judge("hold", 0.0, 0.5, 0.0, 1.2, 1.2, early=1.2) == judge("hold", 0.0, 0.5, 0.0, 1.2, 1.2)
 
 
 @pytest.mark.parametrize("new, highest, lowest, works", [
@@ -175,7 +318,7 @@ def test_hold_fails_when_q_moves_half_its_swing(new, highest, lowest, works):
 @pytest.mark.parametrize("offset", [0.137, -0.052])
 def test_capture_run_moves_d_offset_before_gate_closes(edge, offset):
     vdd = 1.2
-    waves, end, new = capture_run(edge, 0.51636, 0.0186, offset, vdd)
+    waves, close, end, new = capture_run(edge, 0.51636, 0.0186, offset, vdd)
     gate_close = crossing(waves["GATE"], vdd / 2, rising=False)
     data_move = crossing(waves["D"], vdd / 2, rising=edge == "rise")
     assert gate_close - data_move == pytest.approx(offset, abs=1e-9)
@@ -217,7 +360,7 @@ def run_pair(kind, corner, tmp_path):
     runs = []
     for offset in (value, value - 0.3 * abs(value)):
         lead = offset if kind == "setup" else -offset
-        waves, end, _ = capture_run("rise", CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[0], lead, vdd)
+        waves, _, end, _ = capture_run("rise", CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[0], lead, vdd)
         runs.append((waves, end, [f"q find v(Q) at={sequential.seconds(end)}",
                                   f"highest max v(Q) from=0 to={sequential.seconds(end)}",
                                   f"lowest min v(Q) from=0 to={sequential.seconds(end)}"],
@@ -230,3 +373,13 @@ def run_pair(kind, corner, tmp_path):
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_characterised_constraint_works_and_fails_short_of_it(kind, tmp_path):
     assert run_pair(kind, "tt", tmp_path) == [True, False]
+
+
+# MODULES
+
+@pytest.mark.parametrize("module", ["peral.sequential", "peral.clock_gate", "peral.simulation"])
+def test_sequential_code_sits_below_the_characteriser(module):
+    # the characteriser imports the sequential cells' tasks, so they may not import it back
+    code = f"import sys, {module}; sys.exit('peral.characterise' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr or f"{module} imports peral.characterise"

@@ -9,6 +9,7 @@ import pytest
 
 from peral import liberty, verilog
 from peral.cells import DLCLKP_1, DLHQ_1, TIEHL, Cell
+from peral.sequential import CONSTRAINT_SLEWS
 from peral.liberty import parse
 from peral.verilog import VerilogError
 
@@ -17,6 +18,8 @@ from test_clock_gating import clock_gate_liberty  # noqa: E402
 
 LATCH_LIBERTY = Path(__file__).resolve().parent / "cases" / "latch_tt.lib"
 CLOCK_GATE_BENCH = Path(__file__).resolve().parent / "cases" / "clock_gate_bench.v"
+SIZE = len(CONSTRAINT_SLEWS)     # the clock gate's constraint tables, written from synthetic data
+LAST = SIZE - 1
 TIE_LEF = Path(__file__).resolve().parents[1] / "build" / "lef" / "peral_tiehl.lef"
 TIE_DATA = {"cell": "peral_tiehl", "corner": "tt", "vdd": 1.2, "temp": 25.0, "levels": {"HI": 1, "LO": 0},
             "leakage": [{"state": {}, "power": 9.55}]}
@@ -436,13 +439,13 @@ def test_clock_gate_with_another_input_fails(gate_library):
 
 # The peak goes into one table and must reach only the check of that edge, where the other
 # table keeps its own largest entry.
-@pytest.mark.parametrize("position", [(0, 0), (3, 3), (0, 3), (3, 0)],
+@pytest.mark.parametrize("position", [(0, 0), (LAST, LAST), (0, LAST), (LAST, 0)],
                          ids=lambda position: f"row{position[0]}_column{position[1]}")
 @pytest.mark.parametrize("table, edge", [("rise_constraint", "posedge"), ("fall_constraint", "negedge")])
 @pytest.mark.parametrize("kind, index", [("setup_rising", 0), ("hold_rising", 1)])
 def test_clock_gate_check_is_the_largest_entry_of_its_edge(gate_library, kind, index, table, edge, position):
     before = gate_checks(verilog.clock_gate_module(DLCLKP_1, gate_library))
-    rows = [[0.01 + 0.001 * (4 * i + j) for j in range(4)] for i in range(4)]
+    rows = [[0.01 + 0.001 * (SIZE * i + j) for j in range(SIZE)] for i in range(SIZE)]
     rows[position[0]][position[1]] = 0.9437
     set_gate_values(gate_library, "GATE", kind, table, rows)
     after = gate_checks(verilog.clock_gate_module(DLCLKP_1, gate_library))
@@ -453,10 +456,10 @@ def test_clock_gate_check_is_the_largest_entry_of_its_edge(gate_library, kind, i
 
 
 @pytest.mark.parametrize("table, phase", [("rise_constraint", "posedge"), ("fall_constraint", "negedge")])
-@pytest.mark.parametrize("position", [0, 3], ids=["first_slew", "last_slew"])
+@pytest.mark.parametrize("position", [0, LAST], ids=["first_slew", "last_slew"])
 def test_clock_gate_width_is_the_largest_entry_of_its_phase(gate_library, table, phase, position):
     before = gate_widths(verilog.clock_gate_module(DLCLKP_1, gate_library))
-    rows = [[0.2, 0.21, 0.22, 0.23]]
+    rows = [[0.2 + 0.01 * index for index in range(SIZE)]]
     rows[0][position] = 2.2917
     set_gate_values(gate_library, "CLK", "min_pulse_width", table, rows)
     after = gate_widths(verilog.clock_gate_module(DLCLKP_1, gate_library))
@@ -467,8 +470,8 @@ def test_clock_gate_width_is_the_largest_entry_of_its_phase(gate_library, table,
 @pytest.mark.parametrize("table, edge", [("rise_constraint", "posedge"), ("fall_constraint", "negedge")])
 @pytest.mark.parametrize("hold, fails", [(-0.2, True), (-0.1999, False)])
 def test_clock_gate_setup_and_hold_must_leave_a_window(gate_library, table, edge, hold, fails):
-    set_gate_values(gate_library, "GATE", "setup_rising", table, [[0.2] * 4] * 4)
-    set_gate_values(gate_library, "GATE", "hold_rising", table, [[hold] * 4] * 4)
+    set_gate_values(gate_library, "GATE", "setup_rising", table, [[0.2] * SIZE] * SIZE)
+    set_gate_values(gate_library, "GATE", "hold_rising", table, [[hold] * SIZE] * SIZE)
     if fails:
         with pytest.raises(VerilogError, match=f"of {edge} GATE leave no window at CLK rising"):
             verilog.clock_gate_module(DLCLKP_1, gate_library)
@@ -480,7 +483,7 @@ def test_clock_gate_setup_and_hold_must_leave_a_window(gate_library, table, edge
 @pytest.mark.parametrize("table, phase", [("rise_constraint", "high"), ("fall_constraint", "low")])
 @pytest.mark.parametrize("width, fails", [(0.0, True), (0.0001, False)])
 def test_clock_gate_width_must_be_positive(gate_library, table, phase, width, fails):
-    set_gate_values(gate_library, "CLK", "min_pulse_width", table, [[width] * 4])
+    set_gate_values(gate_library, "CLK", "min_pulse_width", table, [[width] * SIZE])
     if fails:
         with pytest.raises(VerilogError, match=f"min_pulse_width of CLK {phase} is 0 ns"):
             verilog.clock_gate_module(DLCLKP_1, gate_library)

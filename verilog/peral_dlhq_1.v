@@ -12,7 +12,7 @@ module peral_dlhq_1 (Q, D, GATE);
   specify
     (D => Q) = (0.3980, 0.3459);
     (posedge GATE => (Q +: D)) = (0.3908, 0.3852);
-    $setuphold(negedge GATE, D, 0.7688, 0.1217);
+    $setuphold(negedge GATE, D, 0.7688, 0.1223);
     $width(posedge GATE, 0.5099);
   endspecify
 endmodule

@@ -4,8 +4,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from peral import bench, layout, schematic, sequential
-from peral.characterise import need, read_netlist
-from peral.characterise import run as characterise_run
+from peral.simulation import need, read_netlist
+from peral.simulation import run as characterise_run
 from peral.cells import DLHQ_1, FIRST_LATCH, latch
 
 FOLDER = Path("build/leakage_study/sizing")
@@ -133,7 +133,7 @@ def constraints(cell, netlist, corner, folder):
         runs, levels = [], []
         for (figure, edge, gate_slew), offset in requests:
             lead = offset if figure == "setup" else -offset
-            waves, end, new = sequential.capture_run(edge, FAST_DATA, gate_slew, lead, vdd)
+            waves, _, end, new = sequential.capture_run(edge, FAST_DATA, gate_slew, lead, vdd)
             stop = sequential.seconds(end)
             runs.append((waves, end, [f"q find v(Q) at={stop}", f"highest max v(Q) from=0 to={stop}",
                                       f"lowest min v(Q) from=0 to={stop}"],

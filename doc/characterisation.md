@@ -29,7 +29,7 @@ peral_dlhq_1 is characterised on the same netlist, corners, thresholds and input
 |---|---|
 | Q, related D, combinational | a 7 by 7 table as for a logic cell, with GATE held high |
 | Q, related GATE, rising_edge | at each grid point GATE closes, D moves to the other level and GATE opens at the table's slew, once for each Q edge |
-| D, setup_falling and hold_falling | 4 by 4 tables of D's slew (rows) by GATE's slew (columns) on the kit's constraint index (18.6 ps, 516.36 ps, 1.263 ns, 2.5074 ns), for D rising and falling |
+| D, setup_falling and hold_falling | 3 by 3 tables of D's slew (rows) by GATE's slew (columns) at the first, middle and last slew of the delay grid (18.6 ps, 329.4 ps, 2.5074 ns), for D rising and falling |
 | GATE, min_pulse_width | the narrowest GATE pulse, between its 50 percent points, that writes a new level, by GATE's slew |
 | internal_power of D and GATE | an input edge that moves no output: D with GATE low at either stored value, GATE with D equal to the stored value, by input slew |
 | leakage_power | the six states that exist, four with GATE low and two with GATE high and D equal to Q |
@@ -38,13 +38,24 @@ Setup is the least time from D's 50 percent point to GATE's falling 50 percent p
 
 Each setup, hold and pulse width figure is found by a search:
 
-- The first range runs from half of GATE's ramp before closing to the D to Q delay (measured with GATE high at that slew) plus half of D's ramp, and both ends are simulated.
+- The four corners of a table start cold. Their first range runs from half of GATE's ramp before closing to the D to Q delay (measured with GATE high at that slew) plus half of D's ramp, and both ends are simulated.
+- Every other point starts warm, once its neighbours are done. The points on the table's edges are guessed by straight interpolation between the two corners of their edge, along the table's index by slew value, and the centre from both the row and the column through it. The first range opens around the guess by a quarter of the neighbours' difference (at least 5 ps), and also covers both guesses of the centre where the row and the column disagree.
 - When both ends agree, the range is moved past the end that agreed and doubled. After four widenings without a boundary the characteriser stops with an error, and so it does when the latch works at the early end and fails at the late one.
-- Inside the bracket a secant step is taken on Q's margin, with bisection whenever the last step did not halve the bracket. Where both margins are informative, the secant point is straddled by two runs.
+- Inside the bracket a secant step is taken on Q's margin, with bisection whenever the last step did not halve the bracket. Where both margins are informative, the secant point is straddled by two runs. Setup's margin is Q's distance from the new level read early, once GATE has closed and a D to Q delay has passed, while whether the latch works is still read from Q's settled level.
 - A search ends when the bracket is at most 2 ps wide and also within a tenth of the result or 0.2 ps, so that a check 30 percent short of a small result still lands beyond the boundary. The result is the end at which the latch works.
-- All searches of one table run side by side, and each round of them is one ngspice deck.
+- The searches of one phase (corners, edges, centre) run side by side, and each round of them is one ngspice deck.
+- A run's longest time step is a tenth of its slower input ramp, between 5 and 20 ps. At the grid's fastest slews both ramps are 31 ps, so those runs keep the 5 ps step that a boundary of 2 ps needs there. Where a ramp is slow, the latch's boundaries at tt moved by at most 1.2 ps with the longer step, and one deck of 32 runs took 5.9 s instead of 17.6 s on one core.
 
-Q's final level is close to a step function of the offset, so the secant rarely shortens a search. In `make` on this machine, the 32 setup and hold searches of one D edge took 384 to 403 runs at tt and ss (plus four runs that measure the D to Q delay for the ranges), about 12 a search, and most of them were bisections. The pulse width table took 53 runs.
+Q's settled level is close to a step function of the offset, so a margin read from it rarely lets the secant shorten a search. Q read early moves with the offset only within a few picoseconds of the boundary, so most steps are still bisections. The table below counts the runs of the searches alone (the runs that measure the D to Q delay for the ranges are left out).
+
+| search | 4 by 4, cold, 5 ps step (540ce1c) | 3 by 3, warm (this version) |
+|---|---|---|
+| latch setup and hold, one D edge | 386 to 419 runs for 32 searches (12.1 to 13.1 a search) | 187 to 205 runs for 18 searches (10.4 to 11.4 a search) |
+| latch pulse width | 48 to 49 runs for 4 searches | 32 to 34 runs for 3 searches |
+| clock gate setup and hold, one GATE edge | 402 to 407 runs for 32 searches (12.6 to 12.7 a search) | 192 to 200 runs for 18 searches (10.7 to 11.1 a search) |
+| clock gate pulse widths | 109 to 118 runs for 8 searches | 76 to 79 runs for 6 searches |
+
+The figures are from `peral.characterise` at tt and ss, in .ci/run on a clean clone of 540ce1c and in a run of this version with six workers. The warm starts save one to two runs a search. The guess along the index by slew value was 2 to 17 percent of the neighbours' difference away from the result in the latch's rising-D setup table at tt. Taking the middle of the two corners instead, as the position in the index alone would give, was 20 to 33 percent away in that table and in the clock gate's falling-GATE one, because the middle slew lies only an eighth of the way from the first to the last. Most searches therefore still bisect a bracket of some tens of picoseconds. The larger saving is in the number of searches and in each run's time step.
 
 A pulse shorter than its two ramps becomes a triangle with the same slopes. D's pin capacitance is read from the D to Q table at 96.6 ps and 1 fF, and GATE's from the passive runs at 96.6 ps, as the mean over both stored values. Each leakage state is written by the same sequence and then simulated for 1 ms, so that the nodes between off devices settle, and the power of every source is averaged over the last tenth of the run.
 
@@ -59,14 +70,14 @@ peral_dlclkp_1 is a latch that is transparent while CLK is low, followed by GCLK
 | Liberty group | how it is measured |
 |---|---|
 | GCLK, related CLK, positive_unate | a 7 by 7 table as for a logic cell, with GATE held high so that GCLK follows CLK on both edges |
-| GATE, setup_rising and hold_rising | 4 by 4 tables of GATE's slew (rows) by CLK's slew (columns) on the kit's constraint index, for GATE rising and falling |
+| GATE, setup_rising and hold_rising | 3 by 3 tables of GATE's slew (rows) by CLK's slew (columns) at the latch's constraint slews, for GATE rising and falling |
 | CLK, min_pulse_width | the narrowest high pulse of CLK that carries GCLK to within a tenth of the supply with the enable high, and the narrowest low pulse that stores a new high enable, by CLK's slew |
 | internal_power of GATE and CLK | edges that move no output: GATE with CLK low, GATE with CLK high at either stored enable, and CLK with GATE and the enable low |
 | leakage_power | the six states that exist, two with CLK low (en equal to GATE) and four with CLK high (every GATE and stored enable) |
 
 Setup is the least time from GATE's 50 percent point to CLK's rising 50 percent point at which GCLK settles within a tenth of the supply of CLK & the new enable. A new enable of 0 must also never lift GCLK half way, because a gated clock may not glitch. Hold is the least time from CLK's rise to GATE's at which GCLK never moves half its swing toward the new enable. When the old enable is high, GCLK is watched only once it has risen, which a probe of the CLK to GCLK delay at each CLK slew times. The search, its widenings and its 2 ps end are the latch's. Setup's first range runs from half of CLK's ramp after CLK's 50 percent point to half of both ramps plus 100 ps before it, and hold's from half of GATE's ramp plus 100 ps before CLK's rise to the time at which GCLK has risen.
 
-In `peral.characterise --jobs 8 peral_dlclkp_1` on this machine, the 32 setup and hold searches of one GATE edge took 402 to 407 runs at tt and ss (12.6 to 12.7 a search), and the 8 pulse width searches 109 to 118 runs. A corner took 52 decks and 1010 to 1022 transient runs, and both corners 257.7 s on eight cores.
+Its searches and their run counts are those of the latch (see the table above). A corner takes 96 decks and 560 to 561 transient runs.
 
 At the smallest slews the clock gate needs GATE 85 ps (tt) and 145 ps (ss) before CLK rises on a rising enable, against the kit Liberty's 75 and 120 ps, and 162 and 265 ps on a falling one, against 55 and 88 ps. The falling enable's setup grows with CLK's slew to 684 ps at tt and 921 ps at ss at 2.5 ns, where the kit's falls below zero. The input clocked inverter's PMOS and the feedback NMOS are both gated by CLK itself, so on a slow CLK ramp the feedback holds en from about the NMOS threshold on, well before CLK's 50 percent point. A clock tree drives CLK far faster than that, and the Liberty carries the slow-ramp values, so the block is timed with them.
 
@@ -108,18 +119,31 @@ The tie cell's bench (`.venv/bin/python -m peral.tie_bench`) holds HI at 99.52 a
 
 Two tests hold the bench to our Liberty. At 96.6 ps and 23.4 fF, a point of the tables, the slowest bench delay of each AOI pin and edge equals the Liberty entry within 2 percent, and the AOI's rise and fall differ there by about a quarter. At the bench's own point, the inverter's power equals C V^2 f plus the Liberty's rise and fall energy times f plus its leakage within 3 percent, of which the load's share is 1.44 uW of about 1.74 uW.
 
+## Time per transient point
+
+We ran single decks again with ngspice's `rusage`, one core pinned with taskset (core 5) while other work ran on the rest of the machine.
+
+| deck | runs | transient points | analysis time (s) | per point (ms) | per run (s) |
+|---|---|---|---|---|---|
+| peral_inv_1, A to Y table at tt | 49 | 118,111 | 8.2 | 0.070 | 0.17 |
+| peral_dlhq_1, one round of setup and hold searches at tt, 5 ps step | 32 | 31,977 | 15.9 | 0.50 | 0.50 |
+| the same round with a 20 ps step | 32 | 8,533 | 5.9 (elapsed) | 0.69 | 0.18 |
+
+- A logic table's run is two windows of the input ramp plus 2 ns plus 50 ns per pF of load, at a step of 1 to 10 ps that follows the load, so the 300 fF column holds most of its points (up to 10,066 in one run). Allowing ngspice four times the step there cut the inverter's table from 11.5 s to 3.1 s, but moved a slew by up to 5.9 percent (0.6 ps) and another by 2.5 ps, most of signoff's 5 percent or 2 ps, so the logic tables keep their step.
+- A constraint run lasts until 2 ns after the later of its two edges (4.9 ns on average in that round), and a point of the latch's netlist costs about seven times one of the inverter's. Before this version the searches were about four fifths of a sequential cell's characterisation time, so their step (above) and their count are what we changed.
+
 ## Runs and time
 
 | cell | side states | ngspice decks per corner | time for both corners on one pinned core (s) |
 |---|---|---|---|
 | peral_inv_1 | 1 | 2 | 8.7 |
 | peral_a22oi_1 | 12 | 13 | 253.5 |
-| peral_dlhq_1 | none (GATE held high for D to Q) | 50 at tt and ss, with 1002 and 980 transient runs | 867.9 |
+| peral_dlhq_1 | none (GATE held high for D to Q) | 96 and 98 at tt and ss, with 557 and 567 transient runs | 380.9 |
 | peral_inv_4 | 1 | 2 | 49.6 |
 | peral_buf_4 | 1 | 2 | 52.9 |
 | peral_tiehl | none (no input, leakage only) | 1 | 0.6 |
-| peral_dlclkp_1 | none (GATE held high for CLK to GCLK) | 52 at tt and ss, with 1022 and 1010 transient runs | 1258.1 |
+| peral_dlclkp_1 | none (GATE held high for CLK to GCLK) | 96 at tt and ss, with 561 and 560 transient runs | 452.1 |
 
-The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The latch's time comes from such a run of `peral.characterise --jobs 1 peral_dlhq_1` on the resized latch, pinned to core 7 while other work ran on cores 0 to 6. The first latch took 903.4 s in the same kind of run. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b. The clock gate's time comes from `peral.characterise --jobs 1 peral_dlclkp_1` pinned to core 0 while other work ran on the other cores, on the cell as committed with it. It makes about as many transient runs as the latch, on an extracted netlist of 22 transistors against the latch's 14, and its two constraint tasks took about 220 s each at tt in a run of their own.
+The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The latch's time comes from such a run of `peral.characterise --jobs 1 peral_dlhq_1` on the resized latch, pinned to core 7 while other work ran on cores 0 to 6. The first latch took 903.4 s in the same kind of run. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b. The two sequential cells' times come from `peral.characterise --jobs 1` on each, pinned to cores 7 and 6 at once while other work ran on cores 0 to 5, with this version's 3 by 3 tables, warm starts and time steps. With 540ce1c's 4 by 4 tables and 5 ps steps the same kind of run took 1258.1 s for the clock gate (pinned to core 0), with 1022 and 1010 transient runs, and 867.9 s for the latch. The clock gate makes about as many runs as the latch, on an extracted netlist of 22 transistors against the latch's 14.
 
 In one run of .ci/run on a clean clone of 775c02b, which adds the drivers, the tie cell and the filler, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all six characterised cells took 905.3 s with two workers and the whole of .ci/run 1692 s. In the same kind of run of c3e8f46, the commit that resized the latch, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 818.9 s with two workers and the whole of .ci/run 1496 s. With the first latch the same kind of run of f05adc3 took 782.1 s and 1495 s, and in the round before the latch's characterisation the two logic cells alone took 291.6 s and 657 s, so the latch adds about 530 s, most of it in its setup and hold searches. Tabulating every side state will not scale to peral_a222oi_1, whose inputs each have nine, so that cell will need the slowest states chosen from a few grid points first.
