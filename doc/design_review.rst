@@ -371,11 +371,13 @@ row now binds the hold states, and no requirement was eased.
        two pinned cores by every issue that adds a cell. The grid is reduced
        before a cell is added if CI passes 45 minutes.
      - The times reported with each issue.
-     - in force for the cells built so far (peral_inv_1, peral_a22oi_1 and
-       peral_dlhq_1). The latch's searches take about 12 runs, not about five,
-       because Q's final level is close to a step function of the offset and
-       most steps are bisections; each round of a table's searches is one
-       deck
+     - in force for the cells built so far. The latch's and the clock
+       gate's searches took about 12 runs, not about five, because Q's final
+       level is close to a step function of the offset and most steps are
+       bisections. With 3 by 3 tables, warm starts and a constraint run's
+       step set by its slower ramp they take 10.4 to 11.4, and the two
+       sequential cells take 380.9 s and 452.1 s on one pinned core, against
+       867.9 s and 1258.1 s (doc/characterisation.md)
    * - DR-17
      - With GATE high the stored value equals D, so two of the eight
        combinations of GATE, D and stored value cannot be held, and a
@@ -442,9 +444,10 @@ the word gate checks or the decode, and reported the two cases below.
      - The regfile_hold_slack and regfile_setup_slack rows at tt and ss, and
        the storage latches' hold slack in the same run.
      - met. Hold slack 0.052 ns at tt and 0.106 ns at ss with the first
-       latch, and 0.143 ns and 0.249 ns with the resized one. With the first
-       latch and derates the falling-edge race failed only past about 29
-       percent at tt and 31 percent at ss
+       latch, and 0.143 ns and 0.249 ns with the resized one, which become
+       0.140 ns and 0.241 ns with its 3 by 3 constraint tables. With the
+       first latch and derates the falling-edge race failed only past about
+       29 percent at tt and 31 percent at ss
    * - DR-19
      - The SDC set no transition on CLK, so the CLK inverter was timed at
        zero input slew, below the Liberty's first index. With a CLK

@@ -3,9 +3,8 @@ from pathlib import Path
 from peral.cells import CELLS
 from peral.simulation import (CAPACITANCE_POINT, CORNERS, LOADS, QUIET, SLEW_HIGH, SLEW_LOW, SLEWS, START,
                               CharacteriseError, need, read_netlist, run, table_task)
-from peral.sequential import (CONSTRAINT_SLEWS, LEAKAGE_AVERAGE, LEAKAGE_END, PASSIVE_WINDOW, PREPARE, RESOLUTION,
-                              SEARCH_LOAD, SEARCH_STEP, SETTLE, constraint_step, deck, edge, ramp, search_tables,
-                              seconds)
+from peral.sequential import (CONSTRAINT_SLEWS, LEAKAGE_AVERAGE, LEAKAGE_END, PASSIVE_WINDOW, PREPARE, SEARCH_LOAD,
+                              SEARCH_STEP, SETTLE, constraint_step, deck, edge, ramp, seconds, tabulate)
 
 STORE = 0.5                      # ns from a CLK edge that stores the enable to the next input edge
 
@@ -127,7 +126,6 @@ def constraint_task(task):
     vdd = CORNERS[corner]["vdd"]
     folder = Path(folder)
     settled = clock_probe(cell, ports, netlist, corner, folder / "probe")
-    count = len(CONSTRAINT_SLEWS)
 
     figures = ("high", "low") if kind == "width" else ("setup", "hold")
 
@@ -179,17 +177,7 @@ def constraint_task(task):
                 outcomes.append(judge(test, final, highest, lowest, new, vdd, None if kind == "width" else early))
         return outcomes
 
-    rows = CONSTRAINT_SLEWS[:1] if kind == "width" else CONSTRAINT_SLEWS
-    results, _ = search_tables(figures, rows, CONSTRAINT_SLEWS, cold, simulate,
-                               floor=RESOLUTION if kind == "width" else None)
-    found = {"kind": kind, "edge": enable_edge, "runs": sum(rounds) + count, "decks": len(rounds) + 1,
-             "searches": {f"{figure} {i},{j}": result[2] for (figure, i, j), result in sorted(results.items())}}
-    for figure in figures:
-        if kind == "width":
-            found[figure] = [results[(figure, 0, j)][0] for j in range(count)]
-        else:
-            found[figure] = [[results[(figure, i, j)][0] for j in range(count)] for i in range(count)]
-    return found
+    return tabulate(kind, enable_edge, figures, cold, simulate, rounds, len(settled))
 
 
 # PASSIVE POWER

@@ -180,6 +180,24 @@ def search_tables(figures, rows, columns, cold, simulate, floor=None):
     return results, starts
 
 
+def tabulate(kind, edge, figures, cold, simulate, rounds, probes):
+    """The tables of one constraint task, found by search_tables, with the runs and decks it took.
+    rounds is the list to which simulate adds each deck's run count, and probes the runs made
+    before the searches."""
+    count = len(CONSTRAINT_SLEWS)
+    rows = CONSTRAINT_SLEWS[:1] if kind == "width" else CONSTRAINT_SLEWS
+    results, _ = search_tables(figures, rows, CONSTRAINT_SLEWS, cold, simulate,
+                               floor=RESOLUTION if kind == "width" else None)
+    found = {"kind": kind, "edge": edge, "runs": sum(rounds) + probes, "decks": len(rounds) + 1,
+             "searches": {f"{figure} {i},{j}": result[2] for (figure, i, j), result in sorted(results.items())}}
+    for figure in figures:
+        if kind == "width":
+            found[figure] = [results[(figure, 0, j)][0] for j in range(count)]
+        else:
+            found[figure] = [[results[(figure, i, j)][0] for j in range(count)] for i in range(count)]
+    return found
+
+
 def drive(searches, simulate):
     """Runs searches side by side, one simulate(points) call per round, and returns their results.
 
@@ -322,7 +340,6 @@ def constraint_task(task):
     vdd = CORNERS[corner]["vdd"]
     folder = Path(folder)
     delays = delay_probe(cell, ports, netlist, corner, folder / "probe")
-    count = len(CONSTRAINT_SLEWS)
 
     figures = ("width",) if kind == "width" else ("setup", "hold")
 
@@ -358,17 +375,7 @@ def constraint_task(task):
                       None if figure == "width" else need(values, f"r{index}_early", where))
                 for index, (figure, new) in enumerate(levels)]
 
-    rows = CONSTRAINT_SLEWS[:1] if kind == "width" else CONSTRAINT_SLEWS
-    results, _ = search_tables(figures, rows, CONSTRAINT_SLEWS, cold, simulate,
-                               floor=RESOLUTION if kind == "width" else None)
-    found = {"kind": kind, "edge": data_edge, "runs": sum(rounds) + count, "decks": len(rounds) + 1,
-             "searches": {f"{figure} {i},{j}": result[2] for (figure, i, j), result in sorted(results.items())}}
-    for figure in figures:
-        if figure == "width":
-            found[figure] = [results[(figure, 0, j)][0] for j in range(count)]
-        else:
-            found[figure] = [[results[(figure, i, j)][0] for j in range(count)] for i in range(count)]
-    return found
+    return tabulate(kind, data_edge, figures, cold, simulate, rounds, len(delays))
 
 
 # GATE TO Q

@@ -29,8 +29,8 @@ OpenSTA times the routed netlist with OpenRCX parasitics and block/regfile/regfi
 
 | corner | setup slack (ns) | hold slack (ns) | leakage (nW) | on kit cells (nW) | ratio |
 |---|---|---|---|---|---|
-| tt | 2.045 | 0.143 | 4.93 | 12.37 | 0.398 |
-| ss | 2.061 | 0.249 | 21.07 | 59.25 | 0.356 |
+| tt | 2.045 | 0.140 | 4.93 | 12.37 | 0.398 |
+| ss | 2.061 | 0.241 | 21.07 | 59.25 | 0.356 |
 
 | cell | instances | tt (nW) | kit, tt (nW) | ss (nW) | kit, ss (nW) |
 |---|---|---|---|---|---|
