@@ -555,7 +555,12 @@ DR-22 and a report for DR-23.
        (doc/characterisation.md), with 1002 and 980 transient runs for the
        latch at tt and ss. With the drivers, the tie cell and the filler
        the same kind of run took 1692 s, 905.3 s of it in characterisation.
-       The ff corner is not claimed
+       With the clock gate and 4 by 4 tables it took 2341 s, 1431.9 s of it
+       in characterisation. With 3 by 3 tables, warm starts and a
+       constraint run's step set by its slower ramp, it took 1746 s, 851.4 s
+       of it in characterisation (29 minutes, for a core still without
+       peral_a222oi_1, peral_cmp_1 and the ORFS block). The ff corner is
+       not claimed
    * - DR-24
      - The locked row dlclkp_1_leakage_ratio is the mean over all states,
        but the planned bench printed the mean over the two states with CLK

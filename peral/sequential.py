@@ -180,15 +180,15 @@ def search_tables(figures, rows, columns, cold, simulate, floor=None):
     return results, starts
 
 
-def tabulate(kind, edge, figures, cold, simulate, rounds, probes):
+def tabulate(kind, moving, figures, cold, simulate, rounds, probes):
     """The tables of one constraint task, found by search_tables, with the runs and decks it took.
-    rounds is the list to which simulate adds each deck's run count, and probes the runs made
-    before the searches."""
+    moving is the edge of the constrained input, rounds the list to which simulate adds each deck's
+    run count, and probes the runs made before the searches."""
     count = len(CONSTRAINT_SLEWS)
     rows = CONSTRAINT_SLEWS[:1] if kind == "width" else CONSTRAINT_SLEWS
     results, _ = search_tables(figures, rows, CONSTRAINT_SLEWS, cold, simulate,
                                floor=RESOLUTION if kind == "width" else None)
-    found = {"kind": kind, "edge": edge, "runs": sum(rounds) + probes, "decks": len(rounds) + 1,
+    found = {"kind": kind, "edge": moving, "runs": sum(rounds) + probes, "decks": len(rounds) + 1,
              "searches": {f"{figure} {i},{j}": result[2] for (figure, i, j), result in sorted(results.items())}}
     for figure in figures:
         if kind == "width":

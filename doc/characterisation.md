@@ -79,7 +79,7 @@ Setup is the least time from GATE's 50 percent point to CLK's rising 50 percent 
 
 Its searches and their run counts are those of the latch (see the table above). A corner takes 96 decks and 560 to 561 transient runs.
 
-At the smallest slews the clock gate needs GATE 85 ps (tt) and 145 ps (ss) before CLK rises on a rising enable, against the kit Liberty's 75 and 120 ps, and 162 and 265 ps on a falling one, against 55 and 88 ps. The falling enable's setup grows with CLK's slew to 684 ps at tt and 921 ps at ss at 2.5 ns, where the kit's falls below zero. The input clocked inverter's PMOS and the feedback NMOS are both gated by CLK itself, so on a slow CLK ramp the feedback holds en from about the NMOS threshold on, well before CLK's 50 percent point. A clock tree drives CLK far faster than that, and the Liberty carries the slow-ramp values, so the block is timed with them.
+At the smallest slews the clock gate needs GATE 85 ps (tt) and 145 ps (ss) before CLK rises on a rising enable, against the kit Liberty's 75 and 120 ps, and 162 and 265 ps on a falling one, against 55 and 88 ps. The falling enable's setup grows with CLK's slew to 683 ps at tt and 920 ps at ss at 2.5 ns, where the kit's falls below zero. The input clocked inverter's PMOS and the feedback NMOS are both gated by CLK itself, which on a slow CLK ramp would let the feedback hold en from about the NMOS threshold on, well before CLK's 50 percent point. That reading has not been checked in a simulation of its own. A clock tree drives CLK far faster than that, and the Liberty carries the slow-ramp values, so the block is timed with them.
 
 signoff's arcs check simulates the setup, hold and low pulse width of the clock gate again, and notes that it finds no input sequence for the high pulse. tests/test_clock_gate.py runs that pulse at the smallest slew at its tabulated width and 30 percent short of it, and the setup and hold likewise.
 
@@ -144,6 +144,6 @@ We ran single decks again with ngspice's `rusage`, one core pinned with taskset 
 | peral_tiehl | none (no input, leakage only) | 1 | 0.6 |
 | peral_dlclkp_1 | none (GATE held high for CLK to GCLK) | 96 at tt and ss, with 561 and 560 transient runs | 452.1 |
 
-The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The latch's time comes from such a run of `peral.characterise --jobs 1 peral_dlhq_1` on the resized latch, pinned to core 7 while other work ran on cores 0 to 6. The first latch took 903.4 s in the same kind of run. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b. The two sequential cells' times come from `peral.characterise --jobs 1` on each, pinned to cores 7 and 6 at once while other work ran on cores 0 to 5, with this version's 3 by 3 tables, warm starts and time steps. With 540ce1c's 4 by 4 tables and 5 ps steps the same kind of run took 1258.1 s for the clock gate (pinned to core 0), with 1022 and 1010 transient runs, and 867.9 s for the latch. The clock gate makes about as many runs as the latch, on an extracted netlist of 22 transistors against the latch's 14.
+The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b. The two sequential cells' times come from `peral.characterise --jobs 1` on each, pinned to cores 7 and 6 at once while other work ran on cores 0 to 5, with this version's 3 by 3 tables, warm starts and time steps. With 540ce1c's 4 by 4 tables and 5 ps steps the same kind of run took 1258.1 s for the clock gate (pinned to core 0), with 1022 and 1010 transient runs, and 867.9 s for the latch (pinned to core 7), whose first, unresized form had taken 903.4 s. The clock gate makes about as many runs as the latch, on an extracted netlist of 22 transistors against the latch's 14.
 
-In one run of .ci/run on a clean clone of 775c02b, which adds the drivers, the tie cell and the filler, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all six characterised cells took 905.3 s with two workers and the whole of .ci/run 1692 s. In the same kind of run of c3e8f46, the commit that resized the latch, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 818.9 s with two workers and the whole of .ci/run 1496 s. With the first latch the same kind of run of f05adc3 took 782.1 s and 1495 s, and in the round before the latch's characterisation the two logic cells alone took 291.6 s and 657 s, so the latch adds about 530 s, most of it in its setup and hold searches. Tabulating every side state will not scale to peral_a222oi_1, whose inputs each have nine, so that cell will need the slowest states chosen from a few grid points first.
+In one run of .ci/run on a clean clone of 595a8aa, with the 3 by 3 constraint tables, warm starts and the constraint runs' time step, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all seven characterised cells took 851.4 s with two workers and the whole of .ci/run 1746 s. A run of 167db6c, whose characterisation is the same, took 814.3 s to characterise. In the same kind of run of 540ce1c, which adds the clock gate with 4 by 4 tables, characterisation took 1431.9 s and the whole of .ci/run 2341 s, and on six cores (taskset -c 2-7) the whole took 1336 s against 1090 s for 595a8aa. In one run of .ci/run on a clean clone of 775c02b, which adds the drivers, the tie cell and the filler, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all six characterised cells took 905.3 s with two workers and the whole of .ci/run 1692 s. In the same kind of run of c3e8f46, the commit that resized the latch, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 818.9 s with two workers and the whole of .ci/run 1496 s. With the first latch the same kind of run of f05adc3 took 782.1 s and 1495 s, and in the round before the latch's characterisation the two logic cells alone took 291.6 s and 657 s, so the latch adds about 530 s, most of it in its setup and hold searches. Tabulating every side state will not scale to peral_a222oi_1, whose inputs each have nine, so that cell will need the slowest states chosen from a few grid points first.
