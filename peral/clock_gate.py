@@ -4,7 +4,8 @@ from peral.cells import CELLS
 from peral.simulation import (CAPACITANCE_POINT, CORNERS, LOADS, QUIET, SLEW_HIGH, SLEW_LOW, SLEWS, START,
                               CharacteriseError, need, read_netlist, run, table_task)
 from peral.sequential import (CONSTRAINT_SLEWS, LEAKAGE_AVERAGE, LEAKAGE_END, PASSIVE_WINDOW, PREPARE, SEARCH_LOAD,
-                              SEARCH_STEP, SETTLE, constraint_step, deck, edge, ramp, seconds, tabulate)
+                              SEARCH_STEP, SETTLE, constraint_step, deck, edge, level_measurements, ramp,
+                              read_levels, seconds, tabulate)
 
 STORE = 0.5                      # ns from a CLK edge that stores the enable to the next input edge
 
@@ -153,10 +154,7 @@ def constraint_task(task):
                 watch = close + settled[j] if figure == "hold" and new < vdd / 2 else 0.0
                 test = figure
             early = min(end, close + settled[j]) if kind != "width" else end
-            measurements = [f"gclk find v({output}) at={seconds(end)}",
-                            f"highest max v({output}) from={seconds(watch)} to={seconds(end)}",
-                            f"lowest min v({output}) from={seconds(watch)} to={seconds(end)}",
-                            f"early find v({output}) at={seconds(early)}"]
+            measurements = level_measurements(output, end, watch, early)
             slews = (CONSTRAINT_SLEWS[j],) if kind == "width" else (CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j])
             runs.append((waves, end, measurements, SEARCH_LOAD, constraint_step(*slews)))
             levels.append((test, new))
@@ -166,10 +164,7 @@ def constraint_task(task):
         rounds.append(len(runs))
         outcomes = []
         for index, (test, new) in enumerate(levels):
-            final = need(values, f"r{index}_gclk", where)
-            highest = need(values, f"r{index}_highest", where)
-            lowest = need(values, f"r{index}_lowest", where)
-            early = need(values, f"r{index}_early", where)
+            final, highest, lowest, early = read_levels(values, index, where)
             if test == "pulse":
                 reached = highest / vdd
                 outcomes.append((reached >= 0.9, reached - 0.9))

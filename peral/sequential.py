@@ -307,6 +307,19 @@ def delay_probe(cell, ports, netlist, corner, folder):
     return [need(values, f"r{index}_delay", folder) * 1e9 for index in range(len(runs))]
 
 
+def level_measurements(output, end, watch, early):
+    """The output's settled level at end, its extremes from watch on, and its level at early."""
+    return [f"final find v({output}) at={seconds(end)}",
+            f"highest max v({output}) from={seconds(watch)} to={seconds(end)}",
+            f"lowest min v({output}) from={seconds(watch)} to={seconds(end)}",
+            f"early find v({output}) at={seconds(early)}"]
+
+
+def read_levels(values, index, where):
+    """(final, highest, lowest, early) of run index, as level_measurements names them."""
+    return tuple(need(values, f"r{index}_{name}", where) for name in ("final", "highest", "lowest", "early"))
+
+
 def judge(figure, final, highest, lowest, new, vdd, early=None):
     """(works, margin) of one run, margin > 0 where it works.
 
@@ -362,18 +375,18 @@ def constraint_task(task):
                                                      vdd)
             # Q once GATE has closed and a D to Q delay has passed
             early = end if figure == "width" else min(end, close + ramp(CONSTRAINT_SLEWS[j]) / 2 + delays[i])
-            measurements = [f"q find v(Q) at={seconds(end)}", f"highest max v(Q) from=0 to={seconds(end)}",
-                            f"lowest min v(Q) from=0 to={seconds(end)}", f"early find v(Q) at={seconds(early)}"]
+            measurements = level_measurements("Q", end, 0.0, early)
             slews = (CONSTRAINT_SLEWS[j],) if figure == "width" else (CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j])
             runs.append((waves, end, measurements, SEARCH_LOAD, constraint_step(*slews)))
             levels.append((figure, new))
         where = folder / f"round{len(rounds)}"
         values = run(deck(cell, ports, netlist, corner, f"{kind} {data_edge} round {len(rounds)}", runs), where)
         rounds.append(len(runs))
-        return [judge(figure, need(values, f"r{index}_q", where), need(values, f"r{index}_highest", where),
-                      need(values, f"r{index}_lowest", where), new, vdd,
-                      None if figure == "width" else need(values, f"r{index}_early", where))
-                for index, (figure, new) in enumerate(levels)]
+        outcomes = []
+        for index, (figure, new) in enumerate(levels):
+            final, highest, lowest, early = read_levels(values, index, where)
+            outcomes.append(judge(figure, final, highest, lowest, new, vdd, None if figure == "width" else early))
+        return outcomes
 
     return tabulate(kind, data_edge, figures, cold, simulate, rounds, len(delays))
 

@@ -302,13 +302,12 @@ def test_tie_area_and_leakage(tie_written):
     assert float(cell["attributes"]["cell_leakage_power"]) == pytest.approx(state["power"], rel=1e-5)
 
 
-@pytest.mark.parametrize("tool", ["sta", "yosys"])
-def test_tools_read_the_tie_cell_without_warning(tie_written, tool, tmp_path):
-    path, _ = tie_written
+def read_with(tool, path, folder, after=""):
+    """The log of OpenSTA or Yosys reading a Liberty file, which must end well and warn of nothing."""
     assert shutil.which(tool), f"{tool} is needed for this test"
     if tool == "sta":
-        script = tmp_path / "read.tcl"
-        script.write_text(f"read_liberty {path}\nexit\n")
+        script = folder / "read.tcl"
+        script.write_text(f"read_liberty {path}\n{after}exit\n")
         command = ["sta", "-no_splash", "-exit", str(script)]
     else:
         command = ["yosys", "-p", f"read_liberty -lib {path}"]
@@ -316,6 +315,13 @@ def test_tools_read_the_tie_cell_without_warning(tie_written, tool, tmp_path):
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     assert not re.search(r"warning|error", log, re.IGNORECASE), log
+    return log
+
+
+@pytest.mark.parametrize("tool", ["sta", "yosys"])
+def test_tools_read_the_tie_cell_without_warning(tie_written, tool, tmp_path):
+    path, _ = tie_written
+    read_with(tool, path, tmp_path)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -506,17 +512,7 @@ def test_main_writes_the_clock_gate(monkeypatch):
 def test_tools_read_the_clock_gate_without_warning(tool, tmp_path):
     path = tmp_path / "peral_tt.lib"
     path.write_text(clock_gate_liberty())
-    assert shutil.which(tool), f"{tool} is needed for this test"
-    if tool == "sta":
-        script = tmp_path / "read.tcl"
-        script.write_text(f"read_liberty {path}\nreport_lib_cell peral_tt/{GATE}\nexit\n")
-        command = ["sta", "-no_splash", "-exit", str(script)]
-    else:
-        command = ["yosys", "-p", f"read_liberty -lib {path}"]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert not re.search(r"warning|error", log, re.IGNORECASE), log
+    log = read_with(tool, path, tmp_path, f"report_lib_cell peral_tt/{GATE}\n")
     if tool == "sta":
         arcs = re.findall(r"^ (\w+ -> \w+)\n  (\w+)$", log, re.MULTILINE)
         assert sorted(arcs) == [("CLK -> CLK", "width"), ("CLK -> GATE", "hold"), ("CLK -> GATE", "setup"),
