@@ -5,8 +5,8 @@ export PYENV_ROOT
 PYTHON312 ?= $(shell pyenv prefix 3.12 2>/dev/null)/bin/python3.12
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := peral_inv_1 peral_dlhq_1 peral_a22oi_1 peral_tap peral_inv_4 peral_buf_4 peral_tiehl peral_fill_1 peral_dlclkp_1
-CHARACTERISED := peral_inv_1 peral_a22oi_1 peral_dlhq_1 peral_inv_4 peral_buf_4 peral_tiehl peral_dlclkp_1
+CELLS := peral_inv_1 peral_dlhq_1 peral_a22oi_1 peral_tap peral_inv_4 peral_buf_4 peral_tiehl peral_fill_1 peral_dlclkp_1 peral_a222oi_1 peral_cmp_1
+CHARACTERISED := peral_inv_1 peral_a22oi_1 peral_dlhq_1 peral_inv_4 peral_buf_4 peral_tiehl peral_dlclkp_1 peral_a222oi_1 peral_cmp_1
 EXTRACTED := $(CHARACTERISED)
 JOBS ?= $(shell nproc)
 
@@ -41,7 +41,7 @@ extract: cells
 	signoff extract signoff/peral.toml $(EXTRACTED)
 
 # The kit's cells, extracted by the same command from their own configuration
-KIT_CELLS := sg13g2_inv_1 sg13g2_a22oi_1 sg13g2_dlhq_1 sg13g2_inv_4 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_lgcp_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_a22oi_1 sg13g2_dlhq_1 sg13g2_inv_4 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_lgcp_1 sg13g2_a221oi_1
 extract-kit:
 	signoff extract signoff/kit.toml $(KIT_CELLS) --to build/extracted
 
@@ -103,7 +103,7 @@ leakage-study: extract extract-kit
 	$(PY) -m peral.study.leakage --extracted
 	cp build/doc/leakage_study.md doc/
 
-# Driver candidates drawn, extracted and benched against the kit's drivers
+# Driver and wide-gate candidates drawn, extracted and benched against their kit cells
 driver-sizing: cells extract-kit
 	$(PY) -m peral.study.drivers
 	cp build/doc/driver_sizing.md doc/

@@ -148,9 +148,10 @@ checked before the plan changed. No requirement was eased.
        that follows the load, which the measured time allows.
      - Characterisation time measured on a single pinned core and reported
        with each set of new cells. CI time on a 2-core machine.
-     - built for peral_inv_1 and peral_a22oi_1 (measured times in the
-       characterisation notes), not yet built for wider cells and for setup
-       and hold
+     - built. Cells of up to four inputs tabulate every side state,
+       peral_a222oi_1 chooses its states at the grid corners, and setup and
+       hold come from bracketed searches (measured times in the
+       characterisation notes)
    * - DR-10
      - The plan lowered latch leakage by lengthening channels. The kit's
        models show the opposite for NMOS. An NMOS with W = 0.15 um and
@@ -266,8 +267,13 @@ covering test is built yet.
      - A characteriser test with different slowest states for rise and fall,
        in both orders. The A1 to Y arc of peral_a222oi_1 at 2.5 ns slew and
        light load.
-     - built for the characteriser, which now takes the slowest state at
-       every grid point and for each edge; peral_a222oi_1 is not yet built
+     - built. Cells of up to four inputs take the slowest state at every
+       grid point and for each edge. peral_a222oi_1 ranks its nine states
+       per input at the four grid corners and tabulates each corner's
+       winners. At 1.263 ns and 1 fF its A1 arc rises latest with one PMOS
+       on in each other pair and falls latest with B and C low, 22 and 7
+       percent apart from the fastest state, and a test checks the Liberty
+       there against all nine states (tests/test_characterise.py)
    * - 4
      - The 64 ps bisection range, placed from the D to Q delay measured with
        GATE already high, misses the boundary at slow GATE slews. At 2.5 ns

@@ -9,7 +9,8 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from peral.cells import CELLS
+from peral import cells
+from peral.cells import CELLS, Cell, input_states, partner
 from peral.expression import evaluate, parse
 
 # BENCHES AND CONDITIONS
@@ -20,6 +21,17 @@ BENCHES = {
     "inv_4": ("peral_inv_4", "sg13g2_inv_4"),
     "buf_4": ("peral_buf_4", "sg13g2_buf_4"),
     "dlclkp_1": ("peral_dlclkp_1", "sg13g2_lgcp_1"),
+    "a222oi_1": ("peral_a222oi_1", "sg13g2_a221oi_1"),
+    "cmp_1": ("peral_cmp_1", "sg13g2_a22oi_1"),
+}
+
+# Kit cells whose pins or pairs differ from our cell's. The compare bench drives sg13g2_a22oi_1 with
+# D on A1, SN on A2, DN on B1 and S on B2, so that its pairs move as ours do.
+KIT_DESCRIPTIONS = {
+    "a222oi_1": Cell(name="sg13g2_a221oi_1", outputs=("Y",), inputs=("A1", "A2", "B1", "B2", "C1"),
+                     function={"Y": "!(A1&A2 | B1&B2 | C1)"}),
+    "cmp_1": Cell(name="sg13g2_a22oi_1", outputs=("Y",), inputs=("A1", "A2", "B1", "B2"),
+                  function={"Y": "!(A1&A2 | B1&B2)"}, pairs=(("A1", "B1"), ("B2", "A2"))),
 }
 CORNERS = {
     "tt": {"section": "mos_tt", "vdd": 1.2, "temp": 25.0},
@@ -47,12 +59,33 @@ def ramp():
     return SLEW / 0.6
 
 
-def states(names):
-    return [dict(zip(names, values)) for values in itertools.product((0, 1), repeat=len(names))]
+def check_pairs(cell):
+    try:
+        cells.check_pairs(cell)
+    except cells.DescriptionError as error:
+        raise BenchError(str(error)) from None
+
+
+def driven(cell, pin, level):
+    """The levels of an input and, if it has one, of its partner, which is always the complement."""
+    other = partner(cell, pin)
+    return {pin: level} if other is None else {pin: level, other: 1 - level}
+
+
+def complement(points, vdd):
+    return [(time, vdd - level) for time, level in points]
+
+
+def moving_inputs(cell):
+    """Every input but the complement line of a pair, which only follows its partner."""
+    complements = {pair[1] for pair in cell.pairs}
+    return [pin for pin in cell.inputs if pin not in complements]
 
 
 def arcs(cell):
-    """(input, side state) pairs under which the output follows the input."""
+    """(input, side state) pairs under which the output follows the input. A paired input moves with
+    its partner, and the side states are the legal ones."""
+    check_pairs(cell)
     if cell.latch:
         data, enable = cell.latch
         return [(data, {enable: 1}), (enable, {})]
@@ -62,9 +95,10 @@ def arcs(cell):
     (_, text), = cell.function.items()
     tree = parse(text)
     found = []
-    for pin in cell.inputs:
-        for side in states([name for name in cell.inputs if name != pin]):
-            if evaluate(tree, dict(side, **{pin: 0})) != evaluate(tree, dict(side, **{pin: 1})):
+    for pin in moving_inputs(cell):
+        low, high = driven(cell, pin, 0), driven(cell, pin, 1)
+        for side in input_states(cell, [name for name in cell.inputs if name not in low]):
+            if evaluate(tree, dict(side, **low)) != evaluate(tree, dict(side, **high)):
                 found.append((pin, side))
     return found
 
@@ -92,8 +126,9 @@ def steady(level):
 
 
 def arc_run(cell, pin, side, vdd):
-    """The input rises, then falls, with the other inputs in their side state. For the latch's GATE,
-    GATE closes and D moves before each opening edge, so Q rises and then falls."""
+    """The input rises, then falls, with the other inputs in their side state and a paired input's
+    partner on the complementary ramp. For the latch's GATE, GATE closes and D moves before each
+    opening edge, so Q rises and then falls."""
     (output,) = cell.outputs
     waves = {name: steady(vdd * side.get(name, 0)) for name in cell.inputs}
     if cell.latch and pin == cell.latch[1]:
@@ -105,6 +140,9 @@ def arc_run(cell, pin, side, vdd):
         starts = (1.0, 2.0 + SETTLE)
     else:
         waves[pin] = [(0.0, 0.0)] + edge(0.2, 0.0, vdd) + edge(0.2 + SETTLE, vdd, 0.0)
+        other = partner(cell, pin)
+        if other:
+            waves[other] = complement(waves[pin], vdd)
         starts = (0.2, 0.2 + SETTLE)
     end = starts[1] + SETTLE
     return waves, end, starts, output
@@ -136,13 +174,18 @@ def power_runs(cell, vdd):
             points += edge(0.2 + half * PERIOD / 2, level, vdd - level)
             level = vdd - level
         waves[pin] = points
+        other = partner(cell, pin)
+        if other:
+            waves[other] = complement(points, vdd)
         runs.append((pin, side, waves))
     return runs
 
 
 def leakage_states(cell):
     """Input states of a logic cell, the latch's four hold states and two transparent ones, or the
-    clock gate's two states with CLK low and four with CLK high, with the enable it stores."""
+    clock gate's two states with CLK low and four with CLK high, with the enable it stores. A cell
+    with paired inputs has only its legal states."""
+    check_pairs(cell)
     if cell.clock_gate:
         enable, clock = cell.clock_gate
         found = []
@@ -152,7 +195,7 @@ def leakage_states(cell):
             found.append(({clock: clocked, enable: value}, stored))
         return found
     if not cell.latch:
-        return [(state, None) for state in states(list(cell.inputs))]
+        return [(state, None) for state in input_states(cell)]
     data, enable = cell.latch
     found = []
     for gate, value, stored in itertools.product((0, 1), repeat=3):
@@ -323,7 +366,7 @@ def measure(cell, name, netlist, header, vdd, folder):
     for pin, side in timed:
         waves, end, starts, output = arc_run(cell, pin, side, vdd)
         inverting = bool(cell.function) and evaluate(parse(next(iter(cell.function.values()))),
-                                                      dict(side, **{pin: 1})) == 0
+                                                      dict(side, **driven(cell, pin, 1))) == 0
         measurements = []
         for number, start in enumerate(starts):
             out_edge = ("fall" if inverting else "rise") if number == 0 else ("rise" if inverting else "fall")
@@ -407,9 +450,13 @@ def leakage(cell, name, netlist, header, vdd, folder, asked):
 def compare(bench, corner, header, netlist, kit_netlist, folder):
     ours, kit = BENCHES[bench]
     cell = CELLS[ours]
+    kit_cell = KIT_DESCRIPTIONS.get(bench, cell)
+    if len(kit_cell.pairs) != len(cell.pairs):
+        raise BenchError(f"{kit} has {len(kit_cell.pairs)} input pairs and {ours} {len(cell.pairs)}, "
+                         f"so the two would not be driven the same way")
     vdd = CORNERS[corner]["vdd"]
     mine, _ = measure(cell, ours, netlist, header, vdd, Path(folder) / ours)
-    theirs, _ = measure(cell, kit, kit_netlist, header, vdd, Path(folder) / kit)
+    theirs, _ = measure(kit_cell, kit, kit_netlist, header, vdd, Path(folder) / kit)
     figures = dict(mine)
     figures.update({f"kit_{key}": value for key, value in theirs.items()})
     for key in ("tpd", "power", "leakage"):

@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 
 from peral import euler
@@ -44,6 +45,7 @@ class Cell:
     storage: tuple = ()  # (node at the stored level, node at its inverse) inside a latch or clock gate
     clock_gate: tuple = ()   # (enable pin, clock pin): the output is the clock ANDed with the enable
                              # that a latch, transparent while the clock is low, holds
+    pairs: tuple = ()    # (true pin, complement pin) of inputs that are only legal at unlike levels
     fingers: int = 1     # parallel devices that each transistor of a function is drawn as
     levels: dict = field(default_factory=dict)   # output -> constant level of a tie cell
     spacer: bool = False  # a filler, with no device
@@ -218,6 +220,73 @@ A22OI_1 = Cell(
     pmos_width=0.94,
 )
 
+# The widest complex gate of the core: a read mux over three words. Its PMOS stacks are three
+# deep, as in sg13g2_a221oi_1, and it is the least leaky candidate of doc/driver_sizing.md that
+# keeps its rows. Each state with one AND term on leaks through a whole PMOS pair, where the
+# kit cell's C1 term has one device, so the PMOS is narrowed for the leakage row.
+A222OI_1 = Cell(
+    name="peral_a222oi_1",
+    outputs=("Y",),
+    inputs=("A1", "A2", "B1", "B2", "C1", "C2"),
+    function={"Y": "!(A1&A2 | B1&B2 | C1&C2)"},
+    nmos_width=0.52,
+    pmos_width=0.72,
+)
+
+# The CAM bit compare: an AOI22 on the stored bit's and the search bit's true and complement
+# lines, so Y is high on a match. Only states with each pair at unlike levels are legal, and a
+# pair always moves together.
+CMP_1 = Cell(
+    name="peral_cmp_1",
+    outputs=("Y",),
+    inputs=("D", "DN", "S", "SN"),
+    function={"Y": "!(D&SN | DN&S)"},
+    pairs=(("D", "DN"), ("S", "SN")),
+    nmos_width=0.62,
+    pmos_width=0.94,
+)
+
+
+def legal(cell):
+    """signoff's legal expression for a cell whose inputs come in pairs."""
+    return " & ".join(f"({true} ^ {complement})" for true, complement in cell.pairs)
+
+
+def partner(cell, pin):
+    """The other line of a pin's pair, or None."""
+    for true, complement in cell.pairs:
+        if pin == true:
+            return complement
+        if pin == complement:
+            return true
+    return None
+
+
+def check_pairs(cell):
+    """Pairs are for a logic cell of one output, each two distinct inputs, no input in two pairs."""
+    paired = [pin for pair in cell.pairs for pin in pair]
+    garbled = any(not isinstance(pair, tuple) or len(set(pair)) != 2 for pair in cell.pairs)
+    if garbled or len(set(paired)) != len(paired) or not set(paired) <= set(cell.inputs):
+        raise DescriptionError(f"{cell.name}: the pairs {cell.pairs} are not distinct pairs of its inputs "
+                               f"{' '.join(cell.inputs)}")
+    if cell.pairs and (cell.latch or cell.clock_gate or len(cell.function) != 1):
+        raise DescriptionError(f"{cell.name}: only a logic cell of one output can have paired inputs")
+
+
+def input_states(cell, names=None):
+    """Every level of the named inputs (default: all) in which each pair that they hold whole is at
+    unlike levels. A pair split by the names is left to the caller."""
+    check_pairs(cell)
+    names = list(cell.inputs if names is None else names)
+    found = []
+    for values in itertools.product((0, 1), repeat=len(names)):
+        state = dict(zip(names, values))
+        if all(state[true] != state[complement] for true, complement in cell.pairs
+               if true in state and complement in state):
+            found.append(state)
+    return found
+
+
 # STORAGE LATCH
 
 # D drives the input clocked inverter directly, so the storage node qint holds !D and Q is
@@ -372,4 +441,5 @@ TIEHL = Cell(
 TAP = Cell(name="peral_tap")
 FILL_1 = Cell(name="peral_fill_1", spacer=True)
 
-CELLS = {cell.name: cell for cell in (INV_1, DLHQ_1, A22OI_1, TAP, INV_4, BUF_4, TIEHL, FILL_1, DLCLKP_1)}
+CELLS = {cell.name: cell for cell in (INV_1, DLHQ_1, A22OI_1, TAP, INV_4, BUF_4, TIEHL, FILL_1, DLCLKP_1,
+                                            A222OI_1, CMP_1)}

@@ -1,5 +1,4 @@
 import argparse
-import itertools
 import json
 import os
 import sys
@@ -8,31 +7,69 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from peral import clock_gate, sequential
-from peral.cells import CELLS
+from peral.cells import CELLS, input_states, partner
 from peral.expression import evaluate, parse
 from peral.simulation import (CAPACITANCE_POINT, CORNERS, LEVEL_SHARE, LOADS, SLEWS, CharacteriseError,
-                              deck_header, need, read_netlist, run, table_task)
+                              GRID_CORNERS, deck_header, need, read_netlist, run, table_task)
 
 # ARCS
 
-def states(names):
-    for values in itertools.product((0, 1), repeat=len(names)):
-        yield dict(zip(names, values))
+WIDE = 4                         # cells with more inputs choose their side states at the grid's corners
+CHOICE_STEP = 4                  # time step scale of the runs that only rank side states
 
 
 def arcs(cell):
-    """Every (input, side state) under which the input toggles the output."""
+    """Every (input, side state) under which the input toggles the output. The other line of a pair
+    moves with its pin, and only legal side states count."""
     (output, text), = cell.function.items()
     tree = parse(text)
     found = []
     for pin in cell.inputs:
-        others = [name for name in cell.inputs if name != pin]
-        for side in states(others):
-            low = evaluate(tree, dict(side, **{pin: 0}))
-            high = evaluate(tree, dict(side, **{pin: 1}))
+        other = partner(cell, pin)
+        moved = {pin} | ({other} if other else set())
+        for side in input_states(cell, [name for name in cell.inputs if name not in moved]):
+            low = dict(side, **{pin: 0})
+            high = dict(side, **{pin: 1})
+            if other:
+                low[other], high[other] = 1, 0
+            low, high = evaluate(tree, low), evaluate(tree, high)
             if low != high:
-                found.append({"pin": pin, "output": output, "side": side, "inverting": high < low})
+                arc = {"pin": pin, "output": output, "side": side, "inverting": high < low}
+                if other:
+                    arc["partner"] = other
+                found.append(arc)
     return found
+
+
+def mirrored(result):
+    """The arc of a pair's other line, from its partner's run: the same transitions, with the other
+    line's edges and input charge."""
+    arc = dict(result["arc"], pin=result["arc"]["partner"], partner=result["arc"]["pin"],
+               inverting=not result["arc"]["inverting"])
+    table = []
+    for point in result["table"]:
+        entry = {key: value for key, value in point.items() if not key.startswith(("charge", "partner_charge"))}
+        for edge in ("rise", "fall"):
+            if f"partner_charge_{edge}" not in point:
+                raise CharacteriseError(f"{arc['partner']} to {arc['output']}: no input charge of {arc['pin']}")
+            entry[f"charge_{edge}"] = point[f"partner_charge_{edge}"]
+        table.append(entry)
+    return {"arc": arc, "table": table, "points": result.get("points")}
+
+
+def chosen(results):
+    """Indices of the side states to tabulate: each one that is slowest at some point for either
+    output edge, from every state's run at the same points."""
+    if not results:
+        raise CharacteriseError("no side state to choose from")
+    size = len(results[0]["table"])
+    if size == 0 or any(len(result["table"]) != size for result in results):
+        raise CharacteriseError("side states were simulated at different points")
+    kept = set()
+    for index in range(size):
+        for out_edge in ("rise", "fall"):
+            kept.add(max(range(len(results)), key=lambda number: results[number]["table"][index][f"delay_{out_edge}"]))
+    return sorted(kept)
 
 
 # DECKS
@@ -43,7 +80,7 @@ def leakage_deck(cell, ports, netlist, corner):
     for name in cell.inputs:
         lines.append(f"vin_{name} {name} 0 0")
     lines += [f"xcell {' '.join(ports)} {cell.name}", ".control", "set num_threads=1"]
-    for index, state in enumerate(states(cell.inputs)):
+    for index, state in enumerate(input_states(cell)):
         for name, value in state.items():
             lines.append(f"alter vin_{name} dc={vdd if value else 0}")
         # every source's power, so gate leakage through a driven input counts too
@@ -66,7 +103,7 @@ def leakage_task(task):
     values = run(leakage_deck(cell, ports, netlist, corner), folder)
     vdd = CORNERS[corner]["vdd"]
     leakage = []
-    for index, state in enumerate(states(cell.inputs)):
+    for index, state in enumerate(input_states(cell)):
         # a tie cell's leakage is read only with its outputs at their levels
         for output, level in cell.levels.items():
             found = need(values, f"r{index}_level_{output.lower()}", folder)
@@ -130,8 +167,25 @@ def combine_tie(cell, corner, leakage):
 
 # COMMAND LINE
 
+def kept_tables(cell, corner, netlist, base, found):
+    """Full-grid table tasks of a wide cell: for each pin, every side state that is slowest at some
+    grid corner for either output edge, from the corner runs in found."""
+    tasks = []
+    for pin in cell.inputs:
+        numbers = sorted(int(key[len("corners"):]) for key, outcome in found.items()
+                         if key.startswith("corners") and outcome["arc"]["pin"] == pin)
+        if not numbers:
+            raise CharacteriseError(f"{cell.name}: input {pin} has no arc")
+        for index in chosen([found[f"corners{number}"] for number in numbers]):
+            number = numbers[index]
+            tasks.append((cell.name, corner, f"arc{number}", table_task,
+                          (cell.name, corner, netlist, found[f"corners{number}"]["arc"], str(base / f"arc{number}"))))
+    return tasks
+
+
 def characterise(names, corners, jobs, extracted="build/extracted", out="build/char"):
     tasks = []
+    wide = []
     for corner in corners:
         for name in names:
             cell = CELLS[name]
@@ -147,16 +201,32 @@ def characterise(names, corners, jobs, extracted="build/extracted", out="build/c
                 tasks.append((name, corner, "leakage", leakage_task,
                               (name, corner, str(netlist), str(base / "leakage"))))
                 continue
+            stage = "corners" if len(cell.inputs) > WIDE else "arc"
+            complements = {complement for _, complement in cell.pairs}
             for number, arc in enumerate(arcs(cell)):
-                tasks.append((name, corner, f"arc{number}", table_task,
-                              (name, corner, str(netlist), arc, str(base / f"arc{number}"))))
+                # a complement line's arcs are its partner's runs, read the other way
+                if arc["pin"] in complements:
+                    continue
+                argument = (name, corner, str(netlist), arc, str(base / f"{stage}{number}"))
+                tasks.append((name, corner, f"{stage}{number}", table_task,
+                              argument + ((GRID_CORNERS, CHOICE_STEP) if stage == "corners" else ())))
+            if stage == "corners":
+                wide.append((cell, corner, str(netlist), base))
             tasks.append((name, corner, "leakage", leakage_task, (name, corner, str(netlist), str(base / "leakage"))))
 
-    # the constraint searches are the longest runs, so they start first
-    tasks.sort(key=lambda task: not task[2].startswith("capture"))
+    # A wide cell's corner runs go first, so that its chosen tables can join the queue early.
+    # The constraint searches are the longest runs, so they start next.
+    tasks.sort(key=lambda task: (not task[2].startswith("corners"), not task[2].startswith("capture")))
     started = time.perf_counter()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(function, argument) for _, _, _, function, argument in tasks]
+        later = []
+        for cell, corner, netlist, base in wide:
+            found = {key: future.result() for (task_name, task_corner, key, _, _), future in zip(tasks, futures)
+                     if task_name == cell.name and task_corner == corner and key.startswith("corners")}
+            later += kept_tables(cell, corner, netlist, base, found)
+        futures += [pool.submit(function, argument) for _, _, _, function, argument in later]
+        tasks += later
         outcomes = [future.result() for future in futures]
     elapsed = time.perf_counter() - started
 
@@ -175,7 +245,13 @@ def characterise(names, corners, jobs, extracted="build/extracted", out="build/c
                 runs = "1 ngspice deck"
             else:
                 results = [outcome for key, outcome in found.items() if key.startswith("arc")]
+                results += [mirrored(result) for result in results if result["arc"].get("partner")]
                 data = combine(cell, corner, results, found["leakage"])
+                simulated = [outcome for key, outcome in found.items() if key.startswith("corners")]
+                for pin, entry in data["pins"].items():
+                    entry["side_states_simulated"] = sum(outcome["arc"]["pin"] == pin for outcome in simulated) \
+                        or entry["side_states"]
+                    entry["tabulated"] = [result["arc"]["side"] for result in results if result["arc"]["pin"] == pin]
                 runs = f"{len(found)} ngspice decks"
             path = Path(out) / corner / f"{name}.json"
             path.write_text(json.dumps(data, indent=1, sort_keys=True))

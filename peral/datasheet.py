@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from peral.bench import KIT_DESCRIPTIONS
 from peral.cells import CELLS
 from peral.liberty import LibertyError, parse
 from peral.tie_bench import LOAD, STARTS, STEP, STEPS
@@ -38,6 +39,8 @@ SUMMARIES = {
     "peral_tiehl": "a tie cell with a high output HI and a low output LO",
     "peral_fill_1": "a filler with no device",
     "peral_dlclkp_1": "an integrated clock gate for a word line, whose enable is latched while its clock is low",
+    "peral_a222oi_1": "a three-by-two AND-OR-invert gate of unit drive strength, the read mux over three words",
+    "peral_cmp_1": "a CAM bit compare on true and complement lines, whose output is high on a match",
 }
 
 FIGURES = (
@@ -382,6 +385,16 @@ def page(cell, kit, command, bench, capacitances, size, bench_path, liberty_path
         lines += [f"Standby leakage is the mean of the six states that exist. With {clock} low, as a stopped "
                   f"block rests, the mean of the two states is {ours[0]} pW at {names['tt']} and {ours[1]} pW "
                   f"at {names['ss']}, against {theirs[0]} and {theirs[1]} pW for {kit}.", ""]
+    if cell.pairs:
+        pairs = " and ".join(f"{true} with {complement}" for true, complement in cell.pairs)
+        kit_pairs = next((description.pairs for description in KIT_DESCRIPTIONS.values()
+                          if description.name == kit and description.pairs), ())
+        mapping = ", ".join(f"{ours} on {theirs}" for pair, kit_pair in zip(cell.pairs, kit_pairs)
+                            for ours, theirs in zip(pair, kit_pair))
+        if len(kit_pairs) != len(cell.pairs):
+            raise DatasheetError(f"{cell.name}: the bench gives {kit} no pairs to match ours")
+        lines += [f"Only states with each pair ({pairs}) at unlike levels are legal. The bench and the Liberty "
+                  f"tables move a pair together, and {kit} was driven the same way ({mapping}).", ""]
     lines.append(f"The figures were measured by `{command}` ({bench_path}). The pin capacitances are "
                  f"read from {' and '.join(str(path) for path in liberty_paths)}.")
     return "\n".join(lines) + "\n"

@@ -8,7 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from peral import cells
 from peral.cells import CELLS
+from peral.cells import input_states as legal_states
 from peral.expression import evaluate
 from peral.liberty import LibertyError, parse
 
@@ -31,8 +33,17 @@ class BenchError(Exception):
 
 # STATES
 
+def check_pairs(cell):
+    try:
+        cells.check_pairs(cell)
+    except cells.DescriptionError as error:
+        raise BenchError(str(error)) from None
+
+
 def input_states(cell):
-    return [dict(zip(cell.inputs, values)) for values in itertools.product((0, 1), repeat=len(cell.inputs))]
+    """Every input state of a logic cell, or only the legal ones of a cell with paired inputs."""
+    check_pairs(cell)
+    return legal_states(cell)
 
 
 def latch_states(cell):
@@ -60,6 +71,7 @@ def clock_gate_states(cell):
 
 
 def cell_states(cell):
+    check_pairs(cell)
     if cell.clock_gate:
         return clock_gate_states(cell)
     return latch_states(cell) if cell.latch else input_states(cell)

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from peral.cells import CELLS
+from peral.cells import CELLS, input_states
 from peral.simulation import LOADS, SLEWS
 from peral.sequential import CONSTRAINT_SLEWS
 
@@ -129,8 +129,9 @@ def cell_group(data, lef):
     cell = CELLS[data["cell"]]
     width, height = cell_size(lef)
     leakage = data["leakage"]
-    if len(leakage) != 2 ** len(cell.inputs):
-        raise LibertyError(f"{cell.name}: {len(leakage)} leakage states for {len(cell.inputs)} inputs")
+    if len(leakage) != len(input_states(cell)):
+        raise LibertyError(f"{cell.name}: {len(leakage)} leakage states, not the {len(input_states(cell))} "
+                           f"legal states of {len(cell.inputs)} inputs")
     mean = sum(state["power"] for state in leakage) / len(leakage)
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(width * height)};",
              f"    cell_leakage_power : {number(mean)};"]

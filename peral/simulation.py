@@ -84,13 +84,18 @@ def deck_header(cell, netlist, corner, title):
     ]
 
 
-def timing_deck(cell, ports, netlist, corner, arc, points):
-    """One deck for a whole table: the input rises, then falls, at every grid point."""
+def timing_deck(cell, ports, netlist, corner, arc, points, scale=1):
+    """One deck for a whole table: the input rises, then falls, at every grid point. scale widens
+    the time step."""
     vdd = CORNERS[corner]["vdd"]
     pin, output = arc["pin"], arc["output"]
     lines = deck_header(cell, netlist, corner, f"{pin} to {output}")
     lines += [".param ramp=0.1n t1=0.1n t2=1n t3=2n load=1f",
               f"vin {pin} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vsupply}} {{t2}} {{vsupply}} {{t2+ramp}} 0)"]
+    # the other line of a pair moves at the same time the other way
+    if arc.get("partner"):
+        lines.append(f"vpartner {arc['partner']} 0 pwl(0 {{vsupply}} {{t1}} {{vsupply}} {{t1+ramp}} 0 "
+                     f"{{t2}} 0 {{t2+ramp}} {{vsupply}})")
     for name, value in arc["side"].items():
         lines.append(f"vside_{name} {name} 0 {vdd if value else 0}")
     lines += [f"xcell {' '.join(ports)} {cell.name}", f"cload {output} 0 {{load}}", ".control",
@@ -111,7 +116,7 @@ def timing_deck(cell, ports, netlist, corner, arc, points):
             f"alterparam t3={t3:.6g}n",
             f"alterparam load={load * 1000:.6g}f",
             "reset",
-            f"tran {step(load):.6g}n {t3:.6g}n",
+            f"tran {step(load) * scale:.6g}n {t3:.6g}n",
         ]
         for edge, out_edge, begin, end in (("rise", first, t1, t2), ("fall", second, t2, t3)):
             low, high, middle = SLEW_LOW * vdd, SLEW_HIGH * vdd, DELAY_LEVEL * vdd
@@ -125,6 +130,8 @@ def timing_deck(cell, ports, netlist, corner, arc, points):
                 f"meas tran {tag}_static_{out_edge} avg i(vvdd) from={end - QUIET:.6g}n to={end:.6g}n",
                 f"meas tran {tag}_input_{edge} integ i(vin) from={begin:.6g}n to={end:.6g}n",
             ]
+            if arc.get("partner"):
+                lines.append(f"meas tran {tag}_partner_{edge} integ i(vpartner) from={begin:.6g}n to={end:.6g}n")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -182,12 +189,19 @@ def output_figures(values, tag, vdd, span, load, folder):
     return point
 
 
+GRID = tuple((i, j) for i in range(len(SLEWS)) for j in range(len(LOADS)))
+GRID_CORNERS = ((0, 0), (0, len(LOADS) - 1), (len(SLEWS) - 1, 0), (len(SLEWS) - 1, len(LOADS) - 1))
+
+
 def table_task(task):
-    cell_name, corner, netlist, arc, folder = task
+    """The arc's figures at the given grid points (default: the whole grid) and time step scale, in
+    the points' order."""
+    cell_name, corner, netlist, arc, folder, *rest = task
+    points = rest[0] if rest else GRID
+    scale = rest[1] if len(rest) > 1 else 1
     cell = CELLS[cell_name]
     ports = read_netlist(netlist, cell)
-    points = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
-    values = run(timing_deck(cell, ports, netlist, corner, arc, points), folder)
+    values = run(timing_deck(cell, ports, netlist, corner, arc, points, scale), folder)
     vdd = CORNERS[corner]["vdd"]
     table = []
     for index, (i, j) in enumerate(points):
@@ -198,5 +212,10 @@ def table_task(task):
         for edge in ("rise", "fall"):
             charge = -need(values, f"{tag}_input_{edge}", folder)
             point[f"charge_{edge}"] = charge * (1 if edge == "rise" else -1)
+            # the partner falls while the pin rises
+            if arc.get("partner"):
+                other = "fall" if edge == "rise" else "rise"
+                charge = -need(values, f"{tag}_partner_{edge}", folder)
+                point[f"partner_charge_{other}"] = charge * (1 if other == "rise" else -1)
         table.append(point)
-    return {"arc": arc, "table": table}
+    return {"arc": arc, "table": table, "points": [list(point) for point in points]}

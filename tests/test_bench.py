@@ -1,14 +1,16 @@
+import dataclasses
 import os
 import subprocess
 import sys
 from pathlib import Path
 from string import Template
 
+import numpy
 import pytest
 
-from peral import bench
+from peral import bench, expression
 from peral.bench import BenchError, arcs, measure, own_header
-from peral.cells import A22OI_1, CELLS, DLCLKP_1, DLHQ_1, INV_1
+from peral.cells import A22OI_1, A222OI_1, CELLS, CMP_1, DLCLKP_1, DLHQ_1, INV_1
 from peral.liberty import parse
 from peral.study.latch import interpolate
 
@@ -117,6 +119,155 @@ def test_power_runs_toggle_each_input_in_its_following_states():
     assert {pin for pin, _, _ in runs} == set(A22OI_1.inputs)
     gate = [side for pin, side, _ in bench.power_runs(DLHQ_1, 1.2) if pin == "GATE"]
     assert gate == [{"D": 0}, {"D": 1}]
+
+
+# PAIRED INPUTS
+
+KIT_COMPARE = bench.KIT_DESCRIPTIONS["cmp_1"]
+KIT_PINS = {"D": "A1", "SN": "A2", "DN": "B1", "S": "B2"}
+
+
+def complementary(first, second, vdd):
+    """Two PWL waveforms sum to vdd at every corner of either, and so everywhere between."""
+    times = sorted({time for time, _ in first} | {time for time, _ in second})
+    level = [numpy.interp(times, *zip(*points)) for points in (first, second)]
+    return numpy.allclose(level[0] + level[1], vdd, rtol=0, atol=1e-12)
+
+
+def cmp_deck(arc_delays, powers, leakages, monkeypatch, tmp_path):
+    decks = []
+
+    def canned_run(text, folder):
+        decks.append(text)
+        return canned(CMP_1, arc_delays, powers, leakages)
+
+    monkeypatch.setattr(bench, "run", canned_run)
+    figures, details = measure(CMP_1, "peral_cmp_1", EXTRACTED / "peral_cmp_1.spice", tmp_path / "h", 1.2, tmp_path)
+    return figures, details, decks[0]
+
+
+def test_compare_cell_moves_each_true_line_in_its_legal_states():
+    assert arcs(CMP_1) == [("D", {"S": 0, "SN": 1}), ("D", {"S": 1, "SN": 0}),
+                           ("S", {"D": 0, "DN": 1}), ("S", {"D": 1, "DN": 0})]
+    assert bench.toggled(CMP_1) == arcs(CMP_1)
+
+
+def test_kit_compare_cell_is_driven_as_ours():
+    found = arcs(KIT_COMPARE)
+    assert found == [("A1", {"A2": 0, "B2": 1}), ("A1", {"A2": 1, "B2": 0}),
+                     ("B2", {"A1": 0, "B1": 1}), ("B2", {"A1": 1, "B1": 0})]
+    translated = {(KIT_PINS[pin], tuple(sorted((KIT_PINS[name], level) for name, level in side.items())))
+                  for pin, side in arcs(CMP_1)}
+    assert translated == {(pin, tuple(sorted(side.items()))) for pin, side in found}
+    ours, kit = (expression.parse(next(iter(cell.function.values()))) for cell in (CMP_1, KIT_COMPARE))
+    for state, _ in bench.leakage_states(CMP_1):
+        translated = {KIT_PINS[name]: level for name, level in state.items()}
+        assert expression.evaluate(ours, state) == expression.evaluate(kit, translated)
+
+
+def test_three_word_mux_and_its_kit_cell_arcs():
+    found = arcs(A222OI_1)
+    assert len(found) == 54
+    assert all(sum(1 for pin, _ in found if pin == name) == 9 for name in A222OI_1.inputs)
+    kit = arcs(bench.KIT_DESCRIPTIONS["a222oi_1"])
+    assert len(kit) == 21
+    assert sum(1 for pin, _ in kit if pin == "C1") == 9
+    assert len(bench.leakage_states(A222OI_1)) == 64
+
+
+def test_compare_cell_leaks_in_its_four_legal_states():
+    for cell in (CMP_1, KIT_COMPARE):
+        found = [state for state, _ in bench.leakage_states(cell)]
+        assert len(found) == 4
+        assert all(state[true] != state[complement] for state in found for true, complement in cell.pairs)
+
+
+@pytest.mark.parametrize("cell", [CMP_1, KIT_COMPARE], ids=["ours", "kit"])
+def test_a_pair_moves_on_complementary_ramps(cell):
+    runs = [bench.arc_run(cell, pin, side, 1.2)[0] for pin, side in arcs(cell)]
+    runs += [waves for _, _, waves in bench.power_runs(cell, 1.2)]
+    assert len(runs) == 8
+    for waves in runs:
+        for true, complement in cell.pairs:
+            assert complementary(waves[true], waves[complement], 1.2), (true, complement)
+    moved = [pin for waves in runs for pin in cell.inputs if len(waves[pin]) > 1]
+    assert sorted(moved) == sorted(4 * [pin for pair in cell.pairs for pin in pair])
+
+
+def test_one_rail_alone_is_not_complementary():
+    true = [(0.0, 0.0), (0.2, 0.0), (0.2 + bench.ramp(), 1.2)]
+    assert complementary(true, bench.complement(true, 1.2), 1.2)
+    assert not complementary(true, [(0.0, 1.2)], 1.2)
+    assert not complementary(true, [(0.0, 1.2), (0.201, 1.2), (0.201 + bench.ramp(), 0.0)], 1.2)
+
+
+def test_compare_deck_triggers_on_the_true_line(monkeypatch, tmp_path):
+    # With S high the output follows D, and with D high it follows S, so the rise of the true line
+    # times the rise of Y there.
+    figures, details, text = cmp_deck([(60.0, 50.0), (70.0, 55.0), (65.0, 52.0), (58.0, 51.0)],
+                                      [2.0, 2.5, 2.25, 2.1], [90.0, 110.0, 100.0, 120.0], monkeypatch, tmp_path)
+    assert "meas tran b0_delay_fall trig v(D) val=0.6 rise=1 targ v(Y) val=0.6 fall=1" in text
+    assert "meas tran b1_delay_rise trig v(D) val=0.6 rise=1 targ v(Y) val=0.6 rise=1" in text
+    assert "meas tran b2_delay_fall trig v(S) val=0.6 rise=1 targ v(Y) val=0.6 fall=1" in text
+    assert "meas tran b3_delay_rise trig v(S) val=0.6 rise=1 targ v(Y) val=0.6 rise=1" in text
+    assert "trig v(DN)" not in text and "trig v(SN)" not in text
+    assert figures["tpd_ps"] == pytest.approx(70.0)
+    assert figures["power_uw"] == pytest.approx(2.5)
+    assert figures["leakage_pw"] == pytest.approx(105.0)
+    assert [pin for pin, _, _ in details["powers"]] == ["D", "D", "S", "S"]
+
+
+@pytest.mark.parametrize("pairs", [(("D", "DX"), ("S", "SN")), (("D",), ("S", "SN")), ("D", "DN"),
+                                   (("D", "D"), ("S", "SN")), (("D", "DN"), ("DN", "S"))],
+                         ids=["pin the cell lacks", "one pin", "not nested", "same pin twice", "pin in two pairs"])
+def test_garbled_pair_stops_the_bench(pairs):
+    cell = dataclasses.replace(CMP_1, pairs=pairs)
+    with pytest.raises(BenchError, match="pair"):
+        arcs(cell)
+    with pytest.raises(BenchError, match="pair"):
+        bench.leakage_states(cell)
+
+
+def test_latch_with_a_pair_stops_the_bench():
+    with pytest.raises(BenchError, match="only a logic cell of one output can have paired inputs"):
+        arcs(dataclasses.replace(DLHQ_1, pairs=(("D", "GATE"),)))
+
+
+def test_illegal_leakage_state_is_refused(tmp_path):
+    with pytest.raises(BenchError, match="is not a leakage state of the cell"):
+        bench.leakage(CMP_1, "peral_cmp_1", EXTRACTED / "peral_cmp_1.spice", tmp_path / "h", 1.2, tmp_path,
+                      [({"D": 1, "DN": 1, "S": 0, "SN": 1}, None)])
+
+
+def described(cell, name, netlist, header, vdd, folder):
+    """A stand-in for measure that only connects the description and lists its arcs."""
+    bench.checked_ports(cell, netlist, name)
+    return {"tpd_ps": 10.0 * len(arcs(cell)), "power_uw": 1.0, "leakage_pw": 1.0}, {}
+
+
+def test_compare_bench_drives_the_kit_by_its_own_description(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "measure", described)
+    figures = bench.compare("cmp_1", "tt", tmp_path / "h", EXTRACTED / "peral_cmp_1.spice",
+                            EXTRACTED / "sg13g2_a22oi_1.spice", tmp_path)
+    assert figures["tpd_ps"] == figures["kit_tpd_ps"] == 40.0
+    figures = bench.compare("a22oi_1", "tt", tmp_path / "h", EXTRACTED / "peral_a22oi_1.spice",
+                            EXTRACTED / "sg13g2_a22oi_1.spice", tmp_path)
+    assert figures["kit_tpd_ps"] == 120.0
+
+
+def test_kit_without_its_pairs_stops_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "measure", described)
+    unpaired = dataclasses.replace(KIT_COMPARE, pairs=())
+    monkeypatch.setitem(bench.KIT_DESCRIPTIONS, "cmp_1", unpaired)
+    with pytest.raises(BenchError, match="has 0 input pairs and peral_cmp_1 2"):
+        bench.compare("cmp_1", "tt", tmp_path / "h", EXTRACTED / "peral_cmp_1.spice",
+                      EXTRACTED / "sg13g2_a22oi_1.spice", tmp_path)
+
+    # with no description the kit cell would be connected by our pin names
+    monkeypatch.delitem(bench.KIT_DESCRIPTIONS, "cmp_1")
+    with pytest.raises(BenchError, match="are not the pins Y D DN S SN VDD VSS"):
+        bench.compare("cmp_1", "tt", tmp_path / "h", EXTRACTED / "peral_cmp_1.spice",
+                      EXTRACTED / "sg13g2_a22oi_1.spice", tmp_path)
 
 
 # PICKING THE WORST

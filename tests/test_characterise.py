@@ -11,8 +11,9 @@ import pytest
 
 from peral import characterise, leakage_bench, simulation, tie_bench
 from peral.bench import own_header
-from peral.cells import A22OI_1, CELLS, INV_1, NMOS, PMOS, TIEHL, network
-from peral.characterise import CharacteriseError, arcs, leakage_deck, read_netlist, run, slowest, table_task
+from peral.cells import A22OI_1, A222OI_1, CELLS, CMP_1, INV_1, NMOS, PMOS, TIEHL, input_states, legal, network
+from peral.characterise import (CharacteriseError, arcs, chosen, kept_tables, leakage_deck, mirrored, read_netlist,
+                                 run, slowest, table_task)
 from peral.liberty import parse
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -104,12 +105,10 @@ def test_extracted_netlists_read():
 
 @pytest.mark.parametrize("side", [{"A2": 0, "B1": 0, "B2": 0}, {"A2": 1, "B1": 1, "B2": 1}],
                          ids=["output held high", "output held low"])
-def test_unsensitized_arc_raises(side, monkeypatch, tmp_path):
-    # table_task reads the grid from the module, so one point keeps the run short.
-    monkeypatch.setattr(simulation, "SLEWS", (0.0966,))
-    monkeypatch.setattr(simulation, "LOADS", (0.0234,))
+def test_unsensitized_arc_raises(side, tmp_path):
+    # one point (96.6 ps, 23.4 fF) keeps the run short
     arc = {"pin": "A1", "output": "Y", "side": side, "inverting": True}
-    task = (A22OI_1.name, "tt", str(EXTRACTED / "peral_a22oi_1.spice"), arc, str(tmp_path / "arc"))
+    task = (A22OI_1.name, "tt", str(EXTRACTED / "peral_a22oi_1.spice"), arc, str(tmp_path / "arc"), [(1, 1)])
     with pytest.raises(CharacteriseError, match="measurement failed"):
         table_task(task)
 
@@ -202,6 +201,140 @@ def test_inverter_arc():
     assert arcs(INV_1) == [{"pin": "A", "output": "Y", "side": {}, "inverting": True}]
 
 
+def test_a222oi_has_nine_side_states_a_pin():
+    found = arcs(A222OI_1)
+    assert len(found) == 54
+    for pin in A222OI_1.inputs:
+        sides = [arc["side"] for arc in found if arc["pin"] == pin]
+        assert len(sides) == 9
+        # the pin's own partner in its AND term is always high
+        term = {"A1": "A2", "A2": "A1", "B1": "B2", "B2": "B1", "C1": "C2", "C2": "C1"}[pin]
+        assert all(side[term] == 1 for side in sides)
+    assert all(arc["inverting"] for arc in found)
+
+
+def test_compare_arcs_move_each_pair_together():
+    found = arcs(CMP_1)
+    assert len(found) == 8
+    for arc in found:
+        assert arc["partner"] == {"D": "DN", "DN": "D", "S": "SN", "SN": "S"}[arc["pin"]]
+        assert arc["partner"] not in arc["side"] and arc["pin"] not in arc["side"]
+        assert arc["side"] in input_states(CMP_1, list(arc["side"]))
+        assert len(set(arc["side"].values())) == 2
+    # with the search bit high, Y follows D, so each pin is inverting in one state and not in the other
+    assert {"pin": "D", "output": "Y", "side": {"S": 1, "SN": 0}, "inverting": False, "partner": "DN"} in found
+    assert {"pin": "D", "output": "Y", "side": {"S": 0, "SN": 1}, "inverting": True, "partner": "DN"} in found
+
+
+def test_compare_leakage_deck_holds_only_legal_states(tmp_path):
+    text = leakage_deck(CMP_1, ["Y", "D", "DN", "S", "SN", "VDD", "VSS"], tmp_path / "cell.spice", "tt")
+    assert text.count("\nop\n") == 4
+    assert legal(CMP_1) == "(D ^ DN) & (S ^ SN)"
+    assert legal(CMP_1) in (ROOT / "signoff" / "peral.toml").read_text()
+
+
+def test_ranking_runs_take_a_wider_step(tmp_path):
+    arc = arcs(A222OI_1)[0]
+    ports = ["Y", "A1", "A2", "B1", "B2", "C1", "C2", "VDD", "VSS"]
+    plain = simulation.timing_deck(A222OI_1, ports, tmp_path / "cell.spice", "tt", arc, [(0, 0)])
+    wide = simulation.timing_deck(A222OI_1, ports, tmp_path / "cell.spice", "tt", arc, [(0, 0)], 4)
+    step = simulation.step(simulation.LOADS[0])
+    assert f"tran {step:.6g}n " in plain and f"tran {4 * step:.6g}n " in wide
+
+
+def test_pair_moves_the_other_way_in_the_timing_deck(tmp_path):
+    arc = arcs(CMP_1)[0]
+    text = simulation.timing_deck(CMP_1, ["Y", "D", "DN", "S", "SN", "VDD", "VSS"], tmp_path / "cell.spice", "tt",
+                                  arc, [(0, 0)])
+    rising, = [line for line in text.splitlines() if line.startswith("vin ")]
+    falling, = [line for line in text.splitlines() if line.startswith("vpartner ")]
+    assert rising.startswith("vin D 0 pwl(0 0 {t1} 0 {t1+ramp} {vsupply}")
+    assert falling.startswith("vpartner DN 0 pwl(0 {vsupply} {t1} {vsupply} {t1+ramp} 0")
+    assert "vside_DN" not in text and "vside_D " not in text
+
+
+def test_complement_line_reads_its_partner_run():
+    arc = {"pin": "D", "output": "Y", "side": {"S": 1, "SN": 0}, "inverting": False, "partner": "DN"}
+    point = {"delay_rise": 1.0, "delay_fall": 2.0, "charge_rise": 3.0, "charge_fall": 4.0,
+             "partner_charge_rise": 5.0, "partner_charge_fall": 6.0}
+    result = mirrored({"arc": arc, "table": [point], "points": [[0, 0]]})
+    assert result["arc"] == {"pin": "DN", "output": "Y", "side": {"S": 1, "SN": 0}, "inverting": True, "partner": "D"}
+    assert result["table"] == [{"delay_rise": 1.0, "delay_fall": 2.0, "charge_rise": 5.0, "charge_fall": 6.0}]
+    del point["partner_charge_fall"]
+    with pytest.raises(CharacteriseError):
+        mirrored({"arc": arc, "table": [point], "points": [[0, 0]]})
+
+
+def test_partner_charge_is_read_for_its_own_edges(tmp_path, monkeypatch):
+    # window 1: D rises and DN falls; window 2 the other way
+    arc = arcs(CMP_1)[0]
+    values = {}
+    for index in range(len(simulation.GRID)):
+        for edge in ("rise", "fall"):
+            for figure in ("delay", "slew"):
+                values[f"r{index}_{figure}_{edge}"] = 1e-10
+            values.update({f"r{index}_supply_{edge}": 0.0, f"r{index}_static_{edge}": 0.0})
+        values.update({f"r{index}_input_rise": -1e-15, f"r{index}_input_fall": 2e-15,
+                       f"r{index}_partner_rise": 3e-15, f"r{index}_partner_fall": -4e-15})
+    monkeypatch.setattr(simulation, "run", lambda deck, folder: values)
+    monkeypatch.setattr(simulation, "read_netlist", lambda netlist, cell: ["Y", "D", "DN", "S", "SN", "VDD", "VSS"])
+    point = table_task(("peral_cmp_1", "tt", "cell.spice", arc, str(tmp_path)))["table"][0]
+    assert point["charge_rise"] == pytest.approx(1e-15) and point["charge_fall"] == pytest.approx(2e-15)
+    assert point["partner_charge_fall"] == pytest.approx(3e-15) and point["partner_charge_rise"] == pytest.approx(4e-15)
+
+
+# SIDE STATES OF A WIDE CELL
+
+def corner_run(pin, delays):
+    """A state's run at the grid corners: (rise, fall) delay at each."""
+    return {"arc": {"pin": pin}, "table": [{"delay_rise": rise, "delay_fall": fall} for rise, fall in delays]}
+
+
+def test_chosen_keeps_the_slowest_at_each_corner_and_edge():
+    # state 0 is slowest rising at the first corner, state 2 falling at the last, state 1 nowhere
+    runs = [corner_run("A1", [(5, 1), (3, 1)]), corner_run("A1", [(4, 2), (2, 2)]), corner_run("A1", [(1, 3), (1, 4)])]
+    assert chosen(runs) == [0, 2]
+    assert chosen(runs[::-1]) == [0, 2]
+
+
+def test_chosen_corner_and_edge_winners_in_both_orders():
+    # rise: the first state wins at one corner and the second at the other; fall: the second everywhere
+    first = corner_run("A1", [(2, 1), (1, 1)])
+    second = corner_run("A1", [(1, 2), (2, 2)])
+    assert chosen([first, second]) == [0, 1]
+    assert chosen([second, first]) == [0, 1]
+    # and one state slowest at both corners for both edges leaves one table
+    slow = corner_run("A1", [(3, 3), (3, 3)])
+    assert chosen([first, slow, second]) == [1]
+    assert chosen([slow, first, second]) == [0]
+
+
+def test_chosen_fails_without_runs_or_with_uneven_ones():
+    with pytest.raises(CharacteriseError):
+        chosen([])
+    with pytest.raises(CharacteriseError):
+        chosen([corner_run("A1", [(1, 1)]), corner_run("A1", [(1, 1), (2, 2)])])
+    with pytest.raises(CharacteriseError):
+        chosen([corner_run("A1", [])])
+
+
+def test_kept_tables_number_each_state_as_its_arc(tmp_path):
+    found = {}
+    for number, arc in enumerate(arcs(A222OI_1)):
+        # state 4 of each pin slowest rising, state 7 slowest falling, everywhere
+        rank = number % 9
+        found[f"corners{number}"] = {"arc": arc, "table": [{"delay_rise": 1 + (rank == 4), "delay_fall": 1 + (rank == 7)}
+                                                            for _ in simulation.GRID_CORNERS]}
+    tasks = kept_tables(A222OI_1, "tt", "cell.spice", tmp_path, found)
+    assert [key for _, _, key, _, _ in tasks] == [f"arc{pin * 9 + rank}" for pin in range(6) for rank in (4, 7)]
+    # whole tables at the table step
+    assert all(len(argument) == 5 for *_, argument in tasks)
+    del found["corners0"]
+    with pytest.raises(CharacteriseError):
+        kept_tables(A222OI_1, "tt", "cell.spice", tmp_path, {key: value for key, value in found.items()
+                                                              if value["arc"]["pin"] != "A1"})
+
+
 # ONE-POINT COMPARISONS
 
 def test_inverter_pin_capacitance_by_hand():
@@ -228,6 +361,29 @@ def test_inverter_pin_capacitance_by_hand():
     pin = characterised(INV_1.name)["pins"]["A"]
     for figure in ("rise_capacitance", "fall_capacitance"):
         assert pin[figure] * 1000 == pytest.approx(hand, rel=0.35)
+
+
+def test_a222oi_liberty_holds_the_slowest_of_all_nine_states(tmp_path):
+    # Every side state of A1 tabulated at slow slew and light load (1.263 ns, 1 fF), a point where
+    # no corner run was made: the Liberty, built from the states chosen at the corners, must hold
+    # the slowest of all nine.
+    i, j = 5, 0
+    cell = liberty_cell(parse(LIBERTY_TT.read_text()), A222OI_1.name)
+    delays = {"rise": [], "fall": []}
+    for number, arc in enumerate(arc for arc in arcs(A222OI_1) if arc["pin"] == "A1"):
+        point, = table_task((A222OI_1.name, "tt", str(EXTRACTED / f"{A222OI_1.name}.spice"), arc,
+                             str(tmp_path / f"state{number}"), [(i, j)]))["table"]
+        for edge in delays:
+            delays[edge].append(point[f"delay_{edge}"])
+    assert len(delays["rise"]) == 9
+
+    # the states spread far wider than the tolerance, and the slowest differs between the edges
+    for edge in ("rise", "fall"):
+        *_, rows = timing_table(cell, "A1", f"cell_{edge}")
+        slowest_delay = max(delays[edge])
+        assert rows[i][j] == pytest.approx(slowest_delay, rel=0.01), edge
+        assert slowest_delay - min(delays[edge]) > 0.05 * slowest_delay
+    assert (max(range(9), key=delays["rise"].__getitem__) != max(range(9), key=delays["fall"].__getitem__))
 
 
 def test_inverter_delay_by_own_transient(tmp_path):
@@ -364,7 +520,7 @@ def test_bench_passes_on_the_liberty(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
     # one line a leakage state of each logic cell, six each for the latch and the clock gate, and the summary
-    states = sum(2 ** len(cell.inputs) for cell in CELLS.values() if cell.function)
+    states = sum(len(input_states(cell)) for cell in CELLS.values() if cell.function)
     assert len(lines) == states + 6 + 6 + 1
     assert lines[-1].startswith("worst difference")
 

@@ -46,3 +46,17 @@ def test_one_finger_apart_is_not_the_same_cell():
 def test_missing_kit_netlist_fails(tmp_path):
     with pytest.raises(drivers.DriverError, match="extract-kit"):
         drivers.study(tmp_path, extracted=tmp_path)
+
+
+def test_wide_gate_delay_limit_is_its_own_row():
+    limits = drivers.CELL_LIMITS["peral_a222oi_1"]
+    label, by_corner = row("a", 1.5, 0.5)
+    assert drivers.choose([(label, by_corner)], limits) == "a"
+    assert drivers.choose([(label, by_corner)]) is None
+    by_corner["ss"]["tpd"] = 1.5001
+    assert drivers.choose([(label, by_corner)], limits) is None
+
+
+def test_kit_cell_is_benched_with_its_own_pins():
+    assert drivers.kit_description("peral_a222oi_1").inputs == ("A1", "A2", "B1", "B2", "C1")
+    assert drivers.kit_description("peral_inv_4") is cells.INV_4

@@ -1,4 +1,5 @@
 import dataclasses
+import re
 import tomllib
 from pathlib import Path
 
@@ -7,13 +8,15 @@ import pytest
 
 from peral import build, cells, layout, route
 from peral import template as t
-from peral.cells import A22OI_1, DLHQ_1, INV_1, Cell, Column, DescriptionError, Device, Network, Stage
+from peral.cells import A22OI_1, A222OI_1, DLHQ_1, INV_1, Cell, Column, DescriptionError, Device, Network, Stage
+from peral.euler_check import fewest_breaks
 from peral.expression import names
 from peral.template_check import check
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "builder_functions.toml").read_text())
 STAGES = tomllib.loads((Path(__file__).parent / "cases" / "builder_stages.toml").read_text())
 MODELS = {"nmos": cells.NMOS, "pmos": cells.PMOS}
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def gate_lines(drawing):
@@ -49,6 +52,27 @@ def test_read_mux_shares_one_strip():
     assert len(gate_lines(drawing)) == 4
     # one Activ rectangle per device
     assert len(drawing.boxes["Activ"]) == 2 + 8
+
+
+def markdown_rows(path, first):
+    """Cells of the table rows of a committed document whose first cell is first."""
+    return [[cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+            for line in (ROOT / path).read_text().splitlines() if line.startswith(f"| {first} |")]
+
+
+def test_wide_read_mux_takes_the_least_breaks_of_the_brute_force():
+    drawing = layout.build_drawing(A222OI_1)
+    assert drawing.report["breaks"] == [4]
+    assert len(drawing.report["breaks"]) == fewest_breaks(A222OI_1.function["Y"])
+
+    # the committed layout report and study say the same
+    (row,) = markdown_rows("doc/layout.md", A222OI_1.name)
+    assert row[2:4] == [" ".join(drawing.report["order"]), "before column 5"]
+    study = markdown_rows("doc/euler_study.md", "aoi222")
+    assert len(study) == 2
+    for _, _, _, order, breaks, brute in study:
+        assert (breaks, brute) == ("1", "1")
+        assert order.replace("\\| ", "").split() == drawing.report["order"]
 
 
 def test_internal_series_nets_get_no_contact():

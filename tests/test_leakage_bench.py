@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 from string import Template
@@ -5,7 +6,7 @@ from string import Template
 import pytest
 
 from peral import leakage_bench
-from peral.cells import A22OI_1, DLCLKP_1, DLHQ_1, Cell
+from peral.cells import A22OI_1, A222OI_1, CMP_1, DLCLKP_1, DLHQ_1, Cell
 from peral.leakage_bench import BenchError, bench, cell_states, compare, deck, label, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -304,3 +305,49 @@ def test_clock_gate_swapped_storage_fails(tmp_path):
 def test_garbled_clock_gate_fails(cell, tmp_path):
     with pytest.raises(BenchError, match="a clock gate needs|no storage node nonode"):
         simulate(cell, GATE_NETLIST, "tt", tmp_path)
+
+
+# PAIRED INPUTS
+
+COMPARE_NETLIST = EXTRACTED / "peral_cmp_1.spice"
+COMPARE_FOUR = ["!D&DN&!S&SN", "!D&DN&S&!SN", "D&!DN&!S&SN", "D&!DN&S&!SN"]
+
+
+def test_compare_cell_has_its_four_legal_states():
+    assert [label(state) for state in cell_states(CMP_1)] == COMPARE_FOUR
+    text = deck(CMP_1, ["Y", "D", "DN", "S", "SN", "VDD", "VSS"], COMPARE_NETLIST, "tt", cell_states(CMP_1))
+    assert [line for line in text.splitlines() if line.startswith("* state")] == [f"* state {when}"
+                                                                                 for when in COMPARE_FOUR]
+
+
+def test_three_word_mux_has_every_state():
+    found = cell_states(A222OI_1)
+    assert len(found) == 64 and len({label(state) for state in found}) == 64
+
+
+def test_compare_cell_leaks_as_its_liberty_says(monkeypatch, tmp_path):
+    results = simulate(CMP_1, COMPARE_NETLIST, "tt", tmp_path / "run")
+    assert [label(state) for state, _ in results] == COMPARE_FOUR
+    for state, power in results:
+        print(f"tt {label(state)}: {power * 1e12:.4f} pW")
+        assert power > 0
+    entries = [(label(state), power) for state, power in results]
+    rows, failed = compare(CMP_1, results, entries)
+    assert not failed and len(rows) == 4
+
+    # an illegal state in the Liberty is no state of the cell
+    rows, failed = compare(CMP_1, results, entries + [("D&DN&!S&SN", 1e-10)])
+    assert failed and ("D&DN&!S&SN", None, 1e-10, math.inf) in rows
+
+
+@pytest.mark.parametrize("pairs", [(("D", "DX"), ("S", "SN")), (("D",), ("S", "SN")), ("D", "DN"),
+                                   (("D", "D"), ("S", "SN")), (("D", "DN"), ("DN", "S"))],
+                         ids=["pin the cell lacks", "one pin", "not nested", "same pin twice", "pin in two pairs"])
+def test_garbled_pair_fails(pairs, tmp_path):
+    with pytest.raises(BenchError, match="are not distinct pairs of its inputs"):
+        simulate(dataclasses.replace(CMP_1, pairs=pairs), COMPARE_NETLIST, "tt", tmp_path)
+
+
+def test_latch_with_a_pair_fails():
+    with pytest.raises(BenchError, match="only a logic cell of one output can have paired inputs"):
+        cell_states(dataclasses.replace(DLHQ_1, pairs=(("D", "GATE"),)))

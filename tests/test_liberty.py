@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from peral import liberty, verilog
-from peral.cells import A22OI_1, CELLS, DLCLKP_1, INV_1, TIEHL
+from peral.cells import A22OI_1, CELLS, DLCLKP_1, INV_1, TIEHL, input_states
 from peral.liberty import LibertyError, parse
 from peral.sequential import CONSTRAINT_SLEWS
 from peral.verilog import POINT, VerilogError
@@ -99,9 +99,11 @@ def test_written_liberty_parses(written):
     assert sorted(group["args"][0] for group in subgroups(written, "cell")) == sorted(NAMES)
     for name in NAMES:
         cell = liberty_cell(written, name)
-        assert len(subgroups(cell, "leakage_power")) == 2 ** len(CELLS[name].inputs)
-        # every logic cell is an inverting gate but the buffer
-        sense = "positive_unate" if CELLS[name].function == {"X": "A"} else "negative_unate"
+        assert len(subgroups(cell, "leakage_power")) == len(input_states(CELLS[name]))
+        # every logic cell is an inverting gate but the buffer, and the compare cell's pairs, moved
+        # together, raise Y in one side state and lower it in the other
+        sense = ("positive_unate" if CELLS[name].function == {"X": "A"}
+                 else "non_unate" if CELLS[name].pairs else "negative_unate")
         for pin in CELLS[name].inputs:
             assert timing(cell, pin)["attributes"]["timing_sense"] == sense
 
@@ -496,7 +498,7 @@ def test_clock_gate_data_without_pin_names_raises():
     with pytest.raises(LibertyError, match="no clock_gate in the characterisation"):
         liberty.clock_gate_group(data, LEF / f"{GATE}.lef")
     # library() reads data without the names as a logic cell's, and refuses it for its six states
-    with pytest.raises(LibertyError, match="6 leakage states for 2 inputs"):
+    with pytest.raises(LibertyError, match="6 leakage states, not the 4 legal states of 2 inputs"):
         clock_gate_liberty(data)
 
 

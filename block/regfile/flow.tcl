@@ -5,7 +5,7 @@ set out build/block
 # DESIGN
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef build/lef/peral_site.lef
-foreach cell {peral_inv_1 peral_a22oi_1 peral_dlhq_1 peral_tap peral_fill_1 peral_inv_4 peral_buf_4 peral_tiehl peral_dlclkp_1} {
+foreach cell {peral_inv_1 peral_a22oi_1 peral_dlhq_1 peral_tap peral_fill_1 peral_inv_4 peral_buf_4 peral_tiehl peral_dlclkp_1 peral_a222oi_1 peral_cmp_1} {
   read_lef build/lef/$cell.lef
 }
 read_liberty build/lib/peral_tt.lib

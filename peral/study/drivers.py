@@ -6,7 +6,7 @@ from collections import namedtuple
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from peral import cells
+from peral import bench, cells
 from peral.study.sizing import CORNERS, SizingError, bench_one, draw
 
 COMMAND = ".venv/bin/python -m peral.study.drivers"
@@ -32,6 +32,12 @@ def inverter(fingers, nmos, pmos):
                                          fingers=fingers, nmos_width=nmos, pmos_width=pmos))
 
 
+def gate(nmos, pmos):
+    return Candidate(f"a222oi_{nmos:g}_{pmos:g}",
+                     dataclasses.replace(cells.A222OI_1, name=f"sizing_a222oi_{nmos:g}_{pmos:g}".replace(".", "p"),
+                                         nmos_width=nmos, pmos_width=pmos))
+
+
 def buffer(first, fingers, last):
     label = f"buf_{first[0]:g}_{first[1]:g}_{fingers}x{last[0]:g}_{last[1]:g}"
     return Candidate(label, cells.buffer(f"sizing_{label}".replace(".", "p"), first, last, fingers))
@@ -44,7 +50,18 @@ DRIVERS = {
     "peral_buf_4": ("sg13g2_buf_4", (buffer((0.30, 0.45), 4, (0.50, 0.75)), buffer((0.60, 0.90), 3, (0.50, 0.75)),
                                      buffer((0.74, 1.12), 3, (0.50, 0.75)), buffer((0.74, 1.12), 4, (0.40, 0.60)),
                                      buffer((0.40, 0.60), 4, (0.60, 0.90)))),
+    "peral_a222oi_1": ("sg13g2_a221oi_1", (gate(0.62, 0.94), gate(0.62, 0.82), gate(0.62, 0.76), gate(0.52, 0.82),
+                                           gate(0.52, 0.76), gate(0.52, 0.72))),
 }
+CELL_LIMITS = {"peral_a222oi_1": dict(LIMITS, tpd=1.5)}
+
+
+def kit_description(name):
+    """The bench's description of the kit cell that a cell is set beside."""
+    for bench_name, (ours, _) in bench.BENCHES.items():
+        if ours == name and bench_name in bench.KIT_DESCRIPTIONS:
+            return bench.KIT_DESCRIPTIONS[bench_name]
+    return cells.CELLS[name]
 
 
 # CHOICE
@@ -88,7 +105,7 @@ def study(folder=FOLDER, extracted=EXTRACTED, workers=WORKERS):
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for name, (kit, listed) in DRIVERS.items():
             for corner in CORNERS:
-                jobs[(kit, corner)] = pool.submit(bench_one, cells.CELLS[name], Path(extracted) / f"{kit}.spice",
+                jobs[(kit, corner)] = pool.submit(bench_one, kit_description(name), Path(extracted) / f"{kit}.spice",
                                                   corner, folder / "runs" / kit / corner, kit)
                 for candidate in listed:
                     netlist = folder / "extracted" / f"{candidate.cell.name}.spice"
@@ -98,17 +115,19 @@ def study(folder=FOLDER, extracted=EXTRACTED, workers=WORKERS):
 
 
 def document(results):
-    lines = ["# Driver sizing", "",
-             "peral_inv_4 and peral_buf_4 are sized against sg13g2_inv_4 and sg13g2_buf_4 on the bench that "
-             "signoff runs for them (50 ps input ramp, 10 fF, power at 100 MHz, leakage as the mean over the "
-             "input states). Each candidate is drawn by the builder with its devices as parallel fingers, "
-             "extracted by `signoff extract` and run at tt and ss. A cell is the least leaky candidate at ss "
-             "among those within every locked row at both corners (delay at most 1.25, power at most 1.2 and "
-             f"leakage at most 1.0 of the kit cell's). Made by `{COMMAND}`, with its runs in {FOLDER}/.", ""]
+    lines = ["# Driver and wide-gate sizing", "",
+             "peral_inv_4, peral_buf_4 and peral_a222oi_1 are sized against sg13g2_inv_4, sg13g2_buf_4 and "
+             "sg13g2_a221oi_1 on the bench that signoff runs for them (50 ps input ramp, 10 fF, power at 100 MHz, "
+             "leakage as the mean over the input states). Each candidate is drawn by the builder, with a driver's "
+             "devices as parallel fingers, extracted by `signoff extract` and run at tt and ss. A cell is the least "
+             "leaky candidate at ss among those within every locked row at both corners (delay at most 1.25 of the "
+             "kit cell's for the drivers and 1.5 for peral_a222oi_1, power at most 1.2 and leakage at most 1.0). "
+             f"Made by `{COMMAND}`, with its runs in {FOLDER}/.", ""]
     failures = []
     for name, (kit, listed) in DRIVERS.items():
         lines += [f"## {name}", "",
-                  "Widths are a finger's, in um. Delay and edges in ps, power in uW and leakage in pW.", "",
+                  "Widths are a finger's (NMOS, then PMOS), in um. Delay and edges in ps, power in uW and leakage "
+                  "in pW.", "",
                   "| candidate | corner | tpd | tr | tf | power | leakage | tpd ratio | power ratio | leakage ratio |",
                   "|---|---|---|---|---|---|---|---|---|---|"]
         rows = []
@@ -125,7 +144,7 @@ def document(results):
             theirs = results[(kit, corner)]
             lines.append(f"| {kit} | {corner} | {theirs['tpd_ps']:.1f} | {theirs['tr_ps']:.1f} | {theirs['tf_ps']:.1f} "
                          f"| {theirs['power_uw']:.3f} | {theirs['leakage_pw']:.4g} | 1 | 1 | 1 |")
-        chosen = choose(rows)
+        chosen = choose(rows, CELL_LIMITS.get(name, LIMITS))
         lines.append("")
         if chosen is None:
             lines += ["No candidate keeps every row.", ""]

@@ -19,8 +19,10 @@ The template is described in doc/template.md, and the review of the plan in doc/
 | peral_tiehl | HI = 1, LO = 0 | 4 | 9.6768 | sg13g2_tiehi and sg13g2_tielo (7.2576 each) |
 | peral_fill_1 | filler, no device | 1 | 2.4192 | sg13g2_fill_1 (1.8144) |
 | peral_dlclkp_1 | GCLK = CLK & GATE, with GATE latched while CLK is low | 18 | 43.5456 | sg13g2_lgcp_1 (27.216) |
+| peral_a222oi_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2) | 9 | 21.7728 | sg13g2_a221oi_1 (14.5152) |
+| peral_cmp_1 | Y = !(D&SN \| DN&S), legal only with D ^ DN and S ^ SN | 6 | 14.5152 | sg13g2_a22oi_1 (10.8864) |
 
-What the request asks for and is not built yet is listed in signoff/pending. peral_dlhq_1's topology and sizes come from doc/leakage_study.md, which draws, extracts and benches latch candidates against sg13g2_dlhq_1 and fails if the latch in `peral/cells.py` is not the one it chooses. The latch has one GATE inverter and a storage loop of 0.15 um devices, whose diffusion widens to 0.30 um only where a contact lands (doc/template.md). Its Liberty carries setup, hold and pulse width as well as its delays, and doc/latch_timing.md compares these with sg13g2_dlhq_1's Liberty. peral_dlclkp_1, the word-line clock gate, holds its enable in a latch of the same form that is transparent while CLK is low, and makes GCLK with a NAND and an inverter. Its Liberty cell is a `clock_gating_integrated_cell` with a statetable, so OpenSTA times GATE against the rising edge of CLK from the cell's own setup and hold.
+What the request asks for and is not built yet is listed in signoff/pending. peral_dlhq_1's topology and sizes come from doc/leakage_study.md, which draws, extracts and benches latch candidates against sg13g2_dlhq_1 and fails if the latch in `peral/cells.py` is not the one it chooses. The latch has one GATE inverter and a storage loop of 0.15 um devices, whose diffusion widens to 0.30 um only where a contact lands (doc/template.md). Its Liberty carries setup, hold and pulse width as well as its delays, and doc/latch_timing.md compares these with sg13g2_dlhq_1's Liberty. peral_dlclkp_1, the word-line clock gate, holds its enable in a latch of the same form that is transparent while CLK is low, and makes GCLK with a NAND and an inverter. Its Liberty cell is a `clock_gating_integrated_cell` with a statetable, so OpenSTA times GATE against the rising edge of CLK from the cell's own setup and hold. peral_a222oi_1 needs one diffusion break whatever the order of its columns, as the brute force of doc/euler_study.md also finds, and its Liberty takes each delay from the side states that are slowest at the grid's corners. peral_cmp_1 compares a stored bit with a search bit, each on a true and a complement line, and is high on a match. Its inputs are legal only with each pair at unlike levels, and its characterisation, Liberty and bench move a pair together.
 
 ## Building
 
@@ -33,10 +35,10 @@ make extract-kit    # extracts the kit's counterparts of our cells with signoff/
 make bench    # runs each cell and its kit cell on the bench into build/bench (also part of make)
 make datasheets     # writes build/datasheets/CELL.md and CELL.svg from the bench, Liberty, LEF and GDS (also part of make)
 make leakage-study  # DC sweeps, schematic and drawn latch candidates and both extracted latches into doc/leakage_study.md
-make driver-sizing  # peral_inv_4 and peral_buf_4 candidates drawn, extracted and benched against the kit's into doc/driver_sizing.md
+make driver-sizing  # peral_inv_4, peral_buf_4 and peral_a222oi_1 candidates drawn, extracted and benched against the kit's into doc/driver_sizing.md
 ```
 
-Characterisation and the benches against the kit are described in doc/characterisation.md, and each cell has a one-page datasheet in doc/datasheets/. peral_tiehl has a bench of its own (`.venv/bin/python -m peral.tie_bench`), which loads HI and LO with 1 uA, starts the cell from the wrong levels and compares its leakage with sg13g2_tiehi and sg13g2_tielo together. peral_inv_4 and peral_buf_4 are sized in doc/driver_sizing.md. It runs one ngspice process per table on `nproc` workers (set JOBS to use fewer).
+Characterisation and the benches against the kit are described in doc/characterisation.md, and each cell has a one-page datasheet in doc/datasheets/. peral_tiehl has a bench of its own (`.venv/bin/python -m peral.tie_bench`), which loads HI and LO with 1 uA, starts the cell from the wrong levels and compares its leakage with sg13g2_tiehi and sg13g2_tielo together. peral_inv_4, peral_buf_4 and peral_a222oi_1 are sized in doc/driver_sizing.md. It runs one ngspice process per table on `nproc` workers (set JOBS to use fewer).
 
 The first `make` creates a Python 3.12 virtual environment in .venv with uv, installs the pinned requirements.txt and then ihp-gdsfactory 2.0.1 with --no-deps. The gdsfactory stack installs and runs here, so the fallback to our own layer map with klayout.db is not used.
 

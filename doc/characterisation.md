@@ -15,6 +15,8 @@ We characterise every logic cell with our own ngspice runs on the netlist that `
 - One deck covers a whole table. The input rises and then falls at each grid point, and each edge gets a window of the input ramp plus 2 ns plus 50 ns per pF of load. The time step is 1 ps under light loads and up to 10 ps under heavy ones, which agrees with a 1 ps step everywhere to within a tenth of signoff's 5 percent or 2 ps.
 - Internal energy is the charge drawn from VDD over an edge's window times the supply, less the static current at the window's end times its length, and less the load's C V^2 on a rising output.
 - Pin capacitance is the charge delivered by the input source over one edge divided by the supply, at an input slew of 96.6 ps and a load of 1 fF, averaged over the side states.
+- A cell of more than four inputs chooses its side states first. peral_a222oi_1 has nine for each input, and each of its 54 is simulated only at the four corners of the grid, with four times the time step, because these runs only rank the states. Every state that is slowest at some corner for either output edge is then tabulated over the whole grid at the table's own step, and the table takes the slowest of these states at each point and edge as above. A test simulates all nine states of A1 at 1.263 ns and 1 fF, a point where no corner run was made and the states spread by 22 percent on the rising output and 7 percent on the falling one, and checks that the Liberty holds the slowest of them within 1 percent.
+- peral_cmp_1's inputs come in pairs (D with DN, S with SN) that are legal only at unlike levels, as signoff's `legal` key says. In every run a pin's partner moves the other way on the same ramp, and only legal side states and leakage states are simulated. A complement line's tables come from its partner's runs, because the transitions are the same, with the output edges read the other way round and the complement line's own input charge, which the same runs measure. Each line of a pair therefore carries the whole energy of the pair's transition.
 - Leakage is simulated by DC operating points for every input state. It is the power delivered by every source, the supply and the driven inputs, so that gate leakage through an input counts. cell_leakage_power is the mean over the states.
 
 Each ngspice process runs one thread in its own folder under build/char/CORNER/CELL, and the decks are spread over `nproc` workers.
@@ -95,6 +97,7 @@ Each cell is compared with its nearest kit cell by `peral/bench.py`, which share
 - Every arc is timed in every side state in which the output follows, on both edges. For the latch this means D to Q with GATE high, and GATE to Q on the opening edge after D has moved. tpd_ps is the largest delay (50 to 50 percent), and tr_ps and tf_ps are the largest output rise and fall times (10 to 90 percent).
 - For power, each input toggles at 100 MHz in turn with the others in each state in which the output follows it. The latch's GATE toggles with D at either level. The power is the average VDD power over two periods after the first, and power_uw is the largest.
 - leakage_pw is the power of all sources, as a mean over every input state of a logic cell (DC points) or over the latch's four hold states. Each hold state is written and then held for 1 ms, and the six-state mean is printed as leakage_all_pw.
+- peral_cmp_1's pairs move together. D is driven with DN as its exact complement, and S with SN, so the arcs and power runs move D or S, and the side states and leakage states are the four legal ones. sg13g2_a22oi_1 is driven the same way, with D on A1, SN on A2, DN on B1 and S on B2. peral_a222oi_1 is set beside sg13g2_a221oi_1, whose C term is one input, so the kit cell's mean leakage is over 32 states and ours over 64.
 - The clock gate is timed from CLK to GCLK with GATE high, on both edges. Its power is the largest of CLK toggling with GATE high, CLK toggling with GATE low, and GATE toggling with CLK low. Its leakage_pw is the mean of all six states, as the locked row defines it, each written with CLK low and then held for 1 ms, and the mean of the two states with CLK low is printed as leakage_clk_low_pw for information.
 - Each ratio is our figure over the kit cell's.
 
@@ -112,8 +115,14 @@ Each cell is compared with its nearest kit cell by `peral/bench.py`, which share
 | peral_buf_4 | ss | 1.153 | 0.807 | 0.509 |
 | peral_dlclkp_1 | tt | 1.230 | 0.783 | 0.450 |
 | peral_dlclkp_1 | ss | 1.228 | 0.787 | 0.368 |
+| peral_a222oi_1 | tt | 1.342 | 0.894 | 0.743 |
+| peral_a222oi_1 | ss | 1.351 | 0.892 | 0.885 |
+| peral_cmp_1 | tt | 1.165 | 0.989 | 0.829 |
+| peral_cmp_1 | ss | 1.176 | 0.993 | 0.830 |
 
 These come from `.venv/bin/python -m peral.bench --out build/bench`, and signoff's spec check printed the same ratios. The latch's output rise time is 3.4 times the kit's at tt and 3.5 times at ss, and its fall time 2.6 times at both, because its output PMOS is 0.30 um and its NMOS 0.45 um against the kit's 1.12 and 0.74 um. A wider output costs hold leakage, which the drawn candidates of doc/leakage_study.md count, and the delay row is met without it. The drivers are the least leaky candidates of doc/driver_sizing.md that keep their rows, so peral_inv_4 sits 2 percent under its delay row at ss. The clock gate's GCLK fall is its slower edge (128.4 ps at tt and 195.3 ps at ss, against the kit's slower rise of 104.4 and 159.1 ps), and its output NMOS was widened within the room that the tracks between the bands leave until that edge met the delay row. With CLK low, as a stopped block rests, it leaks 0.434 and 0.347 of sg13g2_lgcp_1.
+
+peral_a222oi_1 is the least leaky candidate of doc/driver_sizing.md that keeps its rows, with NMOS at 0.52 um and PMOS at 0.72 um. At the 0.62 and 0.94 um of peral_a22oi_1 it leaked 1.155 of the kit cell's at ss. Most of its standby leakage is in the states with one AND term on, where a whole PMOS pair is off with the supply across it and the kit cell's single C1 device has no match. The narrower NMOS also loads Y less and made the rising output, its slower edge, faster. Its worst arc is the rising Y as A2 falls, with A1, B1 and C1 high and B2 and C2 low (267.4 ps at tt and 412.9 ps at ss, against the kit's 199.2 and 305.7 ps in the same arc with C1 low), and its output rise time is 1.39 times the kit's. peral_cmp_1 is peral_a22oi_1's topology and widths with other pin names. Its worst arc is the rising Y as S rises (and SN falls) with D high, which is also the kit cell's worst arc when driven the same way. The a222oi_1 figures come from `.venv/bin/python -m peral.bench --out build/bench a222oi_1` and the cmp_1 ones from the same command with `a222oi_1 cmp_1`, both on the cells as committed, and the study's runs of the chosen candidate gave the same a222oi_1 figures.
 
 The tie cell's bench (`.venv/bin/python -m peral.tie_bench`) holds HI at 99.52 and 99.20 percent of VDD with 1 uA drawn from it, and LO at 0.20 and 0.36 percent with 1 uA driven into it, at tt and ss. Its leakage is 0.089 and 0.086 of sg13g2_tiehi and sg13g2_tielo together, because with both outputs at their rails no device has a voltage across its channel, so the leakage is mostly gate current. Started from HI low and LO high, both low or both high, it reaches its levels within the run at both corners. The figures are from `.venv/bin/python -m peral.tie_bench --out build/bench` (build/bench/peral_tiehl.json).
 

@@ -1,10 +1,10 @@
-# Driver sizing
+# Driver and wide-gate sizing
 
-peral_inv_4 and peral_buf_4 are sized against sg13g2_inv_4 and sg13g2_buf_4 on the bench that signoff runs for them (50 ps input ramp, 10 fF, power at 100 MHz, leakage as the mean over the input states). Each candidate is drawn by the builder with its devices as parallel fingers, extracted by `signoff extract` and run at tt and ss. A cell is the least leaky candidate at ss among those within every locked row at both corners (delay at most 1.25, power at most 1.2 and leakage at most 1.0 of the kit cell's). Made by `.venv/bin/python -m peral.study.drivers`, with its runs in build/driver_sizing/.
+peral_inv_4, peral_buf_4 and peral_a222oi_1 are sized against sg13g2_inv_4, sg13g2_buf_4 and sg13g2_a221oi_1 on the bench that signoff runs for them (50 ps input ramp, 10 fF, power at 100 MHz, leakage as the mean over the input states). Each candidate is drawn by the builder, with a driver's devices as parallel fingers, extracted by `signoff extract` and run at tt and ss. A cell is the least leaky candidate at ss among those within every locked row at both corners (delay at most 1.25 of the kit cell's for the drivers and 1.5 for peral_a222oi_1, power at most 1.2 and leakage at most 1.0). Made by `.venv/bin/python -m peral.study.drivers`, with its runs in build/driver_sizing/.
 
 ## peral_inv_4
 
-Widths are a finger's, in um. Delay and edges in ps, power in uW and leakage in pW.
+Widths are a finger's (NMOS, then PMOS), in um. Delay and edges in ps, power in uW and leakage in pW.
 
 | candidate | corner | tpd | tr | tf | power | leakage | tpd ratio | power ratio | leakage ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ peral_inv_4 is drawn as **inv_4x0.4_0.6**.
 
 ## peral_buf_4
 
-Widths are a finger's, in um. Delay and edges in ps, power in uW and leakage in pW.
+Widths are a finger's (NMOS, then PMOS), in um. Delay and edges in ps, power in uW and leakage in pW.
 
 | candidate | corner | tpd | tr | tf | power | leakage | tpd ratio | power ratio | leakage ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -49,3 +49,26 @@ Widths are a finger's, in um. Delay and edges in ps, power in uW and leakage in 
 | sg13g2_buf_4 | ss | 122.6 | 57.8 | 48.4 | 3.744 | 1637 | 1 | 1 | 1 |
 
 peral_buf_4 is drawn as **buf_0.6_0.9_3x0.5_0.75**.
+
+## peral_a222oi_1
+
+Widths are a finger's (NMOS, then PMOS), in um. Delay and edges in ps, power in uW and leakage in pW.
+
+| candidate | corner | tpd | tr | tf | power | leakage | tpd ratio | power ratio | leakage ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| a222oi_0.62_0.94 | tt | 226.4 | 334.7 | 175.3 | 2.851 | 136.6 | 1.136 | 0.973 | 0.951 |
+| a222oi_0.62_0.94 | ss | 347.7 | 516.3 | 288.9 | 2.323 | 630.6 | 1.137 | 0.972 | 1.155 |
+| a222oi_0.62_0.82 | tt | 251.3 | 377.1 | 171.2 | 2.772 | 127.5 | 1.261 | 0.946 | 0.888 |
+| a222oi_0.62_0.82 | ss | 387.2 | 582.7 | 282.0 | 2.258 | 561.8 | 1.266 | 0.945 | 1.029 |
+| a222oi_0.62_0.76 | tt | 266.7 | 403.5 | 169.1 | 2.733 | 123 | 1.339 | 0.933 | 0.856 |
+| a222oi_0.62_0.76 | ss | 411.8 | 624.1 | 278.6 | 2.225 | 527.1 | 1.347 | 0.931 | 0.965 |
+| a222oi_0.52_0.82 | tt | 241.6 | 365.3 | 200.8 | 2.684 | 114.3 | 1.213 | 0.916 | 0.796 |
+| a222oi_0.52_0.82 | ss | 371.8 | 564.1 | 332.8 | 2.186 | 540.9 | 1.216 | 0.914 | 0.991 |
+| a222oi_0.52_0.76 | tt | 256.2 | 390.6 | 198.3 | 2.645 | 109.7 | 1.286 | 0.903 | 0.764 |
+| a222oi_0.52_0.76 | ss | 395.1 | 603.9 | 328.5 | 2.153 | 506.2 | 1.292 | 0.901 | 0.927 |
+| a222oi_0.52_0.72 | tt | 267.4 | 409.7 | 196.7 | 2.619 | 106.6 | 1.342 | 0.894 | 0.743 |
+| a222oi_0.52_0.72 | ss | 412.9 | 634.0 | 325.8 | 2.131 | 482.9 | 1.351 | 0.892 | 0.885 |
+| sg13g2_a221oi_1 | tt | 199.2 | 294.7 | 144.7 | 2.929 | 143.6 | 1 | 1 | 1 |
+| sg13g2_a221oi_1 | ss | 305.7 | 454.9 | 237.3 | 2.391 | 546 | 1 | 1 | 1 |
+
+peral_a222oi_1 is drawn as **a222oi_0.52_0.72**.

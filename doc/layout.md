@@ -13,6 +13,8 @@ Written by `make` (peral/build.py) from the cell descriptions. The order lists t
 | peral_tiehl | 2 | HI LO | none | 4 | 1.92 | 9.6768 |
 | peral_fill_1 | 0 | none | none | 1 | 0.48 | 2.4192 |
 | peral_dlclkp_1 | 12 | CLK CLK_B/CLK GATE en CLK/CLK_B CLK en en/CLK CLK GCLK_B GCLK_B en_b | none | 18 | 8.64 | 43.5456 |
+| peral_a222oi_1 | 6 | A1 A2 B2 B1 C1 C2 | before column 5 | 9 | 4.32 | 21.7728 |
+| peral_cmp_1 | 4 | D SN S DN | none | 6 | 2.88 | 14.5152 |
 
 Cells of several stages are placed stage by stage, left to right. A break before a stage's first column is counted with that stage.
 
