@@ -24,7 +24,7 @@ START = 0.1                      # ns before the first input edge
 SETTLE = 2.0                     # ns after an input ramp, plus SETTLE_PER_PF times the load
 SETTLE_PER_PF = 50.0
 QUIET = 0.5                      # ns at the end of a window where the static current is read
-STEP_MAX = 0.01                  # ns
+STEP_MAX = 0.02                  # ns
 STEP_MIN = 0.001
 
 MODELS = "cornerMOSlv.lib"

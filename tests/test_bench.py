@@ -463,6 +463,27 @@ def test_bench_delays_equal_the_liberty_at_a_grid_point(monkeypatch, tmp_path):
             assert found == pytest.approx(expected * 1000, rel=0.02), (pin, out_edge)
 
 
+def test_paired_bench_delays_equal_the_liberty_at_a_grid_point(monkeypatch, tmp_path):
+    # The bench moves D with DN and S with SN, and the Liberty's tables of both lines of a pair
+    # must hold the bench's slowest state per edge at 96.6 ps and 23.4 fF.
+    monkeypatch.setattr(bench, "SLEW", 0.0966)
+    monkeypatch.setattr(bench, "LOAD", 23.4e-15)
+    _, details = measure(CMP_1, "peral_cmp_1", EXTRACTED / "peral_cmp_1.spice", own_header("tt", tmp_path),
+                         1.2, tmp_path / "run")
+    library = parse(LIBERTY_TT.read_text())
+    found = {}
+    for pin, complement in CMP_1.pairs:
+        for out_edge in ("rise", "fall"):
+            found[out_edge] = max(delay for arc_pin, _, edge, delay in details["delays"]
+                                  if arc_pin == pin and edge == out_edge)
+            for line in (pin, complement):
+                _, timing = liberty_group(library, "peral_cmp_1", "Y", "timing", line)
+                expected, _ = interpolate(table(timing, f"cell_{out_edge}"), (0.0966, 0.0234), line)
+                assert found[out_edge] == pytest.approx(expected * 1000, rel=0.02), (line, out_edge)
+        # a swapped edge would show
+        assert abs(found["rise"] - found["fall"]) > 0.04 * found["fall"], pin
+
+
 def test_bench_power_is_cv2f_and_the_liberty_energy(tmp_path):
     # P = C V^2 f + (rise_power + fall_power) f + leakage, with the energies interpolated at the
     # bench's 50 ps and 10 fF. At tt the load's share is 1.44 uW and the cell's about 0.28 uW.

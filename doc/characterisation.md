@@ -12,7 +12,7 @@ We characterise every logic cell with our own ngspice runs on the netlist that `
 - The input is a straight ramp. Delays are taken at 50 percent of the supply, and slews from 20 to 80 percent, as in the kit's libraries.
 - Tables are 7 by 7 on the kit's grid: input slew 18.6 ps to 2.507 ns, load 1 fF to 300 fF.
 - Every side state under which an input toggles the output is simulated over the whole grid. At each grid point and for each output edge, the table takes the delay of the slowest side state, with that state's slew and energy. A rising and a falling output may therefore come from different side states, and so may different points of one table.
-- One deck covers a whole table. The input rises and then falls at each grid point, and each edge gets a window of the input ramp plus 2 ns plus 50 ns per pF of load. The time step is 1 ps under light loads and up to 10 ps under heavy ones, which agrees with a 1 ps step everywhere to within a tenth of signoff's 5 percent or 2 ps.
+- One deck covers a whole table. The input rises and then falls at each grid point, and each edge gets a window of the input ramp plus 2 ns plus 50 ns per pF of load. The time step is 1 ps under light loads and up to 20 ps under heavy ones, which agrees with a 1 ps step everywhere to within a tenth of signoff's 5 percent or 2 ps.
 - Internal energy is the charge drawn from VDD over an edge's window times the supply, less the static current at the window's end times its length, and less the load's C V^2 on a rising output.
 - Pin capacitance is the charge delivered by the input source over one edge divided by the supply, at an input slew of 96.6 ps and a load of 1 fF, averaged over the side states.
 - A cell of more than four inputs chooses its side states first. peral_a222oi_1 has nine for each input, and each of its 54 is simulated only at the four corners of the grid, with four times the time step, because these runs only rank the states. Every state that is slowest at some corner for either output edge is then tabulated over the whole grid at the table's own step, and the table takes the slowest of these states at each point and edge as above. A test simulates all nine states of A1 at 1.263 ns and 1 fF, a point where no corner run was made and the states spread by 22 percent on the rising output and 7 percent on the falling one, and checks that the Liberty holds the slowest of them within 1 percent.
@@ -87,7 +87,7 @@ signoff's arcs check simulates the setup, hold and low pulse width of the clock 
 
 ## Cross-checks
 
-signoff's models checks simulate the tables, capacitances, energies and leakage again. Our own second simulation, `peral/leakage_bench.py`, shares no code with the characteriser. It simulates every input state of every logic cell, and every state of the latch and the clock gate, with its own deck and compares each with Liberty's leakage_power, and `make test` fails if any state differs by more than 2 percent. The tie cell is left out of it, and a test compares its Liberty leakage with the tie bench's instead. It holds each of the six states of the latch and of the clock gate by a DC operating point started from `.nodeset` on both storage nodes, where the characteriser writes the state in a transient. A test runs the latch's tabulated setup and hold at the smallest slews, and 30 percent short of each, in a deck of its own. The tests also compare one pin capacitance with a hand calculation from the kit's model parameters, and one table delay with a transient bench written apart from the characteriser.
+signoff's models checks simulate the tables, capacitances, energies and leakage again. Our own second simulation, `peral/leakage_bench.py`, shares no code with the characteriser. It simulates every input state of every logic cell (the four legal ones of peral_cmp_1), and every state of the latch and the clock gate, with its own deck and compares each with Liberty's leakage_power, and `make test` fails if any state differs by more than 2 percent. The tie cell is left out of it, and a test compares its Liberty leakage with the tie bench's instead. It holds each of the six states of the latch and of the clock gate by a DC operating point started from `.nodeset` on both storage nodes, where the characteriser writes the state in a transient. A test runs the latch's tabulated setup and hold at the smallest slews, and 30 percent short of each, in a deck of its own. The tests also compare one pin capacitance with a hand calculation from the kit's model parameters, and one table delay with a transient bench written apart from the characteriser.
 
 ## Benches against the kit
 
@@ -126,7 +126,7 @@ peral_a222oi_1 is the least leaky candidate of doc/driver_sizing.md that keeps i
 
 The tie cell's bench (`.venv/bin/python -m peral.tie_bench`) holds HI at 99.52 and 99.20 percent of VDD with 1 uA drawn from it, and LO at 0.20 and 0.36 percent with 1 uA driven into it, at tt and ss. Its leakage is 0.089 and 0.086 of sg13g2_tiehi and sg13g2_tielo together, because with both outputs at their rails no device has a voltage across its channel, so the leakage is mostly gate current. Started from HI low and LO high, both low or both high, it reaches its levels within the run at both corners. The figures are from `.venv/bin/python -m peral.tie_bench --out build/bench` (build/bench/peral_tiehl.json).
 
-Two tests hold the bench to our Liberty. At 96.6 ps and 23.4 fF, a point of the tables, the slowest bench delay of each AOI pin and edge equals the Liberty entry within 2 percent, and the AOI's rise and fall differ there by about a quarter. At the bench's own point, the inverter's power equals C V^2 f plus the Liberty's rise and fall energy times f plus its leakage within 3 percent, of which the load's share is 1.44 uW of about 1.74 uW.
+Three tests hold the bench to our Liberty. At 96.6 ps and 23.4 fF, a point of the tables, the slowest bench delay of each AOI pin and edge equals the Liberty entry within 2 percent, and the AOI's rise and fall differ there by about a quarter. At the same point the compare cell's bench, moving D with DN and S with SN, equals the Liberty tables of both lines of each pair within 2 percent. At the bench's own point, the inverter's power equals C V^2 f plus the Liberty's rise and fall energy times f plus its leakage within 3 percent, of which the load's share is 1.44 uW of about 1.74 uW.
 
 ## Time per transient point
 
@@ -139,6 +139,7 @@ We ran single decks again with ngspice's `rusage`, one core pinned with taskset 
 | the same round with a 20 ps step | 32 | 8,533 | 5.9 (elapsed) | 0.69 | 0.18 |
 
 - A logic table's run is two windows of the input ramp plus 2 ns plus 50 ns per pF of load, at a step of 1 to 10 ps that follows the load, so the 300 fF column holds most of its points (up to 10,066 in one run). Allowing ngspice four times the step there cut the inverter's table from 11.5 s to 3.1 s, but moved a slew by up to 5.9 percent (0.6 ps) and another by 2.5 ps, most of signoff's 5 percent or 2 ps, so the logic tables keep their step.
+- Only the step's cap was then raised, from 10 to 20 ps, which leaves the 1 fF and 23.4 fF columns at their step and lengthens it from the 39 fF column on. In single-table runs on one pinned core each (cores 4 to 7, while tests ran on cores 2 and 3), the inverter's A to Y table took 5.3 s against 9.4 s, and peral_a222oi_1's A1 table in its slowest rising state 26.0 s against 31.8 s. No delay or slew of either table moved by more than 0.053 percent (0.09 ps), and a cap of 40 ps gave the same figures, so under heavy loads ngspice's own error control sets the step.
 - A constraint run lasts until 2 ns after the later of its two edges (4.9 ns on average in that round), and a point of the latch's netlist costs about seven times one of the inverter's. Before this version the searches were about four fifths of a sequential cell's characterisation time, so their step (above) and their count are what we changed.
 
 ## Runs and time
@@ -152,7 +153,9 @@ We ran single decks again with ngspice's `rusage`, one core pinned with taskset 
 | peral_buf_4 | 1 | 2 | 52.9 |
 | peral_tiehl | none (no input, leakage only) | 1 | 0.6 |
 | peral_dlclkp_1 | none (GATE held high for CLK to GCLK) | 96 at tt and ss, with 561 and 560 transient runs | 452.1 |
+| peral_a222oi_1 | 54, ranked at the grid corners, of which 12 (tt) and 10 (ss) tabulated | 67 and 65 at tt and ss | 1182.7 |
+| peral_cmp_1 | 8, of which the 4 of D and S simulated and DN's and SN's read from them | 5 | 236.0 |
 
-The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b. The two sequential cells' times come from `peral.characterise --jobs 1` on each, pinned to cores 7 and 6 at once while other work ran on cores 0 to 5, with this version's 3 by 3 tables, warm starts and time steps. With 540ce1c's 4 by 4 tables and 5 ps steps the same kind of run took 1258.1 s for the clock gate (pinned to core 0), with 1022 and 1010 transient runs, and 867.9 s for the latch (pinned to core 7), whose first, unresized form had taken 903.4 s. The clock gate makes about as many runs as the latch, on an extracted netlist of 22 transistors against the latch's 14.
+peral_a222oi_1's and peral_cmp_1's times come from `peral.characterise --jobs 1` on each at 8efd909, with the step capped at 10 ps, pinned to cores 6 and 7 at once while CI ran on cores 0 and 1. A single A1 to Y table of peral_a22oi_1 took 29.4 s in the same kind of run on core 6, against the 10.6 s a table that its figure in the table implies, so the figures of different rounds of work do not compare. The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b. The two sequential cells' times come from `peral.characterise --jobs 1` on each, pinned to cores 7 and 6 at once while other work ran on cores 0 to 5, with this version's 3 by 3 tables, warm starts and time steps. With 540ce1c's 4 by 4 tables and 5 ps steps the same kind of run took 1258.1 s for the clock gate (pinned to core 0), with 1022 and 1010 transient runs, and 867.9 s for the latch (pinned to core 7), whose first, unresized form had taken 903.4 s. The clock gate makes about as many runs as the latch, on an extracted netlist of 22 transistors against the latch's 14.
 
 In one run of .ci/run on a clean clone of 595a8aa, with the 3 by 3 constraint tables, warm starts and the constraint runs' time step, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all seven characterised cells took 851.4 s with two workers and the whole of .ci/run 1746 s. A run of 167db6c, whose characterisation is the same, took 814.3 s to characterise. In the same kind of run of 540ce1c, which adds the clock gate with 4 by 4 tables, characterisation took 1431.9 s and the whole of .ci/run 2341 s, and on six cores (taskset -c 2-7) the whole took 1336 s against 1090 s for 595a8aa. In one run of .ci/run on a clean clone of 775c02b, which adds the drivers, the tie cell and the filler, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all six characterised cells took 905.3 s with two workers and the whole of .ci/run 1692 s. In the same kind of run of c3e8f46, the commit that resized the latch, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 818.9 s with two workers and the whole of .ci/run 1496 s. With the first latch the same kind of run of f05adc3 took 782.1 s and 1495 s, and in the round before the latch's characterisation the two logic cells alone took 291.6 s and 657 s, so the latch adds about 530 s, most of it in its setup and hold searches. Tabulating every side state will not scale to peral_a222oi_1, whose inputs each have nine, so that cell will need the slowest states chosen from a few grid points first.
