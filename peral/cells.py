@@ -442,4 +442,4 @@ TAP = Cell(name="peral_tap")
 FILL_1 = Cell(name="peral_fill_1", spacer=True)
 
 CELLS = {cell.name: cell for cell in (INV_1, DLHQ_1, A22OI_1, TAP, INV_4, BUF_4, TIEHL, FILL_1, DLCLKP_1,
-                                            A222OI_1, CMP_1)}
+                                     A222OI_1, CMP_1)}

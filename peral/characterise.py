@@ -54,7 +54,7 @@ def mirrored(result):
                 raise CharacteriseError(f"{arc['partner']} to {arc['output']}: no input charge of {arc['pin']}")
             entry[f"charge_{edge}"] = point[f"partner_charge_{edge}"]
         table.append(entry)
-    return {"arc": arc, "table": table, "points": result.get("points")}
+    return {"arc": arc, "table": table}
 
 
 def chosen(results):

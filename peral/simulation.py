@@ -218,4 +218,4 @@ def table_task(task):
                 charge = -need(values, f"{tag}_partner_{edge}", folder)
                 point[f"partner_charge_{other}"] = charge * (1 if other == "rise" else -1)
         table.append(point)
-    return {"arc": arc, "table": table, "points": [list(point) for point in points]}
+    return {"arc": arc, "table": table}

@@ -446,42 +446,45 @@ def test_signoff_run_names_exactly_one_bench(names, tmp_path):
 
 # AGAINST OUR LIBERTY
 
-def test_bench_delays_equal_the_liberty_at_a_grid_point(monkeypatch, tmp_path):
-    # At 96.6 ps and 23.4 fF, a point of the tables, each pin's slowest state per edge is the table
-    # entry. The AOI's rise and fall differ by about a quarter there, so a swapped edge shows.
+def slowest_at_grid_point(cell, monkeypatch, tmp_path):
+    """The bench at 96.6 ps and 23.4 fF, a point of the tables: the slowest delay of each moved pin
+    and output edge, and a function that reads a pin's Liberty entry there."""
     monkeypatch.setattr(bench, "SLEW", 0.0966)
     monkeypatch.setattr(bench, "LOAD", 23.4e-15)
-    _, details = measure(A22OI_1, "peral_a22oi_1", EXTRACTED / "peral_a22oi_1.spice", own_header("tt", tmp_path),
-                         1.2, tmp_path / "run")
+    _, details = measure(cell, cell.name, EXTRACTED / f"{cell.name}.spice", own_header("tt", tmp_path), 1.2,
+                         tmp_path / "run")
+    found = {}
+    for pin, _, out_edge, delay in details["delays"]:
+        found[(pin, out_edge)] = max(delay, found.get((pin, out_edge), delay))
     library = parse(LIBERTY_TT.read_text())
+
+    def entry(pin, out_edge):
+        _, timing = liberty_group(library, cell.name, "Y", "timing", pin)
+        expected, _ = interpolate(table(timing, f"cell_{out_edge}"), (0.0966, 0.0234), pin)
+        return expected * 1000
+
+    return found, entry
+
+
+def test_bench_delays_equal_the_liberty_at_a_grid_point(monkeypatch, tmp_path):
+    # Each pin's slowest state per edge is the table entry. The AOI's rise and fall differ by about
+    # a quarter there, so a swapped edge shows.
+    found, entry = slowest_at_grid_point(A22OI_1, monkeypatch, tmp_path)
     for pin in A22OI_1.inputs:
-        _, timing = liberty_group(library, "peral_a22oi_1", "Y", "timing", pin)
         for out_edge in ("rise", "fall"):
-            found = max(delay for arc_pin, _, edge, delay in details["delays"] if arc_pin == pin and edge == out_edge)
-            values = table(timing, f"cell_{out_edge}")
-            expected, _ = interpolate(values, (0.0966, 0.0234), pin)
-            assert found == pytest.approx(expected * 1000, rel=0.02), (pin, out_edge)
+            assert found[(pin, out_edge)] == pytest.approx(entry(pin, out_edge), rel=0.02), (pin, out_edge)
 
 
 def test_paired_bench_delays_equal_the_liberty_at_a_grid_point(monkeypatch, tmp_path):
     # The bench moves D with DN and S with SN, and the Liberty's tables of both lines of a pair
-    # must hold the bench's slowest state per edge at 96.6 ps and 23.4 fF.
-    monkeypatch.setattr(bench, "SLEW", 0.0966)
-    monkeypatch.setattr(bench, "LOAD", 23.4e-15)
-    _, details = measure(CMP_1, "peral_cmp_1", EXTRACTED / "peral_cmp_1.spice", own_header("tt", tmp_path),
-                         1.2, tmp_path / "run")
-    library = parse(LIBERTY_TT.read_text())
-    found = {}
+    # must hold the bench's slowest state per edge.
+    found, entry = slowest_at_grid_point(CMP_1, monkeypatch, tmp_path)
     for pin, complement in CMP_1.pairs:
         for out_edge in ("rise", "fall"):
-            found[out_edge] = max(delay for arc_pin, _, edge, delay in details["delays"]
-                                  if arc_pin == pin and edge == out_edge)
             for line in (pin, complement):
-                _, timing = liberty_group(library, "peral_cmp_1", "Y", "timing", line)
-                expected, _ = interpolate(table(timing, f"cell_{out_edge}"), (0.0966, 0.0234), line)
-                assert found[out_edge] == pytest.approx(expected * 1000, rel=0.02), (line, out_edge)
+                assert found[(pin, out_edge)] == pytest.approx(entry(line, out_edge), rel=0.02), (line, out_edge)
         # a swapped edge would show
-        assert abs(found["rise"] - found["fall"]) > 0.04 * found["fall"], pin
+        assert abs(found[(pin, "rise")] - found[(pin, "fall")]) > 0.04 * found[(pin, "fall")], pin
 
 
 def test_bench_power_is_cv2f_and_the_liberty_energy(tmp_path):

@@ -257,12 +257,12 @@ def test_complement_line_reads_its_partner_run():
     arc = {"pin": "D", "output": "Y", "side": {"S": 1, "SN": 0}, "inverting": False, "partner": "DN"}
     point = {"delay_rise": 1.0, "delay_fall": 2.0, "charge_rise": 3.0, "charge_fall": 4.0,
              "partner_charge_rise": 5.0, "partner_charge_fall": 6.0}
-    result = mirrored({"arc": arc, "table": [point], "points": [[0, 0]]})
+    result = mirrored({"arc": arc, "table": [point]})
     assert result["arc"] == {"pin": "DN", "output": "Y", "side": {"S": 1, "SN": 0}, "inverting": True, "partner": "D"}
     assert result["table"] == [{"delay_rise": 1.0, "delay_fall": 2.0, "charge_rise": 5.0, "charge_fall": 6.0}]
     del point["partner_charge_fall"]
     with pytest.raises(CharacteriseError):
-        mirrored({"arc": arc, "table": [point], "points": [[0, 0]]})
+        mirrored({"arc": arc, "table": [point]})
 
 
 def test_partner_charge_is_read_for_its_own_edges(tmp_path, monkeypatch):
