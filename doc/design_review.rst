@@ -383,7 +383,9 @@ row now binds the hold states, and no requirement was eased.
        bisections. With 3 by 3 tables, warm starts and a constraint run's
        step set by its slower ramp they take 10.4 to 11.4, and the two
        sequential cells take 380.9 s and 452.1 s on one pinned core, against
-       867.9 s and 1258.1 s (doc/characterisation.md)
+       867.9 s and 1258.1 s (doc/characterisation.md). peral_a222oi_1 ranks
+       its 54 side states at the grid corners with four times the table
+       step and tabulates 12 (tt) and 10 (ss) of them
    * - DR-17
      - With GATE high the stored value equals D, so two of the eight
        combinations of GATE, D and stored value cannot be held, and a
@@ -564,9 +566,13 @@ DR-22 and a report for DR-23.
        With the clock gate and 4 by 4 tables it took 2341 s, 1431.9 s of it
        in characterisation. With 3 by 3 tables, warm starts and a
        constraint run's step set by its slower ramp, it took 1746 s, 851.4 s
-       of it in characterisation (29 minutes, for a core still without
-       peral_a222oi_1, peral_cmp_1 and the ORFS block). The ff corner is
-       not claimed
+       of it in characterisation. With peral_a222oi_1 and peral_cmp_1 it
+       took 2976 s (49.6 minutes), 1551.7 s of it in characterisation, so
+       the logic tables' step was capped at 20 ps instead of 10 ps, which
+       moved no delay or slew of the two tables tried by more than 0.053
+       percent. The same kind of run then took 2552 s (42.5 minutes),
+       1162.5 s of it in characterisation, for a core still without the
+       ORFS block. The ff corner is not claimed
    * - DR-24
      - The locked row dlclkp_1_leakage_ratio is the mean over all states,
        but the planned bench printed the mean over the two states with CLK
