@@ -325,12 +325,11 @@ def test_three_word_mux_has_every_state():
     assert len(found) == 64 and len({label(state) for state in found}) == 64
 
 
-def test_compare_cell_leaks_as_its_liberty_says(monkeypatch, tmp_path):
+def test_compare_cell_states_against_a_liberty_of_them(tmp_path):
+    # the Liberty here is written from the run itself, so only the matching of states is tested
     results = simulate(CMP_1, COMPARE_NETLIST, "tt", tmp_path / "run")
     assert [label(state) for state, _ in results] == COMPARE_FOUR
-    for state, power in results:
-        print(f"tt {label(state)}: {power * 1e12:.4f} pW")
-        assert power > 0
+    assert all(power > 0 for _, power in results)
     entries = [(label(state), power) for state, power in results]
     rows, failed = compare(CMP_1, results, entries)
     assert not failed and len(rows) == 4
