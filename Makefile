@@ -41,7 +41,7 @@ extract: cells
 	signoff extract signoff/peral.toml $(EXTRACTED)
 
 # The kit's cells, extracted by the same command from their own configuration
-KIT_CELLS := sg13g2_inv_1 sg13g2_a22oi_1 sg13g2_dlhq_1 sg13g2_inv_4 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_lgcp_1 sg13g2_a221oi_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_a22oi_1 sg13g2_dlhq_1 sg13g2_inv_4 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_lgcp_1 sg13g2_a221oi_1 sg13g2_nand2_1 sg13g2_and2_1
 extract-kit:
 	signoff extract signoff/kit.toml $(KIT_CELLS) --to build/extracted
 

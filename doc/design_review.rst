@@ -506,11 +506,19 @@ DR-22 and a report for DR-23.
        (about 6 fF), and peral_inv_4 becomes the CLK inverter of the input
        latches. The falling-edge race stays the storage latches' hold at the
        fall of GCLK, with the planted word-line patch on it.
-     - The second-release Icarus test that writes two words in turn and
-       reads both, and the planted word-line patch at ss.
-     - open. The second-release register file is not built. peral_inv_4
-       and peral_dlclkp_1 are rows of signoff/pending. The first-release
-       block now goes through OpenROAD-flow-scripts on our platform
+     - block/regfile/regfile_tb.v writes 0x5 to word 0 and 0xA to word 1
+       in consecutive cycles, then the reverse, and reads and searches
+       every word after each pair (`make regfile-test` on the routed
+       netlist with specify delays, 351 checks). tests/test_regfile_tb.py
+       plants an inverter between word 0's clock gate and its latches,
+       which the testbench must catch. tests/test_block_faults.py puts sixteen
+       inverters on word 1's GCLK in a copy of the routed netlist: the
+       storage latches' hold at ss is -0.215 ns with propagated clocks and
+       0.570 ns with ideal ones.
+     - closed. In the second-release block from `make block`, the storage
+       latches' hold at the fall of GCLK is 0.299 ns at tt and 0.513 ns at
+       ss, and OpenSTA times each clock gate's GATE against the rising CLK
+       edge from peral_dlclkp_1's Liberty.
    * - DR-21
      - The device groups sized the closing-edge GATE devices (MP0, MN1)
        for leakage, but with GATE low both are on. The off devices are MN0

@@ -9,11 +9,10 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from peral import bench
-from peral.bench import BENCHES, CORNERS, BenchError, state_key
-from peral.cells import CELLS
-from peral.expression import evaluate
-from peral.leakage_bench import library_leakage, read_when, state_pins
+from peral import bench, leakage_bench, tie_bench
+from peral.bench import CORNERS, BenchError, state_key
+from peral.cells import CELLS, Cell
+from peral.expression import ExpressionError, evaluate
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "block" / "regfile" / "regfile_tb.v"
@@ -21,7 +20,6 @@ NETLIST = ROOT / "build" / "block" / "regfile_routed.v"
 MODELS = ROOT / "build" / "verilog"
 EXTRACTED = ROOT / "build" / "extracted"
 SCOPE = "dut"
-KIT_CELLS = dict(BENCHES.values())
 PASSED = re.compile(r"^regfile testbench passed: [1-9]\d* checks$", re.MULTILINE)
 DECLARATIONS = ("input", "output", "inout", "wire")
 
@@ -37,6 +35,86 @@ class Instance:
     pins: dict = field(default_factory=dict)   # pin to net name, 1'b0 or 1'b1; None when left open
 
 
+# KIT NETLIST
+
+KIT_CELLS = {cell.name: cell for cell in (
+    Cell(name="sg13g2_inv_1", outputs=("Y",), inputs=("A",), function={"Y": "!A"}),
+    Cell(name="sg13g2_inv_4", outputs=("Y",), inputs=("A",), function={"Y": "!A"}),
+    Cell(name="sg13g2_buf_4", outputs=("X",), inputs=("A",), function={"X": "A"}),
+    Cell(name="sg13g2_a22oi_1", outputs=("Y",), inputs=("A1", "A2", "B1", "B2"),
+         function={"Y": "!(A1&A2 | B1&B2)"}),
+    Cell(name="sg13g2_nand2_1", outputs=("Y",), inputs=("A", "B"), function={"Y": "!(A&B)"}),
+    Cell(name="sg13g2_and2_1", outputs=("X",), inputs=("A", "B"), function={"X": "A&B"}),
+    Cell(name="sg13g2_dlhq_1", outputs=("Q",), inputs=("D", "GATE"), latch=("D", "GATE")),
+    Cell(name="sg13g2_lgcp_1", outputs=("GCLK",), inputs=("GATE", "CLK"), clock_gate=("GATE", "CLK")),
+    Cell(name="sg13g2_tiehi", outputs=("L_HI",), levels={"L_HI": 1}),
+    Cell(name="sg13g2_tielo", outputs=("L_LO",), levels={"L_LO": 0}),
+)}
+
+
+@dataclass(frozen=True)
+class StandIn:
+    """The kit cells that replace one of ours, in signal order, each with its pins on our cell's pins
+    or on a node between two kit cells."""
+    parts: tuple      # (kit cell, {kit pin: our pin or inner node})
+    words: str        # the kit cells, as leakage.json and the report name them
+
+
+def counterpart(name, pins):
+    return StandIn(((name, {pin: pin for pin in pins}),), name)
+
+
+BLOCK_KIT = {
+    "peral_inv_1": counterpart("sg13g2_inv_1", ("A", "Y")),
+    "peral_inv_4": counterpart("sg13g2_inv_4", ("A", "Y")),
+    "peral_buf_4": counterpart("sg13g2_buf_4", ("A", "X")),
+    "peral_a22oi_1": counterpart("sg13g2_a22oi_1", ("A1", "A2", "B1", "B2", "Y")),
+    "peral_dlhq_1": counterpart("sg13g2_dlhq_1", ("D", "GATE", "Q")),
+    "peral_dlclkp_1": counterpart("sg13g2_lgcp_1", ("GATE", "CLK", "GCLK")),
+
+    # The kit's AOI22 takes the compare's pins as the compare bench gives them, so that the block and
+    # the bench agree on which device of each stack is off in a state.
+    "peral_cmp_1": StandIn((("sg13g2_a22oi_1", {"A1": "D", "A2": "SN", "B1": "DN", "B2": "S", "Y": "Y"}),),
+                           "sg13g2_a22oi_1"),
+
+    # The kit has no AOI222, and !(A1&A2 | B1&B2) & !(C1&C2) is the same function.
+    "peral_a222oi_1": StandIn((("sg13g2_a22oi_1", {"A1": "A1", "A2": "A2", "B1": "B1", "B2": "B2", "Y": "ab_n"}),
+                               ("sg13g2_nand2_1", {"A": "C1", "B": "C2", "Y": "c_n"}),
+                               ("sg13g2_and2_1", {"A": "ab_n", "B": "c_n", "X": "Y"})),
+                              "sg13g2_a22oi_1 and sg13g2_nand2_1 into sg13g2_and2_1"),
+
+    "peral_tiehl": StandIn((("sg13g2_tiehi", {"L_HI": "HI"}), ("sg13g2_tielo", {"L_LO": "LO"})),
+                           "sg13g2_tiehi and sg13g2_tielo"),
+}
+
+
+def kit_words(cell):
+    """The kit cells of one of ours in words, with the pins that a single kit cell takes on other
+    names (peral_cmp_1's D on A1)."""
+    stand_in = BLOCK_KIT[cell]
+    if len(stand_in.parts) > 1:
+        return stand_in.words
+    ((_, pins),) = stand_in.parts
+    moved = [f"{ours} on {kit}" for kit, ours in pins.items() if kit != ours and ours in CELLS[cell].inputs]
+    if not moved:
+        return stand_in.words
+    return f"{stand_in.words} with {', '.join(moved[:-1])} and {moved[-1]}"
+
+
+def kit_mapping():
+    """(our cell, its kit cells in words) of every cell of the block, for the report's table."""
+    return [(cell, kit_words(cell)) for cell in BLOCK_KIT]
+
+
+def describe(name):
+    """The description of one of our cells or of a kit cell of the block's kit netlist."""
+    if name in CELLS:
+        return CELLS[name]
+    if name in KIT_CELLS:
+        return KIT_CELLS[name]
+    raise LeakageError(f"{name} is neither a PERAL cell nor a kit cell of the block")
+
+
 # TESTBENCH
 
 def simulate(folder, netlist=NETLIST, models=MODELS):
@@ -45,7 +123,7 @@ def simulate(folder, netlist=NETLIST, models=MODELS):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise LeakageError(f"{tool} is not on PATH")
-    sources = [TESTBENCH, Path(netlist)] + [Path(models) / f"{name}.v" for name in KIT_CELLS]
+    sources = [TESTBENCH, Path(netlist)] + [Path(models) / f"{name}.v" for name in BLOCK_KIT]
     for source in sources:
         if not source.is_file():
             raise LeakageError(f"{source} is missing")
@@ -343,9 +421,9 @@ def read_netlist(text):
                     raise LeakageError(f"netlist line {line}: assign without ;")
         elif kind in ("name", "escaped"):
             instance = Instance(reader.identifier(), word)
-            if instance.cell not in KIT_CELLS:
-                raise LeakageError(f"netlist line {line}: {instance.name} is a {instance.cell}, not one of "
-                                   f"{', '.join(KIT_CELLS)}")
+            if instance.cell not in BLOCK_KIT:
+                raise LeakageError(f"netlist line {line}: {instance.name} is a {instance.cell}, which has no kit "
+                                   f"counterpart; the mapped cells are {', '.join(BLOCK_KIT)}")
             if instance.name in instances:
                 raise LeakageError(f"netlist line {line}: a second instance {instance.name}")
             cell = CELLS[instance.cell]
@@ -384,17 +462,27 @@ def level(net, values, instance, pin):
     return int(values[net])
 
 
+def output_levels(cell, state, stored):
+    """{output: level} of a cell in a leakage state."""
+    if cell.levels:
+        return dict(cell.levels)
+    (output,) = cell.outputs
+    return {output: int(bench.output_level(cell, state, stored))}
+
+
 def instance_state(instance, values):
-    """(input state, stored value) of an instance, as bench.leakage_states gives them."""
+    """(input state, stored value) of an instance, as bench.leakage_states gives them. A clock gate
+    stores its enable, which is GATE while CLK is low and shows on GCLK while CLK is high."""
     cell = CELLS[instance.cell]
     levels = {}
     for pin in cell.inputs + cell.outputs:
         net = instance.pins.get(pin)
         if net is None:
-            if pin in cell.outputs and not cell.latch:
+            if pin in cell.outputs and not (cell.latch or cell.clock_gate):
                 continue
             raise LeakageError(f"{instance.name}: pin {pin} is open")
         levels[pin] = level(net, values, instance, pin)
+    state = {pin: levels[pin] for pin in cell.inputs}
 
     if cell.latch:
         data, enable = cell.latch
@@ -402,12 +490,26 @@ def instance_state(instance, values):
         if levels[enable] and levels[output] != levels[data]:
             raise LeakageError(f"{instance.name}: {enable} is high and {output} = {levels[output]} differs from "
                                f"{data} = {levels[data]}")
-        return {data: levels[data], enable: levels[enable]}, levels[output]
+        return state, levels[output]
 
-    ((output, function),) = cell.function.items()
-    state = {pin: levels[pin] for pin in cell.inputs}
-    if output in levels and levels[output] != int(evaluate(function, state)):
-        raise LeakageError(f"{instance.name}: {output} = {levels[output]} does not follow its inputs {state}")
+    if cell.clock_gate:
+        enable, clock = cell.clock_gate
+        (output,) = cell.outputs
+        if levels[clock]:
+            return state, levels[output]
+        if levels[output]:
+            raise LeakageError(f"{instance.name}: {clock} is low and {output} is high")
+        return state, levels[enable]
+
+    for true, complement in cell.pairs:
+        if levels[true] == levels[complement]:
+            raise LeakageError(f"{instance.name}: {true} and {complement} are both {levels[true]}, and the cell "
+                               f"is legal only with them apart")
+    for output, expected in output_levels(cell, state, None).items():
+        if output in levels and levels[output] != expected:
+            if cell.levels:
+                raise LeakageError(f"{instance.name}: {output} = {levels[output]}, and the cell ties it to {expected}")
+            raise LeakageError(f"{instance.name}: {output} = {levels[output]} does not follow its inputs {state}")
     return state, None
 
 
@@ -416,26 +518,58 @@ def block_states(instances, values):
     return {instance.name: (instance.cell, state_key(*instance_state(instance, values))) for instance in instances}
 
 
-def label(cell, key):
+def kit_states(cell, key):
+    """(kit cell, state key) of each kit cell that stands in for one of ours in a state. Each kit cell
+    of a composite takes its inputs from our cell's pins and from the kit cells before it, and the
+    kit cells together must give our cell's outputs."""
+    ours = CELLS[cell]
+    state, stored = key
+    nodes = dict(state)
+    found = []
+    for name, pins in BLOCK_KIT[cell].parts:
+        kit = KIT_CELLS[name]
+        if sorted(pins) != sorted(kit.inputs + kit.outputs):
+            raise LeakageError(f"the kit netlist of {cell} gives {name} the pins {', '.join(pins)}")
+        undriven = [pins[pin] for pin in kit.inputs if pins[pin] not in nodes]
+        if undriven:
+            raise LeakageError(f"the kit netlist of {cell}: nothing drives {', '.join(undriven)} of {name}")
+        inputs = {pin: nodes[pins[pin]] for pin in kit.inputs}
+        kept = stored if kit.latch or kit.clock_gate else None
+        for pin, value in output_levels(kit, inputs, kept).items():
+            nodes[pins[pin]] = value
+        found.append((name, state_key(inputs, kept)))
+    expected = output_levels(ours, dict(state), stored)
+    if any(nodes.get(pin) != value for pin, value in expected.items()):
+        given = {pin: nodes.get(pin) for pin in expected}
+        raise LeakageError(f"the kit netlist of {cell} gives {given} in {label(cell, key)}, not {expected}")
+    return found
+
+
+def label(name, key):
+    """A state as a Liberty when would write it: the inputs, then a stored level as the output shows it,
+    or a tie cell's outputs."""
+    cell = describe(name)
     state, stored = key
     pins = dict(state)
-    if stored is not None:
-        pins[CELLS[cell].outputs[0]] = stored
-    return "&".join(name if value else f"!{name}" for name, value in pins.items())
+    if cell.levels or stored is not None:
+        pins.update(output_levels(cell, pins, stored))
+    return "&".join(pin if value else f"!{pin}" for pin, value in pins.items())
 
 
 # SUMS
 
-def block_sum(states, leakages):
-    """Total pW over the instances and each cell's share, from {cell: {state key: pW}}."""
+def block_sum(states, leakages, kit=False):
+    """Total pW over the instances and each of our cells' share, from {cell: {state key: pW}}. With kit,
+    each instance counts as the kit cells that stand in for it."""
     shares = {}
     for instance, (cell, key) in sorted(states.items()):
-        if key not in leakages.get(cell, {}):
-            raise LeakageError(f"{instance}: no leakage for {cell} in {label(cell, key)}")
-        value = leakages[cell][key]
-        if not value > 0:
-            raise LeakageError(f"{cell} in {label(cell, key)} leaks {value} pW")
-        shares[cell] = shares.get(cell, 0.0) + value
+        for name, part in kit_states(cell, key) if kit else [(cell, key)]:
+            if part not in leakages.get(name, {}):
+                raise LeakageError(f"{instance}: no leakage for {name} in {label(name, part)}")
+            value = leakages[name][part]
+            if not value > 0:
+                raise LeakageError(f"{name} in {label(name, part)} leaks {value} pW")
+            shares[cell] = shares.get(cell, 0.0) + value
     if not shares:
         raise LeakageError("no instances to sum")
     return sum(shares.values()), shares
@@ -447,42 +581,60 @@ def ratio(ours, kit):
     return ours / kit
 
 
-def meets(text, levels, required):
-    """Whether a Liberty when holds at these pin levels and names every required pin once."""
-    named = [pin for pin in levels if re.search(rf"(?<![\w]){re.escape(pin)}(?![\w])", text)]
-    terms = read_when(text, named)
-    return terms is not None and set(required) <= set(terms) and all(levels[pin] == value
-                                                                      for pin, value in terms.items())
+def liberty_leakage(library, name, levels):
+    """pW of one cell in a Liberty at the pin levels of a state: the leakage_power whose when they meet,
+    or cell_leakage_power when no when does, which is what the format defines it for. The kit writes
+    some whens with * for AND."""
+    cells = [group for group in library["groups"] if group["name"] == "cell" and group["args"] == [name]]
+    if len(cells) != 1:
+        raise LeakageError(f"Liberty: {len(cells)} cells named {name}")
+    try:
+        matches = []
+        for text, watts in leakage_bench.library_leakage(library, name):
+            try:
+                if evaluate(text.replace("*", "&"), levels):
+                    matches.append(watts)
+            except ExpressionError as error:
+                raise LeakageError(f"Liberty: the when {text!r} of {name} does not read: {error}") from None
+        if len(matches) > 1:
+            raise LeakageError(f"Liberty: {len(matches)} leakage_power groups of {name} match {levels}")
+        if matches:
+            return matches[0] * 1e12
+        where = f"{name} cell_leakage_power"
+        default = leakage_bench.figure(leakage_bench.attribute(cells[0], "cell_leakage_power", where), where)
+        return default * leakage_bench.power_unit(library) * 1e12
+    except leakage_bench.BenchError as error:
+        raise LeakageError(f"Liberty: {error}") from None
 
 
-def liberty_sum(states, library, names=None):
-    """Sum in pW of each instance's leakage_power in a parsed Liberty, at the when that its state meets.
-    The kit's when strings also name a logic cell's output. names maps our cell names to the Liberty's."""
-    groups = {}
-    total = 0.0
-    for instance, (cell, key) in sorted(states.items()):
-        name = (names or {}).get(cell, cell)
-        if name not in groups:
-            groups[name] = library_leakage(library, name)
-        state, stored = key
-        levels = dict(state)
-        if stored is None:
-            ((output, function),) = CELLS[cell].function.items()
-            levels[output] = int(evaluate(function, levels))
-        else:
-            levels[CELLS[cell].outputs[0]] = stored
-        matches = [watts for text, watts in groups[name] if meets(text, levels, state_pins(CELLS[cell]))]
-        if len(matches) != 1:
-            raise LeakageError(f"Liberty: {len(matches)} leakage_power groups of {name} match {label(cell, key)}")
-        total += matches[0] * 1e12
-    return total
+def liberty_sum(states, library, kit=False):
+    """Total pW over the instances and each of our cells' share, from a parsed Liberty at each state's pin
+    levels, on our cells or with kit on the kit cells that stand in for them."""
+    shares = {}
+    for _, (cell, key) in sorted(states.items()):
+        for name, (state, stored) in kit_states(cell, key) if kit else [(cell, key)]:
+            levels = dict(state)
+            levels.update(output_levels(describe(name), levels, stored))
+            shares[cell] = shares.get(cell, 0.0) + liberty_leakage(library, name, levels)
+    if not shares:
+        raise LeakageError("no instances to sum")
+    return sum(shares.values()), shares
 
 
 # RUN
 
+def cell_leakage(name, netlist, header, vdd, folder, keys):
+    """{state key: pW} of one cell. A tie cell has one state, and its leakage is read as the tie bench
+    reads it, from the operating point with its outputs unloaded."""
+    cell = describe(name)
+    if cell.levels:
+        return {((), None): tie_bench.levels(name, netlist, header, vdd, folder)["leakage_pw"]}
+    return bench.leakage(cell, name, netlist, header, vdd, folder, keys)
+
+
 def measure(corner, header, folder, netlists=None, netlist=NETLIST, models=MODELS):
     """Standby leakage of the register file in its state after the testbench's last write, on our cells
-    and on the kit's. netlists maps a cell name to the extracted netlist that it is taken from."""
+    and on the kit netlist. netlists maps a cell name to the extracted netlist that it is taken from."""
     if corner not in CORNERS:
         raise LeakageError(f"no corner {corner}; the corners are {', '.join(CORNERS)}")
     folder = Path(folder)
@@ -492,20 +644,22 @@ def measure(corner, header, folder, netlists=None, netlist=NETLIST, models=MODEL
     values = read_vcd(simulate(folder / "testbench", netlist, models))
     states = block_states(read_netlist(netlist.read_text()), values)
 
+    # states asked of each cell, ours and the kit's
     asked = {}
     for cell, key in states.values():
-        asked.setdefault(cell, [])
-        if key not in asked[cell]:
-            asked[cell].append(key)
-    vdd = CORNERS[corner]["vdd"]
-    leakages = {"ours": {}, "kit": {}}
-    for cell, keys in asked.items():
-        for side, name in (("ours", cell), ("kit", KIT_CELLS[cell])):
-            path = Path((netlists or {}).get(name) or EXTRACTED / f"{name}.spice")
-            leakages[side][cell] = bench.leakage(CELLS[cell], name, path, header, vdd, folder / "cells" / name, keys)
+        for name, part in [(cell, key)] + kit_states(cell, key):
+            asked.setdefault(name, [])
+            if part not in asked[name]:
+                asked[name].append(part)
 
-    ours, our_shares = block_sum(states, leakages["ours"])
-    kit, kit_shares = block_sum(states, leakages["kit"])
+    vdd = CORNERS[corner]["vdd"]
+    leakages = {}
+    for name, keys in asked.items():
+        path = Path((netlists or {}).get(name) or EXTRACTED / f"{name}.spice")
+        leakages[name] = cell_leakage(name, path, header, vdd, folder / "cells" / name, keys)
+
+    ours, our_shares = block_sum(states, leakages)
+    kit, kit_shares = block_sum(states, leakages, kit=True)
     figures = {"leakage_nw": ours / 1000, "kit_leakage_nw": kit / 1000, "leakage_ratio": ratio(ours, kit)}
     write_table(folder / "leakage.json", corner, states, leakages, our_shares, kit_shares, figures)
     return figures
@@ -515,13 +669,13 @@ def write_table(path, corner, states, leakages, our_shares, kit_shares, figures)
     counts = {}
     for cell, key in states.values():
         counts[(cell, key)] = counts.get((cell, key), 0) + 1
-    cells = {cell: {"kit": KIT_CELLS[cell], "count": sum(n for (name, _), n in counts.items() if name == cell),
+    cells = {cell: {"kit": kit_words(cell), "count": sum(n for (name, _), n in counts.items() if name == cell),
                     "leakage_nw": round(our_shares[cell] / 1000, 6),
                     "kit_leakage_nw": round(kit_shares[cell] / 1000, 6)}
              for cell in sorted(our_shares)}
     rows = [{"cell": cell, "state": label(cell, key), "count": count,
-             "leakage_pw": float(f"{leakages['ours'][cell][key]:.6g}"),
-             "kit_leakage_pw": float(f"{leakages['kit'][cell][key]:.6g}")}
+             "leakage_pw": float(f"{leakages[cell][key]:.6g}"),
+             "kit_leakage_pw": float(f"{sum(leakages[name][part] for name, part in kit_states(cell, key)):.6g}")}
             for (cell, key), count in sorted(counts.items(), key=lambda item: (item[0][0], label(*item[0])))]
     table = {"corner": corner, "vdd": CORNERS[corner]["vdd"], "temp": CORNERS[corner]["temp"],
              "instances": len(states), "cells": cells, "states": rows,
@@ -556,7 +710,7 @@ def main(arguments):
     parser.add_argument("--corner", choices=sorted(CORNERS), help="tt or ss; SIGNOFF_CORNER when not given")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR/leakage_CORNER under signoff, "
                                       "or build/block/leakage_CORNER)")
-    parser.add_argument("--cell", choices=sorted(KIT_CELLS),
+    parser.add_argument("--cell", choices=sorted(BLOCK_KIT),
                         help="the cell whose netlist is $SIGNOFF_NETLIST; needed when it is set")
     options = parser.parse_args(arguments)
     try:

@@ -15,10 +15,10 @@ SDC = "block/regfile/regfile.sdc"
 CORNERS = ("tt", "ss")
 
 # LOG FORMAT
-SECTIONS = ("parasitics", "checks", "setup", "hold", "worst paths", "input latches", "word gates",
-            "storage latches", "read data", "end")
-PATH_SECTIONS = {"worst paths": ("min", "max"), "input latches": ("min", "max"), "word gates": ("min", "max"),
-                 "storage latches": ("min", "max"), "read data": ("max",)}
+SECTIONS = ("parasitics", "checks", "setup", "hold", "worst paths", "input latches", "clock gates",
+            "storage latches", "read data", "match", "end")
+PATH_SECTIONS = {"worst paths": ("min", "max"), "input latches": ("min", "max"), "clock gates": ("min", "max"),
+                 "storage latches": ("min", "max"), "read data": ("max",), "match": ("max",)}
 ANNOTATED = ["Found 0 unannotated drivers.", "Found 0 partially unannotated drivers."]
 HEADER = re.compile(r"^== (.+)$")
 SLACK = re.compile(r"^worst slack (max|min) (-?\d+\.\d+)$")

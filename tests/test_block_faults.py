@@ -10,7 +10,7 @@ from peral.block_timing import read_report
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
-DECODE_PERIOD = 2.48     # ns; half of it lies between the decode path's delay at ss with and without the pair
+DECODE_PERIOD = 3.02     # ns; half of it lies between the decode path's delay at ss with and without the pair
 BUDGET = 0.3             # input and output budgets as a share of a short period
 PLANTED = re.compile(r"^\+ peral_\w+ ", re.MULTILINE)
 
@@ -74,7 +74,7 @@ def test_patch_says_that_it_is_a_deliberate_test_bug(patch):
 # WORD LINE
 def test_word_line_chain_gives_negative_hold_at_ss(tmp_path, spef):
     copy, planted = planted_copy("word_line_delay.patch", tmp_path / "copy")
-    assert planted == 12
+    assert planted == 16
     figures, paths = timing(tmp_path / "run", copy, spef, block_timing.SDC, planted)
     assert figures["hold_slack_ns"] < 0
     assert paths["storage latches"]["min"] == pytest.approx(figures["hold_slack_ns"], abs=1e-4)
@@ -93,14 +93,14 @@ def test_word_line_chain_is_missed_with_ideal_clocks(tmp_path, spef):
 
 
 # DECODE LINE
-def test_decode_pair_gives_negative_gating_setup_at_a_short_period(tmp_path, spef):
+def test_decode_pair_gives_negative_clock_gate_setup_at_a_short_period(tmp_path, spef):
     sdc = constraints(tmp_path, period=DECODE_PERIOD)
     _, product = timing(tmp_path / "product", block_timing.NETLIST, spef, sdc)
-    assert product["word gates"]["max"] >= 0
+    assert product["clock gates"]["max"] >= 0
 
     copy, planted = planted_copy("decode_delay.patch", tmp_path / "copy")
     assert planted == 2
     _, paths = timing(tmp_path / "run", copy, spef, sdc, planted)
-    assert paths["word gates"]["max"] < 0
+    assert paths["clock gates"]["max"] < 0
     log = (tmp_path / "run" / "timing.log").read_text()
-    assert endpoints(log, "word gates")[1] == "u_word1"
+    assert endpoints(log, "clock gates")[1] == "u_gate1"

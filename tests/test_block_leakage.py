@@ -8,19 +8,26 @@ import pytest
 
 from peral import bench, block_leakage
 from peral.bench import BenchError
-from peral.block_leakage import (LeakageError, Instance, block_states, block_sum, instance_state, liberty_sum,
-                                 printed, ratio, read_netlist, read_vcd)
-from peral.cells import DLHQ_1, INV_1
+from peral.block_leakage import (BLOCK_KIT, KIT_CELLS, LeakageError, Instance, block_states, block_sum,
+                                 instance_state, kit_mapping, kit_states, liberty_leakage, liberty_sum, printed,
+                                 ratio, read_netlist, read_vcd)
+from peral.cells import CELLS, DLHQ_1, INV_1
 from peral.liberty import parse
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 NETLIST = CASES / "block_leakage_netlist.v"
 STATE = CASES / "block_leakage_state.vcd.txt"  # *.vcd is ignored by git
+SECOND_NETLIST = CASES / "block_leakage_second_netlist.v"
+SECOND_STATE = CASES / "block_leakage_second_state.vcd.txt"
+KIT_CASE = CASES / "block_leakage_kit.lib"
 BUILD = ROOT / "build"
 KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 LIBERTY_LIMIT = 0.05
 KIT_LIBERTY_LIMIT = 0.10
+KIT_CELL_LIMIT = 0.20
+SECOND_RELEASE = ["peral_a222oi_1", "peral_a22oi_1", "peral_buf_4", "peral_cmp_1", "peral_dlclkp_1",
+                  "peral_dlhq_1", "peral_inv_1", "peral_inv_4", "peral_tiehl"]
 
 
 # HELPERS
@@ -36,6 +43,21 @@ def replaced(text, old, new):
 
 def states_of(vcd=None, netlist=None):
     return block_states(read_netlist(netlist or NETLIST.read_text()), read_vcd(vcd or case_state()))
+
+
+def second_states(vcd=None):
+    return states_of(vcd or SECOND_STATE.read_text(), SECOND_NETLIST.read_text())
+
+
+def as_key(state, stored=None):
+    return tuple(sorted(state.items())), stored
+
+
+def off_limit(found, expected, limit):
+    """Cells whose share differs from the expected one by more than the limit, relative to it."""
+    missing = sorted(set(found) ^ set(expected))
+    return missing + [cell for cell in sorted(set(found) & set(expected))
+                      if not abs(found[cell] - expected[cell]) <= limit * expected[cell]]
 
 
 def need_build(*paths):
@@ -98,10 +120,16 @@ def test_netlist_gives_escaped_names_and_bus_bits():
     assert instances["u_aoi"].pins["B1"] == "bus[1]"
 
 
-def test_unknown_cell_fails():
-    text = replaced(NETLIST.read_text(), "peral_inv_1 u_bus0", "sg13g2_inv_1 u_bus0")
-    with pytest.raises(LeakageError, match="u_bus0 is a sg13g2_inv_1"):
+@pytest.mark.parametrize("cell", ["sg13g2_inv_1", "peral_tap", "peral_fill_1"])
+def test_cell_without_a_kit_counterpart_fails(cell):
+    text = replaced(NETLIST.read_text(), "peral_inv_1 u_bus0", f"{cell} u_bus0")
+    with pytest.raises(LeakageError, match=f"u_bus0 is a {cell}, which has no kit counterpart"):
         read_netlist(text)
+
+
+def test_garbled_instance_fails():
+    with pytest.raises(LeakageError, match="netlist line 30: expected ., found ';'"):
+        read_netlist(replaced(NETLIST.read_text(), ".B2(bus[0]));", ".B2(bus[0]);"))
 
 
 def test_unknown_pin_fails():
@@ -178,6 +206,157 @@ def test_constant_pin():
     assert instance_state(instance, {"y": "0"}) == ({"A": 1}, None)
 
 
+def clock_gate(clock, enable, gated):
+    instance = Instance("u_gate", "peral_dlclkp_1", {"CLK": "c", "GATE": "e", "GCLK": "g"})
+    return instance, {"c": clock, "e": enable, "g": gated}
+
+
+@pytest.mark.parametrize("enable", ["0", "1"])
+def test_clock_gate_with_clk_low_stores_gate(enable):
+    assert instance_state(*clock_gate("0", enable, "0")) == ({"CLK": 0, "GATE": int(enable)}, int(enable))
+
+
+@pytest.mark.parametrize("enable, gated", [("0", "1"), ("1", "0")])
+def test_clock_gate_with_clk_high_shows_its_enable_on_gclk(enable, gated):
+    assert instance_state(*clock_gate("1", enable, gated)) == ({"CLK": 1, "GATE": int(enable)}, int(gated))
+
+
+@pytest.mark.parametrize("enable", ["0", "1"])
+def test_clock_gate_with_clk_low_and_gclk_high_fails(enable):
+    with pytest.raises(LeakageError, match="u_gate: CLK is low and GCLK is high"):
+        instance_state(*clock_gate("0", enable, "1"))
+
+
+def test_clock_gate_with_gclk_open_fails():
+    instance, values = clock_gate("1", "1", "1")
+    del instance.pins["GCLK"]
+    with pytest.raises(LeakageError, match="u_gate: pin GCLK is open"):
+        instance_state(instance, values)
+
+
+def test_tie_cell_has_one_state_with_lo_open():
+    assert instance_state(Instance("u_tie", "peral_tiehl", {"HI": "h", "LO": None}), {"h": "1"}) == ({}, None)
+    assert instance_state(Instance("u_tie", "peral_tiehl", {"HI": None, "LO": "l"}), {"l": "0"}) == ({}, None)
+
+
+@pytest.mark.parametrize("pin, net, level", [("HI", "h", "0"), ("LO", "l", "1")])
+def test_tie_output_off_its_level_fails(pin, net, level):
+    instance = Instance("u_tie", "peral_tiehl", {pin: net})
+    with pytest.raises(LeakageError, match=f"u_tie: {pin} = {level}, and the cell ties it"):
+        instance_state(instance, {net: level})
+
+
+@pytest.mark.parametrize("d, dn, s, sn", [("1", "1", "0", "1"), ("1", "0", "0", "0")], ids=["D", "S"])
+def test_compare_with_a_pair_at_one_level_fails(d, dn, s, sn):
+    instance = Instance("u_cmp", "peral_cmp_1", {"D": "d", "DN": "dn", "S": "s", "SN": "sn"})
+    with pytest.raises(LeakageError, match="legal only with them apart"):
+        instance_state(instance, {"d": d, "dn": dn, "s": s, "sn": sn})
+
+
+def test_second_case_states():
+    states = second_states()
+    assert states["u_care"] == ("peral_tiehl", ((), None))
+    assert states["u_gate"] == ("peral_dlclkp_1", as_key({"CLK": 0, "GATE": 1}, 1))
+    assert states["u_cmp"] == ("peral_cmp_1", as_key({"D": 1, "DN": 0, "S": 0, "SN": 1}))
+    assert states["u_mux"] == ("peral_a222oi_1", as_key({"A1": 1, "A2": 0, "B1": 1, "B2": 1, "C1": 0, "C2": 1}))
+
+
+def test_clock_gate_in_the_dump_with_gclk_high_while_clk_is_low_fails():
+    with pytest.raises(LeakageError, match="u_gate: CLK is low and GCLK is high"):
+        second_states(replaced(SECOND_STATE.read_text(), "0+\n", "1+\n"))
+
+
+# KIT NETLIST
+
+def test_mapping_covers_the_block_cells_with_the_kit_cells():
+    assert sorted(BLOCK_KIT) == SECOND_RELEASE
+    for cell, stand_in in BLOCK_KIT.items():
+        for name, _ in stand_in.parts:
+            assert name in KIT_CELLS and name in stand_in.words, (cell, name)
+
+
+def test_kit_cells_have_the_kits_pins():
+    cdl = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "cdl"
+    cdl = cdl / "sg13g2_stdcell.cdl"
+    if not cdl.is_file():
+        pytest.fail(f"{cdl}: the kit's netlists are missing")
+    ports = {words[1]: sorted(words[2:]) for words in map(str.split, cdl.read_text().splitlines())
+             if len(words) > 1 and words[0].upper() == ".SUBCKT"}
+    for name, cell in KIT_CELLS.items():
+        assert ports.get(name) == sorted(cell.pins), name
+
+
+def test_every_legal_state_of_every_cell_maps_onto_the_kit_cells():
+    # kit_states fails when the kit cells do not give our cell's outputs
+    for cell in BLOCK_KIT:
+        for state, stored in bench.leakage_states(CELLS[cell]):
+            for name, (part, kept) in kit_states(cell, as_key(state, stored)):
+                assert (dict(part), kept) in bench.leakage_states(KIT_CELLS[name])
+
+
+@pytest.mark.parametrize("state, parts", [
+    # ab_n = !(0 | 1) = 0, c_n = !(0 & 1) = 1, Y = 0 & 1 = 0
+    ({"A1": 1, "A2": 0, "B1": 1, "B2": 1, "C1": 0, "C2": 1},
+     [("sg13g2_a22oi_1", {"A1": 1, "A2": 0, "B1": 1, "B2": 1}), ("sg13g2_nand2_1", {"A": 0, "B": 1}),
+      ("sg13g2_and2_1", {"A": 0, "B": 1})]),
+    # ab_n = 1, c_n = !(1 & 1) = 0, Y = 0
+    ({"A1": 0, "A2": 1, "B1": 0, "B2": 0, "C1": 1, "C2": 1},
+     [("sg13g2_a22oi_1", {"A1": 0, "A2": 1, "B1": 0, "B2": 0}), ("sg13g2_nand2_1", {"A": 1, "B": 1}),
+      ("sg13g2_and2_1", {"A": 1, "B": 0})]),
+    # ab_n = 1, c_n = 1, Y = 1
+    ({"A1": 1, "A2": 0, "B1": 0, "B2": 1, "C1": 0, "C2": 1},
+     [("sg13g2_a22oi_1", {"A1": 1, "A2": 0, "B1": 0, "B2": 1}), ("sg13g2_nand2_1", {"A": 0, "B": 1}),
+      ("sg13g2_and2_1", {"A": 1, "B": 1})]),
+], ids=["AB on", "C on", "none on"])
+def test_composite_gives_each_kit_cell_its_state(state, parts):
+    assert kit_states("peral_a222oi_1", as_key(state)) == [(name, as_key(levels)) for name, levels in parts]
+
+
+def test_composite_whose_cells_give_another_function_fails(monkeypatch):
+    parts = BLOCK_KIT["peral_a222oi_1"].parts
+    wrong = parts[:2] + (("sg13g2_nand2_1", {"A": "ab_n", "B": "c_n", "Y": "Y"}),)
+    monkeypatch.setitem(BLOCK_KIT, "peral_a222oi_1", block_leakage.StandIn(wrong, "wrong"))
+    with pytest.raises(LeakageError, match="the kit netlist of peral_a222oi_1 gives"):
+        kit_states("peral_a222oi_1", as_key({"A1": 1, "A2": 0, "B1": 1, "B2": 1, "C1": 0, "C2": 1}))
+
+
+def test_composite_with_an_undriven_node_fails(monkeypatch):
+    parts = BLOCK_KIT["peral_a222oi_1"].parts
+    monkeypatch.setitem(BLOCK_KIT, "peral_a222oi_1", block_leakage.StandIn(parts[::-1], "reversed"))
+    with pytest.raises(LeakageError, match="nothing drives ab_n, c_n of sg13g2_and2_1"):
+        kit_states("peral_a222oi_1", as_key({"A1": 1, "A2": 0, "B1": 1, "B2": 1, "C1": 0, "C2": 1}))
+
+
+def test_compare_pins_go_where_the_compare_bench_puts_them():
+    assert kit_states("peral_cmp_1", as_key({"D": 1, "DN": 0, "S": 0, "SN": 1})) == \
+        [("sg13g2_a22oi_1", as_key({"A1": 1, "A2": 1, "B1": 0, "B2": 0}))]
+    assert kit_states("peral_cmp_1", as_key({"D": 0, "DN": 1, "S": 0, "SN": 1})) == \
+        [("sg13g2_a22oi_1", as_key({"A1": 0, "A2": 1, "B1": 1, "B2": 0}))]
+    ((_, pins),) = BLOCK_KIT["peral_cmp_1"].parts
+    kit_pairs = [tuple(pins[pin] for pin in pair) for pair in bench.KIT_DESCRIPTIONS["cmp_1"].pairs]
+    assert sorted(map(sorted, kit_pairs)) == sorted(map(sorted, CELLS["peral_cmp_1"].pairs))
+
+
+def test_clock_gate_and_latch_keep_their_stored_level():
+    assert kit_states("peral_dlclkp_1", as_key({"CLK": 1, "GATE": 0}, 1)) == \
+        [("sg13g2_lgcp_1", as_key({"CLK": 1, "GATE": 0}, 1))]
+    assert kit_states("peral_dlhq_1", as_key({"D": 1, "GATE": 0}, 0)) == [("sg13g2_dlhq_1", as_key({"D": 1, "GATE": 0}, 0))]
+
+
+def test_tie_cell_stands_as_two_kit_cells():
+    assert kit_states("peral_tiehl", ((), None)) == [("sg13g2_tiehi", ((), None)), ("sg13g2_tielo", ((), None))]
+
+
+def test_mapping_in_words():
+    words = dict(kit_mapping())
+    assert list(words) == list(BLOCK_KIT)
+    assert words["peral_a222oi_1"] == "sg13g2_a22oi_1 and sg13g2_nand2_1 into sg13g2_and2_1"
+    assert words["peral_cmp_1"] == "sg13g2_a22oi_1 with D on A1, SN on A2, DN on B1 and S on B2"
+    assert words["peral_tiehl"] == "sg13g2_tiehi and sg13g2_tielo"
+    assert words["peral_dlclkp_1"] == "sg13g2_lgcp_1"
+    assert words["peral_inv_1"] == "sg13g2_inv_1"
+
+
 # SUMS
 
 def made_up(states, values):
@@ -225,6 +404,32 @@ def test_negative_leakage_fails():
         block_sum(states, made_up(states, (-1.0, 300.0)))
 
 
+def second_kit_table():
+    """pW of every kit cell state of the second case: 100 pW for each, 7 and 9 pW for the tie pair."""
+    table = {}
+    for cell, state in second_states().values():
+        for name, part in kit_states(cell, state):
+            table.setdefault(name, {})[part] = 100.0
+    table["sg13g2_tiehi"][((), None)] = 7.0
+    table["sg13g2_tielo"][((), None)] = 9.0
+    return table
+
+
+def test_kit_sum_counts_every_kit_cell_of_an_instance():
+    total, shares = block_sum(second_states(), second_kit_table(), kit=True)
+    assert shares["peral_a222oi_1"] == pytest.approx(300.0)
+    assert shares["peral_tiehl"] == pytest.approx(16.0)
+    assert shares["peral_inv_1"] == pytest.approx(200.0)
+    assert total == pytest.approx(916.0)
+
+
+def test_kit_state_without_a_leakage_fails():
+    table = second_kit_table()
+    del table["sg13g2_nand2_1"]
+    with pytest.raises(LeakageError, match="u_mux: no leakage for sg13g2_nand2_1 in !A&B"):
+        block_sum(second_states(), table, kit=True)
+
+
 @pytest.mark.parametrize("ours, kit, expected", [(500.0, 1000.0, 0.5), (1000.0, 500.0, 2.0)])
 def test_ratio(ours, kit, expected):
     assert ratio(ours, kit) == pytest.approx(expected)
@@ -267,6 +472,114 @@ def test_measure_sums_both_sides_and_writes_the_table(monkeypatch, tmp_path):
     assert sum(row["count"] for row in table["states"]) == table["instances"] == 5
 
 
+def test_measure_runs_the_tie_cells_on_the_tie_bench(monkeypatch, tmp_path):
+    monkeypatch.setattr(block_leakage, "simulate", lambda *_: SECOND_STATE.read_text())
+    asked, ties = {}, []
+
+    def leakage(cell, name, netlist, header, vdd, folder, keys):
+        asked[name] = list(keys)
+        return {key: 100.0 if name.startswith("sg13g2") else 40.0 for key in keys}
+
+    def levels(name, netlist, header, vdd, folder):
+        ties.append((name, Path(netlist).name))
+        return {"leakage_pw": {"peral_tiehl": 2.0, "sg13g2_tiehi": 7.0, "sg13g2_tielo": 9.0}[name], "hi_pct": 100.0}
+
+    monkeypatch.setattr(bench, "leakage", leakage)
+    monkeypatch.setattr(block_leakage.tie_bench, "levels", levels)
+    figures = block_leakage.measure("ss", tmp_path / "header.spice", tmp_path, netlist=SECOND_NETLIST)
+    assert sorted(ties) == [("peral_tiehl", "peral_tiehl.spice"), ("sg13g2_tiehi", "sg13g2_tiehi.spice"),
+                            ("sg13g2_tielo", "sg13g2_tielo.spice")]
+    assert sorted(asked) == ["peral_a222oi_1", "peral_buf_4", "peral_cmp_1", "peral_dlclkp_1", "peral_inv_1",
+                             "peral_inv_4", "sg13g2_a22oi_1", "sg13g2_and2_1", "sg13g2_buf_4", "sg13g2_inv_1",
+                             "sg13g2_inv_4", "sg13g2_lgcp_1", "sg13g2_nand2_1"]
+    # the compare's and the mux's AOI22 states share one deck
+    assert len(asked["sg13g2_a22oi_1"]) == 2
+    # ours: 7 cells at 40 pW and the tie at 2; kit: 9 cells at 100 pW and the tie pair at 16
+    assert figures["leakage_nw"] == pytest.approx(0.282)
+    assert figures["kit_leakage_nw"] == pytest.approx(0.916)
+    table = json.loads((tmp_path / "leakage.json").read_text())
+    assert table["cells"]["peral_a222oi_1"] == {"kit": "sg13g2_a22oi_1 and sg13g2_nand2_1 into sg13g2_and2_1",
+                                                "count": 1, "leakage_nw": 0.04, "kit_leakage_nw": 0.3}
+    assert table["cells"]["peral_tiehl"] == {"kit": "sg13g2_tiehi and sg13g2_tielo", "count": 1,
+                                             "leakage_nw": 0.002, "kit_leakage_nw": 0.016}
+    rows = {row["cell"]: row for row in table["states"]}
+    assert rows["peral_tiehl"]["state"] == "HI&!LO"
+    assert rows["peral_dlclkp_1"]["state"] == "!CLK&GATE&!GCLK"
+    assert rows["peral_a222oi_1"]["kit_leakage_pw"] == 300.0
+
+
+# LIBERTY
+
+def kit_case():
+    return parse(KIT_CASE.read_text())
+
+
+def test_liberty_sum_of_the_kit_cells_by_hand():
+    total, shares = liberty_sum(second_states(), kit_case(), kit=True)
+    # a222oi: a22oi_1 A1*!A2*B1*B2*!Y 70, nand2_1 !A&B 21, and2_1 !A&B 31
+    assert shares == pytest.approx({"peral_tiehl": 12.0, "peral_inv_4": 30.0, "peral_dlclkp_1": 300.0,
+                                    "peral_inv_1": 24.0, "peral_cmp_1": 60.0, "peral_a222oi_1": 122.0,
+                                    "peral_buf_4": 41.0})
+    assert total == pytest.approx(589.0)
+
+
+@pytest.mark.parametrize("name, levels, expected", [
+    ("sg13g2_nand2_1", {"A": 1, "B": 1, "Y": 0}, 25.0),
+    ("sg13g2_nand2_1", {"A": 1, "B": 0, "Y": 1}, 24.0),
+    ("sg13g2_lgcp_1", {"CLK": 0, "GATE": 0, "GCLK": 0}, 350.0),
+    ("sg13g2_lgcp_1", {"CLK": 1, "GATE": 0, "GCLK": 0}, 350.0),
+    ("sg13g2_lgcp_1", {"CLK": 1, "GATE": 1, "GCLK": 0}, 380.0),
+    ("sg13g2_a22oi_1", {"A1": 0, "A2": 1, "B1": 0, "B2": 0, "Y": 1}, 55.0),
+    ("sg13g2_tielo", {"L_LO": 0}, 7.0),
+], ids=["star", "star with a low pin", "when without CLK", "when without CLK, CLK high", "no when",
+        "no when of four", "tie"])
+def test_liberty_leakage_of_one_state(name, levels, expected):
+    assert liberty_leakage(kit_case(), name, levels) == pytest.approx(expected)
+
+
+def test_two_whens_that_both_hold_fail():
+    text = replaced(KIT_CASE.read_text(), 'when : "CLK&GATE&GCLK";', 'when : "GATE&!GCLK";')
+    with pytest.raises(LeakageError, match="2 leakage_power groups of sg13g2_lgcp_1 match"):
+        liberty_leakage(parse(text), "sg13g2_lgcp_1", {"CLK": 0, "GATE": 1, "GCLK": 0})
+
+
+def test_garbled_when_fails():
+    text = replaced(KIT_CASE.read_text(), 'when : "A*B";', 'when : "A+B";')
+    with pytest.raises(LeakageError, match="the when 'A\\+B' of sg13g2_nand2_1 does not read"):
+        liberty_leakage(parse(text), "sg13g2_nand2_1", {"A": 0, "B": 0, "Y": 1})
+
+
+def test_when_on_a_pin_the_state_lacks_fails():
+    with pytest.raises(LeakageError, match="does not read: no value for Y"):
+        liberty_leakage(kit_case(), "sg13g2_inv_1", {"A": 1})
+
+
+def test_cell_missing_from_the_liberty_fails():
+    with pytest.raises(LeakageError, match="0 cells named sg13g2_lgcp_1"):
+        liberty_leakage(parse(KIT_CASE.read_text().replace("sg13g2_lgcp_1", "nokit_lgcp_1")), "sg13g2_lgcp_1",
+                        {"CLK": 0, "GATE": 1, "GCLK": 0})
+
+
+def test_uncovered_state_without_a_cell_leakage_power_fails():
+    text = replaced(KIT_CASE.read_text(), "cell_leakage_power : 380;", "")
+    with pytest.raises(LeakageError, match="sg13g2_lgcp_1 cell_leakage_power: no cell_leakage_power"):
+        liberty_leakage(parse(text), "sg13g2_lgcp_1", {"CLK": 1, "GATE": 1, "GCLK": 0})
+    assert liberty_leakage(parse(text), "sg13g2_lgcp_1", {"CLK": 1, "GATE": 1, "GCLK": 1}) == pytest.approx(400.0)
+
+
+@pytest.mark.parametrize("found, caught", [
+    ({"peral_inv_1": 120.0, "peral_tiehl": 10.0}, []),
+    ({"peral_inv_1": 100.0, "peral_tiehl": 20.0}, ["peral_tiehl"]),
+    ({"peral_inv_1": 200.0, "peral_tiehl": 5.0}, ["peral_inv_1", "peral_tiehl"]),
+    ({"peral_inv_1": 119.9, "peral_tiehl": 8.1}, []),
+    ({"peral_inv_1": 120.1, "peral_tiehl": 7.9}, ["peral_inv_1", "peral_tiehl"]),
+    ({"peral_inv_1": 100.0}, ["peral_tiehl"]),
+], ids=["equal", "tie doubled", "inverter doubled and tie halved", "just inside", "just past", "cell missing"])
+def test_per_cell_limit_catches_a_factor_of_two(found, caught):
+    # KIT_CELL_LIMIT of 0.2 against 100 and 10 pW
+    assert off_limit(found, {"peral_inv_1": 100.0, "peral_tiehl": 10.0}, KIT_CELL_LIMIT) == caught
+
+
 # TESTBENCH
 
 def test_failing_testbench_stops_the_run(tmp_path):
@@ -289,6 +602,8 @@ def test_testbench_on_the_rtl_dumps_a_state_that_reads(tmp_path):
     # a quarter period after CLK falls the input latches are open and the storage latches hold
     assert states["u_wdata_l0"][1][0] == (("D", states["u_wdata_l0"][1][1]), ("GATE", 1))
     assert all(dict(key[0])["GATE"] == 0 for name, (_, key) in states.items() if name.startswith("u_bit"))
+    assert sorted({cell for cell, _ in states.values()}) == SECOND_RELEASE
+    assert all(kit_states(*state) for state in states.values())
 
 
 def test_missing_simulator_fails(monkeypatch, tmp_path):
@@ -352,31 +667,44 @@ def test_corner_conditions_that_differ_fail(tmp_path):
 @pytest.fixture(scope="module", params=["tt", "ss"])
 def block_run(request, tmp_path_factory):
     corner = request.param
-    extracted = [BUILD / "extracted" / f"{name}.spice"
-                 for pair in bench.BENCHES.values() for name in pair]
+    names = list(BLOCK_KIT) + list(KIT_CELLS)
     need_build(BUILD / "block" / "regfile_routed.v", BUILD / "lib" / f"peral_{corner}.lib",
-               *(BUILD / "verilog" / f"{name}.v" for name in block_leakage.KIT_CELLS), *extracted)
+               *(BUILD / "verilog" / f"{name}.v" for name in BLOCK_KIT),
+               *(BUILD / "extracted" / f"{name}.spice" for name in names))
     folder = tmp_path_factory.mktemp(f"leakage_{corner}")
     figures = block_leakage.measure(corner, bench.own_header(corner, folder), folder)
     states = block_states(read_netlist((BUILD / "block" / "regfile_routed.v").read_text()),
                           read_vcd((folder / "testbench" / "state.vcd").read_text()))
-    return corner, figures, states
+    table = json.loads((folder / "leakage.json").read_text())
+    return corner, figures, states, table
+
+
+def every_cell(states):
+    found = sorted({cell for cell, _ in states.values()})
+    if found != SECOND_RELEASE:
+        pytest.fail(f"build/block/regfile_routed.v holds {', '.join(found)}, not every cell of the second release")
 
 
 def test_block_sum_agrees_with_our_liberty(block_run):
-    corner, figures, states = block_run
-    library = parse((BUILD / "lib" / f"peral_{corner}.lib").read_text())
-    expected = liberty_sum(states, library) / 1000
-    assert figures["leakage_nw"] == pytest.approx(expected, rel=LIBERTY_LIMIT)
+    corner, figures, states, table = block_run
+    every_cell(states)
+    total, shares = liberty_sum(states, parse((BUILD / "lib" / f"peral_{corner}.lib").read_text()))
+    assert figures["leakage_nw"] == pytest.approx(total / 1000, rel=LIBERTY_LIMIT)
+    found = {cell: row["leakage_nw"] * 1000 for cell, row in table["cells"].items()}
+    assert off_limit(found, shares, LIBERTY_LIMIT) == []
 
 
-# The kit's Liberty is within 0.3 % of our runs of the kit cells at ss, and 9 to 11 % above them per
-# cell at tt, so only ss is held to the limit.
-@pytest.mark.parametrize("block_run", ["ss"], indirect=True)
+# At ss the kit's Liberty is within 4 % of our runs of the kit cells for every cell but the tie pair,
+# which it puts 12 % above them, and at tt it is 7 to 16 % above them. Each cell is held to 20 % at
+# both corners, which still catches a factor of 2, and the sum to 10 % at ss.
 def test_kit_sum_agrees_with_the_kit_liberty(block_run):
-    corner, figures, states = block_run
+    corner, figures, states, table = block_run
+    every_cell(states)
     path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
     path = path / KIT_LIBERTY[corner]
     need_build(path)
-    expected = liberty_sum(states, parse(path.read_text()), block_leakage.KIT_CELLS) / 1000
-    assert figures["kit_leakage_nw"] == pytest.approx(expected, rel=KIT_LIBERTY_LIMIT)
+    total, shares = liberty_sum(states, parse(path.read_text()), kit=True)
+    if corner == "ss":
+        assert figures["kit_leakage_nw"] == pytest.approx(total / 1000, rel=KIT_LIBERTY_LIMIT)
+    found = {cell: row["kit_leakage_nw"] * 1000 for cell, row in table["cells"].items()}
+    assert off_limit(found, shares, KIT_CELL_LIMIT) == []

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "build" / "lib" / "peral_tt.lib"
 CLOCK_TO_Q = 0.154252     # ns; fastest CLK to Q of sg13g2_dfrbpq_1 at tt, as cited in regfile.sdc
 SKEW = 0.05               # ns
-TOLERANCE = 0.005         # ns
+TOLERANCE = 0.002         # ns; swapping both edges moves the hand slack by 3.1 ps at tt
 
 ROW = re.compile(r"^\s+(?:\d+\s+(?P<cap>\d+\.\d+)\s+)?(?P<slew>\d+\.\d+)\s+(?P<delay>-?\d+\.\d+)\s+-?\d+\.\d+ "
                  r"(?P<edge>[\^v]) (?P<pin>\S+) \((?P<cell>\w+)\)$")
@@ -56,7 +56,7 @@ def read_path(text):
         raise ValueError("the path names no input latch or reports no slack")
     latch = endpoint.group(1)
     shapes = [([row["cell"] for row in data], ["in"] + ["peral_inv_1"] * 4 + ["peral_dlhq_1"]),
-              ([row["cell"] for row in clock], ["in", "peral_inv_1", "peral_inv_1", "peral_dlhq_1"]),
+              ([row["cell"] for row in clock], ["in", "peral_inv_4", "peral_inv_4", "peral_dlhq_1"]),
               ([data[0]["pin"], data[-1]["pin"]], [data[0]["pin"], f"{latch}/D"]),
               ([row["pin"] for row in clock], ["CLK", "u_clk_n/A", "u_clk_n/Y", f"{latch}/GATE"])]
     for found, expected in shapes:
@@ -109,7 +109,7 @@ def interpolate(table, **point):
 # HAND CALCULATION
 def inverter_delay(liberty, input_row, output_row, swap):
     edge = OTHER[output_row["edge"]] if swap else output_row["edge"]
-    table = liberty_table(liberty, "peral_inv_1", DELAY[edge])
+    table = liberty_table(liberty, output_row["cell"], DELAY[edge])
     return interpolate(table, input_net_transition=input_row["slew"],
                        total_output_net_capacitance=output_row["cap"])
 
@@ -189,7 +189,7 @@ def test_other_edges_and_doubled_terms_miss_the_log(run):
     assert not [name for name, value in variants.items() if agrees(value, reported)]
 
 
-@pytest.mark.parametrize("offset, expected", [(0.0049, True), (-0.0049, True), (0.0051, False), (-0.0051, False)])
+@pytest.mark.parametrize("offset, expected", [(0.0019, True), (-0.0019, True), (0.0021, False), (-0.0021, False)])
 def test_tolerance_edges(offset, expected):
     assert agrees(0.0544 + offset, 0.0544) is expected
 
@@ -197,7 +197,7 @@ def test_tolerance_edges(offset, expected):
 # BROKEN INPUTS
 @pytest.mark.parametrize("old, new, message", [
     ("   library hold time", " ~ library hold time", "cannot be parsed"),
-    (" v u_clk_n/Y (peral_inv_1)", " v u_clk_n/Y peral_inv_1", "cannot be parsed"),
+    (" v u_clk_n/Y (peral_inv_4)", " v u_clk_n/Y peral_inv_4", "cannot be parsed"),
     ("slack (MET)", "slack (OK)", "cannot be parsed"),
 ])
 def test_garbled_path_fails(run, old, new, message):

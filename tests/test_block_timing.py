@@ -42,9 +42,10 @@ def sections(setup="2.161281", hold="0.256700"):
         "hold": f"worst slack min {hold}\n",
         "worst paths": both,
         "input latches": both,
-        "word gates": both,
+        "clock gates": both,
         "storage latches": both,
         "read data": path("max", "3.4533", "RADDR[1]", "RDATA[0]"),
+        "match": path("max", "3.1207", "SKEY[2]", "MATCH[1]"),
         "end": "",
     }
 
@@ -120,7 +121,7 @@ def test_garbled_log_fails(text):
 
 
 @pytest.mark.parametrize("line", [
-    "[WARNING STA-1551] regfile.sdc line 40, 'u_word1/B1' is not a valid endpoint.\n",
+    "[WARNING STA-1551] regfile.sdc line 40, 'u_gate1/GATE' is not a valid endpoint.\n",
     "[ERROR ORD-0007] cannot read file build/lib/peral_tt.lib\n",
     "Error: timing.tcl, 6 cannot read file build/lib/peral_ff.lib.\n",
 ])
@@ -144,7 +145,7 @@ def test_unannotated_net_fails():
         read_log(log(parts))
 
 
-DETACHED = "Warning 1651: build/block/bench_ss/timing/regfile.spef line 2997, u_bit1_1 not connected to net word[1].\n"
+DETACHED = "Warning 1651: build/block/bench_ss/timing/regfile.spef line 2997, u_bit1_1 not connected to net gclk[1].\n"
 
 
 def planted_sections(unannotated="12", partial="1"):
@@ -157,7 +158,7 @@ def planted_sections(unannotated="12", partial="1"):
 def test_planted_copy_may_split_one_net():
     figures, paths = read_report(log(planted_sections(), before=DETACHED), planted=12)
     assert figures == {"setup_slack_ns": 2.161281, "hold_slack_ns": 0.2567}
-    assert paths["word gates"] == {"min": 0.2567, "max": 4.6896}
+    assert paths["clock gates"] == {"min": 0.2567, "max": 4.6896}
 
 
 def test_detached_pin_fails_in_the_product():
@@ -172,7 +173,7 @@ def test_planted_copy_with_other_annotation_fails(unannotated, partial):
 
 
 def test_other_warning_fails_in_a_planted_copy():
-    line = "Warning 1650: build/block/bench_ss/timing/regfile.spef line 12, net word[9] not found.\n"
+    line = "Warning 1650: build/block/bench_ss/timing/regfile.spef line 12, net gclk[9] not found.\n"
     with pytest.raises(TimingError, match="reports a problem"):
         read_report(log(planted_sections(), before=line), planted=12)
 
@@ -181,16 +182,16 @@ def test_other_warning_fails_in_a_planted_copy():
 def test_path_slacks_follow_their_path_type(first, second):
     parts = sections()
     slacks = {"min": "0.5906", "max": "4.1341"}
-    parts["word gates"] = path(first, slacks[first]) + path(second, slacks[second])
+    parts["clock gates"] = path(first, slacks[first]) + path(second, slacks[second])
     _, paths = read_report(log(parts))
-    assert paths["word gates"] == {"min": 0.5906, "max": 4.1341}
+    assert paths["clock gates"] == {"min": 0.5906, "max": 4.1341}
 
 
 @pytest.mark.parametrize("body", ["No paths found.\n", path("max", "4.0978")])
-def test_word_gate_checks_without_both_paths_fail(body):
+def test_clock_gate_checks_without_both_paths_fail(body):
     parts = sections()
-    parts["word gates"] = body
-    with pytest.raises(TimingError, match="word gates"):
+    parts["clock gates"] = body
+    with pytest.raises(TimingError, match="clock gates"):
         read_log(log(parts))
 
 
@@ -250,7 +251,7 @@ sys.exit({code})
 @pytest.mark.parametrize("body, code, message", [
     (log(), 1, "exited with 1"),
     (log().split("== hold")[0], 0, "'hold'"),
-    (log(before="Warning 1651: regfile.spef line 3, u_bit1_0 not connected to net word[1].\n"), 0, "problem"),
+    (log(before="Warning 1651: regfile.spef line 3, u_bit1_0 not connected to net gclk[1].\n"), 0, "problem"),
 ])
 def test_failed_run_exits_nonzero(monkeypatch, tmp_path, capsys, body, code, message):
     fake_tools(tmp_path, body, code)

@@ -10,22 +10,88 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "build" / "block"
 DATABASE = BLOCK / "regfile.odb"
 NETLIST = BLOCK / "regfile_synth.v"
-
-
 BENCHES = [BLOCK / "bench_tt", BLOCK / "bench_ss"]
+REPORT = ROOT / "block" / "regfile" / "report.py"
+VARIANT = ROOT / "tests" / "cases" / "regfile_odb_variant.py"
+BENCH_FILES = ("figures.json", "leakage/leakage.json", "timing/timing.log")
+
+LIBRARY = ("peral_inv_1", "peral_dlhq_1", "peral_a22oi_1", "peral_tap", "peral_inv_4", "peral_buf_4", "peral_tiehl",
+           "peral_fill_1", "peral_dlclkp_1", "peral_a222oi_1", "peral_cmp_1")
+PORTS = {"CLK": ("input", 1), "WE": ("input", 1), "WADDR": ("input", 2), "WDATA": ("input", 4),
+         "RADDR": ("input", 2), "RDATA": ("output", 4), "SKEY": ("input", 4), "MATCH": ("output", 4)}
 
 
-def report(database, out, benches=BENCHES, netlist=NETLIST):
+# RUNS
+
+def run(script, *arguments):
     assert shutil.which("openroad"), "openroad is needed for this test"
-    return subprocess.run(["openroad", "-python", "-exit", str(ROOT / "block" / "regfile" / "report.py"),
-                           str(database), str(netlist), str(out), *map(str, benches)], cwd=ROOT, capture_output=True,
-                          text=True, timeout=120)
+    return subprocess.run(["openroad", "-python", "-exit", str(script), *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
 
+
+def report(database, out, benches=BENCHES, netlist=NETLIST, script=REPORT):
+    return run(script, database, netlist, out, *benches)
+
+
+def refused(result, out):
+    return result.returncode != 0 and not Path(out).exists()
+
+
+def variant(folder, *steps):
+    """A copy of the routed database with instances or ports removed or unplaced."""
+    assert DATABASE.is_file(), "make block writes the routed database first"
+    out = folder / "variant.odb"
+    result = run(VARIANT, DATABASE, out, *steps)
+    assert result.returncode == 0 and out.is_file(), result.stdout + result.stderr
+    return out
+
+
+def bench_copies(folder):
+    """The files of the bench folders that the report reads, copied so that a test can change them."""
+    copies = []
+    for source in BENCHES:
+        target = folder / source.name
+        for name in BENCH_FILES:
+            assert (source / name).is_file(), f"make block writes {source / name} first"
+            (target / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(source / name, target / name)
+        copies.append(target)
+    return copies
+
+
+def project_copy(folder):
+    """The report with its own signoff configuration and SDC, for tests that change them."""
+    for name in ("block/regfile/report.py", "block/regfile/regfile.sdc", "signoff/peral.toml"):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, folder / name)
+    (folder / "peral").symlink_to(ROOT / "peral")
+    return folder / "block" / "regfile" / "report.py"
+
+
+def edit_json(path, change):
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+# DOCUMENT
 
 def value(text, label):
     match = re.search(rf"^\| {re.escape(label)} \| ([^|]+) \|", text, re.MULTILINE)
     assert match, label
     return match.group(1).strip()
+
+
+def row(text, first):
+    match = re.search(rf"^\| {re.escape(first)} \| (.+) \|$", text, re.MULTILINE)
+    assert match, first
+    return [cell.strip() for cell in match.group(1).split(" | ")]
+
+
+def section(text, heading):
+    match = re.search(rf"^## {heading}\n(.*?)(?=^## |\Z)", text, re.MULTILINE | re.DOTALL)
+    assert match, heading
+    return match.group(1)
 
 
 @pytest.fixture(scope="module")
@@ -37,16 +103,32 @@ def written(tmp_path_factory):
     return out.read_text()
 
 
+def test_ports_are_the_blocks(written):
+    for name, (direction, width) in PORTS.items():
+        assert row(written, name)[:2] == [direction, str(width)], name
+
+
+def test_every_library_cell_has_a_job_and_a_count(written):
+    rtl = (ROOT / "block" / "regfile" / "regfile.v").read_text()
+    table = section(written, "Layout")
+    for cell in LIBRARY:
+        job, instances, additions, _ = row(table, cell)
+        assert job and int(instances) > 0, cell
+        assert int(additions) == int(instances) - len(re.findall(rf"^\s*{cell} ", rtl, re.MULTILINE)), cell
+
+
 def test_cell_counts_are_the_rtl_instances(written):
     rtl = (ROOT / "block" / "regfile" / "regfile.v").read_text()
-    for cell in ("peral_inv_1", "peral_a22oi_1", "peral_dlhq_1"):
+    for cell in set(re.findall(r"^\s*(peral_\w+) ", rtl, re.MULTILINE)):
         expected = len(re.findall(rf"^\s*{cell} ", rtl, re.MULTILINE))
-        assert re.search(rf"^\| {cell} \| {expected} \|", written, re.MULTILINE), cell
+        assert row(section(written, "Layout"), cell)[1:3] == [str(expected), "0"], cell
 
 
 def test_area_and_utilisation_by_hand(written):
-    # device area from the LEF sizes and the counts: 20 x 1.44, 28 x 2.88 and 23 x 5.76, times 5.04
-    device = (20 * 1.44 + 28 * 2.88 + 23 * 5.76) * 5.04
+    # device area from the LEF sizes and the RTL's counts, of inv_1, inv_4, dlhq_1, a22oi_1, dlclkp_1,
+    # cmp_1, a222oi_1, buf_4 and tiehl, times the row height
+    device = (39 * 1.44 + 1 * 2.88 + 23 * 5.76 + 32 * 2.88 + 4 * 8.64 + 16 * 2.88 + 4 * 4.32 + 8 * 3.84
+              + 1 * 1.92) * 5.04
     assert float(value(written, "area of the device cells").split()[0]) == pytest.approx(device, abs=0.05)
     definition = (BLOCK / "regfile.def").read_text()
     rows = re.findall(r"^ROW \S+ PeralSite \d+ \d+ \S+ DO (\d+) BY 1", definition, re.MULTILINE)
@@ -63,51 +145,252 @@ def test_bits_per_square_millimetre_by_hand(written):
     assert float(value(written, "bits per square millimetre of die")) == pytest.approx(16 / area, abs=0.5)
 
 
-def test_missing_database_fails(tmp_path):
-    result = report(tmp_path / "none.odb", tmp_path / "regfile.md")
-    assert result.returncode != 0 and "no routed database" in result.stdout + result.stderr
-    assert not (tmp_path / "regfile.md").exists()
-
-
-def test_missing_netlist_fails(tmp_path):
-    result = report(DATABASE, tmp_path / "regfile.md", netlist=tmp_path / "none.v")
-    assert result.returncode != 0 and "no flattened netlist" in result.stdout + result.stderr
-    assert not (tmp_path / "regfile.md").exists()
-
-
-def test_garbled_database_fails(tmp_path):
-    (tmp_path / "garbled.odb").write_text("lorem ipsum dolor sit amet\n")
-    result = report(tmp_path / "garbled.odb", tmp_path / "regfile.md")
-    assert result.returncode != 0
-    assert not (tmp_path / "regfile.md").exists()
-
-
-def test_bench_rows_are_the_bench_figures(written):
+def test_timing_rows_are_the_bench_figures(written):
+    table = section(written, "Timing")
+    assert "a 10 ns clock on CLK, propagated" in table and "3 ns input and output budgets" in table
     for folder in BENCHES:
         figures = json.loads((folder / "figures.json").read_text())
-        row = re.search(rf"^\| {figures['corner']} \| ([^\n]+) \|$", written, re.MULTILINE)
-        assert row, figures["corner"]
-        setup, hold, ours, kit, ratio = (float(cell) for cell in row.group(1).split(" | "))
+        log = (folder / "timing" / "timing.log").read_text()
+        gates = log[log.index("== clock gates"):log.index("== storage latches")]
+        slacks = dict(zip(re.findall(r"^Path Type: (min|max)$", gates, re.MULTILINE),
+                          map(float, re.findall(r"^\s+(-?\d+\.\d+)\s+slack \(", gates, re.MULTILINE))))
+        setup, hold, gate_setup, gate_hold = map(float, row(table, figures["corner"]))
         assert (setup, hold) == (round(figures["setup_slack_ns"], 3), round(figures["hold_slack_ns"], 3))
-        assert ratio == pytest.approx(ours / kit, abs=2e-3)
+        assert (gate_setup, gate_hold) == (round(slacks["max"], 3), round(slacks["min"], 3))
 
+
+def test_leakage_rows_are_the_bench_figures(written):
+    table = section(written, "Standby leakage")
+    tables = [json.loads((folder / "leakage" / "leakage.json").read_text()) for folder in BENCHES]
+    for folder, leakage in zip(BENCHES, tables):
+        figures = json.loads((folder / "figures.json").read_text())
+        ours, kit, ratio = map(float, row(table, figures["corner"]))
+        assert ours == round(figures["leakage_nw"], 2) and kit == round(figures["kit_leakage_nw"], 2)
+        assert ratio == pytest.approx(ours / kit, abs=2e-3)
+    for cell, found in tables[0]["cells"].items():
+        shares = row(table, cell)
+        assert shares[:2] == [found["kit"], str(found["count"])], cell
+        assert list(map(float, shares[2:])) == [round(leakage["cells"][cell][key], 3) for leakage in tables
+                                                for key in ("leakage_nw", "kit_leakage_nw")], cell
+    assert "sg13g2_a22oi_1 and sg13g2_nand2_1 into sg13g2_and2_1" in row(table, "peral_a222oi_1")[0]
+
+
+def test_every_figure_names_its_run(written):
+    for heading in ("Layout", "Timing", "Standby leakage"):
+        assert "Made by `make block`" in section(written, heading), heading
+    for heading in ("Timing", "Standby leakage"):
+        assert "`python -m peral.regfile_bench --corner CORNER` at each corner" in section(written, heading)
+    assert "read from the routed database that `make block` writes" in written.split("## ")[0]
+
+
+# LIBRARY CELLS IN THE ROUTED BLOCK
+
+@pytest.mark.parametrize("steps, missing", [
+    (("remove", "peral_fill_1"), ["peral_fill_1"]),
+    (("remove", "peral_tiehl"), ["peral_tiehl"]),
+    (("remove", "peral_tap", "remove", "peral_cmp_1"), ["peral_tap", "peral_cmp_1"]),
+    (("unplace", "peral_tiehl"), ["peral_tiehl"]),
+])
+def test_database_without_a_library_cell_fails(tmp_path, steps, missing):
+    database = variant(tmp_path, *steps)
+    result = report(database, tmp_path / "regfile.md")
+    assert refused(result, tmp_path / "regfile.md")
+    named = re.search(r"it places no (.+)$", result.stderr, re.MULTILINE)
+    assert named and named.group(1).split(", ") == missing, result.stderr
+
+
+def test_one_instance_of_a_library_cell_is_enough(tmp_path):
+    database = variant(tmp_path, "keep_one", "peral_fill_1")
+    result = report(database, tmp_path / "regfile.md")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert row((tmp_path / "regfile.md").read_text(), "peral_fill_1")[1:3] == ["1", "1"]
+
+
+def test_unplaced_instance_fails(tmp_path):
+    database = variant(tmp_path, "unplace_one", "peral_inv_1")
+    result = report(database, tmp_path / "regfile.md")
+    assert refused(result, tmp_path / "regfile.md")
+    assert re.search(r"u_\w+ \(peral_inv_1\) not placed", result.stderr), result.stderr
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace('"peral_cmp_1"]', '"peral_cmp_1", "peral_nocell_1"]'),
+    lambda text: text.replace(', "peral_cmp_1"]', "]"),
+    lambda text: text.replace('"peral_inv_1", "peral_dlhq_1"', '"peral_inv_1", "peral_inv_1", "peral_dlhq_1"'),
+    lambda text: text.replace("cells = [", "names = ["),
+    lambda text: text.replace("[library]", "[library"),
+])
+def test_library_lists_that_disagree_fail(tmp_path, change):
+    script = project_copy(tmp_path / "project")
+    configuration = tmp_path / "project" / "signoff" / "peral.toml"
+    changed = change(configuration.read_text())
+    assert changed != configuration.read_text()
+    configuration.write_text(changed)
+    result = report(DATABASE, tmp_path / "regfile.md", script=script)
+    assert refused(result, tmp_path / "regfile.md")
+    assert "[library] cells" in result.stderr
+
+
+# PORTS
+
+@pytest.mark.parametrize("port, says", [("SKEY", "SKEY missing"), ("MATCH[3]", "MATCH (3 bits)"),
+                                        ("WADDR[0]", "port WADDR is not one bit or a bus")])
+def test_database_with_other_ports_fails(tmp_path, port, says):
+    database = variant(tmp_path, "remove_port", port)
+    result = report(database, tmp_path / "regfile.md")
+    assert refused(result, tmp_path / "regfile.md") and says in result.stderr, result.stderr
+
+
+# CONSTRAINTS
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: text.replace("create_clock -name CLK -period 10", "create_clock -name CLK"), "0 clock periods"),
+    (lambda text: text.replace("-period 10", "-period ten"), "-period has no number"),
+    (lambda text: text + "set_input_delay -max 3.5 -clock CLK [get_ports WE]\n", "2 input budgets (3, 3.5)"),
+    (lambda text: text.replace("set_output_delay -max 3", "set_output_delay -min 3"), "0 output budgets"),
+    (lambda text: text.replace("set_propagated_clock [all_clocks]", ""), "does not propagate the clock"),
+    (lambda text: text.replace("set_input_delay -min", "# set_input_delay -min"), "no minimum input delay"),
+    (lambda text: text + "set_data_check -from u_gate0/CLK -to u_gate0/GATE -setup 0\n", "states a data check"),
+])
+def test_constraints_of_another_form_fail(tmp_path, change, says):
+    script = project_copy(tmp_path / "project")
+    constraints = tmp_path / "project" / "block" / "regfile" / "regfile.sdc"
+    changed = change(constraints.read_text())
+    assert changed != constraints.read_text()
+    constraints.write_text(changed)
+    result = report(DATABASE, tmp_path / "regfile.md", script=script)
+    assert refused(result, tmp_path / "regfile.md") and says in result.stderr, result.stderr
+
+
+def test_constraints_are_read_from_the_sdc(tmp_path):
+    script = project_copy(tmp_path / "project")
+    constraints = tmp_path / "project" / "block" / "regfile" / "regfile.sdc"
+    constraints.write_text(constraints.read_text().replace("-period 10", "-period 12.5")
+                           .replace("set_input_delay -max 3", "set_input_delay -max 2"))
+    result = report(DATABASE, tmp_path / "regfile.md", script=script)
+    assert result.returncode == 0, result.stdout + result.stderr
+    timing = section((tmp_path / "regfile.md").read_text(), "Timing")
+    assert "a 12.5 ns clock" in timing and "a 2 ns input budget and a 3 ns output budget" in timing
+
+
+# BENCH FOLDERS
 
 @pytest.mark.parametrize("benches", [[], [BLOCK / "bench_tt"], [BLOCK / "bench_tt", BLOCK / "none"],
                                      [BLOCK / "bench_ss", BLOCK / "bench_tt"], [BLOCK / "bench_tt"] * 2])
 def test_missing_or_misplaced_bench_folder_fails(tmp_path, benches):
     assert DATABASE.is_file(), "make block writes the routed database first"
+    assert refused(report(DATABASE, tmp_path / "regfile.md", benches), tmp_path / "regfile.md")
+
+
+def drop_kit(table):
+    del table["cells"]["peral_a222oi_1"]["kit"]
+
+
+def empty_kit(table):
+    table["cells"]["peral_cmp_1"]["kit"] = " "
+
+
+def other_kit(table):
+    table["cells"]["peral_a222oi_1"]["kit"] = "sg13g2_a221oi_1"
+
+
+@pytest.mark.parametrize("corner, change, says", [
+    (0, drop_kit, "names no kit cells for peral_a222oi_1"),
+    (1, empty_kit, "names no kit cells for peral_cmp_1"),
+    (1, other_kit, "name different kit cells"),
+])
+def test_leakage_table_without_its_kit_cells_fails(tmp_path, corner, change, says):
+    benches = bench_copies(tmp_path)
+    edit_json(benches[corner] / "leakage" / "leakage.json", change)
     result = report(DATABASE, tmp_path / "regfile.md", benches)
-    assert result.returncode != 0
-    assert not (tmp_path / "regfile.md").exists()
+    assert refused(result, tmp_path / "regfile.md") and says in result.stderr, result.stderr
 
 
-def test_added_column_holds_only_what_the_flow_placed(written):
-    rtl = (ROOT / "block" / "regfile" / "regfile.v").read_text()
-    for cell in ("peral_inv_1", "peral_a22oi_1", "peral_dlhq_1", "peral_tap", "peral_fill_1"):
-        row = re.search(rf"^\| {cell} \| (\d+) \| (\d+) \|", written, re.MULTILINE)
-        assert row, cell
-        instances, additions = map(int, row.groups())
-        assert additions == instances - len(re.findall(rf"^\s*{cell} ", rtl, re.MULTILINE)), cell
+def one_more_inverter(table):
+    table["cells"]["peral_inv_1"]["count"] += 1
+    table["instances"] += 1
+
+
+def one_more_instance(table):
+    table["instances"] += 1
+
+
+def no_compare_cell(table):
+    gone = table["cells"].pop("peral_cmp_1")
+    table["instances"] -= gone["count"]
+
+
+@pytest.mark.parametrize("change", [one_more_inverter, one_more_instance, no_compare_cell])
+def test_leakage_table_of_another_netlist_fails(tmp_path, change):
+    benches = bench_copies(tmp_path)
+    edit_json(benches[1] / "leakage" / "leakage.json", change)
+    result = report(DATABASE, tmp_path / "regfile.md", benches)
+    assert refused(result, tmp_path / "regfile.md") and "benched another netlist" in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("key", ["leakage_nw", "kit_leakage_nw"])
+@pytest.mark.parametrize("share, passes", [(0.5, True), (2, False)])
+def test_leakage_shares_must_sum_to_the_total(tmp_path, key, share, passes):
+    benches = bench_copies(tmp_path)
+    total = json.loads((benches[0] / "figures.json").read_text())[key]
+    limit = max(1e-4, 1e-5 * total)
+
+    def change(table):
+        table["cells"]["peral_inv_4"][key] += share * limit
+
+    edit_json(benches[0] / "leakage" / "leakage.json", change)
+    result = report(DATABASE, tmp_path / "regfile.md", benches)
+    if passes:
+        assert result.returncode == 0, result.stdout + result.stderr
+    else:
+        assert refused(result, tmp_path / "regfile.md") and "cells sum to" in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("step, passes", [(0.5e-6, True), (2e-6, False)])
+def test_timing_log_must_give_the_figures_slacks(tmp_path, step, passes):
+    benches = bench_copies(tmp_path)
+    edit_json(benches[0] / "figures.json",
+              lambda figures: figures.update(hold_slack_ns=figures["hold_slack_ns"] + step))
+    result = report(DATABASE, tmp_path / "regfile.md", benches)
+    if passes:
+        assert result.returncode == 0, result.stdout + result.stderr
+    else:
+        assert refused(result, tmp_path / "regfile.md") and "different slacks" in result.stderr, result.stderr
+
+
+def test_timing_log_without_the_clock_gates_fails(tmp_path):
+    benches = bench_copies(tmp_path)
+    log = benches[1] / "timing" / "timing.log"
+    text = log.read_text()
+    log.write_text(text[:text.index("== clock gates")] + text[text.index("== storage latches"):])
+    result = report(DATABASE, tmp_path / "regfile.md", benches)
+    assert refused(result, tmp_path / "regfile.md") and "clock gates" in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("name", BENCH_FILES)
+def test_missing_or_garbled_bench_file_fails(tmp_path, name):
+    benches = bench_copies(tmp_path)
+    (benches[0] / name).unlink()
+    assert refused(report(DATABASE, tmp_path / "regfile.md", benches), tmp_path / "regfile.md")
+    (benches[0] / name).write_text("{lorem ipsum\n")
+    assert refused(report(DATABASE, tmp_path / "regfile.md", benches), tmp_path / "regfile.md")
+
+
+# DATABASE AND NETLIST
+
+def test_missing_database_fails(tmp_path):
+    result = report(tmp_path / "none.odb", tmp_path / "regfile.md")
+    assert refused(result, tmp_path / "regfile.md") and "no routed database" in result.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = report(DATABASE, tmp_path / "regfile.md", netlist=tmp_path / "none.v")
+    assert refused(result, tmp_path / "regfile.md") and "no flattened netlist" in result.stderr
+
+
+def test_garbled_database_fails(tmp_path):
+    (tmp_path / "garbled.odb").write_text("lorem ipsum dolor sit amet\n")
+    assert refused(report(tmp_path / "garbled.odb", tmp_path / "regfile.md"), tmp_path / "regfile.md")
 
 
 def test_structural_instance_missing_from_the_block_fails(tmp_path):
@@ -115,5 +398,4 @@ def test_structural_instance_missing_from_the_block_fails(tmp_path):
     planted = "  peral_inv_1 u_planted (\n    .Y(x),\n    .A(y));\nendmodule"
     netlist.write_text(NETLIST.read_text().replace("endmodule", planted))
     result = report(DATABASE, tmp_path / "regfile.md", netlist=netlist)
-    assert result.returncode != 0 and "removed u_planted" in result.stdout + result.stderr
-    assert not (tmp_path / "regfile.md").exists()
+    assert refused(result, tmp_path / "regfile.md") and "removed u_planted" in result.stderr

@@ -1,4 +1,4 @@
-# The clock nets of the structural netlist (CLK, its two inverters and the word lines) are the
+# The clock nets of the structural netlist (CLK, the input latches' clock and the gated clocks) are the
 # block's own design, and OpenROAD's clock_tree_synthesis would rewire the pins of their dont_touch
 # sinks and stop with ODB-0370. The step skips them, and any other clock net gets a tree.
 set block [ord::get_db_block]

@@ -6,8 +6,8 @@ create_clock -name CLK -period 10 [get_ports CLK]
 set_propagated_clock [all_clocks]
 
 # INPUT AND OUTPUT BUDGETS
-set_input_delay -max 3 -clock CLK [get_ports {WE WADDR* WDATA* RADDR*}]
-set_output_delay -max 3 -clock CLK [get_ports RDATA*]
+set_input_delay -max 3 -clock CLK [get_ports {WE WADDR* WDATA* RADDR* SKEY*}]
+set_output_delay -max 3 -clock CLK [get_ports {RDATA* MATCH*}]
 
 # MINIMUM INPUT DELAY
 # WE, WADDR and WDATA come from rising-edge flops, so their earliest change is the fastest CLK to Q
@@ -29,27 +29,8 @@ set_input_delay -min [expr {[dict get $clock_to_q $corner] - 0.05}] -clock CLK [
 #   ss: 0.023342 ns
 set q_transition [dict create tt 0.0145535 ss 0.023342]
 set_input_transition 0.0186 [get_ports CLK]
-set_input_transition [dict get $q_transition $corner] [get_ports {WE WADDR* WDATA* RADDR*}]
+set_input_transition [dict get $q_transition $corner] [get_ports {WE WADDR* WDATA* RADDR* SKEY*}]
 
-# WORD GATE CHECKS
-# Each word gate is a NOR2 of clk_word_n (A1, A2) and enable_n (B1, B2), and OpenSTA infers no gating
-# check on it. The enable, launched as CLK falls, must settle before clk_word_n falls at the next
-# rise of CLK, which opens the word, and must hold until clk_word_n rises as CLK falls, which closes it.
-# Both clock pins are checked, because the word opens on the earlier of them and closes on the later.
-foreach word {0 1 2 3} {
-  foreach clock_pin {A1 A2} {
-    foreach enable_pin {B1 B2} {
-      set_data_check -fall_from u_word$word/$clock_pin -to u_word$word/$enable_pin -setup 0
-      set_data_check -rise_from u_word$word/$clock_pin -to u_word$word/$enable_pin -hold 0
-    }
-  }
-}
-
-# A data check is a zero-cycle check, so OpenSTA times its setup against the clock edge at or
-# before the launch (CLK rising half a period before the enable is launched) and its hold against
-# the next launch. These multicycles move setup to the following rise of CLK and hold back to the
-# launching fall. They name the enable pins with -through, because -to warns that a data check pin
-# is not a valid endpoint, although it applies the exception.
-set enable_pins [get_pins {u_word*/B1 u_word*/B2}]
-set_multicycle_path -setup 1 -through $enable_pins
-set_multicycle_path -hold -1 -through $enable_pins
+# CLOCK GATES
+# OpenSTA takes the setup and hold of each word clock gate's GATE against the rising CLK edge from
+# peral_dlclkp_1's Liberty, so no data check is stated.

@@ -1,11 +1,11 @@
-// Writes and reads back every word of the register file, with the write port driven as rising-edge flops drive it.
+// Writes, reads back and searches every word of the register file, with the write port driven as rising-edge flops drive it.
 `timescale 1ns/1ps
 
 module regfile_tb;
   localparam real PERIOD = 20.0;
   localparam real INPUT_DELAY = 0.2;  // CLK to Q of the flops that drive the write port
   localparam real SETTLE = PERIOD / 2;
-  localparam real READ_OFFSET = 3.3;  // keeps RADDR changes off the CLK edges
+  localparam real READ_OFFSET = 3.3;  // keeps RADDR and SKEY changes off the CLK edges
 
   reg CLK = 1'b0;
   reg WE = 1'b0;
@@ -13,6 +13,8 @@ module regfile_tb;
   reg [3:0] WDATA = 4'd0;
   reg [1:0] RADDR = 2'd0;
   wire [3:0] RDATA;
+  reg [3:0] SKEY = 4'd0;
+  wire [3:0] MATCH;
 
   reg [3:0] memory [0:3];
   reg held_we = 1'b0;
@@ -20,10 +22,12 @@ module regfile_tb;
   reg [3:0] held_data = 4'd0;
   realtime last_store = 0.0;
   integer checks = 0;
+  integer searches [0:4];  // by the number of words that match
   integer step, word;
   reg [8*256:1] state_file;
 
-  regfile dut (.CLK(CLK), .WE(WE), .WADDR(WADDR), .WDATA(WDATA), .RADDR(RADDR), .RDATA(RDATA));
+  regfile dut (.CLK(CLK), .WE(WE), .WADDR(WADDR), .WDATA(WDATA), .RADDR(RADDR), .RDATA(RDATA),
+               .SKEY(SKEY), .MATCH(MATCH));
 
   // CLOCK
   always #(PERIOD / 2) CLK = ~CLK;
@@ -77,16 +81,56 @@ module regfile_tb;
   endtask
 
   // READ PORT
-  task check(input [1:0] address);
+  task settle;
     begin
-      RADDR = address;
       #(SETTLE);
       if ($realtime < last_store + SETTLE)
         #(last_store + SETTLE - $realtime);
+    end
+  endtask
+
+  task check(input [1:0] address);
+    begin
+      RADDR = address;
+      settle;
       checks = checks + 1;
       if (RDATA !== memory[address])
         $fatal(1, "regfile mismatch at %.3f ns: word %0d expected %b, read %b",
                $realtime, address, memory[address], RDATA);
+    end
+  endtask
+
+  // COMPARE PORT
+  task search(input [3:0] key);
+    reg [3:0] expected;
+    integer position, hits;
+    begin
+      SKEY = key;
+      settle;
+      hits = 0;
+      for (position = 0; position < 4; position = position + 1) begin
+        expected[position] = memory[position] == key;
+        hits = hits + expected[position];
+      end
+      searches[hits] = searches[hits] + 1;
+      checks = checks + 1;
+      if (MATCH !== expected)
+        $fatal(1, "regfile compare mismatch at %.3f ns: key %b expected %b, matched %b",
+               $realtime, key, expected, MATCH);
+    end
+  endtask
+
+  // Every word with its own value, then the lowest key that no word holds
+  task search_all;
+    reg [3:0] key;
+    integer position;
+    begin
+      for (position = 0; position < 4; position = position + 1)
+        search(memory[position]);
+      key = 4'd0;
+      while (key === memory[0] || key === memory[1] || key === memory[2] || key === memory[3])
+        key = key + 1;
+      search(key);
     end
   endtask
 
@@ -99,11 +143,15 @@ module regfile_tb;
       check(0);
       check(3);
       check(1);
+      search_all;
     end
   endtask
 
   // SEQUENCE
   initial begin
+    for (step = 0; step <= 4; step = step + 1)
+      searches[step] = 0;
+
     // all zeros, all ones, alternating
     write_words(16'h0000, 8'b11_10_01_00);
     check_all;
@@ -140,6 +188,22 @@ module regfile_tb;
     write_words(16'hfa50, 8'b01_11_00_10);
     check_all;
 
+    // two words alike, the others apart
+    write_words(16'h3c93, 8'b01_11_00_10);
+    check_all;
+    write_words(16'h7e7b, 8'b11_10_01_00);
+    check_all;
+
+    // two different words in consecutive cycles, in both orders
+    cycle(1'b1, 2'd0, 4'h5);
+    cycle(1'b1, 2'd1, 4'ha);
+    flush;
+    check_all;
+    cycle(1'b1, 2'd1, 4'h5);
+    cycle(1'b1, 2'd0, 4'ha);
+    flush;
+    check_all;
+
     // WE low aimed at each word with its inverted value
     for (step = 0; step < 4; step = step + 1) begin
       cycle(1'b0, step, ~memory[step]);
@@ -153,6 +217,11 @@ module regfile_tb;
     cycle(1'b1, 2'd2, 4'h1);
     flush;
     check_all;
+
+    // no match, one and two
+    for (step = 0; step <= 2; step = step + 1)
+      if (searches[step] == 0)
+        $fatal(1, "regfile testbench made no search that matches %0d words", step);
 
     // STANDBY STATE
     // With +state=FILE every net of the block is dumped once, a quarter period after CLK falls,

@@ -1,133 +1,408 @@
 import json
+import re
 import sys
+import tomllib
 from collections import Counter
 from pathlib import Path
 
 import odb
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 from peral.block_netlist import NetlistError, added, structural  # noqa: E402
+from peral.block_timing import TimingError, read_report  # noqa: E402
+from peral.cells import CELLS  # noqa: E402
 
-DEVICE_CELLS = ("peral_inv_1", "peral_a22oi_1", "peral_dlhq_1")
-BITS = 16
+SIGNOFF = ROOT / "signoff" / "peral.toml"
+SDC = ROOT / "block" / "regfile" / "regfile.sdc"
 COMMAND = "make block"
 BENCH = "python -m peral.regfile_bench --corner CORNER"
 CORNERS = ("tt", "ss")
 FIGURES = ("setup_slack_ns", "hold_slack_ns", "leakage_nw", "kit_leakage_nw", "leakage_ratio")
 
+# A cell has devices when it has a Liberty view, as in peral.liberty.
+DEVICE_CELLS = tuple(name for name, cell in CELLS.items()
+                     if cell.function or cell.latch or cell.clock_gate or cell.levels)
+PHYSICAL_CELLS = tuple(name for name in CELLS if name not in DEVICE_CELLS)
+
+PORTS = {
+    "CLK": ("input", "write clock, a word is written while CLK is high"),
+    "WE": ("input", "write enable, sampled at the rising edge of CLK"),
+    "WADDR": ("input", "write word, sampled at the rising edge of CLK"),
+    "WDATA": ("input", "write data, sampled at the rising edge of CLK"),
+    "RADDR": ("input", "read word"),
+    "RDATA": ("output", "the word at RADDR, combinational from the storage latches"),
+    "SKEY": ("input", "search key, compared with every word"),
+    "MATCH": ("output", "one bit for each word, high where the word equals SKEY"),
+}
+
+JOBS = {
+    "peral_inv_1": "hold delay pairs on the write inputs, address complements, and the complements of the "
+                   "stored bits and of SKEY",
+    "peral_dlhq_1": "input latches on WE, WADDR and WDATA, and the storage latches",
+    "peral_a22oi_1": "write and read decode, the read mux's last word and output NAND, and the match lines' "
+                     "NAND and NOR terms",
+    "peral_tap": "row ends",
+    "peral_inv_4": "CLK inverter that drives the input latches' GATE",
+    "peral_buf_4": "drives RDATA and MATCH off the block",
+    "peral_tiehl": "holds the match lines' mask bit (care) high and the unused term of their NAND2 gates low",
+    "peral_fill_1": "filler",
+    "peral_dlclkp_1": "one clock gate for each word, whose GCLK opens the word's storage latches",
+    "peral_a222oi_1": "read mux over words 0 to 2",
+    "peral_cmp_1": "compares one stored bit and its complement with SKEY and its complement",
+}
+
+
+# LIBRARY
+
+def library():
+    """The library's cells from peral.cells, after checking that signoff's list names the same ones."""
+    try:
+        listed = tomllib.loads(SIGNOFF.read_text())["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        sys.exit(f"report: {SIGNOFF.relative_to(ROOT)} gives no [library] cells ({type(error).__name__}: {error})")
+    if not isinstance(listed, list) or not all(isinstance(name, str) for name in listed):
+        sys.exit(f"report: [library] cells of {SIGNOFF.relative_to(ROOT)} is not a list of names")
+    extra = sorted((Counter(listed) - Counter(list(CELLS))).elements())
+    lacking = sorted((Counter(list(CELLS)) - Counter(listed)).elements())
+    if extra or lacking:
+        sys.exit(f"report: [library] cells of {SIGNOFF.relative_to(ROOT)} and peral.cells disagree: "
+                 f"{', '.join(extra) or 'nothing'} only in the first, {', '.join(lacking) or 'nothing'} "
+                 f"only in the second")
+    unwritten = [name for name in CELLS if name not in JOBS]
+    if unwritten:
+        sys.exit(f"report: no job in the block is written for {', '.join(unwritten)}")
+    return list(CELLS)
+
+
+def check_placed(cells, found):
+    missing = [name for name in cells if not found["placed_counts"][name]]
+    if missing:
+        sys.exit(f"report: every library cell must be placed in the routed block, and it places no "
+                 f"{', '.join(missing)}")
+    if found["unplaced"]:
+        sys.exit(f"report: {', '.join(found['unplaced'])} not placed")
+    strangers = sorted(name for name in found["counts"] if name not in cells)
+    if strangers:
+        sys.exit(f"report: the routed block holds {', '.join(strangers)}, which the library does not have")
+
+
+# DATABASE
 
 def figures(path):
-    """Area, use and wiring of the routed block, from its database."""
+    """Ports, area, use and wiring of the routed block, from its database."""
     database = odb.dbDatabase.create()
     odb.read_db(database, str(path))
     block = database.getChip().getBlock()
     unit = block.getDefUnits()
     die, core = block.getDieArea(), block.getCoreArea()
-    placed = {instance.getName(): instance.getMaster().getName() for instance in block.getInsts()}
+    instances = list(block.getInsts())
+    placed = {instance.getName(): instance.getMaster().getName() for instance in instances}
     counts = Counter(placed.values())
+    placed_counts = Counter(instance.getMaster().getName() for instance in instances if instance.isPlaced())
+    unplaced = sorted(f"{instance.getName()} ({instance.getMaster().getName()})" for instance in instances
+                      if not instance.isPlaced())
     areas = {instance.getMaster().getName(): instance.getMaster().getWidth() * instance.getMaster().getHeight()
-             for instance in block.getInsts()}
+             for instance in instances}
     device_area = sum(counts[name] * areas[name] for name in DEVICE_CELLS if name in counts) / unit ** 2
     wire = sum(net.getWire().getLength() for net in block.getNets() if net.getWire()) / unit
     die_area = die.dx() * die.dy() / unit ** 2
     core_area = core.dx() * core.dy() / unit ** 2
-    return {"placed": placed, "die": (die.dx() / unit, die.dy() / unit, die_area),
-            "core": (core.dx() / unit, core.dy() / unit, core_area), "counts": counts,
+    return {"placed": placed, "counts": counts, "placed_counts": placed_counts, "unplaced": unplaced,
+            "ports": ports(block), "die": (die.dx() / unit, die.dy() / unit, die_area),
+            "core": (core.dx() / unit, core.dy() / unit, core_area),
             "areas": {name: area / unit ** 2 for name, area in areas.items()},
             "device_area": device_area, "utilisation": device_area / core_area, "wire": wire,
-            "bits_per_mm2": BITS / (die_area * 1e-6), "rows": len(block.getRows())}
+            "die_area": die_area, "rows": len(block.getRows())}
 
 
-def bench_figures(folders):
-    """Slacks and leakage of each corner, from the folders that peral.regfile_bench wrote."""
+def ports(block):
+    """{port: (direction, width)} of the signal ports, each a single bit or a bus from bit 0 up."""
+    bits = {}
+    for term in block.getBTerms():
+        if term.getSigType() in ("POWER", "GROUND"):
+            continue
+        match = re.fullmatch(r"(\w+?)(?:\[(\d+)\])?", term.getName())
+        if not match:
+            sys.exit(f"report: port {term.getName()} is neither a bit nor a bit of a bus")
+        name, index = match.groups()
+        bits.setdefault(name, []).append((term.getIoType().lower(), index))
     found = {}
-    for folder in folders:
-        figures = json.loads((Path(folder) / "figures.json").read_text())
-        table = json.loads((Path(folder) / "leakage" / "leakage.json").read_text())
-        missing = [name for name in FIGURES if name not in figures]
-        if missing or table.get("corner") != figures.get("corner"):
-            sys.exit(f"report: {folder} lacks {', '.join(missing) or 'a leakage table of its corner'}")
-        found[figures["corner"]] = {"figures": figures, "cells": table["cells"], "instances": table["instances"]}
-    if list(found) != list(CORNERS):
-        sys.exit(f"report: the bench folders hold corners {', '.join(found) or 'none'}, not {', '.join(CORNERS)}")
+    for name, terms in bits.items():
+        directions = {direction for direction, _ in terms}
+        indices = sorted(int(index) for _, index in terms if index is not None)
+        single = terms == [(terms[0][0], None)]
+        if len(directions) != 1 or not (single or indices == list(range(len(terms)))):
+            sys.exit(f"report: port {name} is not one bit or a bus of one direction from bit 0 up")
+        found[name] = (directions.pop(), len(terms))
     return found
 
 
-def bench_section(benches):
-    lines = ["## Timing and standby leakage", "",
-             "OpenSTA times the routed netlist with OpenRCX parasitics and block/regfile/regfile.sdc (10 ns clock, "
-             "3 ns input and output budgets, propagated clocks, word gate data checks). The standby leakage is the "
-             "sum over the instances of each cell's leakage in the state that the Icarus testbench leaves after its "
-             "last write, with CLK low, from ngspice runs on the extracted cells. The same netlist on the kit's "
-             "cells takes each instance's state from the same dump.", "",
-             "| corner | setup slack (ns) | hold slack (ns) | leakage (nW) | on kit cells (nW) | ratio |",
-             "|---|---|---|---|---|---|"]
-    for corner, found in benches.items():
-        figures = found["figures"]
-        lines.append(f"| {corner} | {figures['setup_slack_ns']:.3f} | {figures['hold_slack_ns']:.3f} | "
-                     f"{figures['leakage_nw']:.2f} | {figures['kit_leakage_nw']:.2f} | {figures['leakage_ratio']:.3f} |")
-    lines += ["", "| cell | instances | " + " | ".join(f"{corner} (nW) | kit, {corner} (nW)" for corner in benches) + " |",
-              "|---|---|" + "---|---|" * len(benches)]
-    first = next(iter(benches.values()))
-    for cell in sorted(first["cells"]):
-        shares = " | ".join(f"{found['cells'][cell]['leakage_nw']:.2f} | {found['cells'][cell]['kit_leakage_nw']:.2f}"
-                            for found in benches.values())
-        lines.append(f"| {cell} | {first['cells'][cell]['count']} | {shares} |")
-    lines += ["", f"Made by `{COMMAND}`, which runs `{BENCH}` at each corner. signoff runs the same bench for the "
-              "regfile rows, with the latch taken from its own extraction."]
+def array(found):
+    """Words and bits of the array, after checking the ports against their meanings."""
+    extra = [name for name in found if name not in PORTS]
+    lacking = [name for name in PORTS if name not in found]
+    if extra or lacking:
+        sys.exit(f"report: the block's ports differ from the register file's: {', '.join(extra) or 'none'} "
+                 f"added, {', '.join(lacking) or 'none'} missing")
+    turned = [name for name, (direction, _) in PORTS.items() if found[name][0] != direction]
+    if turned:
+        sys.exit(f"report: {', '.join(turned)} {'has' if len(turned) == 1 else 'have'} the wrong direction")
+    width = {name: bits for name, (_, bits) in found.items()}
+    words = 2 ** width["WADDR"]
+    expected = {"CLK": 1, "WE": 1, "RADDR": width["WADDR"], "RDATA": width["WDATA"], "SKEY": width["WDATA"],
+                "MATCH": words}
+    odd = [f"{name} ({width[name]} bits)" for name, bits in expected.items() if width[name] != bits]
+    if odd:
+        sys.exit(f"report: the ports do not describe one array of {words} words by {width['WDATA']} bits: "
+                 f"{', '.join(odd)}")
+    return words, width["WDATA"]
+
+
+# CONSTRAINTS
+
+def constraints(path=SDC):
+    """Clock period and input and output budgets that the document states, from the block's SDC, after
+    checking that it still has the form that the document describes."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        sys.exit(f"report: {error}")
+    where = path.relative_to(ROOT)
+    found = {"period": [], "input": [], "output": [], "minimum": 0, "propagated": 0}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "set_data_check":
+            sys.exit(f"report: {where} line {number} states a data check, and the word clock gates' checks "
+                     f"come from the Liberty")
+        option = {"create_clock": "-period", "set_input_delay": "-max", "set_output_delay": "-max"}.get(words[0])
+        if words[0] == "set_propagated_clock":
+            found["propagated"] += 1
+        if words[0] == "set_input_delay" and "-min" in words:
+            found["minimum"] += 1
+        if option and option in words:
+            key = {"create_clock": "period", "set_input_delay": "input", "set_output_delay": "output"}[words[0]]
+            position = words.index(option) + 1
+            try:
+                found[key].append(float(words[position]))
+            except (IndexError, ValueError):
+                sys.exit(f"report: {where} line {number}: {option} has no number")
+    for key, label in (("period", "clock period"), ("input", "input budget"), ("output", "output budget")):
+        if len(set(found[key])) != 1 or (key == "period" and len(found[key]) != 1):
+            sys.exit(f"report: {where} states {len(found[key])} {label}s "
+                     f"({', '.join(f'{value:g}' for value in found[key]) or 'none'}), not one")
+    if not found["propagated"]:
+        sys.exit(f"report: {where} does not propagate the clock")
+    if not found["minimum"]:
+        sys.exit(f"report: {where} states no minimum input delay")
+    return {key: found[key][0] for key in ("period", "input", "output")}
+
+
+# BENCHES
+
+def bench_figures(folders, counts):
+    """Slacks and leakage of each corner, from the folders that peral.regfile_bench wrote, after checking
+    that they bench the routed block's own cells."""
+    found = {}
+    for folder in map(Path, folders):
+        try:
+            figures = json.loads((folder / "figures.json").read_text())
+            table = json.loads((folder / "leakage" / "leakage.json").read_text())
+            log = (folder / "timing" / "timing.log").read_text()
+        except (OSError, ValueError) as error:
+            sys.exit(f"report: {folder}: {error}")
+        missing = [name for name in FIGURES if name not in figures]
+        if missing or table.get("corner") != figures.get("corner"):
+            sys.exit(f"report: {folder} lacks {', '.join(missing) or 'a leakage table of its corner'}")
+        try:
+            slacks, paths = read_report(log)
+        except TimingError as error:
+            sys.exit(f"report: {folder / 'timing' / 'timing.log'}: {error}")
+        if any(abs(slacks[name] - figures[name]) > 1e-6 for name in slacks):
+            sys.exit(f"report: {folder}: the timing log and figures.json give different slacks")
+        found[figures["corner"]] = {"figures": figures, "cells": leakage_cells(folder, table, figures, counts),
+                                    "gates": paths["clock gates"]}
+    if list(found) != list(CORNERS):
+        sys.exit(f"report: the bench folders hold corners {', '.join(found) or 'none'}, not {', '.join(CORNERS)}")
+    first, *others = found.values()
+    for other in others:
+        if {name: row["kit"] for name, row in other["cells"].items()} != \
+                {name: row["kit"] for name, row in first["cells"].items()}:
+            sys.exit("report: the corners' leakage tables name different kit cells")
+    return found
+
+
+def leakage_cells(folder, table, figures, counts):
+    """The leakage table's cells, each with the kit cells that stand in for it, counted as the routed
+    block places them and summing to the corner's totals."""
+    cells = table.get("cells")
+    if not isinstance(cells, dict):
+        sys.exit(f"report: {folder}: the leakage table has no cells")
+    for name, row in cells.items():
+        if not isinstance(row, dict) or not all(key in row for key in ("count", "leakage_nw", "kit_leakage_nw")):
+            sys.exit(f"report: {folder}: the leakage table's row of {name} is incomplete")
+        if not isinstance(row.get("kit"), str) or not row["kit"].strip():
+            sys.exit(f"report: {folder}: the leakage table names no kit cells for {name}")
+    benched = {name: row["count"] for name, row in cells.items()}
+    placed = {name: counts[name] for name in DEVICE_CELLS if counts[name]}
+    if benched != placed or table.get("instances") != sum(placed.values()):
+        differ = sorted(name for name in set(benched) | set(placed) if benched.get(name) != placed.get(name))
+        sys.exit(f"report: {folder}: the leakage table counts {', '.join(differ) or 'its instances'} unlike the "
+                 f"routed block, so it benched another netlist")
+
+    # Each share is rounded to a millionth of a nW in the table.
+    for key in ("leakage_nw", "kit_leakage_nw"):
+        total = sum(row[key] for row in cells.values())
+        if abs(total - figures[key]) > max(1e-4, 1e-5 * abs(figures[key])):
+            sys.exit(f"report: {folder}: the leakage table's cells sum to {total:.6f} nW and {key} is "
+                     f"{figures[key]:.6f}")
+    return cells
+
+
+# DOCUMENT
+
+def design_section(found, words, width):
+    lines = ["# Register file block", "",
+             f"The register file (block/regfile/regfile.v) is a {words}-word by {width}-bit latch array with a "
+             "write port, a read port and a compare port. It is structural Verilog, and every cell of the "
+             "library has a job in it.", "",
+             "A write is sampled at the rising edge of CLK, as the users' flops drive it. WE, WADDR and WDATA "
+             "each pass through an inverter pair into an input latch that is open while CLK is low, and "
+             "peral_inv_4 drives the input latches' GATE. The write decode gives each word an enable from the "
+             "held WE and WADDR, and the word's clock gate latches that enable while CLK is low. Its GCLK opens "
+             "the word's storage latches while CLK is high in a cycle that writes the word.", "",
+             "Reads and searches are combinational. The storage latch has no QN, so the complement of each "
+             "stored bit comes from an inverter, and peral_cmp_1 compares the bit and its complement with the "
+             "SKEY bit and its complement. A word matches when all of its bits do. The match lines' mask bit is "
+             "tied high, so that every word is compared.", "",
+             "| port | direction | width | meaning |", "|---|---|---|---|"]
+    for name, (_, meaning) in PORTS.items():
+        direction, bits = found["ports"][name]
+        lines.append(f"| {name} | {direction} | {bits} | {meaning} |")
+    return lines + ["", f"The ports and their widths are read from the routed database that `{COMMAND}` writes.", ""]
+
+
+def layout_section(found, additions, cells, bits):
+    die, core = found["die"], found["core"]
+    lines = ["## Layout", "",
+             "Yosys flattens the netlist, and OpenROAD-flow-scripts places and routes it on the PERAL platform "
+             "(block/platform/peral) with every instance of the flattened netlist kept with dont_touch. The "
+             "flow's repair, tie and clock tree steps run, but OpenROAD places no buffer between a port and a "
+             "dont_touch pin, and the clock tree step skips the block's own clock nets (CLK, the input latches' "
+             "GATE and the word clock gates' GCLK). The rows end in peral_tap and are filled with peral_fill_1.",
+             "",
+             "| cell | job in the block | instances | added by the flow | area each (um2) |", "|---|---|---|---|---|"]
+    for name in cells:
+        lines.append(f"| {name} | {JOBS[name]} | {found['counts'][name]} | {additions[name]} | "
+                     f"{found['areas'][name]:.4f} |")
+    inserted = [name for name in cells if additions[name] and name not in PHYSICAL_CELLS]
+    lines += ["", "Every instance of the flattened netlist is in the routed block as the same cell, and every "
+              "cell of the library is placed. "
+              + (f"The flow added {', '.join(f'{additions[name]} {name}' for name in inserted)}."
+                 if inserted else "The flow added no buffer, tie or other device cell, only the row ends and "
+                 "fillers."), "",
+              "| figure | value |", "|---|---|",
+              f"| die | {die[0]:.2f} by {die[1]:.2f} um, {die[2]:.1f} um2 |",
+              f"| core | {core[0]:.2f} by {core[1]:.2f} um, {core[2]:.1f} um2, {found['rows']} rows |",
+              f"| area of the device cells | {found['device_area']:.1f} um2 |",
+              f"| utilisation of the core by device cells | {found['utilisation'] * 100:.1f} percent |",
+              f"| routed wire length | {found['wire']:.1f} um |",
+              f"| bits per square millimetre of die | {bits / (found['die_area'] * 1e-6):.0f} |", "",
+              f"The device cells are every cell but {' and '.join(PHYSICAL_CELLS)}. The wire length is OpenDB's length "
+              "of the routed wire of every net, the supply nets included.", "",
+              f"Made by `{COMMAND}`.", ""]
     return lines
 
 
-def document(found, additions, benches):
-    die, core = found["die"], found["core"]
-    lines = ["# Register file block", "",
-             "The first-release register file (block/regfile/regfile.v) is a 4-word by 4-bit latch array with "
-             "input latches on WE, WADDR and WDATA, each behind an inverter pair that holds it past the latch's "
-             "closing edge, a CLK inverter for the input latches and one for the word gates, word gates and read "
-             "decode from peral_inv_1 and peral_a22oi_1, and an AOI read mux.", "",
-             "Yosys flattens it, and OpenROAD-flow-scripts places and routes it on the PERAL platform "
-             "(block/platform/peral) from the flattened netlist, with every instance of that netlist kept with "
-             "dont_touch. The flow's repair, tie and clock tree steps run. OpenROAD places no buffer between a port "
-             "and a dont_touch pin, and the clock tree step skips the block's own clock nets (CLK, its two inverters "
-             "and the word lines). The rows end in peral_tap and are filled with peral_fill_1.", "",
-             "| figure | value |", "|---|---|",
-             f"| die | {die[0]:.2f} by {die[1]:.2f} um, {die[2]:.1f} um2 |",
-             f"| core | {core[0]:.2f} by {core[1]:.2f} um, {core[2]:.1f} um2, {found['rows']} rows |",
-             f"| area of the device cells | {found['device_area']:.1f} um2 |",
-             f"| utilisation of the core by device cells | {found['utilisation'] * 100:.1f} percent |",
-             f"| routed wire length | {found['wire']:.1f} um |",
-             f"| bits per square millimetre of die | {found['bits_per_mm2']:.0f} |", "",
-             "| cell | instances | added by the flow | area each (um2) |", "|---|---|---|---|"]
-    for name in sorted(found["counts"]):
-        lines.append(f"| {name} | {found['counts'][name]} | {additions[name]} | {found['areas'][name]:.4f} |")
-    inserted = sorted(name for name in additions if name not in ("peral_tap", "peral_fill_1"))
-    lines += ["", "Every instance of the flattened netlist is in the routed block as the same cell. "
-              + (f"The flow added {', '.join(f'{additions[name]} {name}' for name in inserted)}."
-                 if inserted else "The flow added no buffer, tie or other device cell, only the row ends and fillers.")
-              + " The wire length is OpenDB's length of the routed wire of every net, the supply nets included.", "",
-              f"Made by `{COMMAND}`.", ""]
-    lines += bench_section(benches)
+def budgets(limits):
+    if limits["input"] == limits["output"]:
+        return f"{limits['input']:g} ns input and output budgets"
+    return f"a {limits['input']:g} ns input budget and a {limits['output']:g} ns output budget"
+
+
+def timing_section(benches, limits):
+    lines = ["## Timing", "",
+             "OpenSTA times the routed netlist at each corner with parasitics that OpenRCX extracts with the kit "
+             f"platform's RC rules, and with the constraints of {SDC.relative_to(ROOT)}:", "",
+             f"- a {limits['period']:g} ns clock on CLK, propagated, because every latch's GATE is reached "
+             "through the CLK inverter or a word clock gate",
+             f"- {budgets(limits)}",
+             "- a minimum input delay on WE, WADDR and WDATA, the fastest CLK to Q of the kit's flop less clock "
+             "skew, against which the input latches' hold is timed",
+             "- the setup and hold of each word clock gate's GATE against the rising edge of CLK, which OpenSTA "
+             "takes from peral_dlclkp_1's Liberty, so the SDC states no data check", "",
+             "The storage latches must close at the falling edge of GCLK before the next data passes the input "
+             "latches, which open as CLK falls. That race is timed as the storage latches' hold.", "",
+             "| corner | setup slack (ns) | hold slack (ns) | clock gate setup slack (ns) | "
+             "clock gate hold slack (ns) |", "|---|---|---|---|---|"]
+    for corner, found in benches.items():
+        figures, gates = found["figures"], found["gates"]
+        lines.append(f"| {corner} | {figures['setup_slack_ns']:.3f} | {figures['hold_slack_ns']:.3f} | "
+                     f"{gates['max']:.3f} | {gates['min']:.3f} |")
+    lines += ["", "The first two slacks are the worst of the block, and the others the worst over the word clock "
+              "gates' GATE pins.", "",
+              f"Made by `{COMMAND}`, which runs `{BENCH}` at each corner.", ""]
+    return lines
+
+
+def leakage_section(benches, cells):
+    lines = ["## Standby leakage", "",
+             "The standby leakage is the sum over the instances of each cell's leakage in the state that the "
+             "Icarus testbench dumps at its end, with CLK low, from ngspice runs on the extracted cells. The same "
+             "netlist on the kit's cells takes each instance's state from the same dump, with each of our cells "
+             "replaced by the kit cells listed for it below. Where the kit has no counterpart, those kit cells "
+             "compute the same function together.", "",
+             "| corner | leakage (nW) | on kit cells (nW) | ratio |", "|---|---|---|---|"]
+    for corner, found in benches.items():
+        figures = found["figures"]
+        lines.append(f"| {corner} | {figures['leakage_nw']:.2f} | {figures['kit_leakage_nw']:.2f} | "
+                     f"{figures['leakage_ratio']:.3f} |")
+    lines += ["", "| cell | kit cells | instances | "
+              + " | ".join(f"{corner} (nW) | kit, {corner} (nW)" for corner in benches) + " |",
+              "|---|---|---|" + "---|---|" * len(benches)]
+    first = next(iter(benches.values()))["cells"]
+    for name in (name for name in cells if name in first):
+        shares = " | ".join(f"{found['cells'][name]['leakage_nw']:.3f} | {found['cells'][name]['kit_leakage_nw']:.3f}"
+                            for found in benches.values())
+        lines.append(f"| {name} | {first[name]['kit']} | {first[name]['count']} | {shares} |")
+    lines += ["", f"Made by `{COMMAND}`, which runs `{BENCH}` at each corner. signoff runs the same bench for "
+              "the regfile rows, with the latch taken from its own extraction."]
+    return lines
+
+
+def document(found, shape, additions, limits, benches, cells):
+    words, width = shape
+    lines = design_section(found, words, width)
+    lines += layout_section(found, additions, cells, words * width)
+    lines += timing_section(benches, limits)
+    lines += leakage_section(benches, cells)
     return "\n".join(lines) + "\n"
 
+
+# COMMAND LINE
 
 def main(arguments):
     if len(arguments) < 3:
         sys.exit("report: give the database, the flattened netlist, the report and the folder of the register "
                  "file bench at each corner")
     database, netlist, out, *folders = arguments
+    cells = library()
     if not Path(database).is_file():
         sys.exit(f"report: {database}: no routed database")
     if not Path(netlist).is_file():
         sys.exit(f"report: {netlist}: no flattened netlist")
     found = figures(database)
-    missing = [name for name in DEVICE_CELLS if name not in found["counts"]]
-    if missing:
-        sys.exit(f"report: the block uses no {', '.join(missing)}")
+    check_placed(cells, found)
     try:
         additions = added(structural(Path(netlist).read_text()), found["placed"])
     except NetlistError as error:
         sys.exit(f"report: {error}")
-    Path(out).write_text(document(found, additions, bench_figures(folders)))
+    shape = array(found["ports"])
+    limits = constraints()
+    benches = bench_figures(folders, found["counts"])
+    Path(out).write_text(document(found, shape, additions, limits, benches, cells))
     print(f"wrote {out}")
 
 

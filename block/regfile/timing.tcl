@@ -25,11 +25,12 @@ report_checks -path_delay min_max -format full_clock_expanded -fields $fields -d
 puts "== input latches"
 report_checks -path_delay min_max -to [get_pins {u_we_l/D u_waddr_l*/D u_wdata_l*/D}] \
   -format full_clock_expanded -fields $fields -digits 4
-puts "== word gates"
-report_checks -path_delay min_max -to [get_pins {u_word*/B1 u_word*/B2}] \
-  -format full_clock_expanded -fields $fields -digits 4
+puts "== clock gates"
+report_checks -path_delay min_max -to [get_pins u_gate*/GATE] -format full_clock_expanded -fields $fields -digits 4
 puts "== storage latches"
 report_checks -path_delay min_max -to [get_pins u_bit*/D] -format full_clock_expanded -fields $fields -digits 4
 puts "== read data"
 report_checks -path_delay max -to [get_ports RDATA*] -format full_clock_expanded -fields $fields -digits 4
+puts "== match"
+report_checks -path_delay max -to [get_ports MATCH*] -format full_clock_expanded -fields $fields -digits 4
 puts "== end"

@@ -47,9 +47,9 @@ Committed views (spice/, lef/, lib/, verilog/, doc/layout.md, doc/euler_study.md
 
 ## Register file
 
-block/regfile/regfile.v is the first-release 4-word by 4-bit latch-array register file, structural Verilog of peral_inv_1, peral_a22oi_1 and peral_dlhq_1. WE, WADDR and WDATA pass through input latches that are open while CLK is low, so they may change just after the rising edge of CLK, as flops drive them. Each of them reaches its latch through an inverter pair, and the input latches have a CLK inverter of their own, so that they close before the flops' new values arrive. A word is written while CLK is high after the edge that follows, and RDATA reads the word at RADDR combinationally.
+block/regfile/regfile.v is the second-release 4-word by 4-bit latch-array register file, structural Verilog with every device cell of the library in it. WE, WADDR and WDATA pass through input latches that are open while CLK is low, so they may change just after the rising edge of CLK, as flops drive them. Each of them reaches its latch through an inverter pair, and peral_inv_4 drives the input latches' GATE, so that they close before the flops' new values arrive. Each word has a peral_dlclkp_1 clock gate, enabled by the held WE and the word's decode, whose GCLK opens the word's storage latches while CLK is high after the edge that follows. RDATA reads the word at RADDR combinationally, through peral_a222oi_1 for words 0 to 2 and peral_a22oi_1 for word 3. MATCH is high for each word that equals SKEY, from one peral_cmp_1 per bit on the stored bit and its complement, with a mask bit of the compare logic tied by peral_tiehl. peral_buf_4 drives RDATA and MATCH.
 
-`make block` flattens it in Yosys (block/regfile/synth.ys) into build/block/regfile_synth.v, and OpenROAD-flow-scripts places and routes that netlist on our platform with the design configuration block/regfile/config.mk, in a fresh work folder under build/block/orfs. Every instance of the flattened netlist is set dont_touch right after the supply pins are joined (block/regfile/dont_touch.tcl), and the clock tree step skips the block's own clock nets (block/regfile/clock_nets.tcl), because OpenROAD's clock_tree_synthesis rewires the clock pins of dont_touch sinks and stops with ODB-0370. The flow runs on one thread, so that a rebuild gives the same block. Its final database and GDS are copied to build/block/regfile.odb and regfile.gds, which signoff's routed check reads. `make block` then writes the routed netlist without supply ports (block/regfile/netlist.tcl), runs the register file bench at tt and ss, and writes the block report that `make views` copies to doc/regfile.md, with the cells that the flow added counted apart. The report fails if an instance of the flattened netlist is missing from the routed block or placed as another cell. `make regfile-test` runs the Icarus testbench (block/regfile/regfile_tb.v) on the routed netlist with our cells' Verilog and their specify delays.
+`make block` flattens it in Yosys (block/regfile/synth.ys) into build/block/regfile_synth.v, and OpenROAD-flow-scripts places and routes that netlist on our platform with the design configuration block/regfile/config.mk, in a fresh work folder under build/block/orfs. Every instance of the flattened netlist is set dont_touch right after the supply pins are joined (block/regfile/dont_touch.tcl), and the clock tree step skips the block's own clock nets (block/regfile/clock_nets.tcl), because OpenROAD's clock_tree_synthesis rewires the clock pins of dont_touch sinks and stops with ODB-0370. The flow runs on one thread, so that a rebuild gives the same block. Its final database and GDS are copied to build/block/regfile.odb and regfile.gds, which signoff's routed check reads. `make block` then writes the routed netlist without supply ports (block/regfile/netlist.tcl), runs the register file bench at tt and ss, and writes the block report that `make views` copies to doc/regfile.md, with the cells that the flow added counted apart. The report fails if an instance of the flattened netlist is missing from the routed block or placed as another cell, and if a cell of the library is not in the routed block, so that signoff's routed check is not the first to find an unused cell. `make regfile-test` runs the Icarus testbench (block/regfile/regfile_tb.v) on the routed netlist with our cells' Verilog and their specify delays. It writes, reads and searches every word, including a search that matches no word and one that matches two.
 
 The bench (`.venv/bin/python -m peral.regfile_bench --corner tt`, or ss) is also signoff's regfile bench. It extracts the routed database with OpenRCX and the platform's rules (block/regfile/extract.tcl), times the routed netlist with OpenSTA on our Liberty and block/regfile/regfile.sdc (block/regfile/timing.tcl, read by peral/block_timing.py), and prints the worst setup and hold slack. It then runs the testbench with `+state` to dump every net after the last write, and sums each instance's leakage in that state, from ngspice runs on the extracted cells, for our cells and for the kit's cells in the same netlist (peral/block_leakage.py). tests/test_block_faults.py applies the two planted netlist patches of tests/faults/ to copies of the routed netlist and checks that the timing catches them.
 
