@@ -696,7 +696,7 @@ def test_block_sum_agrees_with_our_liberty(block_run):
 
 # At ss the kit's Liberty is within 4 % of our runs of the kit cells for every cell but the tie pair,
 # which it puts 12 % above them, and at tt it is 7 to 16 % above them. Each cell is held to 20 % at
-# both corners, which still catches a factor of 2, and the sum to 10 % at ss.
+# both corners, which still catches a factor of 2, and the sum to 10 %.
 def test_kit_sum_agrees_with_the_kit_liberty(block_run):
     corner, figures, states, table = block_run
     every_cell(states)
@@ -704,7 +704,6 @@ def test_kit_sum_agrees_with_the_kit_liberty(block_run):
     path = path / KIT_LIBERTY[corner]
     need_build(path)
     total, shares = liberty_sum(states, parse(path.read_text()), kit=True)
-    if corner == "ss":
-        assert figures["kit_leakage_nw"] == pytest.approx(total / 1000, rel=KIT_LIBERTY_LIMIT)
+    assert figures["kit_leakage_nw"] == pytest.approx(total / 1000, rel=KIT_LIBERTY_LIMIT)
     found = {cell: row["kit_leakage_nw"] * 1000 for cell, row in table["cells"].items()}
     assert off_limit(found, shares, KIT_CELL_LIMIT) == []

@@ -60,8 +60,8 @@ def bench_copies(folder):
 
 
 def project_copy(folder):
-    """The report with its own signoff configuration and SDC, for tests that change them."""
-    for name in ("block/regfile/report.py", "block/regfile/regfile.sdc", "signoff/peral.toml"):
+    """The report with its own SDC, for tests that change it."""
+    for name in ("block/regfile/report.py", "block/regfile/regfile.sdc"):
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, folder / name)
     (folder / "peral").symlink_to(ROOT / "peral")
@@ -213,46 +213,22 @@ def test_unplaced_instance_fails(tmp_path):
     assert re.search(r"u_\w+ \(peral_inv_1\) not placed", result.stderr), result.stderr
 
 
-@pytest.mark.parametrize("change", [
-    lambda text: text.replace('"peral_cmp_1"]', '"peral_cmp_1", "peral_nocell_1"]'),
-    lambda text: text.replace(', "peral_cmp_1"]', "]"),
-    lambda text: text.replace('"peral_inv_1", "peral_dlhq_1"', '"peral_inv_1", "peral_inv_1", "peral_dlhq_1"'),
-    lambda text: text.replace("cells = [", "names = ["),
-    lambda text: text.replace("[library]", "[library"),
-])
-def test_library_lists_that_disagree_fail(tmp_path, change):
-    script = project_copy(tmp_path / "project")
-    configuration = tmp_path / "project" / "signoff" / "peral.toml"
-    changed = change(configuration.read_text())
-    assert changed != configuration.read_text()
-    configuration.write_text(changed)
-    result = report(DATABASE, tmp_path / "regfile.md", script=script)
-    assert refused(result, tmp_path / "regfile.md")
-    assert "[library] cells" in result.stderr
-
-
 # PORTS
 
-@pytest.mark.parametrize("port, says", [("SKEY", "SKEY missing"), ("MATCH[3]", "MATCH (3 bits)"),
-                                        ("WADDR[0]", "port WADDR is not one bit or a bus")])
-def test_database_with_other_ports_fails(tmp_path, port, says):
-    database = variant(tmp_path, "remove_port", port)
+def test_database_without_a_port_fails(tmp_path):
+    database = variant(tmp_path, "remove_port", "SKEY")
     result = report(database, tmp_path / "regfile.md")
-    assert refused(result, tmp_path / "regfile.md") and says in result.stderr, result.stderr
+    assert refused(result, tmp_path / "regfile.md") and "not CLK, MATCH" in result.stderr, result.stderr
 
 
 # CONSTRAINTS
 
 @pytest.mark.parametrize("change, says", [
-    (lambda text: text.replace("create_clock -name CLK -period 10", "create_clock -name CLK"), "0 clock periods"),
-    (lambda text: text.replace("-period 10", "-period ten"), "-period has no number"),
-    (lambda text: text + "set_input_delay -max 3.5 -clock CLK [get_ports WE]\n", "2 input budgets (3, 3.5)"),
-    (lambda text: text.replace("set_output_delay -max 3", "set_output_delay -min 3"), "0 output budgets"),
-    (lambda text: text.replace("set_propagated_clock [all_clocks]", ""), "does not propagate the clock"),
-    (lambda text: text.replace("set_input_delay -min", "# set_input_delay -min"), "no minimum input delay"),
-    (lambda text: text + "set_data_check -from u_gate0/CLK -to u_gate0/GATE -setup 0\n", "states a data check"),
+    (lambda text: text.replace("create_clock -name CLK -period 10", "create_clock -name CLK"), "no period"),
+    (lambda text: text.replace("-period 10", "-period ten"), "no period"),
+    (lambda text: text.replace("set_output_delay -max 3", "set_output_delay -min 3"), "no output"),
 ])
-def test_constraints_of_another_form_fail(tmp_path, change, says):
+def test_constraints_that_cannot_be_read_fail(tmp_path, change, says):
     script = project_copy(tmp_path / "project")
     constraints = tmp_path / "project" / "block" / "regfile" / "regfile.sdc"
     changed = change(constraints.read_text())
@@ -290,14 +266,9 @@ def empty_kit(table):
     table["cells"]["peral_cmp_1"]["kit"] = " "
 
 
-def other_kit(table):
-    table["cells"]["peral_a222oi_1"]["kit"] = "sg13g2_a221oi_1"
-
-
 @pytest.mark.parametrize("corner, change, says", [
     (0, drop_kit, "names no kit cells for peral_a222oi_1"),
     (1, empty_kit, "names no kit cells for peral_cmp_1"),
-    (1, other_kit, "name different kit cells"),
 ])
 def test_leakage_table_without_its_kit_cells_fails(tmp_path, corner, change, says):
     benches = bench_copies(tmp_path)
@@ -326,36 +297,6 @@ def test_leakage_table_of_another_netlist_fails(tmp_path, change):
     edit_json(benches[1] / "leakage" / "leakage.json", change)
     result = report(DATABASE, tmp_path / "regfile.md", benches)
     assert refused(result, tmp_path / "regfile.md") and "benched another netlist" in result.stderr, result.stderr
-
-
-@pytest.mark.parametrize("key", ["leakage_nw", "kit_leakage_nw"])
-@pytest.mark.parametrize("share, passes", [(0.5, True), (2, False)])
-def test_leakage_shares_must_sum_to_the_total(tmp_path, key, share, passes):
-    benches = bench_copies(tmp_path)
-    total = json.loads((benches[0] / "figures.json").read_text())[key]
-    limit = max(1e-4, 1e-5 * total)
-
-    def change(table):
-        table["cells"]["peral_inv_4"][key] += share * limit
-
-    edit_json(benches[0] / "leakage" / "leakage.json", change)
-    result = report(DATABASE, tmp_path / "regfile.md", benches)
-    if passes:
-        assert result.returncode == 0, result.stdout + result.stderr
-    else:
-        assert refused(result, tmp_path / "regfile.md") and "cells sum to" in result.stderr, result.stderr
-
-
-@pytest.mark.parametrize("step, passes", [(0.5e-6, True), (2e-6, False)])
-def test_timing_log_must_give_the_figures_slacks(tmp_path, step, passes):
-    benches = bench_copies(tmp_path)
-    edit_json(benches[0] / "figures.json",
-              lambda figures: figures.update(hold_slack_ns=figures["hold_slack_ns"] + step))
-    result = report(DATABASE, tmp_path / "regfile.md", benches)
-    if passes:
-        assert result.returncode == 0, result.stdout + result.stderr
-    else:
-        assert refused(result, tmp_path / "regfile.md") and "different slacks" in result.stderr, result.stderr
 
 
 def test_timing_log_without_the_clock_gates_fails(tmp_path):

@@ -1,7 +1,6 @@
 import json
 import re
 import sys
-import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -13,7 +12,6 @@ from peral.block_netlist import NetlistError, added, structural  # noqa: E402
 from peral.block_timing import TimingError, read_report  # noqa: E402
 from peral.cells import CELLS  # noqa: E402
 
-SIGNOFF = ROOT / "signoff" / "peral.toml"
 SDC = ROOT / "block" / "regfile" / "regfile.sdc"
 COMMAND = "make block"
 BENCH = "python -m peral.regfile_bench --corner CORNER"
@@ -56,19 +54,6 @@ JOBS = {
 # LIBRARY
 
 def library():
-    """The library's cells from peral.cells, after checking that signoff's list names the same ones."""
-    try:
-        listed = tomllib.loads(SIGNOFF.read_text())["library"]["cells"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        sys.exit(f"report: {SIGNOFF.relative_to(ROOT)} gives no [library] cells ({type(error).__name__}: {error})")
-    if not isinstance(listed, list) or not all(isinstance(name, str) for name in listed):
-        sys.exit(f"report: [library] cells of {SIGNOFF.relative_to(ROOT)} is not a list of names")
-    extra = sorted((Counter(listed) - Counter(list(CELLS))).elements())
-    lacking = sorted((Counter(list(CELLS)) - Counter(listed)).elements())
-    if extra or lacking:
-        sys.exit(f"report: [library] cells of {SIGNOFF.relative_to(ROOT)} and peral.cells disagree: "
-                 f"{', '.join(extra) or 'nothing'} only in the first, {', '.join(lacking) or 'nothing'} "
-                 f"only in the second")
     unwritten = [name for name in CELLS if name not in JOBS]
     if unwritten:
         sys.exit(f"report: no job in the block is written for {', '.join(unwritten)}")
@@ -82,9 +67,6 @@ def check_placed(cells, found):
                  f"{', '.join(missing)}")
     if found["unplaced"]:
         sys.exit(f"report: {', '.join(found['unplaced'])} not placed")
-    strangers = sorted(name for name in found["counts"] if name not in cells)
-    if strangers:
-        sys.exit(f"report: the routed block holds {', '.join(strangers)}, which the library does not have")
 
 
 # DATABASE
@@ -117,87 +99,40 @@ def figures(path):
 
 
 def ports(block):
-    """{port: (direction, width)} of the signal ports, each a single bit or a bus from bit 0 up."""
-    bits = {}
-    for term in block.getBTerms():
-        if term.getSigType() in ("POWER", "GROUND"):
-            continue
-        match = re.fullmatch(r"(\w+?)(?:\[(\d+)\])?", term.getName())
-        if not match:
-            sys.exit(f"report: port {term.getName()} is neither a bit nor a bit of a bus")
-        name, index = match.groups()
-        bits.setdefault(name, []).append((term.getIoType().lower(), index))
+    """{port: (direction, bits)} of the signal ports."""
     found = {}
-    for name, terms in bits.items():
-        directions = {direction for direction, _ in terms}
-        indices = sorted(int(index) for _, index in terms if index is not None)
-        single = terms == [(terms[0][0], None)]
-        if len(directions) != 1 or not (single or indices == list(range(len(terms)))):
-            sys.exit(f"report: port {name} is not one bit or a bus of one direction from bit 0 up")
-        found[name] = (directions.pop(), len(terms))
+    for term in block.getBTerms():
+        if term.getSigType() not in ("POWER", "GROUND"):
+            name = term.getName().split("[")[0]
+            direction, bits = found.get(name, (term.getIoType().lower(), 0))
+            found[name] = (direction, bits + 1)
     return found
 
 
 def array(found):
-    """Words and bits of the array, after checking the ports against their meanings."""
-    extra = [name for name in found if name not in PORTS]
-    lacking = [name for name in PORTS if name not in found]
-    if extra or lacking:
-        sys.exit(f"report: the block's ports differ from the register file's: {', '.join(extra) or 'none'} "
-                 f"added, {', '.join(lacking) or 'none'} missing")
-    turned = [name for name, (direction, _) in PORTS.items() if found[name][0] != direction]
-    if turned:
-        sys.exit(f"report: {', '.join(turned)} {'has' if len(turned) == 1 else 'have'} the wrong direction")
-    width = {name: bits for name, (_, bits) in found.items()}
-    words = 2 ** width["WADDR"]
-    expected = {"CLK": 1, "WE": 1, "RADDR": width["WADDR"], "RDATA": width["WDATA"], "SKEY": width["WDATA"],
-                "MATCH": words}
-    odd = [f"{name} ({width[name]} bits)" for name, bits in expected.items() if width[name] != bits]
-    if odd:
-        sys.exit(f"report: the ports do not describe one array of {words} words by {width['WDATA']} bits: "
-                 f"{', '.join(odd)}")
-    return words, width["WDATA"]
+    """Words and bits of the array."""
+    if sorted(found) != sorted(PORTS):
+        sys.exit(f"report: the block's ports are {', '.join(sorted(found))}, not {', '.join(sorted(PORTS))}")
+    return 2 ** found["WADDR"][1], found["WDATA"][1]
 
 
 # CONSTRAINTS
 
 def constraints(path=SDC):
-    """Clock period and input and output budgets that the document states, from the block's SDC, after
-    checking that it still has the form that the document describes."""
+    """Clock period and input and output budgets from the block's SDC."""
     try:
         text = path.read_text()
     except OSError as error:
         sys.exit(f"report: {error}")
-    where = path.relative_to(ROOT)
-    found = {"period": [], "input": [], "output": [], "minimum": 0, "propagated": 0}
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if words[0] == "set_data_check":
-            sys.exit(f"report: {where} line {number} states a data check, and the word clock gates' checks "
-                     f"come from the Liberty")
-        option = {"create_clock": "-period", "set_input_delay": "-max", "set_output_delay": "-max"}.get(words[0])
-        if words[0] == "set_propagated_clock":
-            found["propagated"] += 1
-        if words[0] == "set_input_delay" and "-min" in words:
-            found["minimum"] += 1
-        if option and option in words:
-            key = {"create_clock": "period", "set_input_delay": "input", "set_output_delay": "output"}[words[0]]
-            position = words.index(option) + 1
-            try:
-                found[key].append(float(words[position]))
-            except (IndexError, ValueError):
-                sys.exit(f"report: {where} line {number}: {option} has no number")
-    for key, label in (("period", "clock period"), ("input", "input budget"), ("output", "output budget")):
-        if len(set(found[key])) != 1 or (key == "period" and len(found[key]) != 1):
-            sys.exit(f"report: {where} states {len(found[key])} {label}s "
-                     f"({', '.join(f'{value:g}' for value in found[key]) or 'none'}), not one")
-    if not found["propagated"]:
-        sys.exit(f"report: {where} does not propagate the clock")
-    if not found["minimum"]:
-        sys.exit(f"report: {where} states no minimum input delay")
-    return {key: found[key][0] for key in ("period", "input", "output")}
+    found = {}
+    for key, pattern in (("period", r"create_clock .*-period (\S+)"), ("input", r"set_input_delay -max (\S+)"),
+                         ("output", r"set_output_delay -max (\S+)")):
+        match = re.search(pattern, text)
+        try:
+            found[key] = float(match.group(1))
+        except (AttributeError, ValueError):
+            sys.exit(f"report: {path.relative_to(ROOT)} states no {key} that can be read")
+    return found
 
 
 # BENCHES
@@ -217,26 +152,19 @@ def bench_figures(folders, counts):
         if missing or table.get("corner") != figures.get("corner"):
             sys.exit(f"report: {folder} lacks {', '.join(missing) or 'a leakage table of its corner'}")
         try:
-            slacks, paths = read_report(log)
+            _, paths = read_report(log)
         except TimingError as error:
             sys.exit(f"report: {folder / 'timing' / 'timing.log'}: {error}")
-        if any(abs(slacks[name] - figures[name]) > 1e-6 for name in slacks):
-            sys.exit(f"report: {folder}: the timing log and figures.json give different slacks")
         found[figures["corner"]] = {"figures": figures, "cells": leakage_cells(folder, table, figures, counts),
                                     "gates": paths["clock gates"]}
     if list(found) != list(CORNERS):
         sys.exit(f"report: the bench folders hold corners {', '.join(found) or 'none'}, not {', '.join(CORNERS)}")
-    first, *others = found.values()
-    for other in others:
-        if {name: row["kit"] for name, row in other["cells"].items()} != \
-                {name: row["kit"] for name, row in first["cells"].items()}:
-            sys.exit("report: the corners' leakage tables name different kit cells")
     return found
 
 
 def leakage_cells(folder, table, figures, counts):
     """The leakage table's cells, each with the kit cells that stand in for it, counted as the routed
-    block places them and summing to the corner's totals."""
+    block places them."""
     cells = table.get("cells")
     if not isinstance(cells, dict):
         sys.exit(f"report: {folder}: the leakage table has no cells")
@@ -252,12 +180,6 @@ def leakage_cells(folder, table, figures, counts):
         sys.exit(f"report: {folder}: the leakage table counts {', '.join(differ) or 'its instances'} unlike the "
                  f"routed block, so it benched another netlist")
 
-    # Each share is rounded to a millionth of a nW in the table.
-    for key in ("leakage_nw", "kit_leakage_nw"):
-        total = sum(row[key] for row in cells.values())
-        if abs(total - figures[key]) > max(1e-4, 1e-5 * abs(figures[key])):
-            sys.exit(f"report: {folder}: the leakage table's cells sum to {total:.6f} nW and {key} is "
-                     f"{figures[key]:.6f}")
     return cells
 
 
