@@ -21,16 +21,18 @@ ifneq ($(wildcard $(SYSTEM_CERTS)),)
 export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
 endif
 
-.PHONY: all cells extract extract-kit bench datasheets block platform-example regfile-test characterise models views study leakage-study driver-sizing test unit placer-test builder-test leakage signoff pending clean
+.PHONY: all cells extract extract-kit bench datasheets block platform-example regfile-test characterise models views study leakage-study driver-sizing test unit placer-test placement-test builder-test leakage signoff pending clean
 
 all: cells models study datasheets block
 
+# Packages are compiled at install, because with PYTHONDONTWRITEBYTECODE set every process would
+# compile gdsfactory and its dependencies again on import.
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
 	$(PYTHON312) -m venv $(VENV)
 	$(VENV)/bin/pip install -q uv==0.13.15
-	$(VENV)/bin/uv pip install -q --python $(PY) -r requirements.txt
-	$(VENV)/bin/uv pip install -q --python $(PY) --no-deps ihp-gdsfactory==2.0.1
+	$(VENV)/bin/uv pip install -q --compile-bytecode --python $(PY) -r requirements.txt
+	$(VENV)/bin/uv pip install -q --compile-bytecode --python $(PY) --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
 cells: $(VENV)/ready
@@ -128,15 +130,23 @@ driver-sizing: cells extract-kit
 
 test: all unit leakage regfile-test signoff pending
 
+# A test module stays on one worker, so that its fixtures run ngspice, OpenSTA or OpenROAD once.
 unit: all
 	$(PY) -m peral.template_check $(CELLS:%=build/gds/%.gds)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n $(JOBS) --dist loadscope tests
 
-# The placer's own tests, which signoff's faults check also runs on a planted copy.
+# The placer's own tests, which signoff's faults check runs on a planted copy. The verifier's
+# tests are left to make unit, because they never import the placer.
 placer-test: $(VENV)/ready
-	$(PY) -m pytest -q tests/test_euler.py tests/test_euler_check.py
+	$(PY) -m pytest -q tests/test_euler.py
 
-# Complex gates placed and drawn through the cell path, also run by signoff's faults check
+# The builder's complex gates placed through the cell path but not drawn, for signoff's faults check.
+# Like placer-test it must not import the layout stack, which is slow to load, and
+# tests/test_placement.py checks both.
+placement-test: $(VENV)/ready
+	$(PY) -m pytest -q tests/test_placement.py -k place_with_their_breaks
+
+# Complex gates placed and drawn through the cell path
 builder-test: $(VENV)/ready
 	$(PY) -m pytest -q tests/test_layout.py -k builder_functions
 

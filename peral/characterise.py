@@ -1,9 +1,11 @@
 import argparse
 import json
+import math
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from collections import Counter
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from peral import clock_gate, sequential
@@ -16,6 +18,7 @@ from peral.simulation import (CAPACITANCE_POINT, CORNERS, LEVEL_SHARE, LOADS, SL
 
 WIDE = 4                         # cells with more inputs choose their side states at the grid's corners
 CHOICE_STEP = 4                  # time step scale of the runs that only rank side states
+ALIKE = 0.01                     # side states this close in every delay and slew at the corners share one table
 
 
 def arcs(cell):
@@ -57,18 +60,49 @@ def mirrored(result):
     return {"arc": arc, "table": table}
 
 
+def timing(result, number):
+    """Delay and slew at each point and output edge of side state number's run, delays at even places."""
+    table = result.get("table") if isinstance(result, dict) else None
+    if not isinstance(table, list) or not table:
+        raise CharacteriseError(f"side state {number} has no table")
+    figures = []
+    for point in table:
+        for out_edge in ("rise", "fall"):
+            for figure in ("delay", "slew"):
+                value = point.get(f"{figure}_{out_edge}") if isinstance(point, dict) else None
+                if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                    raise CharacteriseError(f"side state {number} has {figure}_{out_edge} {value!r}")
+                figures.append(value)
+    return figures
+
+
+def alike(first, second):
+    return all(abs(one - other) <= ALIKE * max(one, other) for one, other in zip(first, second))
+
+
 def chosen(results):
-    """Indices of the side states to tabulate: each one that is slowest at some point for either
-    output edge, from every state's run at the same points."""
+    """Indices of the side states to tabulate, from every state's run at the same points. Each state
+    that is slowest at some point for either output edge is a candidate, and a candidate is dropped
+    when a slower kept one is within ALIKE of it in every delay and slew. Energies are not compared,
+    because a table holds the slowest state's energy and not the largest."""
     if not results:
         raise CharacteriseError("no side state to choose from")
-    size = len(results[0]["table"])
-    if size == 0 or any(len(result["table"]) != size for result in results):
+    figures = [timing(result, number) for number, result in enumerate(results)]
+    if any(len(figure) != len(figures[0]) for figure in figures):
         raise CharacteriseError("side states were simulated at different points")
-    kept = set()
-    for index in range(size):
-        for out_edge in ("rise", "fall"):
-            kept.add(max(range(len(results)), key=lambda number: results[number]["table"][index][f"delay_{out_edge}"]))
+    count = len(figures)
+    delays = range(0, len(figures[0]), 2)
+
+    # slower first, by the sum of delays over the slowest at each point and edge, then by the figures
+    slowest_delay = {place: max(figure[place] for figure in figures) for place in delays}
+    ranks = [(sum(figure[place] / slowest_delay[place] for place in delays), figure) for figure in figures]
+    order = sorted(range(count), key=lambda number: ranks[number], reverse=True)
+
+    candidates = {max(range(count), key=lambda number: (figures[number][place], ranks[number])) for place in delays}
+    kept = []
+    for number in order:
+        if number in candidates and not any(alike(figures[number], figures[other]) for other in kept):
+            kept.append(number)
     return sorted(kept)
 
 
@@ -111,6 +145,17 @@ def leakage_task(task):
                 raise CharacteriseError(f"{folder}: {cell.name} has {output} at {found:.4g} V, not {vdd * level:g} V")
         leakage.append({"state": state, "power": need(values, f"r{index}_power", folder) * 1e12})
     return leakage
+
+
+def timed(function, argument):
+    started = time.perf_counter()
+    outcome = function(argument)
+    return outcome, time.perf_counter() - started
+
+
+def decks(outcome):
+    """ngspice decks that one task ran: a constraint search counts its own, and every other task runs one."""
+    return outcome.get("decks", 1) if isinstance(outcome, dict) else 1
 
 
 # COMBINING
@@ -168,8 +213,8 @@ def combine_tie(cell, corner, leakage):
 # COMMAND LINE
 
 def kept_tables(cell, corner, netlist, base, found):
-    """Full-grid table tasks of a wide cell: for each pin, every side state that is slowest at some
-    grid corner for either output edge, from the corner runs in found."""
+    """Full-grid table tasks of a wide cell: for each pin, the side states that chosen keeps from the
+    corner runs in found."""
     tasks = []
     for pin in cell.inputs:
         numbers = sorted(int(key[len("corners"):]) for key, outcome in found.items()
@@ -185,7 +230,7 @@ def kept_tables(cell, corner, netlist, base, found):
 
 def characterise(names, corners, jobs, extracted="build/extracted", out="build/char"):
     tasks = []
-    wide = []
+    wide = {}
     for corner in corners:
         for name in names:
             cell = CELLS[name]
@@ -211,23 +256,49 @@ def characterise(names, corners, jobs, extracted="build/extracted", out="build/c
                 tasks.append((name, corner, f"{stage}{number}", table_task,
                               argument + ((GRID_CORNERS, CHOICE_STEP) if stage == "corners" else ())))
             if stage == "corners":
-                wide.append((cell, corner, str(netlist), base))
+                wide[(name, corner)] = (cell, corner, str(netlist), base)
             tasks.append((name, corner, "leakage", leakage_task, (name, corner, str(netlist), str(base / "leakage"))))
 
     # A wide cell's corner runs go first, so that its chosen tables can join the queue early.
     # The constraint searches are the longest runs, so they start next.
     tasks.sort(key=lambda task: (not task[2].startswith("corners"), not task[2].startswith("capture")))
+    waiting = Counter((name, corner) for name, corner, key, _, _ in tasks if key.startswith("corners"))
+    planned = Counter((name, corner) for name, corner, *_ in tasks)
+    done, busy, tables = Counter(), Counter(), Counter()
+    outcomes = [None] * len(tasks)
     started = time.perf_counter()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(function, argument) for _, _, _, function, argument in tasks]
-        later = []
-        for cell, corner, netlist, base in wide:
-            found = {key: future.result() for (task_name, task_corner, key, _, _), future in zip(tasks, futures)
-                     if task_name == cell.name and task_corner == corner and key.startswith("corners")}
-            later += kept_tables(cell, corner, netlist, base, found)
-        futures += [pool.submit(function, argument) for _, _, _, function, argument in later]
-        tasks += later
-        outcomes = [future.result() for future in futures]
+        pending = {pool.submit(timed, function, argument): index
+                   for index, (_, _, _, function, argument) in enumerate(tasks)}
+        while pending:
+            finished, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in sorted(finished, key=pending.get):
+                index = pending.pop(future)
+                name, corner, key, _, _ = tasks[index]
+                unit = (name, corner)
+                outcomes[index], seconds = future.result()
+                # a search plans one deck and reports the ones it ran
+                done[unit] += decks(outcomes[index])
+                planned[unit] += decks(outcomes[index]) - 1
+                busy[unit] += seconds
+
+                # the last corner run of a wide cell queues its chosen tables
+                if key.startswith("corners"):
+                    waiting[unit] -= 1
+                    if not waiting[unit]:
+                        found = {task[2]: outcome for task, outcome in zip(tasks, outcomes)
+                                 if task[:2] == unit and task[2].startswith("corners")}
+                        for task in kept_tables(*wide[unit], found):
+                            pending[pool.submit(timed, task[3], task[4])] = len(tasks)
+                            tasks.append(task)
+                            outcomes.append(None)
+                            planned[unit] += 1
+                            tables[unit] += 1
+
+                if done[unit] == planned[unit]:
+                    extra = f" ({tables[unit]} chosen tables)" if tables[unit] else ""
+                    print(f"{name} at {corner}: {done[unit]} of {planned[unit]} decks{extra} in {busy[unit]:.1f} s "
+                          f"of runs, done at {time.perf_counter() - started:.1f} s", flush=True)
     elapsed = time.perf_counter() - started
 
     summary = {}
@@ -238,8 +309,8 @@ def characterise(names, corners, jobs, extracted="build/extracted", out="build/c
                      if task_name == name and task_corner == corner}
             if cell.latch or cell.clock_gate:
                 data = (sequential if cell.latch else clock_gate).combine(cell, corner, found)
-                decks = sum(outcome.get("decks", 1) if isinstance(outcome, dict) else 1 for outcome in found.values())
-                runs = f"{decks} ngspice decks, {sum(data['runs'].values())} transient runs"
+                count = sum(decks(outcome) for outcome in found.values())
+                runs = f"{count} ngspice decks, {sum(data['runs'].values())} transient runs"
             elif cell.levels:
                 data = combine_tie(cell, corner, found["leakage"])
                 runs = "1 ngspice deck"
@@ -254,6 +325,7 @@ def characterise(names, corners, jobs, extracted="build/extracted", out="build/c
                     entry["tabulated"] = [result["arc"]["side"] for result in results if result["arc"]["pin"] == pin]
                 runs = f"{len(found)} ngspice decks"
             path = Path(out) / corner / f"{name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(data, indent=1, sort_keys=True))
             summary[(name, corner)] = runs
     return summary, elapsed

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from peral.bench import KIT_DESCRIPTIONS
-from peral.cells import CELLS
+from peral.cells import CELLS, network
 from peral.liberty import LibertyError, parse
 from peral.tie_bench import LOAD, STARTS, STEP, STEPS
 
@@ -37,6 +37,7 @@ SUMMARIES = {
     "peral_inv_4": "an inverter of four parallel fingers, the library's driver",
     "peral_buf_4": "a two-stage buffer whose output inverter has three parallel fingers",
     "peral_tiehl": "a tie cell with a high output HI and a low output LO",
+    "peral_tap": "a row-end tap with no device",
     "peral_fill_1": "a filler with no device",
     "peral_dlclkp_1": "an integrated clock gate for a word line, whose enable is latched while its clock is low",
     "peral_a222oi_1": "a three-by-two AND-OR-invert gate of unit drive strength, the read mux over three words",
@@ -441,11 +442,17 @@ def tie_page(cell, kits, command, bench, size, bench_path, liberty_paths):
     return "\n".join(lines) + "\n"
 
 
-def filler_page(cell, size, lef_path):
+def deviceless_page(cell, size, lef_path):
     width, height, sites = size
+    if cell.spacer:
+        role = (f"{cell.name} is {SUMMARIES.get(cell.name, 'a filler')}, drawn on the IHP SG13G2 kit. It carries the "
+                "rails, the NWell and both guard strips across a gap in a row.")
+    else:
+        role = (f"{cell.name} is {SUMMARIES.get(cell.name, 'a tap with no device')}, drawn on the IHP SG13G2 kit. "
+                "It is placed at both ends of every row, where its guard strips tie the NWell to VDD and the "
+                "substrate to VSS, so that no row ends on a device cell.")
     lines = [f"# {cell.name}", "",
-             f"{cell.name} is {SUMMARIES.get(cell.name, 'a filler')}, drawn on the IHP SG13G2 kit. It carries the "
-             "rails, the NWell and both guard strips across a gap in a row.", "",
+             role, "",
              "| Property | Value |", "|---|---|",
              f"| Size | {width:g} by {height:g} um |",
              f"| Area | {significant(width * height)} um2 |",
@@ -460,9 +467,17 @@ def filler_page(cell, size, lef_path):
 
 # WRITING
 
+def has_logic(cell):
+    return bool(cell.function or cell.latch or cell.clock_gate or cell.levels)
+
+
+def deviceless(cell):
+    """A filler or a tap, which holds only the rails, the NWell and the guard strips."""
+    return cell.spacer or not (has_logic(cell) or network(cell).devices)
+
+
 def datasheet_cells():
-    return [name for name, cell in CELLS.items()
-            if cell.function or cell.latch or cell.clock_gate or cell.levels or cell.spacer]
+    return [name for name, cell in CELLS.items() if has_logic(cell) or deviceless(cell)]
 
 
 def build(name, gds="build/gds", lef="build/lef", lib="build/lib", bench="build/bench"):
@@ -470,15 +485,15 @@ def build(name, gds="build/gds", lef="build/lef", lib="build/lib", bench="build/
     if name not in CELLS:
         raise DatasheetError(f"{name}: no such cell")
     cell = CELLS[name]
-    if cell.spacer:
+    if deviceless(cell):
         lef_path = Path(lef) / f"{name}.lef"
         size = lef_size(lef_path)
         lef_pins(lef_path, cell)
-        return filler_page(cell, size, lef_path), svg(Path(gds) / f"{name}.gds")
+        return deviceless_page(cell, size, lef_path), svg(Path(gds) / f"{name}.gds")
     if cell.levels:
         return tie_build(cell, gds, lef, lib, bench)
-    if not (cell.function or cell.latch or cell.clock_gate):
-        raise DatasheetError(f"{name}: no function, latch or tie levels, and not a filler, so no datasheet")
+    if not has_logic(cell):
+        raise DatasheetError(f"{name}: devices but no function, latch or tie levels, so no datasheet")
 
     bench_path = Path(bench) / f"{name}.json"
     kit, command, figures = read_bench(bench_path, cell)

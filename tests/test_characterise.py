@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import os
@@ -5,13 +6,14 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import Future
 from pathlib import Path
 
 import pytest
 
 from peral import characterise, leakage_bench, simulation, tie_bench
 from peral.bench import own_header
-from peral.cells import A22OI_1, A222OI_1, CELLS, CMP_1, INV_1, NMOS, PMOS, TIEHL, input_states, legal, network
+from peral.cells import A22OI_1, A222OI_1, CELLS, CMP_1, DLHQ_1, INV_1, NMOS, PMOS, TIEHL, input_states, legal, network
 from peral.characterise import (CharacteriseError, arcs, chosen, kept_tables, leakage_deck, mirrored, read_netlist,
                                  run, slowest, table_task)
 from peral.liberty import parse
@@ -285,9 +287,12 @@ def test_partner_charge_is_read_for_its_own_edges(tmp_path, monkeypatch):
 
 # SIDE STATES OF A WIDE CELL
 
-def corner_run(pin, delays):
-    """A state's run at the grid corners: (rise, fall) delay at each."""
-    return {"arc": {"pin": pin}, "table": [{"delay_rise": rise, "delay_fall": fall} for rise, fall in delays]}
+def corner_run(pin, delays, slews=None):
+    """A state's run at the grid corners: (rise, fall) delay at each, and the slews, by default the delays."""
+    slews = slews or delays
+    return {"arc": {"pin": pin}, "table": [{"delay_rise": rise, "delay_fall": fall, "slew_rise": rise_slew,
+                                            "slew_fall": fall_slew}
+                                           for (rise, fall), (rise_slew, fall_slew) in zip(delays, slews)]}
 
 
 def test_chosen_keeps_the_slowest_at_each_corner_and_edge():
@@ -309,13 +314,52 @@ def test_chosen_corner_and_edge_winners_in_both_orders():
     assert chosen([slow, first, second]) == [0]
 
 
-def test_chosen_fails_without_runs_or_with_uneven_ones():
+# The faster state leads rising at the first corner only, and every other delay of the slower one is
+# 0.5 to 0.67 percent above it.
+FASTER = [(100.0, 200.0), (300.0, 400.0)]
+
+
+@pytest.mark.parametrize("slower, slews, dropped", [
+    ([(99.05, 201.0), (302.0, 402.0)], None, True),
+    ([(98.95, 201.0), (302.0, 402.0)], None, False),
+    ([(99.5, 210.0), (302.0, 402.0)], None, False),
+    ([(99.5, 201.0), (302.0, 402.0)], [(99.5, 205.0), (302.0, 402.0)], False),
+], ids=["just inside", "just outside", "rise within and fall not", "delays within and a slew not"])
+def test_chosen_drops_a_state_within_one_percent(slower, slews, dropped):
+    faster, slower = corner_run("A1", FASTER), corner_run("A1", slower, slews)
+    assert chosen([faster, slower]) == ([1] if dropped else [0, 1])
+    assert chosen([slower, faster]) == ([0] if dropped else [0, 1])
+
+
+def test_chosen_keeps_one_of_equal_states():
+    state = corner_run("A1", FASTER)
+    assert chosen([state, corner_run("A1", FASTER)]) == [0]
+
+
+def test_chosen_compares_with_kept_states_only():
+    # Each state leads somewhere, and the middle one is within 1 percent of both others, which are
+    # further apart. The slowest is kept and the middle dropped, so the fastest is kept in any order.
+    runs = {"slow": [(100.0, 101.6), (101.6, 100.9)], "middle": [(100.8, 100.8), (100.8, 101.0)],
+            "fast": [(101.2, 100.0), (100.0, 100.5)]}
+    for order in itertools.permutations(runs):
+        kept = chosen([corner_run("A1", runs[name]) for name in order])
+        assert sorted(order[number] for number in kept) == ["fast", "slow"], order
+
+
+@pytest.mark.parametrize("runs", [
+    [],
+    [corner_run("A1", [(1, 1)]), corner_run("A1", [(1, 1), (2, 2)])],
+    [corner_run("A1", [])],
+    [{"arc": {"pin": "A1"}}],
+    ["not a run"],
+    [{"arc": {"pin": "A1"}, "table": [{"delay_rise": 1.0, "delay_fall": 1.0, "slew_rise": 1.0}]}],
+    [corner_run("A1", [(1, 1)]), corner_run("A1", [(1, float("nan"))])],
+    [corner_run("A1", [(1, 1)]), corner_run("A1", [(1, -1)])],
+    [corner_run("A1", [(1, 1)]), corner_run("A1", [(1, None)])],
+], ids=["no run", "uneven", "empty table", "no table", "text", "slew missing", "nan", "negative", "none"])
+def test_chosen_fails_on_missing_or_garbled_runs(runs):
     with pytest.raises(CharacteriseError):
-        chosen([])
-    with pytest.raises(CharacteriseError):
-        chosen([corner_run("A1", [(1, 1)]), corner_run("A1", [(1, 1), (2, 2)])])
-    with pytest.raises(CharacteriseError):
-        chosen([corner_run("A1", [])])
+        chosen(runs)
 
 
 def test_kept_tables_number_each_state_as_its_arc(tmp_path):
@@ -323,8 +367,8 @@ def test_kept_tables_number_each_state_as_its_arc(tmp_path):
     for number, arc in enumerate(arcs(A222OI_1)):
         # state 4 of each pin slowest rising, state 7 slowest falling, everywhere
         rank = number % 9
-        found[f"corners{number}"] = {"arc": arc, "table": [{"delay_rise": 1 + (rank == 4), "delay_fall": 1 + (rank == 7)}
-                                                            for _ in simulation.GRID_CORNERS]}
+        point = {"delay_rise": 1 + (rank == 4), "delay_fall": 1 + (rank == 7), "slew_rise": 1, "slew_fall": 1}
+        found[f"corners{number}"] = {"arc": arc, "table": [point] * len(simulation.GRID_CORNERS)}
     tasks = kept_tables(A222OI_1, "tt", "cell.spice", tmp_path, found)
     assert [key for _, _, key, _, _ in tasks] == [f"arc{pin * 9 + rank}" for pin in range(6) for rank in (4, 7)]
     # whole tables at the table step
@@ -333,6 +377,73 @@ def test_kept_tables_number_each_state_as_its_arc(tmp_path):
     with pytest.raises(CharacteriseError):
         kept_tables(A222OI_1, "tt", "cell.spice", tmp_path, {key: value for key, value in found.items()
                                                               if value["arc"]["pin"] != "A1"})
+
+
+# PROGRESS
+
+class InlinePool:
+    """Runs each task as it is submitted, in this process."""
+
+    def __init__(self, max_workers):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def submit(self, function, *arguments):
+        future = Future()
+        future.set_result(function(*arguments))
+        return future
+
+
+def fake_table(task):
+    # rise slowest with the most side inputs high, fall with the fewest
+    _, _, _, arc, _, *rest = task
+    high = sum(arc["side"].values())
+    table = []
+    for i, j in (rest[0] if rest else simulation.GRID):
+        scale = 1 + i + j
+        table.append({"delay_rise": (1 + high / 10) * scale, "delay_fall": (2 - high / 10) * scale,
+                      "slew_rise": scale, "slew_fall": scale, "energy_rise": 1.0, "energy_fall": 1.0,
+                      "charge_rise": 1e-15, "charge_fall": 1e-15})
+    return {"arc": arc, "table": table}
+
+
+def test_progress_line_as_each_cell_and_corner_finishes(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(characterise, "ProcessPoolExecutor", InlinePool)
+    monkeypatch.setattr(characterise, "read_netlist", lambda netlist, cell: None)
+    monkeypatch.setattr(characterise, "table_task", fake_table)
+    monkeypatch.setattr(characterise, "leakage_task", lambda task: [{"state": {}, "power": 1.0}])
+    # the latch as one search of five decks and its leakage
+    monkeypatch.setattr(characterise.sequential, "tasks", lambda name, corner, netlist, base: [
+        ("capture_rise", lambda argument: {"decks": 5}, None), ("leakage", lambda argument: [], None)])
+    monkeypatch.setattr(characterise.sequential, "combine", lambda cell, corner, found: {"runs": {"capture_rise": 9}})
+
+    names = [INV_1.name, A222OI_1.name, DLHQ_1.name]
+    summary, _ = characterise.characterise(names, ["tt", "ss"], 1, out=tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 6
+    form = re.compile(r"(\S+) at (\w+): (\d+) of (\d+) decks( \((\d+) chosen tables\))? in \d+\.\d s of runs, "
+                      r"done at \d+\.\d s")
+    counts = {}
+    for line in lines:
+        match = form.fullmatch(line)
+        assert match, line
+        name, corner, done, planned, _, tables = match.groups()
+        counts[(name, corner)] = (int(done), int(planned), tables and int(tables))
+
+    # the wide cell: 54 corner runs, one table each for the slowest rise and fall of every pin, leakage
+    for corner in ("tt", "ss"):
+        assert counts[(INV_1.name, corner)] == (2, 2, None)
+        assert counts[(A222OI_1.name, corner)] == (67, 67, 12)
+        assert counts[(DLHQ_1.name, corner)] == (6, 6, None)
+        assert summary[(A222OI_1.name, corner)] == "67 ngspice decks"
+        assert summary[(DLHQ_1.name, corner)] == "6 ngspice decks, 9 transient runs"
+        data = json.loads((tmp_path / corner / f"{A222OI_1.name}.json").read_text())
+        assert [len(pin["tabulated"]) for pin in data["pins"].values()] == [2] * 6
 
 
 # ONE-POINT COMPARISONS

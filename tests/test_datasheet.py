@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from peral import datasheet, liberty
-from peral.cells import CELLS
+from peral.cells import CELLS, Cell
 from peral.datasheet import DatasheetError, significant
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -177,9 +177,14 @@ def test_significant(value, text):
     assert significant(value) == text
 
 
-def test_writer_covers_every_cell_but_the_tap():
-    assert sorted(datasheet.datasheet_cells()) == sorted(name for name in CELLS if name != "peral_tap")
-    assert {*NAMES, "peral_tiehl", "peral_fill_1"} <= set(datasheet.datasheet_cells())
+def test_writer_covers_every_cell():
+    assert sorted(datasheet.datasheet_cells()) == sorted(CELLS)
+
+
+def test_every_cell_ships_a_datasheet():
+    committed = ROOT / "doc" / "datasheets"
+    for name in CELLS:
+        assert (committed / f"{name}.md").is_file() and (committed / f"{name}.svg").is_file(), name
 
 
 # LAYOUT PICTURE
@@ -399,9 +404,15 @@ def test_latch_bench_without_six_state_leakage_fails(folders, tmp_path, key):
     fails(folders, "peral_dlhq_1", f"corner tt: no {key}", tmp_path)
 
 
-def test_tap_and_unknown_cells_get_no_page(folders, tmp_path):
-    fails(folders, "peral_tap", "no function, latch or tie levels, and not a filler", tmp_path)
+def test_unknown_cell_gets_no_page(folders, tmp_path):
     fails(folders, "peral_nand9_1", "no such cell", tmp_path)
+
+
+def test_cell_of_devices_without_logic_gets_no_page(folders, tmp_path, monkeypatch):
+    stages = CELLS["peral_tiehl"].stages
+    monkeypatch.setitem(datasheet.CELLS, "peral_stages_1", Cell("peral_stages_1", outputs=("HI", "LO"), stages=stages))
+    fails(folders, "peral_stages_1", "devices but no function, latch or tie levels", tmp_path)
+    assert "peral_stages_1" not in datasheet.datasheet_cells()
 
 
 def test_command_line_writes_the_good_cells_and_exits_non_zero(folders, tmp_path, capsys):
@@ -534,20 +545,30 @@ def test_missing_tie_bench_fails(tie_folders, tmp_path):
     fails(tie_folders, TIE, "no bench results", tmp_path)
 
 
-# FILLER
+# FILLER AND TAP
 
 FILL = "peral_fill_1"
+TAP = "peral_tap"
+
+
+def deviceless_folders(tmp_path, name):
+    """GDS and LEF of one cell alone, with no Liberty and no bench."""
+    paths = {key: tmp_path / key for key in ("gds", "lef", "lib", "bench")}
+    for path in paths.values():
+        path.mkdir()
+    shutil.copy(BUILD / "gds" / f"{name}.gds", paths["gds"])
+    shutil.copy(BUILD / "lef" / f"{name}.lef", paths["lef"])
+    return paths
 
 
 @pytest.fixture
 def fill_folders(tmp_path):
-    """GDS and LEF of the filler alone, with no Liberty and no bench."""
-    paths = {key: tmp_path / key for key in ("gds", "lef", "lib", "bench")}
-    for path in paths.values():
-        path.mkdir()
-    shutil.copy(BUILD / "gds" / f"{FILL}.gds", paths["gds"])
-    shutil.copy(BUILD / "lef" / f"{FILL}.lef", paths["lef"])
-    return paths
+    return deviceless_folders(tmp_path, FILL)
+
+
+@pytest.fixture
+def tap_folders(tmp_path):
+    return deviceless_folders(tmp_path, TAP)
 
 
 def test_filler_page(fill_folders, tmp_path):
@@ -579,3 +600,34 @@ def test_filler_lef_without_pins_fails(fill_folders, tmp_path):
 def test_filler_without_gds_fails(fill_folders, tmp_path):
     (fill_folders["gds"] / f"{FILL}.gds").unlink()
     fails(fill_folders, FILL, "no GDS", tmp_path)
+
+
+def test_tap_page(tap_folders, tmp_path):
+    text = write(tap_folders, TAP, tmp_path / "out").read_text()
+    assert text.startswith("# peral_tap\n\nperal_tap is a row-end tap with no device")
+    assert "both ends of every row" in text and "tie the NWell to VDD and the substrate to VSS" in text
+    assert "filler" not in text and "gap in a row" not in text
+    assert "| Size | 0.48 by 5.04 um |" in text
+    assert "| Sites | 1 |" in text
+    assert "Function" not in text and "## Bench figures" not in text
+    header, rows = table(text, "## Pins")
+    assert header == ["Pin", "Direction"]
+    assert rows == [["VDD", "power"], ["VSS", "ground"]]
+    assert f"read from {tap_folders['lef'] / 'peral_tap.lef'}." in text
+    assert (tmp_path / "out" / "peral_tap.svg").is_file()
+
+
+def test_tap_lef_with_a_signal_pin_fails(tap_folders, tmp_path):
+    path = tap_folders["lef"] / f"{TAP}.lef"
+    path.write_text(path.read_text().replace("  PIN VDD\n", "  PIN A\n    DIRECTION INPUT ;\n  END A\n  PIN VDD\n", 1))
+    fails(tap_folders, TAP, "pins A VDD VSS, not VDD VSS", tmp_path)
+
+
+def test_tap_without_lef_fails(tap_folders, tmp_path):
+    (tap_folders["lef"] / f"{TAP}.lef").unlink()
+    fails(tap_folders, TAP, "no LEF", tmp_path)
+
+
+def test_tap_without_gds_fails(tap_folders, tmp_path):
+    (tap_folders["gds"] / f"{TAP}.gds").unlink()
+    fails(tap_folders, TAP, "no GDS", tmp_path)

@@ -177,6 +177,27 @@ def test_canned_levels_are_read(monkeypatch, tmp_path):
     assert figures == pytest.approx({"leakage_pw": 9.55242, "hi_pct": 99.52308, "lo_pct": 0.2018964})
 
 
+# UNLOADED LEVELS
+
+@pytest.mark.parametrize("high, low, off", [
+    (1.125, 0.0, None), (1.124, 0.0, "high"), (1.25, 0.125, None), (1.25, 0.126, "low"),
+], ids=["HI at the limit", "HI just past it", "LO at the limit", "LO just past it"])
+def test_unloaded_level_limit(high, low, off, monkeypatch, tmp_path):
+    # An unloaded output may lie up to RAIL_SHARE of VDD from its rail, the limit included, as a
+    # signoff min or max is. At 1.25 V the limit is 0.125 V, which a binary float holds exactly.
+    vdd = 1.25
+    if off is None:
+        assert max(vdd - high, low) == tie_bench.RAIL_SHARE * vdd
+    log = (f"b0_supply = -7.96035e-12\nb0_high = {high!r}\nb0_low = {low!r}\n"
+           "b1_high = 1.194277e+00\nb2_low = 2.422757e-03\n")
+    fake_ngspice(monkeypatch, log)
+    if off:
+        with pytest.raises(BenchError, match=f"unloaded, the {off} output of peral_tiehl"):
+            levels(CELL, NETLIST, tmp_path / "header.spice", vdd, tmp_path / "run")
+    else:
+        assert levels(CELL, NETLIST, tmp_path / "header.spice", vdd, tmp_path / "run")["leakage_pw"] > 0
+
+
 # A REAL RUN
 
 def test_levels_agree_with_the_on_resistance(tmp_path):
