@@ -15,7 +15,7 @@ We characterise every logic cell with our own ngspice runs on the netlist that `
 - One deck covers a whole table. The input rises and then falls at each grid point, and each edge gets a window of the input ramp plus 2 ns plus 50 ns per pF of load. The time step is 1 ps under light loads and up to 20 ps under heavy ones, which agrees with a 1 ps step everywhere to within a tenth of signoff's 5 percent or 2 ps.
 - Internal energy is the charge drawn from VDD over an edge's window times the supply, less the static current at the window's end times its length, and less the load's C V^2 on a rising output.
 - Pin capacitance is the charge delivered by the input source over one edge divided by the supply, at an input slew of 96.6 ps and a load of 1 fF, averaged over the side states.
-- A cell of more than four inputs chooses its side states first. peral_a222oi_1 has nine for each input, and each of its 54 is simulated only at the four corners of the grid, with four times the time step, because these runs only rank the states. Every state that is slowest at some corner for either output edge is then tabulated over the whole grid at the table's own step, and the table takes the slowest of these states at each point and edge as above. A test simulates all nine states of A1 at 1.263 ns and 1 fF, a point where no corner run was made and the states spread by 22 percent on the rising output and 7 percent on the falling one, and checks that the Liberty holds the slowest of them within 1 percent.
+- A cell of more than four inputs chooses its side states first. peral_a222oi_1 has nine for each input, and each of its 54 is simulated only at the four corners of the grid, with four times the time step, because these runs only rank the states. Every state that is slowest at some corner for either output edge is a candidate, and a candidate is dropped when a slower kept one is within 1 percent of it in every delay and slew at the four corners and on both edges. The kept states are tabulated over the whole grid at the table's own step, and the table takes the slowest of them at each point and edge as above. The states kept for one pin differ by at least 21 percent somewhere at both corners, so no state is dropped today, and the cell still tabulates 12 states at tt and 10 at ss. A test simulates all nine states of A1 at 1.263 ns and 1 fF, a point where no corner run was made and the states spread by 22 percent on the rising output and 7 percent on the falling one, and checks that the Liberty holds the slowest of them within 1 percent.
 - peral_cmp_1's inputs come in pairs (D with DN, S with SN) that are legal only at unlike levels, as signoff's `legal` key says. In every run a pin's partner moves the other way on the same ramp, and only legal side states and leakage states are simulated. A complement line's tables come from its partner's runs, because the transitions are the same, with the output edges read the other way round and the complement line's own input charge, which the same runs measure. Each line of a pair therefore carries the whole energy of the pair's transition.
 - Leakage is simulated by DC operating points for every input state. It is the power delivered by every source, the supply and the driven inputs, so that gate leakage through an input counts. cell_leakage_power is the mean over the states.
 
@@ -159,3 +159,46 @@ We ran single decks again with ngspice's `rusage`, one core pinned with taskset 
 peral_a222oi_1's and peral_cmp_1's times come from `peral.characterise --jobs 1` on each at 8efd909, with the step capped at 10 ps, pinned to cores 6 and 7 at once while CI ran on cores 0 and 1. A single A1 to Y table of peral_a22oi_1 took 29.4 s in the same kind of run on core 6, against the 10.6 s a table that its figure in the table implies, so the figures of different rounds of work do not compare. The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b. The two sequential cells' times come from `peral.characterise --jobs 1` on each, pinned to cores 7 and 6 at once while other work ran on cores 0 to 5, with this version's 3 by 3 tables, warm starts and time steps. With 540ce1c's 4 by 4 tables and 5 ps steps the same kind of run took 1258.1 s for the clock gate (pinned to core 0), with 1022 and 1010 transient runs, and 867.9 s for the latch (pinned to core 7), whose first, unresized form had taken 903.4 s. The clock gate makes about as many runs as the latch, on an extracted netlist of 22 transistors against the latch's 14.
 
 In one run of .ci/run on a clean clone of 096df9e, which places and routes the register file with OpenROAD-flow-scripts on our platform, pinned with taskset to cores 0 and 1 (with other work on cores 2 to 7 for part of it), characterisation took 1314.9 s with two workers and the whole of .ci/run 2837 s (47.3 minutes). The ORFS run took 90 s of that and the unit tests 336 s. The characteriser and the cells are those of 035cb26, so the 152 s that characterisation took beyond that run's come from the machine and not from the code. In one run of .ci/run on a clean clone of 035cb26, which adds peral_a222oi_1 and peral_cmp_1 and caps the table step at 20 ps, pinned with taskset to two cores of this machine (cores 0 and 1, while another clean-clone run used cores 2 to 7), characterisation of all nine characterised cells took 1162.5 s with two workers and the whole of .ci/run 2552 s. The same kind of run of 8efd909, the same cells with the step capped at 10 ps and other work on cores 2 to 7, took 1551.7 s to characterise and 2976 s in all, past the 45 minutes at which the plan reduces the characteriser's work before a cell is added, so the cap was raised in 035cb26. On six cores (taskset -c 2-7) a run of a1d3711, whose characterisation is that of 035cb26, took 397.6 s to characterise and 1524 s in all. With the code of 8efd909, `peral.characterise --jobs 2 peral_a222oi_1 peral_cmp_1` on cores 0 and 1 took 614.2 s for the two new cells alone, while other work ran on cores 2 to 7. In one run of .ci/run on a clean clone of 595a8aa, with the 3 by 3 constraint tables, warm starts and the constraint runs' time step, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all seven characterised cells took 851.4 s with two workers and the whole of .ci/run 1746 s. A run of 167db6c, whose characterisation is the same, took 814.3 s to characterise. In the same kind of run of 540ce1c, which adds the clock gate with 4 by 4 tables, characterisation took 1431.9 s and the whole of .ci/run 2341 s, and on six cores (taskset -c 2-7) the whole took 1336 s against 1090 s for 595a8aa. In one run of .ci/run on a clean clone of 775c02b, which adds the drivers, the tie cell and the filler, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all six characterised cells took 905.3 s with two workers and the whole of .ci/run 1692 s. In the same kind of run of c3e8f46, the commit that resized the latch, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 818.9 s with two workers and the whole of .ci/run 1496 s. With the first latch the same kind of run of f05adc3 took 782.1 s and 1495 s, and in the round before the latch's characterisation the two logic cells alone took 291.6 s and 657 s, so the latch adds about 530 s, most of it in its setup and hold searches.
+
+## CI profile
+
+Each profile is one run of .ci/run on a clean clone with ../shared beside it and an empty HOME. A wrapper outside the project stamped every line of its output with the seconds since the start, and a step's time runs from its first command to the next step's. The two-core runs were pinned with taskset. The before run, 10b0df2 (the second-release register file on ORFS), shared the machine with a six-core clean-clone run of the previous commit on cores 2 to 7 for its first 38 minutes and with test runs after that. The two after runs, ee21fb9, ran at the same time on cores 0 and 1 and on cores 2 and 3, with the rest of the machine idle.
+
+| step | before, 10b0df2, cores 0 and 1 (s) | after, ee21fb9, cores 0 and 1 (s) | after, ee21fb9, cores 2 and 3 (s) |
+|---|---|---|---|
+| environment (virtual environment and packages) | 27 | 79 | 79 |
+| generation and extraction | 63 | 47 | 48 |
+| characterisation at two corners | 1314 | 952 | 947 |
+| Liberty, Verilog and studies | 30 | 12 | 12 |
+| kit extraction, benches and datasheets | 333 | 211 | 220 |
+| block, its benches and report | 113 | 106 | 111 |
+| unit tests | 364 | 179 | 175 |
+| leakage bench and register file testbench | 17 | 14 | 18 |
+| signoff run (spec, arcs, faults, logic) | 740 (430, 434, 304, 175) | 521 (306, 322, 198, 132) | 525 (313, 322, 201, 143) |
+| total | 3001 (50.0 minutes) | 2121 (35.4 minutes) | 2135 (35.6 minutes) |
+
+The cuts between the two commits are these.
+
+- The unit tests run over `nproc` pytest-xdist workers, with each test module on one worker so that its fixtures run once. Pinned to cores 4 and 5 with nothing else on them, the suite of 10b0df2 took 401 and 345 s in one process and 202 and 181 s over two workers.
+- The packages are compiled to bytecode at install. The machine sets PYTHONDONTWRITEBYTECODE, so without that every process compiled gdsfactory, ihp-gdsfactory and their dependencies again on import, which took 44.3 s on one core against 13.2 s with the bytecode in place. The install takes about 50 s longer on two cores, and generation, the benches and every process of the tests and the faults that load the layout stack are quicker.
+- signoff's fault commands no longer load the layout stack. The placer fault runs only the placer's tests, the builder fault checks the diffusion breaks of its cases through the placement alone (`make placement-test`), and the a22oi_1 fault remakes only the GDS that LVS reads. The faults check took 304 s before and 198 and 201 s after.
+- peral_a222oi_1 drops a side state that a slower kept one covers within 1 percent, which drops none today (see Method), so it saves nothing.
+
+Characterisation ran the same 18 sets of decks and transient runs in all three runs, so its difference of about 365 s, like part of the others, comes from the load of the machine and not from less work.
+
+On all eight cores, with nothing else on the machine, the same two commits ran as follows.
+
+| step | before, 10b0df2 (s) | after, ee21fb9 (s) |
+|---|---|---|
+| environment (virtual environment and packages) | 25 | 41 |
+| generation and extraction | 72 | 47 |
+| characterisation at two corners | 324 | 341 |
+| Liberty, Verilog and studies | 16 | 20 |
+| kit extraction, benches and datasheets | 150 | 149 |
+| block, its benches and report | 128 | 117 |
+| unit tests | 386 | 69 |
+| leakage bench and register file testbench | 20 | 17 |
+| signoff run (spec, arcs, faults, logic) | 381 (192, 66, 186, 58) | 247 (156, 59, 89, 27) |
+| total | 1502 (25.0 minutes) | 1048 (17.5 minutes) |
+
+On a quiet machine the cuts show apart from the load. The unit tests gain most, from the workers, and the faults check from the fault commands and the bytecode. Characterisation and the benches, which the cuts do not touch, stay within the spread between runs, and so does signoff's logic check (58 and 27 s), which runs no process of ours.
