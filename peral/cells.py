@@ -55,6 +55,11 @@ class Cell:
     def pins(self):
         return self.outputs + self.inputs + ("VDD", "VSS")
 
+    @property
+    def characterised(self):
+        """Whether the cell has a Liberty view: a logic function, a latch, a clock gate or tie levels."""
+        return bool(self.function or self.latch or self.clock_gate or self.levels)
+
     def direction(self, pin):
         if pin in self.outputs:
             return "OUTPUT"

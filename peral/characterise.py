@@ -337,8 +337,7 @@ def main(arguments):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     options = parser.parse_args(arguments)
-    names = options.cells or [name for name, cell in CELLS.items()
-                               if cell.function or cell.latch or cell.clock_gate or cell.levels]
+    names = options.cells or [name for name, cell in CELLS.items() if cell.characterised]
     corners = options.corners.split(",")
     for corner in corners:
         if corner not in CORNERS:

@@ -467,17 +467,13 @@ def deviceless_page(cell, size, lef_path):
 
 # WRITING
 
-def has_logic(cell):
-    return bool(cell.function or cell.latch or cell.clock_gate or cell.levels)
-
-
 def deviceless(cell):
     """A filler or a tap, which holds only the rails, the NWell and the guard strips."""
-    return cell.spacer or not (has_logic(cell) or network(cell).devices)
+    return cell.spacer or not (cell.characterised or network(cell).devices)
 
 
 def datasheet_cells():
-    return [name for name, cell in CELLS.items() if has_logic(cell) or deviceless(cell)]
+    return [name for name, cell in CELLS.items() if cell.characterised or deviceless(cell)]
 
 
 def build(name, gds="build/gds", lef="build/lef", lib="build/lib", bench="build/bench"):
@@ -492,7 +488,7 @@ def build(name, gds="build/gds", lef="build/lef", lib="build/lib", bench="build/
         return deviceless_page(cell, size, lef_path), svg(Path(gds) / f"{name}.gds")
     if cell.levels:
         return tie_build(cell, gds, lef, lib, bench)
-    if not has_logic(cell):
+    if not cell.characterised:
         raise DatasheetError(f"{name}: devices but no function, latch or tie levels, so no datasheet")
 
     bench_path = Path(bench) / f"{name}.json"

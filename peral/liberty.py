@@ -485,7 +485,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m peral.liberty")
     parser.add_argument("--corners", default="tt,ss")
     options = parser.parse_args(arguments)
-    names = [name for name, cell in CELLS.items() if cell.function or cell.latch or cell.clock_gate or cell.levels]
+    names = [name for name, cell in CELLS.items() if cell.characterised]
     try:
         for corner in options.corners.split(","):
             print(f"wrote {write(corner, names)}")

@@ -24,7 +24,7 @@ LEF = ROOT / "build" / "lef"
 LIBERTY_TT = ROOT / "build" / "lib" / "peral_tt.lib"
 VERILOG = ROOT / "build" / "verilog"
 NAMES = [name for name, cell in CELLS.items() if cell.function]
-WRITTEN = [name for name, cell in CELLS.items() if cell.function or cell.latch or cell.clock_gate or cell.levels]
+WRITTEN = [name for name, cell in CELLS.items() if cell.characterised]
 FIGURES = (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
            ("rise_transition", "slew_rise"), ("fall_transition", "slew_fall"))
 

@@ -38,8 +38,8 @@ def test_builder_functions_place_with_their_breaks(name):
 # IMPORTS
 
 def test_placer_tests_import_no_layout_stack():
-    # signoff's faults check runs these modules on a planted copy, where the layout stack alone
-    # takes half a minute to import
+    # signoff's faults check runs these modules on a planted copy, where importing the layout stack
+    # would take most of the run
     assert layout_modules("import test_euler, test_placement") == []
 
 

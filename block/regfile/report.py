@@ -18,9 +18,8 @@ BENCH = "python -m peral.regfile_bench --corner CORNER"
 CORNERS = ("tt", "ss")
 FIGURES = ("setup_slack_ns", "hold_slack_ns", "leakage_nw", "kit_leakage_nw", "leakage_ratio")
 
-# A cell has devices when it has a Liberty view, as in peral.liberty.
-DEVICE_CELLS = tuple(name for name, cell in CELLS.items()
-                     if cell.function or cell.latch or cell.clock_gate or cell.levels)
+# A cell has devices when it has a Liberty view.
+DEVICE_CELLS = tuple(name for name, cell in CELLS.items() if cell.characterised)
 PHYSICAL_CELLS = tuple(name for name in CELLS if name not in DEVICE_CELLS)
 
 PORTS = {
