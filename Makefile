@@ -5,9 +5,14 @@ export PYENV_ROOT
 PYTHON312 ?= $(shell pyenv prefix 3.12 2>/dev/null)/bin/python3.12
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := peral_inv_1 peral_dlhq_1 peral_a22oi_1 peral_tap peral_inv_4 peral_buf_4 peral_tiehl peral_fill_1 peral_dlclkp_1 peral_a222oi_1 peral_cmp_1
-CHARACTERISED := peral_inv_1 peral_a22oi_1 peral_dlhq_1 peral_inv_4 peral_buf_4 peral_tiehl peral_dlclkp_1 peral_a222oi_1 peral_cmp_1
-EXTRACTED := $(CHARACTERISED)
+# The ROM word cells are named from the block's ROM table once the environment can read it. A table
+# that cannot be read leaves a name that no step knows, so that the first step to use it stops.
+ROM_CELLS = $(shell $(PY) -m peral.cells rom 2>/dev/null || echo unreadable-rom-table)
+CELLS = peral_inv_1 peral_dlhq_1 peral_a22oi_1 peral_tap peral_inv_4 peral_buf_4 peral_tiehl peral_fill_1 peral_dlclkp_1 \
+	peral_a222oi_1 peral_cmp_1 peral_nor2_0 peral_pchg_1 $(ROM_CELLS)
+CHARACTERISED = peral_inv_1 peral_a22oi_1 peral_dlhq_1 peral_inv_4 peral_buf_4 peral_tiehl peral_dlclkp_1 peral_a222oi_1 \
+	peral_cmp_1 peral_nor2_0 peral_pchg_1 $(ROM_CELLS)
+EXTRACTED = $(CHARACTERISED)
 JOBS ?= $(shell nproc)
 
 # Caches stay in the tree, so a run with an empty HOME installs the same way.
@@ -21,9 +26,9 @@ ifneq ($(wildcard $(SYSTEM_CERTS)),)
 export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
 endif
 
-.PHONY: all cells extract extract-kit bench datasheets block platform-example regfile-test characterise models views study leakage-study driver-sizing test unit placer-test placement-test builder-test leakage signoff pending clean
+.PHONY: all keeper cells extract extract-kit bench datasheets block platform-example regfile-test characterise models views study leakage-study driver-sizing test unit placer-test placement-test builder-test leakage signoff pending clean
 
-all: cells models study datasheets block
+all: cells models study datasheets block keeper
 
 # Packages are compiled at install, because with PYTHONDONTWRITEBYTECODE set every process would
 # compile gdsfactory and its dependencies again on import.
@@ -38,12 +43,18 @@ $(VENV)/ready: requirements.txt
 cells: $(VENV)/ready
 	$(PY) -m peral.build
 
+# The line-end cell's keeper against the off current of the most stacks that its line may carry, and
+# one stack pulling the line through the sense threshold against it, at tt and ss
+keeper: extract
+	$(PY) -m peral.keeper --out build/doc/keeper.md
+
 # Only the netlist that signoff extract writes is characterised.
 extract: cells
 	signoff extract signoff/peral.toml $(EXTRACTED)
 
 # The kit's cells, extracted by the same command from their own configuration
-KIT_CELLS := sg13g2_inv_1 sg13g2_a22oi_1 sg13g2_dlhq_1 sg13g2_inv_4 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_lgcp_1 sg13g2_a221oi_1 sg13g2_nand2_1 sg13g2_and2_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_a22oi_1 sg13g2_dlhq_1 sg13g2_inv_4 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_lgcp_1 sg13g2_a221oi_1 sg13g2_nand2_1 sg13g2_and2_1 \
+	sg13g2_nor2_1
 extract-kit:
 	signoff extract signoff/kit.toml $(KIT_CELLS) --to build/extracted
 
@@ -51,6 +62,8 @@ extract-kit:
 bench: extract extract-kit
 	$(PY) -m peral.bench --out build/bench --jobs $(JOBS)
 	$(PY) -m peral.tie_bench --out build/bench --jobs $(JOBS)
+	$(PY) -m peral.line_bench rom_line --corner tt --json build/bench/rom_line.json
+	$(PY) -m peral.line_bench rom_line --corner ss --json build/bench/rom_line.json
 
 datasheets: bench models
 	$(PY) -m peral.datasheet
@@ -108,7 +121,8 @@ views: all
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
-	cp build/doc/layout.md build/doc/euler_study.md build/doc/euler_study_times.md build/doc/latch_timing.md doc/
+	cp build/doc/layout.md build/doc/euler_study.md build/doc/euler_study_times.md build/doc/latch_timing.md \
+		build/doc/keeper.md doc/
 	mkdir -p doc/datasheets
 	rm -f doc/datasheets/*
 	cp build/datasheets/* doc/datasheets/

@@ -599,3 +599,90 @@ DR-22 and a report for DR-23.
        leakage_pw, and the two CLK-low states' mean as leakage_clk_low_pw.
        In `make bench` the six-state ratio is 0.450 at tt and 0.368 at ss,
        and the CLK-low ratio 0.434 and 0.347
+
+Review of the precharged lines
+------------------------------
+
+One reviewer, given the request and the plan as changed for the third
+release's precharged lines, worked the new parts through by reading, a toy
+netlist in OpenSTA, two Icarus runs, a Yosys run and the state leakages of the
+committed Liberty. The ROM words come first, so DR-25, DR-26 and DR-28 are
+met in the cells, and the rest waits for the register file's ROM port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 24 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - DR-25
+     - peral_pchg_1's LINE was planned as a three-state output. OpenSTA
+       propagates no arc from a net's other drivers through an output pin,
+       so with the ROM cells' pull-downs and the line-end cell on one net no
+       path reaches Y from a word line, and the output latch is reached only
+       through the precharge edge.
+     - high
+     - LINE is an inout pin in the Liberty, the LEF and the Verilog, with
+       the arc LINE to Y.
+     - tests/test_line_timing.py times a one-word ROM line in OpenSTA from
+       the select through the driver, WL, BL0, LINE and Y to the output
+       latch's D, and finds no such path when LINE is made an output in a
+       copy of the Liberty. The planted inverter pair in a word line of the
+       routed netlist comes with the block's ROM port.
+     - met in the cell views. In the toy netlist the clock reaches the word
+       line through the driver's A pin, so OpenSTA counts the path from CLK
+       falling as clock network, which the block's timing must handle
+   * - DR-26
+     - The Verilog line floats. In evaluation a line that no stack pulls
+       down has only high-impedance drivers, so Icarus reads every 0 bit as
+       x.
+     - high
+     - peral_pchg_1's model holds LINE at a weak 1 while Y is 0, as the
+       keeper does.
+     - tests/test_rom_line_verilog.py runs a two-word ROM line with the
+       built models under `iverilog -gspecify`. Word 0 reads 1 and word 1
+       reads 0, and a copy of the model without the keeper fails with Y = x.
+       The block testbench reads a 0 on every precharged port bit when the
+       port is in the block.
+     - met in the cell views
+   * - DR-27
+     - Yosys's `check -assert` stops on every line net ("multiple
+       conflicting drivers"), so the block cannot be flattened.
+     - high
+     - `check` without -assert, and a block test that fails on any warning
+       but multiple drivers on a net with exactly one peral_pchg_1 LINE and
+       otherwise only pull-down outputs.
+     - that block test, with a planted second line-end cell on one line
+     - open until the ROM port is in the block
+   * - DR-28
+     - Word-line drivers built from peral_a22oi_1 rest unselected with two
+       parallel PMOS off and leak 807 pW at ss, more than the stacks that
+       they drive save, and the benches left the drivers out.
+     - high
+     - peral_nor2_0, a NOR2 sized for standby, drives every word line, and
+       the line bench includes its share of the drivers and its output
+       latch. The kit's counterpart has its static decode and no latch.
+     - the nor2_0 rows against sg13g2_nor2_1 and the rom_line rows, from
+       signoff's spec check at tt and ss
+     - met for the ROM line. peral_nor2_0 leaks 0.186 of sg13g2_nor2_1 at tt
+       and 0.224 at ss (row 0.25), at 2.63 and 2.80 times its delay (row
+       4.0). The ROM line leaks 0.250 and 0.332 of the kit's static read
+       (row 0.5), with the drivers' share and the transparent output latch,
+       and misses its power row (1.283 and 1.288 against 1.2)
+   * - DR-29
+     - OpenSTA applies a Liberty min_pulse_width only on a pin that clocks
+       a setup or hold check, and peral_pchg_1 has none, so "precharge
+       completes in the high phase" was never checked.
+     - medium
+     - The SDC states `set_min_pulse_width -low` on every PRE_B pin with
+       that corner's Liberty value, and the timing run reports the pulse
+       width checks.
+     - a planted short clock high phase that must fail the pulse width check
+       at ss
+     - open until the ROM port is in the block. The Liberty value is
+       measured at LINE's max_capacitance of 10 fF (438 ps at ss at the
+       smallest transition)

@@ -23,6 +23,7 @@ BENCHES = {
     "dlclkp_1": ("peral_dlclkp_1", "sg13g2_lgcp_1"),
     "a222oi_1": ("peral_a222oi_1", "sg13g2_a221oi_1"),
     "cmp_1": ("peral_cmp_1", "sg13g2_a22oi_1"),
+    "nor2_0": ("peral_nor2_0", "sg13g2_nor2_1"),
 }
 
 # Kit cells whose pins or pairs differ from our cell's. The compare bench drives sg13g2_a22oi_1 with

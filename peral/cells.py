@@ -1,5 +1,6 @@
 import itertools
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from peral import euler
 
@@ -50,15 +51,22 @@ class Cell:
     levels: dict = field(default_factory=dict)   # output -> constant level of a tie cell
     spacer: bool = False  # a filler, with no device
     maze: bool = False   # stated stages wired by the maze router, as a single gate is
+    drive: float = 1.0   # output drive against the core cells', which stretches characterisation runs
+    inouts: tuple = ()   # pins that the cell drives at times and that are inputs too
+    pulldowns: dict = field(default_factory=dict)  # output -> the input that turns its NMOS on:
+                                                   # three-state, driven only to 0
+    precharge: tuple = ()   # (line pin, precharge pin): the line is driven to 1 while the precharge
+                            # pin is low, and a keeper holds it at 1 while the line-end output is low
 
     @property
     def pins(self):
-        return self.outputs + self.inputs + ("VDD", "VSS")
+        return self.outputs + self.inouts + self.inputs + ("VDD", "VSS")
 
     @property
     def characterised(self):
-        """Whether the cell has a Liberty view: a logic function, a latch, a clock gate or tie levels."""
-        return bool(self.function or self.latch or self.clock_gate or self.levels)
+        """Whether the cell has a Liberty view: a logic function, a latch, a clock gate, tie levels or
+        pull-down outputs."""
+        return bool(self.function or self.latch or self.clock_gate or self.levels or self.pulldowns)
 
     def direction(self, pin):
         if pin in self.outputs:
@@ -441,10 +449,103 @@ TIEHL = Cell(
                   (("MN1", "MP2"), ("MN2", "MP1"))),),
 )
 
+# PRECHARGED LINES
+
+# peral_nor2_0 drives the word and search lines as NOR(CLK, the inverted select), so an unselected
+# driver rests with CLK low and its select's PMOS off, and leaks through one narrow series PMOS pair.
+# Its series PMOS pair takes over 15 ns to lift the grid's heaviest load at ss, so its runs are stretched.
+NOR2_0 = Cell(
+    name="peral_nor2_0",
+    outputs=("Y",),
+    inputs=("A", "B"),
+    function={"Y": "!(A|B)"},
+    nmos_width=0.15,
+    pmos_width=0.30,
+    drive=0.25,
+)
+
+# The line-end cell: MP0 precharges LINE while PRE_B is low, the keeper MP1 (narrow and long) holds
+# it at 1 while Y is low, and MN2 and MP2 sense it to Y. The sense inverter stands first, so that Y
+# is one node in both rows at the left end, and the keeper beside it shares VDD with the inverter's
+# PMOS and LINE with the precharge device.
+KEEPER_WIDTH = 0.15
+KEEPER_LENGTH = 0.50
+LINE_CAPACITANCE = 0.010   # pF, the largest line that the keeper and the precharge device are sized for
+PCHG_1 = Cell(
+    name="peral_pchg_1",
+    outputs=("Y",),
+    inouts=("LINE",),
+    inputs=("PRE_B",),
+    function={"Y": "!LINE"},
+    precharge=("LINE", "PRE_B"),
+    maze=True,
+    stages=(Stage("sense",
+                  (Device("MN2", NMOS, "Y", "LINE", "VSS", 0.30), Device("MP2", PMOS, "Y", "LINE", "VDD", 0.45)),
+                  (("MN2", "MP2"),)),
+            Stage("line",
+                  (Device("MP1", PMOS, "LINE", "Y", "VDD", KEEPER_WIDTH, KEEPER_LENGTH),
+                   Device("MP0", PMOS, "LINE", "PRE_B", "VDD", 0.30)),
+                  ((None, "MP1"), (None, "MP0")))),
+)
+
+# ROM WORDS
+
+# block/regfile/rom.txt holds the block's ROM table, one hexadecimal code a word. Each nonzero code
+# is a cell of one NMOS for each 1 bit, from its bit line BLn to VSS, gated by the word line WL. A
+# word of 0 pulls no line, so it needs no cell.
+ROM_TABLE = Path(__file__).resolve().parent.parent / "block" / "regfile" / "rom.txt"
+ROM_BITS = 4
+ROM_WIDTH = 0.15
+
+
+def read_rom(path=ROM_TABLE):
+    """The codes of a ROM table, word 0 first: one hexadecimal code a line, # starts a comment."""
+    codes = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        try:
+            code = int(text, 16)
+        except ValueError:
+            raise DescriptionError(f"{path}:{number}: '{text}' is not a hexadecimal code") from None
+        if not 0 <= code < 1 << ROM_BITS:
+            raise DescriptionError(f"{path}:{number}: {text} does not fit in {ROM_BITS} bits")
+        codes.append(code)
+    if not codes:
+        raise DescriptionError(f"{path}: no codes")
+    return codes
+
+
+def rom_name(code):
+    return f"peral_rom4_{code:X}"
+
+
+def rom_word(code):
+    """The ROM word cell of a nonzero code: a column for each 1 bit, neighbours sharing VSS."""
+    if not 0 < code < 1 << ROM_BITS:
+        raise DescriptionError(f"no ROM word cell for code {code}: it is zero or wider than {ROM_BITS} bits")
+    bits = [bit for bit in range(ROM_BITS) if code >> bit & 1]
+    devices = tuple(Device(f"MN{bit}", NMOS, f"BL{bit}", "WL", "VSS", ROM_WIDTH) for bit in bits)
+    return Cell(name=rom_name(code), outputs=tuple(f"BL{bit}" for bit in bits), inputs=("WL",),
+                pulldowns={f"BL{bit}": "WL" for bit in bits}, maze=True,
+                stages=(Stage("word", devices, tuple((device.name, None) for device in devices)),))
+
+
+ROM_WORDS = tuple(rom_word(code) for code in dict.fromkeys(read_rom()) if code)
+
 # TAP AND FILLER
 
 TAP = Cell(name="peral_tap")
 FILL_1 = Cell(name="peral_fill_1", spacer=True)
 
 CELLS = {cell.name: cell for cell in (INV_1, DLHQ_1, A22OI_1, TAP, INV_4, BUF_4, TIEHL, FILL_1, DLCLKP_1,
-                                     A222OI_1, CMP_1)}
+                                     A222OI_1, CMP_1, NOR2_0, PCHG_1) + ROM_WORDS}
+
+
+if __name__ == "__main__":
+    import sys
+
+    if sys.argv[1:] != ["rom"]:
+        sys.exit("usage: python -m peral.cells rom")
+    print(" ".join(cell.name for cell in ROM_WORDS))

@@ -8,7 +8,7 @@ from collections import Counter
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
-from peral import clock_gate, sequential
+from peral import clock_gate, line_end, pulldown, sequential
 from peral.cells import CELLS, input_states, partner
 from peral.expression import evaluate, parse
 from peral.simulation import (CAPACITANCE_POINT, CORNERS, LEVEL_SHARE, LOADS, SLEWS, CharacteriseError,
@@ -237,8 +237,12 @@ def characterise(names, corners, jobs, extracted="build/extracted", out="build/c
             netlist = Path(extracted) / f"{name}.spice"
             read_netlist(netlist, cell)
             base = Path(out) / corner / name
-            if cell.latch or cell.clock_gate:
-                module = sequential if cell.latch else clock_gate
+            if cell.pulldowns:
+                tasks += [(name, corner, key, function, argument)
+                          for key, function, argument in pulldown.tasks(name, corner, str(netlist), base)]
+                continue
+            if cell.latch or cell.clock_gate or cell.precharge:
+                module = sequential if cell.latch else clock_gate if cell.clock_gate else line_end
                 tasks += [(name, corner, key, function, argument)
                           for key, function, argument in module.tasks(name, corner, str(netlist), base)]
                 continue
@@ -307,8 +311,12 @@ def characterise(names, corners, jobs, extracted="build/extracted", out="build/c
             cell = CELLS[name]
             found = {key: outcome for (task_name, task_corner, key, _, _), outcome in zip(tasks, outcomes)
                      if task_name == name and task_corner == corner}
-            if cell.latch or cell.clock_gate:
-                data = (sequential if cell.latch else clock_gate).combine(cell, corner, found)
+            if cell.pulldowns:
+                data = pulldown.combine(cell, corner, found)
+                runs = f"{len(found)} ngspice decks"
+            elif cell.latch or cell.clock_gate or cell.precharge:
+                data = (sequential if cell.latch else clock_gate if cell.clock_gate else line_end).combine(
+                    cell, corner, found)
                 count = sum(decks(outcome) for outcome in found.values())
                 runs = f"{count} ngspice decks, {sum(data['runs'].values())} transient runs"
             elif cell.levels:

@@ -8,9 +8,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from peral import verilog
 from peral.bench import KIT_DESCRIPTIONS
 from peral.cells import CELLS, network
 from peral.liberty import LibertyError, parse
+from peral.simulation import LOADS, SLEWS
 from peral.tie_bench import LOAD, STARTS, STEP, STEPS
 
 SITE_WIDTH = 0.48
@@ -42,7 +44,11 @@ SUMMARIES = {
     "peral_dlclkp_1": "an integrated clock gate for a word line, whose enable is latched while its clock is low",
     "peral_a222oi_1": "a three-by-two AND-OR-invert gate of unit drive strength, the read mux over three words",
     "peral_cmp_1": "a CAM bit compare on true and complement lines, whose output is high on a match",
+    "peral_nor2_0": "a two-input NOR gate sized for standby, the driver of word and search lines",
+    "peral_pchg_1": "the line-end cell of a precharged line: precharge device, keeper and sense inverter",
 }
+ROM_SUMMARY = "a ROM word cell whose bit lines are pulled low while its word line is high"
+LINE_BENCHES = {"rom_line": "ROM read line of four words"}
 
 FIGURES = (
     ("tpd_ps", "Propagation delay tpd, worst arc (ps)"),
@@ -107,14 +113,19 @@ def lef_pins(path, cell):
 
 # LIBERTY
 
-def pin_capacitances(path, cell, vdd, temp):
-    """Input pin capacitance in pF for every input of the cell, checked against the bench's corner."""
+def read_liberty(path):
     if not path.is_file():
         raise DatasheetError(f"{path}: no Liberty file")
     try:
         library = parse(path.read_text())
     except LibertyError as error:
         raise DatasheetError(f"{path}: {error}") from None
+    return library
+
+
+def pin_capacitances(path, cell, vdd, temp):
+    """Input pin capacitance in pF for every input of the cell, checked against the bench's corner."""
+    library = read_liberty(path)
 
     units = [group["args"] for group in library["groups"] if group["name"] == "capacitive_load_unit"]
     if units != [["1", "pf"]]:
@@ -465,6 +476,177 @@ def deviceless_page(cell, size, lef_path):
     return "\n".join(lines) + "\n"
 
 
+# LINE CELLS
+
+def line_function(cell):
+    if cell.precharge:
+        line, precharge = cell.precharge
+        (output, expression), = cell.function.items()
+        return (f"`{output} = {expression}`. {line} is driven to 1 while {precharge} is low, and a keeper holds it at "
+                f"1 while {output} is low")
+    enables = {}
+    for output, enable in cell.pulldowns.items():
+        enables.setdefault(enable, []).append(f"`{output}`")
+    return ", ".join(f"{' and '.join(outputs)} {'are' if len(outputs) > 1 else 'is'} pulled to 0 while {enable} is "
+                     "high, and released while it is low" for enable, outputs in enables.items())
+
+
+def liberty_figure(read, where):
+    try:
+        return read()
+    except verilog.VerilogError as error:
+        raise DatasheetError(f"{where}: {error}") from None
+
+
+def line_figures(path, cell):
+    """Capacitances, delays at the grid point, the precharge pulse width, LINE's limit and every leakage state."""
+    library = read_liberty(path)
+    group = liberty_figure(lambda: verilog.liberty_cell(library, cell), path)
+    figures = {"capacitance": {}, "delays": {}, "leakage": {}}
+    for pin in cell.inputs + cell.inouts + cell.outputs:
+        attributes = liberty_figure(lambda: verilog.liberty_pin(group, cell, pin), path)["attributes"]
+        if pin in cell.outputs and pin not in cell.pulldowns:
+            continue
+        try:
+            figures["capacitance"][pin] = float(attributes["capacitance"])
+        except (KeyError, ValueError):
+            raise DatasheetError(f"{path}: {cell.name} pin {pin} has no readable capacitance") from None
+    arcs = ([(cell.precharge[0], output, "combinational", ("cell_rise", "cell_fall"))
+             for output in cell.outputs] if cell.precharge else
+            [(enable, output, "three_state_enable", ("cell_fall",)) for output, enable in cell.pulldowns.items()])
+    for related, output, kind, names in arcs:
+        pin = liberty_figure(lambda: verilog.liberty_pin(group, cell, output), path)
+        timing, where = liberty_figure(lambda: verilog.timing(pin, cell, related, kind), path)
+        figures["delays"][(related, output)] = [liberty_figure(lambda: verilog.delay(timing, name, where), path)
+                                                for name in names]
+    if cell.precharge:
+        line, precharge = cell.precharge
+        pin = liberty_figure(lambda: verilog.liberty_pin(group, cell, precharge), path)
+        timing, where = liberty_figure(lambda: verilog.timing(pin, cell, precharge, "min_pulse_width"), path)
+        widths = liberty_figure(lambda: verilog.table(timing, "fall_constraint", where), path)[0]
+        slews = liberty_figure(lambda: verilog.numbers(verilog.subgroups(timing, "fall_constraint")[0],
+                                                       "index_1", where), path)[0]
+        figures["width"] = list(zip(slews, widths))
+        attributes = liberty_figure(lambda: verilog.liberty_pin(group, cell, line), path)["attributes"]
+        try:
+            figures["limit"] = float(attributes["max_capacitance"])
+        except (KeyError, ValueError):
+            raise DatasheetError(f"{path}: {cell.name} pin {line} has no readable max_capacitance") from None
+    for state in verilog.subgroups(group, "leakage_power"):
+        try:
+            figures["leakage"][state["attributes"]["when"]] = float(state["attributes"]["value"])
+        except (KeyError, ValueError):
+            raise DatasheetError(f"{path}: {cell.name} has a leakage state without a readable when and value") from None
+    if not figures["leakage"]:
+        raise DatasheetError(f"{path}: {cell.name} has no leakage state")
+    for value in list(figures["capacitance"].values()) + list(figures["leakage"].values()):
+        if not (value > 0 and math.isfinite(value)):
+            raise DatasheetError(f"{path}: {cell.name} has a capacitance or leakage of {value:g}")
+    return figures
+
+
+def read_line_bench(path):
+    """Our line and the kit's static counterpart at each corner, as the line bench writes them."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no line bench results")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: unreadable JSON ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("command"), str) or not isinstance(data.get("corners"), dict):
+        raise DatasheetError(f"{path}: no command or corners")
+    results = {}
+    for corner in CORNERS:
+        where = f"{path}, corner {corner}"
+        figures = data["corners"].get(corner)
+        if not isinstance(figures, dict):
+            raise DatasheetError(f"{where}: missing")
+        results[corner] = {key: bench_number(figures, key, where, positive=key != "temp")
+                           for key in ("vdd", "temp", "tpd_ps", "kit_tpd_ps", "power_uw", "kit_power_uw",
+                                       "leakage_pw", "kit_leakage_pw")}
+    return data["command"], results
+
+
+def line_page(cell, figures, size, liberty_paths, line):
+    width, height, sites = size
+    summary = ROM_SUMMARY if cell.pulldowns else SUMMARIES.get(cell.name, "a cell of a precharged line")
+    tt, ss = (figures[corner]["corner"] for corner in CORNERS)
+    lines = [f"# {cell.name}", "",
+             f"{cell.name} is {summary}, drawn on the IHP SG13G2 kit.", "",
+             "| Property | Value |", "|---|---|",
+             f"| Function | {line_function(cell)} |",
+             "| Nearest kit cell | none, because the kit has no dynamic cell |",
+             f"| Size | {width:g} by {height:g} um |",
+             f"| Area | {significant(width * height)} um2 |",
+             f"| Sites | {sites} |", "",
+             f"![layout]({cell.name}.svg)", "",
+             "## Pins", "",
+             "Capacitance is given in fF at each corner. That of an inout or a pull-down output is measured with "
+             "its driver off.", "",
+             f"| Pin | Direction | {tt} | {ss} |", "|---|---|---|---|"]
+    for pin in cell.outputs + cell.inouts + cell.inputs:
+        values = [figures[corner]["capacitance"].get(pin) for corner in CORNERS]
+        text = " | ".join(significant(value * 1000) if value is not None else "" for value in values)
+        lines.append(f"| {pin} | {cell.direction(pin).lower()} | {text} |")
+    lines += ["| VDD | power | | |", "| VSS | ground | | |", ""]
+
+    slew, load = SLEWS[verilog.POINT[0]], LOADS[verilog.POINT[1]]
+    lines += ["## Liberty figures", "",
+              f"Delays are read at {significant(slew * 1000)} ps of input transition and "
+              f"{significant(load * 1000)} fF of load.", "",
+              f"| Figure | {tt} | {ss} |", "|---|---|---|"]
+    for (related, output), _ in figures["tt"]["delays"].items():
+        edges = "rise and fall" if cell.precharge else "fall"
+        values = [" and ".join(significant(value * 1000) for value in figures[corner]["delays"][(related, output)])
+                  for corner in CORNERS]
+        lines.append(f"| {related} to {output} delay, {edges} (ps) | {values[0]} | {values[1]} |")
+    if cell.precharge:
+        line_pin, precharge = cell.precharge
+        limits = [significant(figures[corner]["limit"] * 1000) for corner in CORNERS]
+        lines.append(f"| {line_pin} max capacitance (fF) | {limits[0]} | {limits[1]} |")
+        for index, (slew_value, _) in enumerate(figures["tt"]["width"]):
+            values = [significant(figures[corner]["width"][index][1] * 1000) for corner in CORNERS]
+            lines.append(f"| {precharge} low pulse width at {significant(slew_value * 1000)} ps of transition, "
+                         f"max capacitance on {line_pin} (ps) | {values[0]} | {values[1]} |")
+    for state in figures["tt"]["leakage"]:
+        values = [significant(figures[corner]["leakage"][state]) if state in figures[corner]["leakage"] else ""
+                  for corner in CORNERS]
+        lines.append(f"| Leakage with `{state}` (pW) | {values[0]} | {values[1]} |")
+    lines += ["", f"The figures are read from {' and '.join(str(path) for path in liberty_paths)}."]
+
+    if line:
+        name, path, command, bench = line
+        lines += ["", "## Line bench", "",
+                  f"The cell is benched in a {LINE_BENCHES[name]}, with the word-line drivers' share and the output "
+                  "latch, against the same read built from the kit's static cells with its decode's share. The "
+                  "ratio is ours over the kit's.", "",
+                  "| Figure | Corner | ours | kit's static read | Ratio |", "|---|---|---|---|---|"]
+        for key, label in (("tpd_ps", "Delay from the select, through one evaluation (ps)"),
+                           ("power_uw", "Power at 100 MHz, two words that differ in every bit (uW)"),
+                           ("leakage_pw", "Standby leakage with CLK low (pW)")):
+            for corner in CORNERS:
+                ours, theirs = bench[corner][key], bench[corner][f"kit_{key}"]
+                lines.append(f"| {label} | {figures[corner]['corner']} | {significant(ours)} | "
+                             f"{significant(theirs)} | {significant(ours / theirs)} |")
+        lines += ["", f"The line figures were measured by `{command}` ({path})."]
+    return "\n".join(lines) + "\n"
+
+
+def line_build(cell, gds, lef, lib, bench):
+    liberty_paths = [Path(lib) / f"peral_{corner}.lib" for corner in CORNERS]
+    figures = {corner: line_figures(path, cell) for corner, path in zip(CORNERS, liberty_paths)}
+    name = "rom_line"
+    path = Path(bench) / f"{name}.json"
+    command, results = read_line_bench(path)
+    for corner in CORNERS:
+        figures[corner]["corner"] = corner_name(corner, results[corner])
+    lef_path = Path(lef) / f"{cell.name}.lef"
+    size = lef_size(lef_path)
+    lef_pins(lef_path, cell)
+    picture = svg(Path(gds) / f"{cell.name}.gds")
+    return line_page(cell, figures, size, liberty_paths, (name, path, command, results)), picture
+
+
 # WRITING
 
 def deviceless(cell):
@@ -488,6 +670,8 @@ def build(name, gds="build/gds", lef="build/lef", lib="build/lib", bench="build/
         return deviceless_page(cell, size, lef_path), svg(Path(gds) / f"{name}.gds")
     if cell.levels:
         return tie_build(cell, gds, lef, lib, bench)
+    if cell.precharge or cell.pulldowns:
+        return line_build(cell, gds, lef, lib, bench)
     if not cell.characterised:
         raise DatasheetError(f"{name}: devices but no function, latch or tie levels, so no datasheet")
 

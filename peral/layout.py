@@ -666,7 +666,7 @@ def contact_gates(cell, board, poly, gap, width):
         for y, shift in itertools.product(contact_heights(gap), shifts):
             x = snap(gate.x + shift)
             tab = (snap(x - TAB), snap(y - TAB), snap(x + TAB), snap(y + TAB))
-            shapes = [merge_with_gate(tab, gate)]
+            shapes = [merge_with_gate(tab, gate)] + reach(piece, y)
             if any(spaced(shape, other) < POLY_SPACE - 1e-9 for shape in shapes for other in others):
                 continue
             pad = (snap(x - CONT_HALF), snap(y - CONT_HALF - METAL1_ENDCAP),
@@ -732,8 +732,9 @@ def place_pin(board, pin, near, width):
 
 
 def place_outputs(cell, board, width):
+    """A pin pad for each output and each inout, near the middle of its metal."""
     labels = []
-    for pin in cell.outputs:
+    for pin in cell.outputs + cell.inouts:
         shapes = board.shapes.get(pin)
         if not shapes:
             raise RouteError(f"pin {pin} has no metal to reach")

@@ -70,16 +70,66 @@ def clock_gate_states(cell):
     return states
 
 
+def line_pins(cell):
+    """(line, precharge, output) of a line-end cell, whose output is the inverted line."""
+    if len(cell.precharge) != 2:
+        raise BenchError(f"{cell.name}: the precharge pins {cell.precharge} are not a line and a precharge pin")
+    line, precharge = cell.precharge
+    if cell.inouts != (line,) or cell.inputs != (precharge,) or len(cell.outputs) != 1:
+        raise BenchError(f"{cell.name}: a line-end cell needs {line} as its one inout, {precharge} as its one "
+                         f"input and one output, not inouts {cell.inouts}, inputs {cell.inputs}, "
+                         f"outputs {cell.outputs}")
+    output, = cell.outputs
+    if cell.function != {output: f"!{line}"}:
+        raise BenchError(f"{cell.name}: the function {cell.function} is not {output} = !{line}")
+    return line, precharge, output
+
+
+def line_states(cell):
+    """The line precharged, then the precharge off with the line kept at 1 or held at 0 by a stack.
+    A stack never pulls while the precharge device is on, so that state is left out."""
+    line, precharge, output = line_pins(cell)
+    return [{line: level, precharge: off, output: 1 - level} for off, level in ((0, 1), (1, 1), (1, 0))]
+
+
+def check_pulldowns(cell):
+    """A pull-down cell has only three-state outputs, each turned on by one of its inputs."""
+    if cell.function or cell.inouts or not cell.outputs or sorted(cell.pulldowns) != sorted(cell.outputs):
+        raise BenchError(f"{cell.name}: every output and no other pin needs a pull-down, not outputs "
+                         f"{cell.outputs}, inouts {cell.inouts}, pull-downs {cell.pulldowns}")
+    if not set(cell.pulldowns.values()) <= set(cell.inputs):
+        raise BenchError(f"{cell.name}: the pull-downs {cell.pulldowns} are not all turned on by inputs "
+                         f"{' '.join(cell.inputs)}")
+
+
+def held_levels(cell, state):
+    """Pins that a source holds besides the inputs: a line-end cell's line at the state's level, and
+    each pull-down output at 0 while its input is high and at its precharged 1 otherwise."""
+    if cell.precharge:
+        line, _, _ = line_pins(cell)
+        return {line: state[line]}
+    if cell.pulldowns:
+        return {output: 0 if state[enable] else 1 for output, enable in cell.pulldowns.items()}
+    return {}
+
+
 def cell_states(cell):
     check_pairs(cell)
+    if cell.precharge:
+        return line_states(cell)
+    if cell.pulldowns:
+        check_pulldowns(cell)
+        return input_states(cell)
     if cell.clock_gate:
         return clock_gate_states(cell)
     return latch_states(cell) if cell.latch else input_states(cell)
 
 
 def state_pins(cell):
-    """The pins a when string of the cell names: its inputs, and for a latch or clock gate also the
-    output, which shows the stored level."""
+    """The pins a when string of the cell names: its inputs, for a latch or clock gate also the
+    output, which shows the stored level, and for a line-end cell the line and its output too."""
+    if cell.precharge:
+        return line_pins(cell)
     if cell.clock_gate:
         enable, clock = cell.clock_gate
         return (clock, enable) + cell.outputs
@@ -170,6 +220,10 @@ def source_names(copy, cell):
     return supply, inputs
 
 
+def held_names(copy, held):
+    return {name: f"vheld{copy}_{name.lower()}" for name in held}
+
+
 def storage_levels(cell, state, copy, vdd):
     """Node inside copy and its expected voltage, for both storage nodes of a latch or clock gate."""
     level = vdd if stored_level(cell, state) else 0.0
@@ -178,7 +232,7 @@ def storage_levels(cell, state, copy, vdd):
 
 
 def deck(cell, ports, netlist, corner, states):
-    """One copy of the cell per state, each with its own supply, ground and input sources."""
+    """One copy of the cell per state, each with its own supply, ground, input and held-line sources."""
     settings = CORNERS[corner]
     vdd = settings["vdd"]
     lines = [f"* leakage bench for {cell.name} at {corner}, one copy per state",
@@ -189,14 +243,20 @@ def deck(cell, ports, netlist, corner, states):
     for copy, state in enumerate(states):
         supply, inputs = source_names(copy, cell)
         nets = {"VDD": f"vdd{copy}", "VSS": f"vss{copy}"}
-        nets.update({pin: f"{pin.lower()}_{copy}" for pin in cell.inputs + cell.outputs})
+        nets.update({pin: f"{pin.lower()}_{copy}" for pin in cell.inputs + cell.outputs + cell.inouts})
         lines += [f"* state {label(state)}",
                   f"{supply} vdd{copy} 0 {vdd}",
                   f"vground{copy} vss{copy} 0 0"]
         for name in cell.inputs:
             lines.append(f"{inputs[name]} {nets[name]} 0 {vdd if state[name] else 0}")
+
+        # held lines
+        held = held_levels(cell, state)
+        sources = held_names(copy, held)
+        for name, level in held.items():
+            lines.append(f"{sources[name]} {nets[name]} 0 {vdd if level else 0}")
         lines.append(f"x{copy} {' '.join(nets[port] for port in ports)} {cell.name}")
-        names = [supply, f"vground{copy}"] + list(inputs.values())
+        names = [supply, f"vground{copy}"] + list(inputs.values()) + list(sources.values())
         probe = [f"i({name})" for name in names] + [f"v({nets[pin]})" for pin in cell.outputs]
 
         # A .nodeset clamps the node through op's first pass and then lets go, so the loop settles
@@ -263,7 +323,7 @@ def simulate(cell, netlist, corner, folder):
         check_latch(cell, netlist)
         output, = cell.outputs
         held = f", so the {'clock gate' if cell.clock_gate else 'latch'} did not hold its state"
-    else:
+    elif not cell.pulldowns:
         (output, function), = cell.function.items()
     states = cell_states(cell)
     values = run(deck(cell, ports, netlist, corner, states), folder)
@@ -281,12 +341,17 @@ def simulate(cell, netlist, corner, folder):
         # power delivered
         voltages = {supply: vdd}
         voltages.update({inputs[name]: vdd if state[name] else 0.0 for name in cell.inputs})
+        levels = held_levels(cell, state)
+        sources = held_names(copy, levels)
+        voltages.update({sources[name]: vdd if level else 0.0 for name, level in levels.items()})
         power = -sum(voltage * value(f"i({name})") for name, voltage in voltages.items())
 
         # the copy is in its state
         if cell.latch or cell.clock_gate:
             expected = {output: vdd if state[output] else 0.0}
             expected.update(storage_levels(cell, state, copy, vdd))
+        elif cell.pulldowns:
+            expected = {}
         else:
             expected = {output: vdd if logic(function, state) else 0.0}
         for node, target in expected.items():
@@ -397,7 +462,7 @@ def bench(liberty, corner, extracted="build/extracted", out="build/leakage_bench
     worst = (0.0, "none")
     failed = False
     for name, cell in CELLS.items():
-        if not cell.function and not cell.latch and not cell.clock_gate:
+        if not cell.function and not cell.latch and not cell.clock_gate and not cell.pulldowns:
             continue
         results = simulate(cell, Path(extracted) / f"{name}.spice", corner, Path(out) / corner / name)
         rows, cell_failed = compare(cell, results, library_leakage(library, name), limit)
@@ -407,7 +472,7 @@ def bench(liberty, corner, extracted="build/extracted", out="build/leakage_bench
             if row[3] > worst[0]:
                 worst = (row[3], f"{name} {row[0]}")
     if not lines:
-        raise BenchError("no cell with a function, a latch or a clock gate to compare")
+        raise BenchError("no cell with a function, a latch, a clock gate or pull-downs to compare")
     lines.append(f"worst difference {worst[0] * 100:.3f}% at {worst[1]}, limit {limit * 100:g}%")
     return lines, worst[0], failed
 

@@ -4,6 +4,7 @@ import re
 import sys
 from pathlib import Path
 
+from peral import line_end, pulldown
 from peral.cells import CELLS, input_states
 from peral.simulation import LOADS, SLEWS
 from peral.sequential import CONSTRAINT_SLEWS
@@ -389,6 +390,10 @@ def library(corner, datas, lefs):
             lines += clock_gate_group(data, lefs[data["cell"]])
         elif "levels" in data:
             lines += tie_group(data, lefs[data["cell"]])
+        elif "pulldowns" in data:
+            lines += pulldown.liberty_group(data, lefs[data["cell"]])
+        elif "line_end" in data:
+            lines += line_end.liberty_group(data, lefs[data["cell"]])
         else:
             lines += cell_group(data, lefs[data["cell"]])
     lines.append("}")

@@ -62,8 +62,10 @@ def read_netlist(path, cell):
 
 # DECKS
 
-def window(slew, load):
-    return slew / (SLEW_HIGH - SLEW_LOW) + SETTLE + SETTLE_PER_PF * load
+def window(slew, load, drive=1.0):
+    """Time from one input edge to the next: the ramp, then long enough for an output of the given
+    drive (relative to the core cells') to settle under the load."""
+    return slew / (SLEW_HIGH - SLEW_LOW) + SETTLE + SETTLE_PER_PF * load / drive
 
 
 def step(load):
@@ -104,7 +106,7 @@ def timing_deck(cell, ports, netlist, corner, arc, points, scale=1):
     for index, (i, j) in enumerate(points):
         slew, load = SLEWS[i], LOADS[j]
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
-        span = window(slew, load)
+        span = window(slew, load, cell.drive)
         t1 = START
         t2 = t1 + span
         t3 = t2 + span
@@ -206,7 +208,7 @@ def table_task(task):
     table = []
     for index, (i, j) in enumerate(points):
         slew, load = SLEWS[i], LOADS[j]
-        span = window(slew, load)
+        span = window(slew, load, cell.drive)
         tag = f"r{index}"
         point = output_figures(values, tag, vdd, span, load, folder)
         for edge in ("rise", "fall"):

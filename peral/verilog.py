@@ -3,6 +3,7 @@ import math
 import sys
 from pathlib import Path
 
+from peral import line_end, pulldown
 from peral.cells import CELLS
 from peral.liberty import LibertyError, parse
 
@@ -294,7 +295,10 @@ def main(arguments):
         library = parse(path.read_text())
         Path(options.out).mkdir(parents=True, exist_ok=True)
         for name, cell in CELLS.items():
-            if cell.function:
+            # a line-end cell has a function too, for its sense output
+            if cell.precharge:
+                text = line_end.verilog_module(cell, library)
+            elif cell.function:
                 text = module(cell, library)
             elif cell.latch:
                 text = latch_module(cell, library)
@@ -302,6 +306,8 @@ def main(arguments):
                 text = clock_gate_module(cell, library)
             elif cell.levels:
                 text = tie_module(cell, library)
+            elif cell.pulldowns:
+                text = pulldown.verilog_module(cell, library)
             else:
                 continue
             target = Path(options.out) / f"{name}.v"

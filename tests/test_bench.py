@@ -385,6 +385,16 @@ def test_kit_clock_gate_is_connected_by_name():
     assert "xdut GCLK CLK GATE VDD VSS sg13g2_lgcp_1" in text
 
 
+def test_word_line_driver_and_its_kit_cell_share_pins_and_arcs():
+    ours, kit = bench.BENCHES["nor2_0"]
+    assert "nor2_0" not in bench.KIT_DESCRIPTIONS
+    cell = CELLS[ours]
+    for name, netlist in ((ours, EXTRACTED / f"{ours}.spice"), (kit, EXTRACTED / f"{kit}.spice")):
+        assert bench.checked_ports(cell, netlist, name) == ["Y", "A", "B", "VDD", "VSS"]
+    assert arcs(cell) == [("A", {"B": 0}), ("B", {"A": 0})]
+    assert len(bench.leakage_states(cell)) == 4
+
+
 def test_missing_figure_stops_the_bench(monkeypatch, tmp_path):
     values = canned(INV_1, [(60.0, 50.0)], [1.7], [30.0, 60.0])
     del values["b0_delay_fall"]

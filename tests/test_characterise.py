@@ -7,13 +7,15 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import Future
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from peral import characterise, leakage_bench, simulation, tie_bench
 from peral.bench import own_header
-from peral.cells import A22OI_1, A222OI_1, CELLS, CMP_1, DLHQ_1, INV_1, NMOS, PMOS, TIEHL, input_states, legal, network
+from peral.cells import (A22OI_1, A222OI_1, CELLS, CMP_1, DLHQ_1, INV_1, NMOS, PCHG_1, PMOS, ROM_WORDS, TIEHL,
+                         input_states, legal, network)
 from peral.characterise import (CharacteriseError, arcs, chosen, kept_tables, leakage_deck, mirrored, read_netlist,
                                  run, slowest, table_task)
 from peral.liberty import parse
@@ -561,6 +563,22 @@ def test_leakage_bench_state_matches_liberty(tmp_path):
     assert bench > 0
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_rom_word_leakage_by_one_device(corner, tmp_path):
+    # with WL low each bit line leaks through one off 0.15 um NMOS, about 3 pA at tt and 23 pA at ss
+    settings = leakage_bench.CORNERS[corner]
+    vdd = settings["vdd"]
+    deck = (f"* one off ROM device at {corner}\n.lib cornerMOSlv.lib {settings['section']}\n.temp {settings['temp']}\n"
+            f"vdrain drain 0 {vdd}\nxdevice drain 0 0 0 sg13_lv_nmos w=0.15u l=0.13u\n"
+            ".control\nset num_threads=1\nop\nprint i(vdrain)\nquit\n.endc\n.end\n")
+    current = -float(re.search(r"i\(vdrain\) = (\S+)", ngspice(deck, tmp_path / "device"))[1])
+    assert current == pytest.approx({"tt": 3e-12, "ss": 23e-12}[corner], rel=0.2)
+    for cell in ROM_WORDS:
+        results = leakage_bench.simulate(cell, EXTRACTED / f"{cell.name}.spice", corner, tmp_path / cell.name)
+        power = {leakage_bench.label(state): power for state, power in results}["!WL"]
+        assert power == pytest.approx(len(cell.outputs) * vdd * current, rel=0.05), cell.name
+
+
 # TIE CELL
 
 def test_tie_cell_is_characterised_by_its_leakage_alone(tmp_path):
@@ -626,13 +644,58 @@ def test_bench_odd_state_fails(entries):
     assert failed
 
 
+@pytest.mark.parametrize("cell, dropped", [(PCHG_1, "LINE&PRE_B&!Y"), (ROM_WORDS[0], "!WL")],
+                         ids=["line end", "rom word"])
+def test_bench_missing_line_state_fails(cell, dropped):
+    bench = [(state, 1e-11) for state in leakage_bench.cell_states(cell)]
+    entries = [(leakage_bench.label(state), 1e-11) for state, _ in bench]
+    assert not leakage_bench.compare(cell, bench, entries)[1]
+    rows, failed = leakage_bench.compare(cell, bench, [entry for entry in entries if entry[0] != dropped])
+    assert failed
+    assert (dropped, 1e-11, None, math.inf) in rows
+
+
+# a stack pulling against the precharge device is no state of the line
+@pytest.mark.parametrize("extra", [("LINE&PRE_B&!Y", 1e-11), ("!LINE&!PRE_B&Y", 1e-11), ("LINE&!PRE_B", 1e-11)],
+                         ids=["repeated", "fight", "no output"])
+def test_bench_odd_line_end_state_fails(extra):
+    bench = [(state, 1e-11) for state in leakage_bench.cell_states(PCHG_1)]
+    entries = [(leakage_bench.label(state), 1e-11) for state, _ in bench]
+    assert leakage_bench.compare(PCHG_1, bench, entries + [extra])[1]
+
+
+@pytest.mark.parametrize("cell", [replace(PCHG_1, function={"Y": "LINE"}), replace(PCHG_1, inouts=()),
+                                  replace(ROM_WORDS[0], pulldowns={name: "VDD" for name in ROM_WORDS[0].outputs}),
+                                  replace(ROM_WORDS[0], pulldowns={ROM_WORDS[0].outputs[0]: "WL"})],
+                         ids=["line not inverted", "no line pin", "pull-down off a supply", "output left out"])
+def test_bench_garbled_line_cell_raises(cell):
+    with pytest.raises(leakage_bench.BenchError):
+        leakage_bench.cell_states(cell)
+
+
+def test_bench_line_end_off_its_state_raises(tmp_path):
+    # Y and LINE swapped inside the subcircuit, so the source holds the sense output and the
+    # precharged line shows on the port named Y
+    title, subckt, body = (EXTRACTED / f"{PCHG_1.name}.spice").read_text().split("\n", 2)
+    body = re.sub(r"\b(Y|LINE)\b", lambda match: {"Y": "LINE", "LINE": "Y"}[match[1]], body)
+    netlist = tmp_path / f"{PCHG_1.name}.spice"
+    netlist.write_text(f"{title}\n{subckt}\n{body}")
+    with pytest.raises(leakage_bench.BenchError, match="LINE&!PRE_B&!Y: Y sits at"):
+        leakage_bench.simulate(PCHG_1, netlist, "tt", tmp_path / "run")
+
+
 def test_bench_passes_on_the_liberty(tmp_path):
     result = bench_cli(LIBERTY_TT, "--corner", "tt", "--out", tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
-    # one line a leakage state of each logic cell, six each for the latch and the clock gate, and the summary
-    states = sum(len(input_states(cell)) for cell in CELLS.values() if cell.function)
-    assert len(lines) == states + 6 + 6 + 1
+    # one line a leakage state of each logic cell, six each for the latch and the clock gate, three for
+    # the line-end cell, two for each ROM word, and the summary
+    states = sum(len(input_states(cell)) for cell in CELLS.values() if cell.function and not cell.precharge)
+    words = [cell.name for cell in CELLS.values() if cell.pulldowns]
+    assert words
+    assert len(lines) == states + 6 + 6 + 3 + 2 * len(words) + 1
+    assert sum(line.startswith(f"{PCHG_1.name} tt ") for line in lines) == 3
+    assert sorted(line.split()[0] for line in lines if " tt !WL: " in line) == sorted(words)
     assert lines[-1].startswith("worst difference")
 
 
@@ -647,16 +710,30 @@ def test_bench_fails_on_an_edited_state(tmp_path):
     assert result.stdout.splitlines()[-1].startswith("worst difference 3.0")
 
 
-def test_bench_fails_on_a_missing_state(tmp_path):
+def test_bench_fails_on_an_edited_line_end_state(tmp_path):
     text = LIBERTY_TT.read_text()
-    edited = re.sub(r'    leakage_power \(\) \{\n      value : \S+;\n      when : "A1&!A2&B1&!B2";\n    \}\n',
+    block = re.compile(r'(      value : )(\S+)(;\n      when : "LINE&PRE_B&!Y";)')
+    edited = block.sub(lambda match: f"{match[1]}{float(match[2]) * 1.03:.6g}{match[3]}", text)
+    assert edited != text
+    path = tmp_path / "peral_tt.lib"
+    path.write_text(edited)
+    result = bench_cli(path, "--corner", "tt", "--out", tmp_path / "run")
+    assert result.returncode != 0
+    assert result.stdout.splitlines()[-1].startswith("worst difference 3.0")
+    assert f"at {PCHG_1.name} LINE&PRE_B&!Y" in result.stdout.splitlines()[-1]
+
+
+@pytest.mark.parametrize("when", ["A1&!A2&B1&!B2", "LINE&PRE_B&!Y", "!WL"])
+def test_bench_fails_on_a_missing_state(when, tmp_path):
+    text = LIBERTY_TT.read_text()
+    edited = re.sub(rf'    leakage_power \(\) \{{\n      value : \S+;\n      when : "{re.escape(when)}";\n    \}}\n',
                     "", text)
     assert edited != text
     path = tmp_path / "peral_tt.lib"
     path.write_text(edited)
     result = bench_cli(path, "--corner", "tt", "--out", tmp_path / "run")
     assert result.returncode != 0
-    assert "A1&!A2&B1&!B2" in result.stdout and "missing" in result.stdout
+    assert re.search(rf" tt {re.escape(when)}: bench \S+ pW, missing or repeated", result.stdout)
 
 
 @pytest.mark.parametrize("garble", ["words", "truncated"])

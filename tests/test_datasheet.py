@@ -24,17 +24,23 @@ LAYER_NUMBERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (
 
 # HELPERS
 
-@pytest.fixture
-def folders(tmp_path):
-    """A private copy of the build views and the bench cases, free to be broken."""
+def view_copies(tmp_path, names):
+    """A private copy of the build views of some cells and both Liberty files, free to be broken."""
     paths = {key: tmp_path / key for key in ("gds", "lef", "lib", "bench")}
     for path in paths.values():
         path.mkdir()
-    for name in NAMES:
+    for name in names:
         shutil.copy(BUILD / "gds" / f"{name}.gds", paths["gds"])
         shutil.copy(BUILD / "lef" / f"{name}.lef", paths["lef"])
     for corner in ("tt", "ss"):
         shutil.copy(BUILD / "lib" / f"peral_{corner}.lib", paths["lib"])
+    return paths
+
+
+@pytest.fixture
+def folders(tmp_path):
+    """The views of the first cells and the bench cases."""
+    paths = view_copies(tmp_path, NAMES)
     shutil.copy(CASES / "datasheet_inv_1.json", paths["bench"] / "peral_inv_1.json")
     shutil.copy(CASES / "datasheet_dlhq_1.json", paths["bench"] / "peral_dlhq_1.json")
     return paths
@@ -631,3 +637,71 @@ def test_tap_without_lef_fails(tap_folders, tmp_path):
 def test_tap_without_gds_fails(tap_folders, tmp_path):
     (tap_folders["gds"] / f"{TAP}.gds").unlink()
     fails(tap_folders, TAP, "no GDS", tmp_path)
+
+
+# LINE CELLS
+
+LINE_CELLS = ("peral_pchg_1", "peral_rom4_5")
+
+
+@pytest.fixture
+def line_folders(tmp_path):
+    paths = view_copies(tmp_path, LINE_CELLS)
+    assert (BUILD / "bench" / "rom_line.json").is_file(), "make bench writes the line bench's record first"
+    shutil.copy(BUILD / "bench" / "rom_line.json", paths["bench"])
+    return paths
+
+
+def line_attribute(path, cell, pin, name):
+    text = path.read_text()
+    block = text[text.index(f"cell ({cell})"):]
+    block = block[block.index(f"pin ({pin})"):]
+    return float(re.search(rf"{name} : ([0-9.eE+-]+);", block).group(1))
+
+
+def test_line_end_page_reads_the_liberty(line_folders, tmp_path):
+    text = write(line_folders, "peral_pchg_1", tmp_path / "out").read_text()
+    _, rows = table(text, "## Pins")
+    line = next(row for row in rows if row[0] == "LINE")
+    assert line[1] == "inout"
+    for corner, value in zip(("tt", "ss"), line[2:]):
+        assert close(value, line_attribute(line_folders["lib"] / f"peral_{corner}.lib", "peral_pchg_1", "LINE",
+                                           "capacitance") * 1000)
+    _, rows = table(text, "## Liberty figures")
+    limit = next(row for row in rows if row[0].startswith("LINE max capacitance"))
+    assert limit[1:] == ["10.00", "10.00"]
+    record = json.loads((line_folders["bench"] / "rom_line.json").read_text())
+    _, rows = table(text, "## Line bench")
+    power = next(row for row in rows if row[0].startswith("Power") and row[1].startswith("ss"))
+    assert close(power[2], record["corners"]["ss"]["power_uw"])
+    assert close(power[4], record["corners"]["ss"]["power_uw"] / record["corners"]["ss"]["kit_power_uw"])
+
+
+def test_rom_page_gives_each_bit_line_its_capacitance(line_folders, tmp_path):
+    text = write(line_folders, "peral_rom4_5", tmp_path / "out").read_text()
+    _, rows = table(text, "## Pins")
+    assert [row[:2] for row in rows] == [["BL0", "output"], ["BL2", "output"], ["WL", "input"],
+                                         ["VDD", "power"], ["VSS", "ground"]]
+    assert close(rows[0][3], line_attribute(line_folders["lib"] / "peral_ss.lib", "peral_rom4_5", "BL0",
+                                            "capacitance") * 1000)
+
+
+def test_line_cell_without_the_line_bench_fails(line_folders, tmp_path):
+    (line_folders["bench"] / "rom_line.json").unlink()
+    fails(line_folders, "peral_pchg_1", "no line bench results", tmp_path)
+
+
+def test_line_bench_record_without_a_figure_fails(line_folders, tmp_path):
+    path = line_folders["bench"] / "rom_line.json"
+    data = json.loads(path.read_text())
+    del data["corners"]["tt"]["kit_power_uw"]
+    path.write_text(json.dumps(data))
+    fails(line_folders, "peral_rom4_5", "no kit_power_uw", tmp_path)
+
+
+def test_line_without_its_limit_fails(line_folders, tmp_path):
+    path = line_folders["lib"] / "peral_ss.lib"
+    text = path.read_text()
+    at = text.index("max_capacitance : 0.01;", text.index("cell (peral_pchg_1)"))
+    path.write_text(text[:at] + text[at + len("max_capacitance : 0.01;"):])
+    fails(line_folders, "peral_pchg_1", "no readable max_capacitance", tmp_path)

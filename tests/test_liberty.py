@@ -23,7 +23,7 @@ SIZE = len(CONSTRAINT_SLEWS)     # points along each axis of a constraint table
 LEF = ROOT / "build" / "lef"
 LIBERTY_TT = ROOT / "build" / "lib" / "peral_tt.lib"
 VERILOG = ROOT / "build" / "verilog"
-NAMES = [name for name, cell in CELLS.items() if cell.function]
+NAMES = [name for name, cell in CELLS.items() if cell.function and not cell.precharge]
 WRITTEN = [name for name, cell in CELLS.items() if cell.characterised]
 FIGURES = (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
            ("rise_transition", "slew_rise"), ("fall_transition", "slew_fall"))

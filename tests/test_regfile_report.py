@@ -16,7 +16,7 @@ VARIANT = ROOT / "tests" / "cases" / "regfile_odb_variant.py"
 BENCH_FILES = ("figures.json", "leakage/leakage.json", "timing/timing.log")
 
 LIBRARY = ("peral_inv_1", "peral_dlhq_1", "peral_a22oi_1", "peral_tap", "peral_inv_4", "peral_buf_4", "peral_tiehl",
-           "peral_fill_1", "peral_dlclkp_1", "peral_a222oi_1", "peral_cmp_1")
+           "peral_fill_1", "peral_dlclkp_1", "peral_a222oi_1", "peral_cmp_1")   # the cells that the block uses
 PORTS = {"CLK": ("input", 1), "WE": ("input", 1), "WADDR": ("input", 2), "WDATA": ("input", 4),
          "RADDR": ("input", 2), "RDATA": ("output", 4), "SKEY": ("input", 4), "MATCH": ("output", 4)}
 
@@ -60,8 +60,8 @@ def bench_copies(folder):
 
 
 def project_copy(folder):
-    """The report with its own SDC, for tests that change it."""
-    for name in ("block/regfile/report.py", "block/regfile/regfile.sdc"):
+    """The report with its own SDC and list of open items, for tests that change them."""
+    for name in ("block/regfile/report.py", "block/regfile/regfile.sdc", "signoff/pending"):
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, folder / name)
     (folder / "peral").symlink_to(ROOT / "peral")
@@ -211,6 +211,62 @@ def test_unplaced_instance_fails(tmp_path):
     result = report(database, tmp_path / "regfile.md")
     assert refused(result, tmp_path / "regfile.md")
     assert re.search(r"u_\w+ \(peral_inv_1\) not placed", result.stderr), result.stderr
+
+
+# CELLS THAT WAIT FOR A LATER BLOCK
+
+WAITING = ("peral_nor2_0", "peral_pchg_1", "peral_rom4_5", "peral_rom4_A", "peral_rom4_3", "peral_rom4_C")
+
+
+def open_rows(script):
+    return script.parents[2] / "signoff" / "pending"
+
+
+def test_cells_with_an_open_row_are_listed_apart(written):
+    table = section(written, "Layout")
+    for cell in WAITING:
+        assert len(row(table, cell)) == 1 and "no" in row(table, cell)[0], cell
+
+
+@pytest.mark.parametrize("dropped, missing", [
+    ("peral:routed:uses/peral_pchg_1 ", ["peral_pchg_1"]),
+    ("peral:routed:uses/peral_rom4_* ", ["peral_rom4_5", "peral_rom4_A", "peral_rom4_3", "peral_rom4_C"]),
+])
+def test_unused_cell_without_an_open_row_fails(tmp_path, dropped, missing):
+    script = project_copy(tmp_path / "project")
+    pending = open_rows(script)
+    lines = pending.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(dropped)]
+    assert len(kept) == len(lines) - 1
+    pending.write_text("\n".join(kept) + "\n")
+    result = report(DATABASE, tmp_path / "regfile.md", script=script)
+    assert refused(result, tmp_path / "regfile.md")
+    # such a cell has no job in the block either, which the report finds first
+    named = re.search(r"no job in the block is written for (.+)$", result.stderr, re.MULTILINE)
+    assert named and named.group(1).split(", ") == missing, result.stderr
+
+
+def test_open_row_for_a_placed_cell_fails(tmp_path):
+    script = project_copy(tmp_path / "project")
+    pending = open_rows(script)
+    pending.write_text(pending.read_text() + "peral:routed:uses/peral_inv_1  a row that should have gone\n")
+    result = report(DATABASE, tmp_path / "regfile.md", script=script)
+    assert refused(result, tmp_path / "regfile.md") and "peral_inv_1 placed" in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "no list of open items"),
+    ("peral:routed:uses/peral_xor9_1  a cell that the library does not have\n", "names no library cell"),
+])
+def test_missing_or_garbled_open_rows_fail(tmp_path, text, says):
+    script = project_copy(tmp_path / "project")
+    pending = open_rows(script)
+    if text is None:
+        pending.unlink()
+    else:
+        pending.write_text(pending.read_text() + text)
+    result = report(DATABASE, tmp_path / "regfile.md", script=script)
+    assert refused(result, tmp_path / "regfile.md") and says in result.stderr, result.stderr
 
 
 # PORTS

@@ -1,3 +1,4 @@
+import fnmatch
 import json
 import re
 import sys
@@ -13,6 +14,8 @@ from peral.block_timing import TimingError, read_report  # noqa: E402
 from peral.cells import CELLS  # noqa: E402
 
 SDC = ROOT / "block" / "regfile" / "regfile.sdc"
+PENDING = ROOT / "signoff" / "pending"
+WAITING = re.compile(r"^peral:routed:uses/(\S+)\s+(\S.*)$")
 COMMAND = "make block"
 BENCH = "python -m peral.regfile_bench --corner CORNER"
 CORNERS = ("tt", "ss")
@@ -52,18 +55,39 @@ JOBS = {
 
 # LIBRARY
 
-def library():
-    unwritten = [name for name in CELLS if name not in JOBS]
+def waiting(path=PENDING):
+    """Cells that the routed block does not use yet, each with the reason of its open row in signoff/pending."""
+    if not Path(path).is_file():
+        sys.exit(f"report: {path}: no list of open items")
+    later = {}
+    for line in Path(path).read_text().splitlines():
+        match = WAITING.match(line.strip())
+        if not match:
+            continue
+        named = fnmatch.filter(CELLS, match.group(1))
+        if not named:
+            sys.exit(f"report: {path}: {match.group(1)} names no library cell")
+        later.update(dict.fromkeys(named, match.group(2)))
+    return later
+
+
+def library(later):
+    """The cells that must be placed: every library cell but those waiting for a later release of the block."""
+    unwritten = [name for name in CELLS if name not in JOBS and name not in later]
     if unwritten:
         sys.exit(f"report: no job in the block is written for {', '.join(unwritten)}")
-    return list(CELLS)
+    return [name for name in CELLS if name not in later]
 
 
-def check_placed(cells, found):
+def check_placed(cells, later, found):
     missing = [name for name in cells if not found["placed_counts"][name]]
     if missing:
         sys.exit(f"report: every library cell must be placed in the routed block, and it places no "
                  f"{', '.join(missing)}")
+    early = [name for name in later if found["placed_counts"][name]]
+    if early:
+        sys.exit(f"report: {', '.join(early)} placed in the routed block, so the open rows that say they are not "
+                 f"must go")
     if found["unplaced"]:
         sys.exit(f"report: {', '.join(found['unplaced'])} not placed")
 
@@ -184,11 +208,11 @@ def leakage_cells(folder, table, figures, counts):
 
 # DOCUMENT
 
-def design_section(found, words, width):
+def design_section(found, words, width, later):
     lines = ["# Register file block", "",
              f"The register file (block/regfile/regfile.v) is a {words}-word by {width}-bit latch array with a "
              "write port, a read port and a compare port. It is structural Verilog, and every cell of the "
-             "library has a job in it.", "",
+             "library" + (" but those listed under Layout" if later else "") + " has a job in it.", "",
              "A write is sampled at the rising edge of CLK, as the users' flops drive it. WE, WADDR and WDATA "
              "each pass through an inverter pair into an input latch that is open while CLK is low, and "
              "peral_inv_4 drives the input latches' GATE. The write decode gives each word an enable from the "
@@ -205,7 +229,7 @@ def design_section(found, words, width):
     return lines + ["", f"The ports and their widths are read from the routed database that `{COMMAND}` writes.", ""]
 
 
-def layout_section(found, additions, cells, bits):
+def layout_section(found, additions, cells, bits, later):
     die, core = found["die"], found["core"]
     lines = ["## Layout", "",
              "Yosys flattens the netlist, and OpenROAD-flow-scripts places and routes it on the PERAL platform "
@@ -219,8 +243,12 @@ def layout_section(found, additions, cells, bits):
         lines.append(f"| {name} | {JOBS[name]} | {found['counts'][name]} | {additions[name]} | "
                      f"{found['areas'][name]:.4f} |")
     inserted = [name for name in cells if additions[name] and name not in PHYSICAL_CELLS]
+    if later:
+        lines += ["", "These cells of the library are not in the block yet, as signoff/pending lists them:", "",
+                  "| cell | reason |", "|---|---|"]
+        lines += [f"| {name} | {reason} |" for name, reason in later.items()]
     lines += ["", "Every instance of the flattened netlist is in the routed block as the same cell, and every "
-              "cell of the library is placed. "
+              "other cell of the library is placed. "
               + (f"The flow added {', '.join(f'{additions[name]} {name}' for name in inserted)}."
                  if inserted else "The flow added no buffer, tie or other device cell, only the row ends and "
                  "fillers."), "",
@@ -293,10 +321,10 @@ def leakage_section(benches, cells):
     return lines
 
 
-def document(found, shape, additions, limits, benches, cells):
+def document(found, shape, additions, limits, benches, cells, later):
     words, width = shape
-    lines = design_section(found, words, width)
-    lines += layout_section(found, additions, cells, words * width)
+    lines = design_section(found, words, width, later)
+    lines += layout_section(found, additions, cells, words * width, later)
     lines += timing_section(benches, limits)
     lines += leakage_section(benches, cells)
     return "\n".join(lines) + "\n"
@@ -309,13 +337,14 @@ def main(arguments):
         sys.exit("report: give the database, the flattened netlist, the report and the folder of the register "
                  "file bench at each corner")
     database, netlist, out, *folders = arguments
-    cells = library()
+    later = waiting()
+    cells = library(later)
     if not Path(database).is_file():
         sys.exit(f"report: {database}: no routed database")
     if not Path(netlist).is_file():
         sys.exit(f"report: {netlist}: no flattened netlist")
     found = figures(database)
-    check_placed(cells, found)
+    check_placed(cells, later, found)
     try:
         additions = added(structural(Path(netlist).read_text()), found["placed"])
     except NetlistError as error:
@@ -323,7 +352,7 @@ def main(arguments):
     shape = array(found["ports"])
     limits = constraints()
     benches = bench_figures(folders, found["counts"])
-    Path(out).write_text(document(found, shape, additions, limits, benches, cells))
+    Path(out).write_text(document(found, shape, additions, limits, benches, cells, later))
     print(f"wrote {out}")
 
 

@@ -85,6 +85,24 @@ At the smallest slews the clock gate needs GATE 85 ps (tt) and 145 ps (ss) befor
 
 signoff's arcs check simulates the setup, hold and low pulse width of the clock gate again, and notes that it finds no input sequence for the high pulse. tests/test_clock_gate.py runs that pulse at the smallest slew at its tabulated width and 30 percent short of it, and the setup and hold likewise.
 
+## Precharged line cells
+
+The ROM word cells only pull their bit lines low, and peral/pulldown.py characterises them on the same netlist, corners, thresholds and ramps. Each takes seven decks a corner.
+
+| Liberty group | how it is measured |
+|---|---|
+| BLn, three_state_enable related to WL | a 7 by 7 fall table: the line starts precharged at VDD with the grid's load on it, and WL rises. At the slowest ramp the delay is negative, because the bit line falls before WL reaches half the supply |
+| BLn, three_state_disable related to WL | WL falls while BLn is held at a tenth of the supply. The delay runs to the point where the stack's current has dropped to a tenth of its on value, and the transition is that current's fall from 80 to 20 percent, so the table is the same at every load |
+| capacitance of BLn | BLn driven up and down with WL low, so with the stack off |
+| internal_power | WL's rising energy shared equally among the bit lines, and its falling energy in a passive group on WL |
+| leakage_power | WL low with every bit line held at VDD, as a precharged line holds it, and WL high with every bit line held at 0, each counting the power of the sources that hold the lines |
+
+peral_pchg_1 is characterised by peral/line_end.py in four jobs a corner. LINE to Y is a 7 by 7 table in both directions with PRE_B high, and its input charge gives LINE's capacitance with the precharge device off. PRE_B to LINE is the precharge's rise, a three_state_enable table over the grid from a line held at 0 by an ideal switch until just before PRE_B falls. The min_pulse_width of PRE_B low is searched at each of the latch's three constraint slews with LINE at its max_capacitance of 10 fF (LINE_CAPACITANCE in peral/cells.py) and 1 fF on Y. A pulse works when Y stays within a tenth of the supply of VSS from PRE_B's rise through half the supply until 2 ns later, and LINE ends within a tenth of VDD. The leakage states are the three that exist: precharging, kept high by the keeper with PRE_B high, and held low by a stack with Y high. The narrowest pulses at the smallest transition are 265 ps at tt and 438 ps at ss.
+
+signoff's models checks simulate the ROM cells again in full, but note that they simulate neither their energies nor the WL-low leakage state, which tests/test_pulldown.py compares with a hand calculation and a deck of its own. signoff cannot simulate peral_pchg_1. It reads LINE, an inout with a function, only as an output and drives no inout, so its logic and arcs checks find no input sequence that moves Y, and its float test pulls the line harder than the keeper holds it. These items are open in signoff/pending with that reason, and tests/test_line_end.py checks the LINE to Y and PRE_B to LINE tables, LINE's capacitance, the pulse width and the three leakage states against decks of its own, while tests/test_rom_line_verilog.py runs the model in a two-word ROM line. doc/keeper.md gives the keeper's margin and the time that one stack takes to pull the line through the sense threshold against it.
+
+peral_nor2_0 is characterised as any logic cell. Its series PMOS pair takes over 15 ns to lift the grid's heaviest load at ss, so its runs wait four times as long per pF of load (the cell's `drive` of 0.25).
+
 ## Cross-checks
 
 signoff's models checks simulate the tables, capacitances, energies and leakage again. Our own second simulation, `peral/leakage_bench.py`, shares no code with the characteriser. It simulates every input state of every logic cell (the four legal ones of peral_cmp_1), and every state of the latch and the clock gate, with its own deck and compares each with Liberty's leakage_power, and `make test` fails if any state differs by more than 2 percent. The tie cell is left out of it, and a test compares its Liberty leakage with the tie bench's instead. It holds each of the six states of the latch and of the clock gate by a DC operating point started from `.nodeset` on both storage nodes, where the characteriser writes the state in a transient. A test runs the latch's tabulated setup and hold at the smallest slews, and 30 percent short of each, in a deck of its own. The tests also compare one pin capacitance with a hand calculation from the kit's model parameters, and one table delay with a transient bench written apart from the characteriser.
@@ -119,10 +137,28 @@ Each cell is compared with its nearest kit cell by `peral/bench.py`, which share
 | peral_a222oi_1 | ss | 1.351 | 0.892 | 0.885 |
 | peral_cmp_1 | tt | 1.165 | 0.989 | 0.829 |
 | peral_cmp_1 | ss | 1.176 | 0.993 | 0.830 |
+| peral_nor2_0 | tt | 2.628 | 0.843 | 0.186 |
+| peral_nor2_0 | ss | 2.802 | 0.840 | 0.224 |
 
 These come from `.venv/bin/python -m peral.bench --out build/bench`, and signoff's spec check printed the same ratios. The latch's output rise time is 3.4 times the kit's at tt and 3.5 times at ss, and its fall time 2.6 times at both, because its output PMOS is 0.30 um and its NMOS 0.45 um against the kit's 1.12 and 0.74 um. A wider output costs hold leakage, which the drawn candidates of doc/leakage_study.md count, and the delay row is met without it. The drivers are the least leaky candidates of doc/driver_sizing.md that keep their rows, so peral_inv_4 sits 2 percent under its delay row at ss. The clock gate's GCLK fall is its slower edge (128.4 ps at tt and 195.3 ps at ss, against the kit's slower rise of 104.4 and 159.1 ps), and its output NMOS was widened within the room that the tracks between the bands leave until that edge met the delay row. With CLK low, as a stopped block rests, it leaks 0.434 and 0.347 of sg13g2_lgcp_1.
 
 peral_a222oi_1 is the least leaky candidate of doc/driver_sizing.md that keeps its rows, with NMOS at 0.52 um and PMOS at 0.72 um. At the 0.62 and 0.94 um of peral_a22oi_1 it leaked 1.155 of the kit cell's at ss. Most of its standby leakage is in the states with one AND term on, where a whole PMOS pair is off with the supply across it and the kit cell's single C1 device has no match. The narrower NMOS also loads Y less and made the rising output, its slower edge, faster. Its worst arc is the rising Y as A2 falls, with A1, B1 and C1 high and B2 and C2 low (267.4 ps at tt and 412.9 ps at ss, against the kit's 199.2 and 305.7 ps in the same arc with C1 low), and its output rise time is 1.39 times the kit's. peral_cmp_1 is peral_a22oi_1's topology and widths with other pin names. Its worst arc is the rising Y as S rises (and SN falls) with D high, which is also the kit cell's worst arc when driven the same way. The a222oi_1 figures come from `.venv/bin/python -m peral.bench --out build/bench a222oi_1` and the cmp_1 ones from the same command with `a222oi_1 cmp_1`, both on the cells as committed, and the study's runs of the chosen candidate gave the same a222oi_1 figures.
+
+peral_nor2_0, the word-line driver, is set beside sg13g2_nor2_1. Its NMOS are 0.15 um and its series PMOS 0.30 um, for the word line's rise. It leaks less than a quarter of the kit cell at both corners, at 2.6 and 2.8 times its delay. Its figures come from the same `make bench` run.
+
+The precharged ROM line is benched as a whole by `peral/line_bench.py` (signoff's rom_line bench), because the kit has no dynamic cell. It simulates the whole four-bit ROM port on both sides and divides power and leakage by the four lines.
+
+- Ours is the four ROM word cells of block/regfile/rom.txt, a peral_nor2_0 for each word (A on CLK, B on the word's inverted select), and for each bit line a peral_pchg_1 and a peral_dlhq_1 (D on Y) as its output latch. A peral_inv_1 makes PRE_B and the latches' GATE from CLK, on a supply of its own. The kit's is each bit's constants from sg13g2_tiehi and sg13g2_tielo into two sg13g2_a22oi_1 and an sg13g2_nand2_1, with an sg13g2_nor2_1 for each word decoding the address.
+- CLK runs at 100 MHz, the selects move 0.2 ns after CLK rises, and the kit's address moves where CLK falls. Every edge is a 50 ps ramp, and each port output carries 10 fF.
+- tpd_ps is the worst bit and edge, from CLK falling for ours and from the address for the kit's. power_uw reads words 0 and 1, which differ in every bit, one word every 10 ns on both ports, and counts the port's supply only, so the CLK inverter's share is printed apart as clock_uw. leakage_pw is the mean over the four states with CLK low, one for each word selected.
+- The bench stops if any output is off its level at the end of an evaluation, of a precharge or of a rest state.
+
+| corner | tpd ours / kit (ps) | power ours / kit (uW) | leakage ours / kit (pW) | tpd_ratio | power_ratio | leakage_ratio |
+|---|---|---|---|---|---|---|
+| tt | 437.3 / 267.2 | 2.650 / 2.065 | 129.8 / 519.7 | 1.636 | 1.283 | 0.250 |
+| ss | 719.2 / 416.0 | 2.152 / 1.671 | 606.3 / 1826 | 1.729 | 1.288 | 0.332 |
+
+The line meets its delay and leakage rows and misses its power row of 1.2 at both corners. At ss the output latch takes 1.55 uW of the line's 2.15 uW, 0.58 uW of it the port load, and peral_pchg_1 0.51 uW. Counting the CLK inverter (0.49 uW a line at ss) would raise the ratio to about 1.58. Neither side carries wire. With 3 fF on each line and 2.6 fF on each word line added to ours alone, a trial run gave 950 ps and 2.41 uW at ss (ratios 2.28 and 1.44). A test holds our port's leakage in each state to the sum of its cells simulated alone within 1 percent, and the kit port's to the kit's own Liberty within 3 percent. The figures come from `.venv/bin/python -m peral.line_bench rom_line --corner CORNER`, which `make bench` runs into build/bench/rom_line.json for the datasheets, and signoff's runs of the bench gave the same.
 
 The tie cell's bench (`.venv/bin/python -m peral.tie_bench`) holds HI at 99.52 and 99.20 percent of VDD with 1 uA drawn from it, and LO at 0.20 and 0.36 percent with 1 uA driven into it, at tt and ss. Its leakage is 0.089 and 0.086 of sg13g2_tiehi and sg13g2_tielo together, because with both outputs at their rails no device has a voltage across its channel, so the leakage is mostly gate current. Started from HI low and LO high, both low or both high, it reaches its levels within the run at both corners. The figures are from `.venv/bin/python -m peral.tie_bench --out build/bench` (build/bench/peral_tiehl.json).
 
@@ -155,8 +191,11 @@ We ran single decks again with ngspice's `rusage`, one core pinned with taskset 
 | peral_dlclkp_1 | none (GATE held high for CLK to GCLK) | 96 at tt and ss, with 561 and 560 transient runs | 452.1 |
 | peral_a222oi_1 | 54, ranked at the grid corners, of which 12 (tt) and 10 (ss) tabulated | 67 and 65 at tt and ss | 1182.7 |
 | peral_cmp_1 | 8, of which the 4 of D and S simulated and DN's and SN's read from them | 5 | 236.0 |
+| peral_nor2_0 | 2 | 3 | 72.5 |
+| peral_pchg_1 | none (PRE_B held high for LINE to Y) | 30 and 29 at tt and ss, with 149 and 148 transient runs | 62.4 |
+| peral_rom4_5, peral_rom4_A, peral_rom4_3, peral_rom4_C | none (WL alone) | 7 | 29.6, 30.2, 30.7 and 27.6 |
 
-peral_a222oi_1's and peral_cmp_1's times come from `peral.characterise --jobs 1` on each at 8efd909, with the step capped at 10 ps, pinned to cores 6 and 7 at once while CI ran on cores 0 and 1. A single A1 to Y table of peral_a22oi_1 took 29.4 s in the same kind of run on core 6, against the 10.6 s a table that its figure in the table implies, so the figures of different rounds of work do not compare. The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b. The two sequential cells' times come from `peral.characterise --jobs 1` on each, pinned to cores 7 and 6 at once while other work ran on cores 0 to 5, with this version's 3 by 3 tables, warm starts and time steps. With 540ce1c's 4 by 4 tables and 5 ps steps the same kind of run took 1258.1 s for the clock gate (pinned to core 0), with 1022 and 1010 transient runs, and 867.9 s for the latch (pinned to core 7), whose first, unresized form had taken 903.4 s. The clock gate makes about as many runs as the latch, on an extracted netlist of 22 transistors against the latch's 14.
+The six precharged line cells' times come from one run of `peral.characterise --jobs 1` on all six, pinned to core 7 while other work ran on cores 0 to 5, 253.1 s in all. peral_a222oi_1's and peral_cmp_1's times come from `peral.characterise --jobs 1` on each at 8efd909, with the step capped at 10 ps, pinned to cores 6 and 7 at once while CI ran on cores 0 and 1. A single A1 to Y table of peral_a22oi_1 took 29.4 s in the same kind of run on core 6, against the 10.6 s a table that its figure in the table implies, so the figures of different rounds of work do not compare. The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b. The two sequential cells' times come from `peral.characterise --jobs 1` on each, pinned to cores 7 and 6 at once while other work ran on cores 0 to 5, with this version's 3 by 3 tables, warm starts and time steps. With 540ce1c's 4 by 4 tables and 5 ps steps the same kind of run took 1258.1 s for the clock gate (pinned to core 0), with 1022 and 1010 transient runs, and 867.9 s for the latch (pinned to core 7), whose first, unresized form had taken 903.4 s. The clock gate makes about as many runs as the latch, on an extracted netlist of 22 transistors against the latch's 14.
 
 In one run of .ci/run on a clean clone of 096df9e, which places and routes the register file with OpenROAD-flow-scripts on our platform, pinned with taskset to cores 0 and 1 (with other work on cores 2 to 7 for part of it), characterisation took 1314.9 s with two workers and the whole of .ci/run 2837 s (47.3 minutes). The ORFS run took 90 s of that and the unit tests 336 s. The characteriser and the cells are those of 035cb26, so the 152 s that characterisation took beyond that run's come from the machine and not from the code. In one run of .ci/run on a clean clone of 035cb26, which adds peral_a222oi_1 and peral_cmp_1 and caps the table step at 20 ps, pinned with taskset to two cores of this machine (cores 0 and 1, while another clean-clone run used cores 2 to 7), characterisation of all nine characterised cells took 1162.5 s with two workers and the whole of .ci/run 2552 s. The same kind of run of 8efd909, the same cells with the step capped at 10 ps and other work on cores 2 to 7, took 1551.7 s to characterise and 2976 s in all, past the 45 minutes at which the plan reduces the characteriser's work before a cell is added, so the cap was raised in 035cb26. On six cores (taskset -c 2-7) a run of a1d3711, whose characterisation is that of 035cb26, took 397.6 s to characterise and 1524 s in all. With the code of 8efd909, `peral.characterise --jobs 2 peral_a222oi_1 peral_cmp_1` on cores 0 and 1 took 614.2 s for the two new cells alone, while other work ran on cores 2 to 7. In one run of .ci/run on a clean clone of 595a8aa, with the 3 by 3 constraint tables, warm starts and the constraint runs' time step, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all seven characterised cells took 851.4 s with two workers and the whole of .ci/run 1746 s. A run of 167db6c, whose characterisation is the same, took 814.3 s to characterise. In the same kind of run of 540ce1c, which adds the clock gate with 4 by 4 tables, characterisation took 1431.9 s and the whole of .ci/run 2341 s, and on six cores (taskset -c 2-7) the whole took 1336 s against 1090 s for 595a8aa. In one run of .ci/run on a clean clone of 775c02b, which adds the drivers, the tie cell and the filler, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all six characterised cells took 905.3 s with two workers and the whole of .ci/run 1692 s. In the same kind of run of c3e8f46, the commit that resized the latch, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 818.9 s with two workers and the whole of .ci/run 1496 s. With the first latch the same kind of run of f05adc3 took 782.1 s and 1495 s, and in the round before the latch's characterisation the two logic cells alone took 291.6 s and 657 s, so the latch adds about 530 s, most of it in its setup and hold searches.
 

@@ -15,6 +15,12 @@ Written by `make` (peral/build.py) from the cell descriptions. The order lists t
 | peral_dlclkp_1 | 12 | CLK CLK_B/CLK GATE en CLK/CLK_B CLK en en/CLK CLK GCLK_B GCLK_B en_b | none | 18 | 8.64 | 43.5456 |
 | peral_a222oi_1 | 6 | A1 A2 B2 B1 C1 C2 | before column 5 | 9 | 4.32 | 21.7728 |
 | peral_cmp_1 | 4 | D SN S DN | none | 6 | 2.88 | 14.5152 |
+| peral_nor2_0 | 2 | A B | none | 4 | 1.92 | 9.6768 |
+| peral_pchg_1 | 3 | LINE Y PRE_B | none | 6 | 2.88 | 14.5152 |
+| peral_rom4_5 | 2 | WL WL | none | 4 | 1.92 | 9.6768 |
+| peral_rom4_A | 2 | WL WL | none | 4 | 1.92 | 9.6768 |
+| peral_rom4_3 | 2 | WL WL | none | 4 | 1.92 | 9.6768 |
+| peral_rom4_C | 2 | WL WL | none | 4 | 1.92 | 9.6768 |
 
 Cells of several stages are placed stage by stage, left to right. A break before a stage's first column is counted with that stage.
 
@@ -31,3 +37,9 @@ Cells of several stages are placed stage by stage, left to right. A break before
 | peral_dlclkp_1 | nand | 4 | CLK en en/CLK CLK | none |
 | peral_dlclkp_1 | output | 2 | GCLK_B GCLK_B | none |
 | peral_dlclkp_1 | en | 1 | en_b | none |
+| peral_pchg_1 | sense | 1 | LINE | none |
+| peral_pchg_1 | line | 2 | Y PRE_B | none |
+| peral_rom4_5 | word | 2 | WL WL | none |
+| peral_rom4_A | word | 2 | WL WL | none |
+| peral_rom4_3 | word | 2 | WL WL | none |
+| peral_rom4_C | word | 2 | WL WL | none |

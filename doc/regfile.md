@@ -1,6 +1,6 @@
 # Register file block
 
-The register file (block/regfile/regfile.v) is a 4-word by 4-bit latch array with a write port, a read port and a compare port. It is structural Verilog, and every cell of the library has a job in it.
+The register file (block/regfile/regfile.v) is a 4-word by 4-bit latch array with a write port, a read port and a compare port. It is structural Verilog, and every cell of the library but those listed under Layout has a job in it.
 
 A write is sampled at the rising edge of CLK, as the users' flops drive it. WE, WADDR and WDATA each pass through an inverter pair into an input latch that is open while CLK is low, and peral_inv_4 drives the input latches' GATE. The write decode gives each word an enable from the held WE and WADDR, and the word's clock gate latches that enable while CLK is low. Its GCLK opens the word's storage latches while CLK is high in a cycle that writes the word.
 
@@ -37,7 +37,18 @@ Yosys flattens the netlist, and OpenROAD-flow-scripts places and routes it on th
 | peral_a222oi_1 | read mux over words 0 to 2 | 4 | 0 | 21.7728 |
 | peral_cmp_1 | compares one stored bit and its complement with SKEY and its complement | 16 | 0 | 14.5152 |
 
-Every instance of the flattened netlist is in the routed block as the same cell, and every cell of the library is placed. The flow added no buffer, tie or other device cell, only the row ends and fillers.
+These cells of the library are not in the block yet, as signoff/pending lists them:
+
+| cell | reason |
+|---|---|
+| peral_nor2_0 | the register file has no precharged port yet, so no word-line driver is placed in it |
+| peral_pchg_1 | the register file has no precharged port yet, so no line-end cell is placed in it |
+| peral_rom4_5 | the register file has no ROM port yet, so no ROM word cell is placed in it |
+| peral_rom4_A | the register file has no ROM port yet, so no ROM word cell is placed in it |
+| peral_rom4_3 | the register file has no ROM port yet, so no ROM word cell is placed in it |
+| peral_rom4_C | the register file has no ROM port yet, so no ROM word cell is placed in it |
+
+Every instance of the flattened netlist is in the routed block as the same cell, and every other cell of the library is placed. The flow added no buffer, tie or other device cell, only the row ends and fillers.
 
 | figure | value |
 |---|---|
