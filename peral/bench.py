@@ -468,6 +468,18 @@ def compare(bench, corner, header, netlist, kit_netlist, folder):
     return figures
 
 
+def signoff_settings():
+    """The corner, model header and netlist of signoff's run of a command bench, and the bench's run folder."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in CORNERS:
+        raise BenchError(f"SIGNOFF_CORNER is {corner!r}, not one of {', '.join(CORNERS)}")
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{' and '.join(missing)} not set, so there is nothing to simulate")
+    return (corner, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            Path(os.environ.get("SIGNOFF_DIR", ".")) / "bench")
+
+
 def own_header(corner, folder):
     """The models, temperature and supply of a corner, for a run outside signoff."""
     root = os.environ.get("PDK_ROOT")
@@ -494,13 +506,10 @@ def main(arguments):
             # signoff's run: one bench at the corner it sets
             if len(options.benches) != 1 or options.benches[0] not in BENCHES:
                 raise BenchError(f"name one bench of {', '.join(BENCHES)}")
-            corner = os.environ.get("SIGNOFF_CORNER")
-            if corner not in CORNERS:
-                raise BenchError(f"SIGNOFF_CORNER is {corner!r}, not one of {', '.join(CORNERS)}")
+            corner, header, netlist, folder = signoff_settings()
             bench = options.benches[0]
-            figures = compare(bench, corner, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              Path(options.extracted) / f"{BENCHES[bench][1]}.spice",
-                              Path(os.environ.get("SIGNOFF_DIR", ".")) / "bench")
+            figures = compare(bench, corner, header, netlist, Path(options.extracted) / f"{BENCHES[bench][1]}.spice",
+                              folder)
             for key, value in figures.items():
                 print(f"{key} = {value:.6g}")
             return

@@ -1,13 +1,12 @@
 import argparse
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
 from peral import bench
-from peral.bench import (CORNERS, LOAD, PERIOD, STEP, BenchError, edge, mean, own_header, ports_of, run, vector,
-                         worst)
+from peral.bench import (CORNERS, LOAD, PERIOD, STEP, BenchError, edge, mean, own_header, ports_of, run,
+                         signoff_settings, vector, worst)
 from peral.cells import ROM_BITS, DescriptionError, read_rom, rom_name
 
 # LINE AND CONDITIONS
@@ -433,15 +432,9 @@ def main(arguments):
             our_netlists = netlist_files(our_cells(codes), options.extracted)
         else:
             # Under signoff every cell of ours comes from the one netlist that it extracted for the bench.
-            corner = os.environ.get("SIGNOFF_CORNER")
-            if corner not in CORNERS:
-                raise BenchError(f"SIGNOFF_CORNER is {corner!r}, not one of {', '.join(CORNERS)}")
-            missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-            if missing:
-                raise BenchError(f"{' and '.join(missing)} not set, so there is nothing to simulate")
-            folder = Path(options.out or Path(os.environ.get("SIGNOFF_DIR", ".")) / "bench")
-            header = os.environ["SIGNOFF_HEADER"]
-            our_netlists = {cell: Path(os.environ["SIGNOFF_NETLIST"]) for cell in our_cells(codes)}
+            corner, header, netlist, folder = signoff_settings()
+            folder = Path(options.out or folder)
+            our_netlists = {cell: Path(netlist) for cell in our_cells(codes)}
         if options.json and not options.corner:
             raise BenchError("--json needs --corner")
         figures, _ = compare(corner, header, our_netlists, kit_netlists, folder, codes)

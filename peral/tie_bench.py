@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from peral.bench import CORNERS, BenchError, need, own_header, ports_of, run
+from peral.bench import CORNERS, BenchError, need, own_header, ports_of, run, signoff_settings
 
 # BENCH AND CONDITIONS
 BENCH = "tiehl"
@@ -163,15 +163,9 @@ def compare(corner, header, netlist, kit_high_netlist, kit_low_netlist, folder):
 
 
 def signoff_run(extracted):
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if corner not in CORNERS:
-        raise BenchError(f"SIGNOFF_CORNER is {corner!r}, not one of {', '.join(CORNERS)}")
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{' and '.join(missing)} not set, so there is nothing to simulate")
-    return compare(corner, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                   Path(extracted) / f"{KIT_HIGH}.spice", Path(extracted) / f"{KIT_LOW}.spice",
-                   Path(os.environ.get("SIGNOFF_DIR", ".")) / "bench")
+    corner, header, netlist, folder = signoff_settings()
+    return compare(corner, header, netlist, Path(extracted) / f"{KIT_HIGH}.spice", Path(extracted) / f"{KIT_LOW}.spice",
+                   folder)
 
 
 def corner_run(corner, out, extracted):

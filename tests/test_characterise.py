@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import Future
 from dataclasses import replace
 from pathlib import Path
 
@@ -19,6 +18,7 @@ from peral.cells import (A22OI_1, A222OI_1, CELLS, CMP_1, DLHQ_1, INV_1, NMOS, P
 from peral.characterise import (CharacteriseError, arcs, chosen, kept_tables, leakage_deck, mirrored, read_netlist,
                                  run, slowest, table_task)
 from peral.liberty import parse
+from spice_runs import InlinePool, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -57,18 +57,6 @@ def timing_table(cell, related, kind):
     index_2, = subgroups(table, "index_2")
     values, = subgroups(table, "values")
     return numbers(index_1["args"][0]), numbers(index_2["args"][0]), [numbers(row) for row in values["args"]]
-
-
-def ngspice(deck, folder):
-    """Our own run of ngspice: one thread, the kit's set-up beside the deck."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout + result.stderr
 
 
 def bench_cli(*arguments):
@@ -382,24 +370,6 @@ def test_kept_tables_number_each_state_as_its_arc(tmp_path):
 
 
 # PROGRESS
-
-class InlinePool:
-    """Runs each task as it is submitted, in this process."""
-
-    def __init__(self, max_workers):
-        pass
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        return False
-
-    def submit(self, function, *arguments):
-        future = Future()
-        future.set_result(function(*arguments))
-        return future
-
 
 def fake_table(task):
     # rise slowest with the most side inputs high, fall with the fewest

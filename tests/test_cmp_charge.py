@@ -1,8 +1,6 @@
 import json
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,6 +9,7 @@ from peral.cells import CMP_1
 from peral.characterise import arcs, mirrored, table_task
 from peral.liberty import parse
 from peral.simulation import CAPACITANCE_POINT, CORNERS, LOADS, SLEWS
+from spice_runs import ngspice, printed
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / f"{CMP_1.name}.spice"
@@ -53,19 +52,10 @@ def own_capacitances(folder):
                   f"meas tran rising{number} integ i(vdn{number}) from={back - settle / 2:.6g}n to={end:.6g}n"]
     lines += ["quit", ".endc", ".end"]
 
-    folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    charges = {}
-    for name in ("rising", "falling"):
-        for number in range(len(SIDES)):
-            match = re.search(rf"^{name}{number}\s*=\s*(\S+)", log, re.MULTILINE)
-            assert match, log
-            charges.setdefault(name, []).append(float(match.group(1)) * 1e15)
+    values = printed(ngspice("\n".join(lines) + "\n", folder),
+                     [f"{name}{number}" for name in ("rising", "falling") for number in range(len(SIDES))])
+    charges = {name: [values[f"{name}{number}"] * 1e15 for number in range(len(SIDES))]
+               for name in ("rising", "falling")}
     # a source that gives charge carries a negative current
     return {"rise_capacitance": -sum(charges["rising"]) / len(SIDES) / VDD,
             "fall_capacitance": sum(charges["falling"]) / len(SIDES) / VDD}

@@ -11,6 +11,7 @@ import pytest
 from peral import bench, line_bench
 from peral.bench import BenchError, own_header, ports_of
 from peral.line_bench import ROM_BITS, WORDS, bit
+from spice_runs import ngspice, printed
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -423,19 +424,8 @@ def isolated_deck(codes, word, header, vdd):
 def isolated_leakage(codes, word, header, vdd, folder):
     """pW that the supply and the held pins deliver, from one operating point."""
     text, held = isolated_deck(codes, word, header, vdd)
-    folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    currents = {}
-    for name in ["vsupply", *held]:
-        match = re.search(rf"^i\({name}\)\s*=\s*(\S+)", log, re.MULTILINE)
-        assert match, log
-        currents[name] = float(match.group(1))
-    power = -vdd * currents["vsupply"] - sum(level * currents[name] for name, level in held.items())
+    currents = printed(ngspice(text, folder), [f"i({name})" for name in ["vsupply", *held]])
+    power = -vdd * currents["i(vsupply)"] - sum(level * currents[f"i({name})"] for name, level in held.items())
     return power * 1e12
 
 

@@ -1,10 +1,7 @@
 import json
 import os
 import re
-import shutil
-import subprocess
 import sys
-from concurrent.futures import Future
 from pathlib import Path
 
 import pytest
@@ -15,6 +12,7 @@ from peral.line_end import (OUTPUT_LOAD, combine, judge, leakage_task, line_stat
                             width_task)
 from peral.sequential import CONSTRAINT_SLEWS
 from peral.simulation import CAPACITANCE_POINT, CORNERS, GRID, LOADS, SLEWS, CharacteriseError
+from spice_runs import InlinePool, ngspice, printed
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from test_sequential import crossing  # noqa: E402
@@ -239,22 +237,6 @@ def test_combine_with_other_leakage_states_fails():
 
 # DISPATCH
 
-class InlinePool:
-    def __init__(self, max_workers):
-        pass
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        return False
-
-    def submit(self, function, *arguments):
-        future = Future()
-        future.set_result(function(*arguments))
-        return future
-
-
 def test_characterise_hands_the_line_end_to_its_module(monkeypatch, tmp_path):
     found = outcomes()
     asked = []
@@ -408,19 +390,7 @@ def pulse_deck(width):
 
 
 def precharges(width, folder):
-    folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(pulse_deck(width))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=120)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    values = {}
-    for name in ("y_highest", "line_final", "line_start"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-        assert match, log
-        values[name] = float(match.group(1))
+    values = printed(ngspice(pulse_deck(width), folder), ("y_highest", "line_final", "line_start"))
     assert values["line_start"] < 0.05, "the line was not discharged"
     return values["y_highest"] <= 0.108 and values["line_final"] >= 0.972
 
@@ -459,20 +429,7 @@ def entry(cell, pin, related, kind, i, j=None):
 
 def own_run(lines, folder, names):
     """ngspice on a deck of our own in folder, returning the named results."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=300)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    values = {}
-    for name in names:
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-        assert match, log
-        values[name] = float(match.group(1))
-    return values
+    return printed(ngspice("\n".join(lines) + "\n", folder, timeout=300), names)
 
 
 def own_header(corner):

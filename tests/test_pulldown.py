@@ -8,11 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from peral import characterise, liberty, pulldown, verilog
+from peral import characterise, liberty, pulldown
 from peral.cells import CELLS, Cell
 from peral.liberty import LibertyError, parse
 from peral.simulation import CAPACITANCE_POINT, CORNERS, LOADS, SLEW_HIGH, SLEW_LOW, SLEWS, CharacteriseError
 from peral.verilog import POINT, VerilogError
+from spice_runs import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAR = ROOT / "build" / "char"
@@ -36,17 +37,10 @@ def characterised(corner="tt"):
     return json.loads((CHAR / corner / f"{ROM.name}.json").read_text())
 
 
-def ngspice(deck, folder):
-    """Our own run of ngspice, apart from the characteriser's runner: one thread, the kit's set-up."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.MULTILINE)}
+def simulated(deck, folder):
+    """Every 'name = value' figure of our own run of a deck."""
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", ngspice(deck, folder),
+                                                             re.MULTILINE)}
 
 
 def header(corner="tt"):
@@ -401,7 +395,7 @@ def test_line_capacitance_with_word_line_low_against_a_constant_current(tmp_path
                        f"xcell BL0 BL2 WL VDD VSS {ROM.name}", ".ic v(BL0)=0",
                        ".control", "set num_threads=1", "tran 1p 2n",
                        f"meas tran climb when v(BL0)={VDD} rise=1", "quit", ".endc", ".end"]
-    climb = ngspice("\n".join(deck) + "\n", tmp_path)["climb"]
+    climb = simulated("\n".join(deck) + "\n", tmp_path)["climb"]
     capacitance = current * climb / VDD * 1e12
     pin = characterised()["pins"]["BL0"]
     assert (pin["rise_capacitance"] + pin["fall_capacitance"]) / 2 == pytest.approx(capacitance, rel=0.05)
@@ -435,7 +429,7 @@ def test_leakage_with_the_lines_precharged_against_lines_on_vdd(tmp_path):
     deck = header("ss") + ["vwl WL 0 0", f"xcell VDD VDD WL VDD VSS {ROM.name}", ".control",
                            "set num_threads=1", "op", f"let standby = -{CORNERS['ss']['vdd']} * i(vvdd)",
                            "print standby", "quit", ".endc", ".end"]
-    standby = ngspice("\n".join(deck) + "\n", tmp_path)["standby"] * 1e12
+    standby = simulated("\n".join(deck) + "\n", tmp_path)["standby"] * 1e12
     state, = [state for state in characterised("ss")["leakage"] if state["state"] == {"WL": 0}]
     assert standby > 1.0
     assert state["power"] == pytest.approx(standby, rel=0.02)
@@ -449,7 +443,7 @@ def test_release_against_a_quasi_static_sweep(tmp_path):
     deck = header() + ["vwl WL 0 0", f"vbl BL0 0 {hold}", "vbl2 BL2 0 0", f"xcell BL0 BL2 WL VDD VSS {ROM.name}",
                        ".control", "set num_threads=1", f"dc vwl 0 {VDD} 0.0005", "let drawn = -i(vbl)",
                        "wrdata sweep.txt drawn", "quit", ".endc", ".end"]
-    ngspice("\n".join(deck) + "\n", tmp_path)
+    simulated("\n".join(deck) + "\n", tmp_path)
     sweep = [[float(value) for value in line.split()[:2]] for line in (tmp_path / "sweep.txt").read_text().splitlines()]
     on = sweep[-1][1]
 

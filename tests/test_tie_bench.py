@@ -1,8 +1,6 @@
 import itertools
 import json
 import os
-import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +11,7 @@ from peral import bench, tie_bench
 from peral.bench import BenchError, own_header
 from peral.cells import TIEHL
 from peral.tie_bench import CELL, KIT_HIGH, KIT_LOW, compare, judge, levels
+from spice_runs import ngspice, printed
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -70,19 +69,8 @@ def on_currents(folder):
         ".endc",
         ".end",
     ]) + "\n"
-    folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    currents = {}
-    for name in ("vpdrain", "vndrain"):
-        match = re.search(rf"^i\({name}\)\s*=\s*(\S+)", log, re.MULTILINE)
-        assert match, log
-        currents[name] = abs(float(match.group(1)))
-    return currents["vpdrain"], currents["vndrain"]
+    currents = printed(ngspice(deck, folder, timeout=60), ("i(vpdrain)", "i(vndrain)"))
+    return abs(currents["i(vpdrain)"]), abs(currents["i(vndrain)"])
 
 
 # START-UP JUDGEMENT
