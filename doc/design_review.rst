@@ -584,7 +584,9 @@ DR-22 and a report for DR-23.
        moved no delay or slew of the two tables tried by more than 0.053
        percent. The same kind of run then took 2552 s (42.5 minutes),
        1162.5 s of it in characterisation, for a core still without the
-       ORFS block. The ff corner is not claimed
+       ORFS block. With the six precharged line cells and the ROM line bench
+       it took 2415 s (40.3 minutes), 1238.8 s of it in characterisation.
+       The ff corner is not claimed
    * - DR-24
      - The locked row dlclkp_1_leakage_ratio is the mean over all states,
        but the planned bench printed the mean over the two states with CLK

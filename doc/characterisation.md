@@ -197,7 +197,7 @@ We ran single decks again with ngspice's `rusage`, one core pinned with taskset 
 
 The six precharged line cells' times come from one run of `peral.characterise --jobs 1` on all six, pinned to core 7 while other work ran on cores 0 to 5, 253.1 s in all. peral_a222oi_1's and peral_cmp_1's times come from `peral.characterise --jobs 1` on each at 8efd909, with the step capped at 10 ps, pinned to cores 6 and 7 at once while CI ran on cores 0 and 1. A single A1 to Y table of peral_a22oi_1 took 29.4 s in the same kind of run on core 6, against the 10.6 s a table that its figure in the table implies, so the figures of different rounds of work do not compare. The logic cells' times come from one run of `peral.characterise` with one worker in an earlier round of work, pinned with taskset to one core of this 8-core machine while other work ran on the remaining cores. The drivers' and the tie cell's times come from the same kind of run, one cell at a time on core 7, at commit 775c02b. The two sequential cells' times come from `peral.characterise --jobs 1` on each, pinned to cores 7 and 6 at once while other work ran on cores 0 to 5, with this version's 3 by 3 tables, warm starts and time steps. With 540ce1c's 4 by 4 tables and 5 ps steps the same kind of run took 1258.1 s for the clock gate (pinned to core 0), with 1022 and 1010 transient runs, and 867.9 s for the latch (pinned to core 7), whose first, unresized form had taken 903.4 s. The clock gate makes about as many runs as the latch, on an extracted netlist of 22 transistors against the latch's 14.
 
-In one run of .ci/run on a clean clone of 096df9e, which places and routes the register file with OpenROAD-flow-scripts on our platform, pinned with taskset to cores 0 and 1 (with other work on cores 2 to 7 for part of it), characterisation took 1314.9 s with two workers and the whole of .ci/run 2837 s (47.3 minutes). The ORFS run took 90 s of that and the unit tests 336 s. The characteriser and the cells are those of 035cb26, so the 152 s that characterisation took beyond that run's come from the machine and not from the code. In one run of .ci/run on a clean clone of 035cb26, which adds peral_a222oi_1 and peral_cmp_1 and caps the table step at 20 ps, pinned with taskset to two cores of this machine (cores 0 and 1, while another clean-clone run used cores 2 to 7), characterisation of all nine characterised cells took 1162.5 s with two workers and the whole of .ci/run 2552 s. The same kind of run of 8efd909, the same cells with the step capped at 10 ps and other work on cores 2 to 7, took 1551.7 s to characterise and 2976 s in all, past the 45 minutes at which the plan reduces the characteriser's work before a cell is added, so the cap was raised in 035cb26. On six cores (taskset -c 2-7) a run of a1d3711, whose characterisation is that of 035cb26, took 397.6 s to characterise and 1524 s in all. With the code of 8efd909, `peral.characterise --jobs 2 peral_a222oi_1 peral_cmp_1` on cores 0 and 1 took 614.2 s for the two new cells alone, while other work ran on cores 2 to 7. In one run of .ci/run on a clean clone of 595a8aa, with the 3 by 3 constraint tables, warm starts and the constraint runs' time step, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all seven characterised cells took 851.4 s with two workers and the whole of .ci/run 1746 s. A run of 167db6c, whose characterisation is the same, took 814.3 s to characterise. In the same kind of run of 540ce1c, which adds the clock gate with 4 by 4 tables, characterisation took 1431.9 s and the whole of .ci/run 2341 s, and on six cores (taskset -c 2-7) the whole took 1336 s against 1090 s for 595a8aa. In one run of .ci/run on a clean clone of 775c02b, which adds the drivers, the tie cell and the filler, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all six characterised cells took 905.3 s with two workers and the whole of .ci/run 1692 s. In the same kind of run of c3e8f46, the commit that resized the latch, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 818.9 s with two workers and the whole of .ci/run 1496 s. With the first latch the same kind of run of f05adc3 took 782.1 s and 1495 s, and in the round before the latch's characterisation the two logic cells alone took 291.6 s and 657 s, so the latch adds about 530 s, most of it in its setup and hold searches.
+In one run of .ci/run on a clean clone of 5dec28c, which adds the six precharged line cells, the ROM line bench and the keeper note, pinned with taskset to cores 0 and 1 while a six-core run of the same commit used cores 2 to 7 for its first 1392 s, characterisation of all fifteen characterised cells took 1238.8 s with two workers and the whole of .ci/run 2415 s (40.3 minutes). The cell benches with the ROM line bench took 302 s of it, the line bench about 80 s at its two corners, the unit tests 197 s and signoff 416 s. In one run of .ci/run on a clean clone of 096df9e, which places and routes the register file with OpenROAD-flow-scripts on our platform, pinned with taskset to cores 0 and 1 (with other work on cores 2 to 7 for part of it), characterisation took 1314.9 s with two workers and the whole of .ci/run 2837 s (47.3 minutes). The ORFS run took 90 s of that and the unit tests 336 s. The characteriser and the cells are those of 035cb26, so the 152 s that characterisation took beyond that run's come from the machine and not from the code. In one run of .ci/run on a clean clone of 035cb26, which adds peral_a222oi_1 and peral_cmp_1 and caps the table step at 20 ps, pinned with taskset to two cores of this machine (cores 0 and 1, while another clean-clone run used cores 2 to 7), characterisation of all nine characterised cells took 1162.5 s with two workers and the whole of .ci/run 2552 s. The same kind of run of 8efd909, the same cells with the step capped at 10 ps and other work on cores 2 to 7, took 1551.7 s to characterise and 2976 s in all, past the 45 minutes at which the plan reduces the characteriser's work before a cell is added, so the cap was raised in 035cb26. On six cores (taskset -c 2-7) a run of a1d3711, whose characterisation is that of 035cb26, took 397.6 s to characterise and 1524 s in all. With the code of 8efd909, `peral.characterise --jobs 2 peral_a222oi_1 peral_cmp_1` on cores 0 and 1 took 614.2 s for the two new cells alone, while other work ran on cores 2 to 7. In one run of .ci/run on a clean clone of 595a8aa, with the 3 by 3 constraint tables, warm starts and the constraint runs' time step, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all seven characterised cells took 851.4 s with two workers and the whole of .ci/run 1746 s. A run of 167db6c, whose characterisation is the same, took 814.3 s to characterise. In the same kind of run of 540ce1c, which adds the clock gate with 4 by 4 tables, characterisation took 1431.9 s and the whole of .ci/run 2341 s, and on six cores (taskset -c 2-7) the whole took 1336 s against 1090 s for 595a8aa. In one run of .ci/run on a clean clone of 775c02b, which adds the drivers, the tie cell and the filler, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all six characterised cells took 905.3 s with two workers and the whole of .ci/run 1692 s. In the same kind of run of c3e8f46, the commit that resized the latch, pinned with taskset to two cores of this machine (cores 0 and 1, with other work on the other six), characterisation of all three cells took 818.9 s with two workers and the whole of .ci/run 1496 s. With the first latch the same kind of run of f05adc3 took 782.1 s and 1495 s, and in the round before the latch's characterisation the two logic cells alone took 291.6 s and 657 s, so the latch adds about 530 s, most of it in its setup and hold searches.
 
 ## CI profile
 
