@@ -25,7 +25,7 @@ The template is described in doc/template.md, and the review of the plan in doc/
 | peral_pchg_1 | Y = !LINE, LINE precharged while PRE_B is low and kept while Y is low | 6 | 14.5152 | none |
 | peral_rom4_HEX | BLn pulled low while WL is high, for each 1 bit of the code HEX | 4 for a code of two 1 bits | 9.6768 | none |
 
-The third release adds precharged lines, which replace the static read and decode logic that holds most of a register file's standby leakage. A line is precharged while CLK is high and evaluated while CLK is low. peral_pchg_1 ends each line: it precharges LINE while PRE_B is low, holds it with a narrow long keeper (0.15 by 0.50 um) while Y is low, and senses it to Y. Every word adds only an NMOS stack to the line, and peral_nor2_0 drives each word line as NOR(CLK, the word's inverted select), so that no word line rises before CLK falls. The ROM word cells are generated from the block's ROM table, block/regfile/rom.txt (one hexadecimal code a word): `make` builds a peral_rom4_HEX for each nonzero code, of one 0.15 um NMOS from BLn to VSS for each 1 bit, gated by WL, so a user's own table builds its own cells. In the Liberty each BLn is a three-state output with function 0, enabled by WL, and LINE is an inout with function 1, three-state on PRE_B, with the arc LINE to Y, so that OpenSTA times a read from the word line through the stack and the line to Y. LINE's max_capacitance (10 fF) is the line that the keeper and the precharge device were sized for, and PRE_B's min_pulse_width is measured at that load. The Verilog model of peral_pchg_1 holds LINE at a weak 1 while Y is low, as the keeper does. doc/keeper.md gives the keeper's margin over the off current of a full line and the time that one stack takes to pull the line through the sense threshold against it. The register file has no precharged port yet.
+The third release adds precharged lines, which replace the static read and decode logic that holds most of a register file's standby leakage. A line is precharged while CLK is high and evaluated while CLK is low. peral_pchg_1 ends each line: it precharges LINE while PRE_B is low, holds it with a narrow long keeper (0.15 by 0.50 um) while Y is low, and senses it to Y. Every word adds only an NMOS stack to the line, and peral_nor2_0 drives each word line as NOR(CLK, the word's inverted select), so that no word line rises before CLK falls. The ROM word cells are generated from the block's ROM table, block/regfile/rom.txt (one hexadecimal code a word): `make` builds a peral_rom4_HEX for each nonzero code, of one 0.15 um NMOS from BLn to VSS for each 1 bit, gated by WL, so a user's own table builds its own cells. In the Liberty each BLn is a three-state output with function 0, enabled by WL, and LINE is an inout with function 1, three-state on PRE_B, with the arc LINE to Y, so that OpenSTA times a read from the word line's select through the driver, the stack and the line to Y (tests/test_line_timing.py). A path that starts at CLK through the driver is clock network to OpenSTA, which the block's timing must state. LINE's max_capacitance (10 fF) is the line that the keeper and the precharge device were sized for, and PRE_B's min_pulse_width is measured at that load. The Verilog model of peral_pchg_1 holds LINE at a weak 1 while Y is low, as the keeper does. doc/keeper.md gives the keeper's margin over the off current of a full line and the time that one stack takes to pull the line through the sense threshold against it. The register file has no precharged port yet.
 
 What the request asks for and is not built yet is listed in signoff/pending. peral_dlhq_1's topology and sizes come from doc/leakage_study.md, which draws, extracts and benches latch candidates against sg13g2_dlhq_1 and fails if the latch in `peral/cells.py` is not the one it chooses. The latch has one GATE inverter and a storage loop of 0.15 um devices, whose diffusion widens to 0.30 um only where a contact lands (doc/template.md). Its Liberty carries setup, hold and pulse width as well as its delays, and doc/latch_timing.md compares these with sg13g2_dlhq_1's Liberty. peral_dlclkp_1, the word-line clock gate, holds its enable in a latch of the same form that is transparent while CLK is low, and makes GCLK with a NAND and an inverter. Its Liberty cell is a `clock_gating_integrated_cell` with a statetable, so OpenSTA times GATE against the rising edge of CLK from the cell's own setup and hold. peral_a222oi_1 needs one diffusion break whatever the order of its columns, as the brute force of doc/euler_study.md also finds, and its Liberty takes each delay from the side states that are slowest at the grid's corners. peral_cmp_1 compares a stored bit with a search bit, each on a true and a complement line, and is high on a match. Its inputs are legal only with each pair at unlike levels, and its characterisation, Liberty and bench move a pair together.
 
