@@ -92,6 +92,17 @@ def when(state):
     return "&".join(name if value else f"!{name}" for name, value in state.items())
 
 
+def cell_head(name, area, leakage, attributes=()):
+    """A cell group's opening lines: its area, the mean leakage, any further attributes and every leakage state."""
+    mean = sum(state["power"] for state in leakage) / len(leakage)
+    lines = [f"  cell ({name}) {{", f"    area : {number(area)};", f"    cell_leakage_power : {number(mean)};",
+             *attributes]
+    for state in leakage:
+        lines += ["    leakage_power () {", f"      value : {number(state['power'])};",
+                  f'      when : "{when(state["state"])}";', "    }"]
+    return lines
+
+
 def table(kind, template, rows, slews, loads):
     lines = [f"        {kind} ({template}) {{",
              f'          index_1 ("{", ".join(number(s) for s in slews)}");',
@@ -133,12 +144,7 @@ def cell_group(data, lef):
     if len(leakage) != len(input_states(cell)):
         raise LibertyError(f"{cell.name}: {len(leakage)} leakage states, not the {len(input_states(cell))} "
                            f"legal states of {len(cell.inputs)} inputs")
-    mean = sum(state["power"] for state in leakage) / len(leakage)
-    lines = [f"  cell ({cell.name}) {{", f"    area : {number(width * height)};",
-             f"    cell_leakage_power : {number(mean)};"]
-    for state in leakage:
-        lines += ["    leakage_power () {", f"      value : {number(state['power'])};",
-                  f'      when : "{when(state["state"])}";', "    }"]
+    lines = cell_head(cell.name, width * height, leakage)
     (output, function), = cell.function.items()
     lines += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";',
               f"      max_capacitance : {number(data['loads'][-1])};"]
@@ -175,13 +181,8 @@ def latch_group(data, lef):
     leakage = data["leakage"]
     if len(leakage) != 6:
         raise LibertyError(f"{cell.name}: {len(leakage)} leakage states, not the six a latch has")
-    mean = sum(state["power"] for state in leakage) / len(leakage)
     slews, constraint = data["slews"], data["constraint_slews"]
-    lines = [f"  cell ({cell.name}) {{", f"    area : {number(width * height)};",
-             f"    cell_leakage_power : {number(mean)};"]
-    for state in leakage:
-        lines += ["    leakage_power () {", f"      value : {number(state['power'])};",
-                  f'      when : "{when(state["state"])}";', "    }"]
+    lines = cell_head(cell.name, width * height, leakage)
     lines += ["    latch (IQ, IQN) {", f'      data_in : "{pin_data}";', f'      enable : "{enable}";', "    }"]
 
     # output
@@ -277,14 +278,9 @@ def clock_gate_group(data, lef):
         if set(state["state"]) != {enable, clock, output}:
             raise LibertyError(f"{cell.name}: a leakage state sets {when(state['state'])}, "
                                f"not exactly {clock}, {enable} and {output}")
-    mean = sum(state["power"] for state in leakage) / len(leakage)
     slews, loads, constraint = data["slews"], data["loads"], data["constraint_slews"]
-    lines = [f"  cell ({cell.name}) {{", f"    area : {number(width * height)};",
-             f"    cell_leakage_power : {number(mean)};",
-             '    clock_gating_integrated_cell : "latch_posedge";']
-    for state in leakage:
-        lines += ["    leakage_power () {", f"      value : {number(state['power'])};",
-                  f'      when : "{when(state["state"])}";', "    }"]
+    lines = cell_head(cell.name, width * height, leakage,
+                      attributes=('    clock_gating_integrated_cell : "latch_posedge";',))
 
     # enable latch, transparent while the clock is low
     lines += [f'    statetable ("{clock} {enable}", "int_{enable}") {{',

@@ -329,12 +329,7 @@ def liberty_group(data, lef):
     if [state["state"] for state in leakage] != line_states(cell):
         raise liberty.LibertyError(f"{cell.name}: leakage states are not the three that exist")
     slews, loads, constraint = data["slews"], data["loads"], data["constraint_slews"]
-    mean = sum(state["power"] for state in leakage) / len(leakage)
-    lines = [f"  cell ({cell.name}) {{", f"    area : {liberty.number(width * height)};",
-             f"    cell_leakage_power : {liberty.number(mean)};"]
-    for state in leakage:
-        lines += ["    leakage_power () {", f"      value : {liberty.number(state['power'])};",
-                  f'      when : "{liberty.when(state["state"])}";', "    }"]
+    lines = liberty.cell_head(cell.name, width * height, leakage)
 
     # sense output
     points = liberty.characterised(data, "arcs", line)
@@ -405,10 +400,7 @@ def verilog_module(cell, library):
     rise, fall = verilog.delay(sense, "cell_rise", sense_where), verilog.delay(sense, "cell_fall", sense_where)
     # Icarus drives an inout pin to x through a module path to it, so the precharge delay sits on
     # the driver itself. The driver lets go of the line at once when PRE_B rises.
-    lines = [f"// {cell.name}, written by peral.verilog from the typical Liberty.",
-             "`timescale 1ns/1ps",
-             "",
-             f"module {cell.name} ({output}, {line}, {precharge});",
+    lines = verilog.module_head(cell, (output, line, precharge)) + [
              f"  output {output};",
              f"  inout {line};",
              f"  input {precharge};",

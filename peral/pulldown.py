@@ -318,12 +318,7 @@ def liberty_group(data, lef):
     if not all(state["power"] > 0 for state in leakage):
         raise liberty.LibertyError(f"{cell.name}: a leakage state is not positive")
     slews, loads = data["slews"], data["loads"]
-    mean = sum(state["power"] for state in leakage) / len(leakage)
-    lines = [f"  cell ({cell.name}) {{", f"    area : {liberty.number(width * height)};",
-             f"    cell_leakage_power : {liberty.number(mean)};"]
-    for state in leakage:
-        lines += ["    leakage_power () {", f"      value : {liberty.number(state['power'])};",
-                  f'      when : "{liberty.when(state["state"])}";', "    }"]
+    lines = liberty.cell_head(cell.name, width * height, leakage)
 
     # outputs
     for output in cell.outputs:
@@ -391,10 +386,7 @@ def verilog_module(cell, library):
         disabling, disabling_where = verilog.timing(pin, cell, enable, "three_state_disable")
         paths.append((output, verilog.delay(disabling, "cell_rise", disabling_where),
                       verilog.delay(enabling, "cell_fall", enabling_where)))
-    lines = [f"// {cell.name}, written by peral.verilog from the typical Liberty.",
-             "`timescale 1ns/1ps",
-             "",
-             f"module {cell.name} ({', '.join(cell.outputs + cell.inputs)});",
+    lines = verilog.module_head(cell, cell.outputs + cell.inputs) + [
              f"  output {', '.join(cell.outputs)};",
              f"  input {', '.join(cell.inputs)};",
              ""]

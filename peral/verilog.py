@@ -129,13 +129,15 @@ def arcs(library, cell):
 
 # MODULES
 
+def module_head(cell, ports):
+    return [f"// {cell.name}, written by peral.verilog from the typical Liberty.", "`timescale 1ns/1ps", "",
+            f"module {cell.name} ({', '.join(ports)});"]
+
+
 def module(cell, library):
     (output, function), = cell.function.items()
     delays = arcs(library, cell)
-    lines = [f"// {cell.name}, written by peral.verilog from the typical Liberty.",
-             "`timescale 1ns/1ps",
-             "",
-             f"module {cell.name} ({', '.join(cell.outputs + cell.inputs)});",
+    lines = module_head(cell, cell.outputs + cell.inputs) + [
              f"  output {', '.join(cell.outputs)};",
              f"  input {', '.join(cell.inputs)};",
              "",
@@ -181,10 +183,7 @@ def latch_module(cell, library):
 
     paths = ((f"{data} => {output}", through, through_where),
              (f"posedge {enable} => ({output} +: {data})", opening, opening_where))
-    lines = [f"// {cell.name}, written by peral.verilog from the typical Liberty.",
-             "`timescale 1ns/1ps",
-             "",
-             f"module {cell.name} ({', '.join(cell.outputs + cell.inputs)});",
+    lines = module_head(cell, cell.outputs + cell.inputs) + [
              f"  output reg {output};",
              f"  input {', '.join(cell.inputs)};",
              "",
@@ -233,10 +232,7 @@ def clock_gate_module(cell, library):
         checks.append(f"    $width({edge} {clock}, {nanoseconds(width)});")
 
     rise, fall = delay(through, "cell_rise", through_where), delay(through, "cell_fall", through_where)
-    lines = [f"// {cell.name}, written by peral.verilog from the typical Liberty.",
-             "`timescale 1ns/1ps",
-             "",
-             f"module {cell.name} ({', '.join(cell.outputs + cell.inputs)});",
+    lines = module_head(cell, cell.outputs + cell.inputs) + [
              f"  output {output};",
              f"  input {', '.join(cell.inputs)};",
              "  reg enable;",
@@ -272,10 +268,7 @@ def tie_module(cell, library):
         if function != str(level):
             raise VerilogError(f"{cell.name}: the Liberty gives {output} the function {function!r}, not \"{level}\"")
         assigns.append(f"  assign {output} = 1'b{level};")
-    lines = [f"// {cell.name}, written by peral.verilog from the typical Liberty.",
-             "`timescale 1ns/1ps",
-             "",
-             f"module {cell.name} ({', '.join(cell.outputs)});",
+    lines = module_head(cell, cell.outputs) + [
              f"  output {', '.join(cell.outputs)};",
              "",
              *assigns,

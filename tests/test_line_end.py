@@ -127,41 +127,35 @@ def test_missing_result_fails(name, function, monkeypatch, tmp_path):
         function((PCHG_1.name, "tt", str(NETLIST), str(tmp_path)))
 
 
-@pytest.mark.parametrize("key, value", [("r3_delay", float("nan")), ("r3_slew", -1e-11), ("r5_delay", 0.0),
-                                        ("r7_supply_rise", float("inf"))],
-                         ids=["nan delay", "negative slew", "zero delay", "infinite supply"])
-def test_garbled_precharge_result_fails(key, value, monkeypatch, tmp_path):
+def spoiled(key, value):
+    """A stand-in for ngspice whose plausible results have one figure replaced."""
     def spoil(deck, folder):
         values = plausible(deck)
         assert key in values
         values[key] = value
         return values
+    return spoil
 
-    monkeypatch.setattr(line_end, "run", spoil)
+
+@pytest.mark.parametrize("key, value", [("r3_delay", float("nan")), ("r3_slew", -1e-11), ("r5_delay", 0.0),
+                                        ("r7_supply_rise", float("inf"))],
+                         ids=["nan delay", "negative slew", "zero delay", "infinite supply"])
+def test_garbled_precharge_result_fails(key, value, monkeypatch, tmp_path):
+    monkeypatch.setattr(line_end, "run", spoiled(key, value))
     with pytest.raises(CharacteriseError, match=key):
         precharge_task((PCHG_1.name, "tt", str(NETLIST), str(tmp_path)))
 
 
 @pytest.mark.parametrize("key, value", [("r2_lowest", 1.0), ("r2_highest", 0.2)], ids=["LINE drooped", "Y rose"])
 def test_precharged_line_that_moves_after_fails(key, value, monkeypatch, tmp_path):
-    def spoil(deck, folder):
-        values = plausible(deck)
-        values[key] = value
-        return values
-
-    monkeypatch.setattr(line_end, "run", spoil)
+    monkeypatch.setattr(line_end, "run", spoiled(key, value))
     with pytest.raises(CharacteriseError, match="after the precharge"):
         precharge_task((PCHG_1.name, "tt", str(NETLIST), str(tmp_path)))
 
 
 @pytest.mark.parametrize("key, value", [("r1_line", 0.9), ("r2_output", 0.5)], ids=["keeper lost", "Y off"])
 def test_leakage_state_that_did_not_hold_fails(key, value, monkeypatch, tmp_path):
-    def spoil(deck, folder):
-        values = plausible(deck)
-        values[key] = value
-        return values
-
-    monkeypatch.setattr(line_end, "run", spoil)
+    monkeypatch.setattr(line_end, "run", spoiled(key, value))
     with pytest.raises(CharacteriseError, match="did not hold"):
         leakage_task((PCHG_1.name, "tt", str(NETLIST), str(tmp_path)))
 
